@@ -6,7 +6,8 @@ GAMLO tune bench: lowest and highest code from EN, then a 16-code fine step
 .param hi = 0
 .param bit = {hi*vdd}
 .param cflip = {(1-hi)*vdd}
-.param ctank = {2.67p - hi*0.96p}
+* tank capacitance from the tt frequencies, 1/(w^2 2 nH): 2.70 pF lowest, 1.62 pF highest
+.param ctank = {2.70p - hi*1.08p}
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}

@@ -16,8 +16,8 @@ Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD VSS gamlo_fine
 * output buffer
 Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 
-* fixed tank capacitance, 0.97 pF, that centres NOM near 2.44 GHz
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* fixed tank capacitance, 1.29 pF, that centres NOM near 2.44 GHz
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
 
 * estimated wire loads until drawn: tank rails 40 fF a side, outputs 10 fF
 Cwire_tp TP VSS 40f

@@ -1,0 +1,50 @@
+# GAMLO build and checks
+
+PYTHON  ?= python3
+VENV    := build/venv
+VBIN    := $(abspath $(VENV))/bin
+export PATH := $(VBIN):$(PATH)
+
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
+
+.PHONY: all setup rtl main test pytest signoff seedcheck clean
+
+all: main
+
+# Python for meas/ and tests/: numpy, scipy, pytest
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VBIN)/python -m pip install --quiet --upgrade pip
+	$(VBIN)/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done rtl
+
+# Icarus object of the fine-code controller for d_cosim
+rtl:
+	$(MAKE) -C rtl
+
+# Main job: the whole oscillator at tt
+main: setup
+	signoff sim signoff/gamlo.toml dco --corner tt --samples 0
+
+# Tests: measurement code, then every sign-off configuration
+test: pytest signoff
+
+pytest: setup
+	$(VBIN)/python -m pytest -q tests
+
+signoff: setup
+	@set -e; for cfg in $(RUNCFGS); do \
+	  echo "== signoff run $$cfg"; \
+	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$cfg .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
+	done
+
+# Seed check at tt: the full seed against half of it
+seedcheck: setup
+	$(VBIN)/python meas/seedcheck.py
+
+clean:
+	rm -rf build spec

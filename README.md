@@ -1,0 +1,69 @@
+# GAMLO
+
+GAMLO is a 2.4 GHz digitally controlled LC oscillator for the Bluetooth Low Energy radio of a
+wearable sensor patch, in SkyWater SKY130 (sky130A). Its core is a complementary class-C pair with
+dynamic bias: the nfet and pfet cross-coupled pairs start with their gates near the drains for high
+gm, and two bias loops then lower the gate bias so that the devices conduct in short pulses at full
+tank swing. Its main figure is start-up to 90 % of full amplitude within 150 ns of EN at every
+corner. It runs from 1.71 to 1.89 V, from −20 to 85 C, and is tuned by a 4-bit coarse MIM bank,
+a 5-bit medium and a 6-bit fine MOS-capacitor bank. A MASH 1-1-1 modulator dithers a 10-bit
+fractional word onto the fine bank from the 32 MHz reference clock.
+
+## Block diagram
+
+```
+ IBIAS 20 uA ─►┌──────────────────── gamlo_bias ──────────────────────┐◄── EN
+               │ MR diode ─ pre-mirror 1:10 (EN) ─ RC filter ─► MT tail │
+               │ loop T: TAIL held at VTREF by moving VBN               │◄── CT (coil centre tap)
+               │ VBP from a replica that tracks VBN                     │
+               │ loop CM: 5T OTA, CT against VDD/2 ─► correction device │
+               └───┬──────┬──────┬──────────────┬──────────────────────┘
+               VBN │ TAIL │  VBP │         NBUF │
+            ┌──────▼──────▼──────▼──┐  TP ──────┼──────────────────┐
+            │ gamlo_pairs           ├─► gamlo_coil (2 nH, Q 10, CT) ├─► gamlo_buf (CML) ─► OUTP/OUTN
+            │ nfet and pfet pairs,  │  TN ────────────────────────── ┘
+            │ MIM-coupled gates     │  TP/TN ─► gamlo_coarse CC[3:0]  (MIM, NMOS switch)
+            └───────────────────────┘  TP/TN ─► gamlo_medium CM[4:0]  (pfet MOS capacitors)
+ REFCLK 32 MHz ─► gamlo_ctrl (SV): MASH 1-1-1 on FRAC[9:0] ─► CF[5:0] ─► gamlo_fine
+```
+
+A set bank bit takes its capacitance out of the tank, so a higher code is a higher frequency. NOM
+is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
+
+| Path | Contents |
+|---|---|
+| netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
+| rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
+| bench/ | ngspice testbenches: tune, dco, loops |
+| meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
+| tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and corners, and the list of open items (pending) |
+| doc/ | design review table and design notes |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Icarus
+Verilog, Python 3.11 with venv, and the sky130A kit under `$PDK_ROOT`. `signoff` judges every
+figure against the specification's limits; only a last line of **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a
+sign-off.
+
+Run the main job, the whole oscillator at the typical corner (frequency, amplitude, start-up and
+supply current at NOM, with the modulator running):
+
+    make main
+
+Run the tests (pytest on the measurement code, then `signoff run` on each configuration in
+signoff/):
+
+    make test
+
+Both commands make a Python virtual environment in build/venv (numpy, scipy, pytest) and compile
+the controller for d_cosim first. While designing, run one bench at one corner with
+`signoff sim signoff/gamlo.toml tune --corner tt --samples 0`.
+
+CI_TIME
