@@ -8,6 +8,8 @@ GAMLO tune bench: lowest and highest code from EN, then a 16-code fine step
 .param cflip = {(1-hi)*vdd}
 * tank capacitance from the tt frequencies, 1/(w^2 2 nH): 2.70 pF lowest, 1.62 pF highest
 .param ctank = {2.70p - hi*1.08p}
+* seed scale: 1 for the 1 mV seed, 0.5 for the seed check
+.param seedscale = 1
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
@@ -51,7 +53,7 @@ Xdut VDD 0 EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF5
 + OUTP OUTN gamlo_dco
 
 * seed: a differential charge of C_tank x 1 mV within 100 ps of EN
-Iseed xdut.tn xdut.tp pulse(0 {ctank*1m/100p} 2n 10p 10p 90p 1)
+Iseed xdut.tn xdut.tp pulse(0 {seedscale*ctank*1m/100p} 2n 10p 10p 90p 1)
 
 .save v(xdut.tp) v(xdut.tn) v(xdut.tail)
 .control

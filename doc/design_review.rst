@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of GAMLO was reviewed before any circuit existed (R1–R11), the first circuit was reviewed
+on its simulated records (R12–R17), and the revised start state was reviewed by hand calculation
+(R18–R21). Each row gives the failing case, its severity, the fix, and the test or run that covers
+it in this project now. Where no test covers a finding yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The tank is about 80 % MIM (±11.5 % at the cap corners, ±5 % in frequency), so a range
+       built to 2.25–2.65 GHz at tt misses 2.36 GHz at ff_cold and 2.52 GHz at ss.
+     - high
+     - Range at tt of at most 2.18 to at least 2.72 GHz.
+     - tune at tt prints f_lo_ghz and f_hi_ghz; the rows f_lo and f_hi run at every corner.
+   * - R2
+     - The tail gate charged from 20 µA takes 80–175 ns at ss_cold.
+     - high
+     - MR always a diode, an EN-gated 1:10 pre-mirror, the filter resistor bypassed for a start
+       window.
+     - tune's t90 at every corner, with IBIAS switched on together with EN.
+   * - R3
+     - The CM loop cannot slew VBP from the rail in time.
+     - high
+     - VBP follows VBN through a replica; the CM OTA drives a small correction device.
+     - tune's t90 and loops' pm_cm at every corner.
+   * - R4
+     - A one-input headroom amplifier holds TAIL at its own VGS and caps the amplitude.
+     - high
+     - Loop T holds TAIL at VTREF (≈ VDD/7) from an EN-gated poly divider.
+     - tune's amp_diff_v at ss_hot (row amp); tune writes v(TAIL) in its records.
+   * - R5
+     - The model equation had the wrong sign and no loss term.
+     - high
+     - ω² = 1/(LC) − (Rs/L)², C = Cmax − Σ b·ΔC from large-signal block benches.
+     - Not covered yet: the model and its modelcheck bench are not written (pending).
+   * - R6
+     - Loop margins measured only at the DC start point miss the class-C state.
+     - high
+     - Each margin is the lower of the start-state .ac and the oscillating state's step response.
+     - loops prints pm_cm_deg and pm_tail_deg as the lower of both.
+   * - R7
+     - The seed dies before the core has gain; a DC .ic across the coil is not a 1 mV seed.
+     - high
+     - A differential charge kick of at most 1 mV on the tank within 100 ps.
+     - tune and dco inject the kick; ``make seedcheck`` halves the seed at tt (see the design
+       notes for its result).
+   * - R8
+     - The meters accepted a dead or never-started oscillator.
+     - high
+     - Crossings through a ±50 mV band; amplitude under 0.35 V or growth under 40 dB is an error.
+     - pytest: a truncated record, a decaying seed-only record and a steady 20 mV sine must fail.
+   * - R9
+     - No logic acted in the whole-circuit run.
+     - medium
+     - The dco bench drives CF from gamlo_ctrl through d_cosim at 31 + 512/1024.
+     - dco at every corner (rows idd, main_tt, main_all).
+   * - R10
+     - CI time did not close at 10 CPU-min per µs.
+     - medium
+     - Fine step inside the tune records, phase noise inside dco, short model records.
+     - CPU time per simulated ns and the CI time are recorded in the design notes and README.
+   * - R11
+     - The phase-noise estimate left out the bias noise.
+     - medium
+     - Filter τ of at least 1 µs after the start window; pushing terms added to the estimate.
+     - dco prints the parts of the .noise-based estimate.
+   * - R12
+     - The start state has no gain, so the seed dies and the start comes from round-off.
+     - high
+     - Revised start state: bias within 12 ns, seed at a fixed time after EN, TAIL at VTREF.
+     - Not covered yet: env_min_mv and the start margin are not printed (pending, t90).
+   * - R13
+     - The tank CM collapses during start-up at the slow corners.
+     - high
+     - Level-shifted CM amplifier inputs; correction device sized for the worst imbalance.
+     - Not covered yet: ct_err_mv and ct_dip_mv are not printed (pending, pm_cm).
+   * - R14
+     - The tail filter does not settle, so amplitude and frequency drift.
+     - high
+     - Filter capacitor of its own and an injection-compensated bypass switch.
+     - tune refuses a final amplitude that drifts 1 % or more over 100 ns.
+   * - R15
+     - A fine step across one code change reads the drift.
+     - medium
+     - Step up and back, against the mean of the windows before and after.
+     - Not covered yet: tune still steps once (pending, fine_step).
+   * - R16
+     - The range was misplaced (2.329–3.112 GHz at tt).
+     - high
+     - Fixed tank capacitance raised and the coarse unit enlarged.
+     - tune at tt (f_lo_ghz, f_hi_ghz); dco at tt (own row nom_freq).
+   * - R17
+     - The seed's charge was sized on the planned tank, not the simulated one.
+     - low
+     - Charge sized from the tank capacitance simulated at tt at each code end.
+     - Not covered yet at the other corners: seed_mv is not printed.
+   * - R18
+     - A seed at EN decays 36 dB in 5 ns in the idle tank.
+     - high
+     - Seed at a fixed time after EN when the core has net gain.
+     - Not covered yet (pending, t90).
+   * - R19
+     - The bias cannot arrive in 5 ns from the pre-mirror alone.
+     - high
+     - Ratio-preserving boost or presets to the nodes' own start values.
+     - Not covered yet (pending, t90).
+   * - R20
+     - A plain 5T OTA cannot sense CT over the start transient at 1.71 V.
+     - high
+     - Level-shifted inputs.
+     - Not covered yet (pending, pm_cm).
+   * - R21
+     - The start margin was sized at the wrong corner and left out the pairs' own loss.
+     - high
+     - Size at the lower of ss_cold and ss_hot, loss from an .ac of the loaded tank.
+     - Not covered yet (pending, t90).
