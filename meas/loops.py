@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from .waveform import MeasureError, checked_record
+from .waveform import MeasureError, checked_record, rising_crossings
 
 OVERSHOOT_FLOOR = 0.002   # below this a step counts as overdamped
 
@@ -144,4 +144,76 @@ def pm_from_step(t, y, t_step=None, settle_tol=0.02, tail=0.1):
     if not fit.success or rms > 0.1 * overshoot:
         raise MeasureError(f"step is not a 2nd-order ringing (fit rms {rms:.3g})")
     zeta = s / math.hypot(s, w)
+    return pm_from_zeta(zeta), zeta
+
+
+def cycle_mean(t, v_diff, y, band=0.05):
+    """Mean of y over each whole cycle of the oscillation v_diff: (t_mid, mean).
+
+    Cycles run between rising crossings of v_diff through a +-band hysteresis
+    (interpolated); the mean is the exact integral of the linearly
+    interpolated record over the cycle, so the carrier and its harmonics
+    drop out and a slow loop response is left, one sample a cycle. Raises
+    MeasureError if fewer than 20 whole cycles are found.
+    """
+    t, v_diff, y = checked_record(t, v_diff, y)
+    c = rising_crossings(t, v_diff, band)
+    if c.size < 21:
+        raise MeasureError(f"{max(c.size - 1, 0)} whole cycles: not oscillating")
+    # Integrate, then difference at the crossings
+    area = np.r_[0.0, np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))]
+    a = np.interp(c, t, area)
+    return 0.5 * (c[1:] + c[:-1]), np.diff(a) / np.diff(c)
+
+
+def pm_from_extrema(t, y, t_step=None, kind="step", settle_tol=0.02, tail=0.1):
+    """Phase margin from the first overshoot of a closed-loop response: (pm_deg, zeta).
+
+    kind="step": y is an output that moves to a new value (a step response);
+    the ratio r is the overshoot beyond the final value over the final change.
+    kind="disturbance": y is the regulated node, kicked by a disturbance and
+    brought back by the loop; r is the swing beyond the final value, opposite
+    to the first peak, over that peak's height above the final value. For a
+    second-order closed loop both are exp(-pi zeta / sqrt(1 - zeta^2)), which
+    gives zeta and the PM of the equivalent second-order open loop; no fit is
+    made, so a slow tail or a short record after the overshoot does not upset
+    it. r under 0.2 % is taken as that bound (zeta 0.893, PM 73.3 deg), as in
+    pm_from_step. Raises MeasureError if the last `tail` of the record strays
+    more than settle_tol of the response's size from its mean (unsettled), or
+    the record shows no response.
+    """
+    t, y = checked_record(t, y)
+    if t_step is None:
+        t_step = t[0]
+    sel = t >= t_step
+    t, y = t[sel], y[sel]
+    if t.size < 20:
+        raise MeasureError("step record too short")
+    if kind not in ("step", "disturbance"):
+        raise ValueError(f"kind must be step or disturbance, not {kind!r}")
+    n_tail = max(3, int(tail * t.size))
+    y_inf = float(np.mean(y[-n_tail:]))
+    d = y - y_inf
+    # Size the response and find the first peak
+    if kind == "step":
+        size = y_inf - y[0]
+        i_pk = 0
+    else:
+        i_pk = int(np.argmax(np.abs(y - y[0])))
+        size = y[i_pk] - y_inf
+    if abs(size) <= 1e-9 * max(abs(y_inf), 1e-12) or (kind == "disturbance" and i_pk == 0):
+        raise MeasureError("record shows no response")
+    if np.max(np.abs(d[-n_tail:])) > settle_tol * abs(size):
+        raise MeasureError("response has not settled by the record's end")
+    # Take the first swing beyond the final value
+    if kind == "step":
+        over = np.max(d * np.sign(size))
+    else:
+        over = np.max(-d[i_pk:] * np.sign(size))
+    r = max(float(over), 0.0) / abs(size)
+    if r >= 1:
+        raise MeasureError(f"overshoot {100 * r:.0f} % is not a second-order response")
+    r = max(r, OVERSHOOT_FLOOR)
+    lo = math.log(r)
+    zeta = -lo / math.sqrt(math.pi ** 2 + lo * lo)
     return pm_from_zeta(zeta), zeta

@@ -27,6 +27,25 @@ XWP2 WIN ENDLY WMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.
 XWI_n WINB WIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWI_p WINB WIN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* delay the filter's release from ENDLY: 240 kohm and 0.45 pF, about 75 ns
+* to the trip point (release 107 ns after EN), so the tail gate is tied to
+* TGR until TAIL has reached VTREF and MT is saturated; MT leaving triode
+* with its gate isolated moved TG by 40 mV
+XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=240
+XCD2 END2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
+XID3_n END2B END2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XID3_p END2B END2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XID4_n REL END2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XID4_p REL END2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bypass phase BY = EN and not REL (a NOR of ENB and REL), BYB its inverse
+XBN1 BY ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN2 BY REL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP1 BMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP2 BY REL BMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBI_n BYB BY VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBI_p BYB BY VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * preset both gate biases to the tank CM for the start window: the pairs then
 * sit at their self-biased point, where gm is highest
 XPSN_n VBN WIN CT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,11 +66,17 @@ XPUPD PD EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 p
 XMPC TGR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=3.48 pd=24.9 ps=29.2
 XMTD TGR TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
 
-* tail filter: 440 kohm on the 2.3 pF tail gate gives tau near 1 us; no added
-* capacitor, so the start window charges only the gate
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=410
-* bypass the filter resistor for the start window
-XSBY TGR WIN TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail filter: 560 kohm on 0.9 pF of its own plus the 1.4 pF tail gate,
+* tau near 1.3 us; the 2.3 pF total keeps the start charge at 1.7 pC.
+* MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
+XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=522
+XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* bypass the filter resistor until the release; W=2 (1.3 kohm on 2.3 pF)
+* tracks TGR within 3 ns and alone would inject 0.5 mV
+XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half-size dummy on the TG side, driven by BYB, takes that charge back:
+* 0.02 mV is left on TG
+XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDTG TG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail MT, 120 units for 2.4 mA; Vov near 0.14 V keeps it saturated at VTREF
@@ -109,7 +134,9 @@ XMC1 CD1 VHALF CTL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58
 XMC2 OCM CT CTL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 CD1 CD1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 OCM CD1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loop CM compensation, 0.5 pF on OCM
-XCCC OCM VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
+* loop CM compensation, 0.5 pF on OCM through 130 kohm: the zero near
+* 2.5 MHz cancels the tank CM pole, which left 14 deg with the bare capacitor
+XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=120
+XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XPDCM OCM ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gamlo_bias

@@ -1,0 +1,139 @@
+"""Loops bench post-processor tests."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from loops_cases import AC_CM, AC_TAIL, analytic_pm, kick2, make_loops, step2
+from meas.loops import cycle_mean, pm_from_extrema, pm_from_zeta
+from meas.waveform import MeasureError
+
+LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
+NS = 1e-9
+
+
+def run(folder, *args):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    p = subprocess.run([sys.executable, "meas/loops_post.py", *args], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    lines = p.stdout.splitlines()
+    assert all(LINE.match(ln) for ln in lines), p.stdout
+    print(f"loops_post exit {p.returncode}: {p.stderr.strip().splitlines()[-1:]}")
+    return p.returncode, dict((a, float(b)) for a, b in (ln.split(" = ") for ln in lines)), p.stderr
+
+
+@pytest.fixture
+def case(tmp_path):
+    make_loops(str(tmp_path))
+    return tmp_path
+
+
+def test_figures(case):
+    rc, fig, err = run(case)
+    assert rc == 0, err
+    # Loop T: the start state is the worse
+    pm_t = analytic_pm(*AC_TAIL)
+    assert fig["pm_tail_ac_deg"] == pytest.approx(pm_t, abs=0.2)
+    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+    assert fig["pm_tail_deg"] == fig["pm_tail_ac_deg"]
+    # Loop CM: the oscillating state is the worse
+    assert fig["pm_cm_ac_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
+    assert fig["pm_cm_osc_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
+    assert fig["pm_cm_deg"] == fig["pm_cm_osc_deg"]
+
+
+def test_lower_node_wins(tmp_path):
+    # A ringing VBN step beats a damped TAIL kick
+    make_loops(str(tmp_path), z_tail=0.7, z_vbn=0.35)
+    rc, fig, err = run(tmp_path)
+    assert rc == 0, err
+    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
+
+
+def test_missing_and_garbled(case):
+    rc, fig, err = run(None)
+    assert rc != 0 and "SIGNOFF_DIR" in err and not fig
+    os.remove(case / "steps_ref.dat")
+    rc, fig, err = run(case)
+    assert rc != 0 and "missing" in err and not fig
+    make_loops(str(case))
+    with open(case / "loopt_i.dat", "a") as fh:
+        fh.write(" 1.0e10 garbage 0\n")
+    rc, fig, err = run(case)
+    assert rc != 0 and "non-numeric" in err and not fig
+    make_loops(str(case))
+    with open(case / "loops_op.txt", "w") as fh:
+        fh.write("op1.tail_op_v = 2.5e-01\n")
+    rc, fig, err = run(case)
+    assert rc != 0 and "missing" in err and not fig
+
+
+def test_truncated(case):
+    path = case / "steps.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
+    rc, fig, err = run(case)
+    assert rc != 0 and "truncated" in err and not fig
+
+
+def test_unsettled(tmp_path):
+    make_loops(str(tmp_path), z_ct=0.03)
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "settled" in err and not fig
+
+
+def test_no_unity_crossing(case):
+    from loops_cases import FREQ, two_pole, write_tian
+    write_tian(str(case), "loopcm", "v(CTB)", "i(Vpc)", two_pole(FREQ, 0.5, 1e4, 1e7))
+    rc, fig, err = run(case)
+    assert rc != 0 and "never falls through 1" in err and not fig
+
+
+def test_not_oscillating(tmp_path):
+    make_loops(str(tmp_path), amp=0.1)
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "not oscillating" in err and not fig
+
+
+def test_loop_out_of_range(case):
+    from loops_cases import write_op
+    write_op(str(case), d_tail=-0.05)
+    rc, fig, err = run(case)
+    assert rc != 0 and "loop T out of range" in err and not fig
+
+
+def test_cycle_mean_removes_carrier():
+    t = np.linspace(0, 100 * NS, 200001)
+    ph = 2 * np.pi * 2.3e9 * t
+    y = 0.3 + 1e-3 * t / (100 * NS) + 0.05 * np.cos(2 * ph) + 0.02 * np.sin(ph)
+    tm, ym = cycle_mean(t, np.sin(ph), y)
+    assert np.allclose(ym, 0.3 + 1e-3 * tm / (100 * NS), atol=2e-6)
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.45, 0.7])
+def test_extrema_known_zeta(zeta):
+    t = np.linspace(-5 * NS, 200 * NS, 4001)
+    pm_s, z_s = pm_from_extrema(t, 1 + 0.5 * step2(t, zeta, 30e6), t_step=0.0)
+    pm_d, z_d = pm_from_extrema(t, -2 + kick2(t, zeta, 30e6), t_step=0.0, kind="disturbance")
+    assert z_s == pytest.approx(zeta, abs=0.005) and z_d == pytest.approx(zeta, abs=0.005)
+    assert pm_s == pytest.approx(pm_from_zeta(zeta), abs=0.5)
+
+
+def test_extrema_overdamped_and_errors():
+    t = np.linspace(0, 200 * NS, 2001)
+    pm, z = pm_from_extrema(t, 1 - np.exp(-t / (10 * NS)))
+    assert pm == pytest.approx(73.27, abs=0.05)
+    with pytest.raises(MeasureError, match="settled"):
+        pm_from_extrema(t, kick2(t, 0.02, 20e6), kind="disturbance")
+    with pytest.raises(MeasureError, match="no response"):
+        pm_from_extrema(t, np.ones_like(t))
+    # A lead zero's kick is not a second-order step
+    with pytest.raises(MeasureError, match="second-order"):
+        pm_from_extrema(t, 1 + 2.5 * np.exp(-t / (5 * NS)) * (t > 2 * NS) - np.exp(-t / NS))
