@@ -39,8 +39,8 @@ Rcf1 bit_src CF1 1k
 Rcf2 bit_src CF2 1k
 Rcf3 bit_src CF3 1k
 Rcf5 bit_src CF5 1k
-* CF4 steps at 250 ns: CF 0 -> 16 at the lowest code, 63 -> 47 at the highest
-Vcf4 cf4_src 0 pwl(0 0 1n 0 1.1n {bit} 250n {bit} 250.1n {cflip})
+* CF4 steps at 350 ns: CF 0 -> 16 at the lowest code, 63 -> 47 at the highest
+Vcf4 cf4_src 0 pwl(0 0 1n 0 1.1n {bit} 350n {bit} 350.1n {cflip})
 Rcf4 cf4_src CF4 1k
 
 * output load: 20 fF of MIM and the divider's input gate on each side
@@ -62,15 +62,15 @@ set wr_singlescale
 set wr_vecnames
 
 * lowest code
-tran 2p 350n 0 2p
+tran 2p 450n 0 2p
 wrdata tune_lo.dat v(xdut.tp) v(xdut.tn) v(xdut.tail)
-meas tran tail_lo_v avg v(xdut.tail) from=200n to=250n
+meas tran tail_lo_v avg v(xdut.tail) from=300n to=350n
 
 * highest code
 alterparam hi = 1
 reset
-tran 2p 350n 0 2p
+tran 2p 450n 0 2p
 wrdata tune_hi.dat v(xdut.tp) v(xdut.tn) v(xdut.tail)
-meas tran tail_hi_v avg v(xdut.tail) from=200n to=250n
+meas tran tail_hi_v avg v(xdut.tail) from=300n to=350n
 .endc
 .end

@@ -20,13 +20,43 @@ from 8.2 to 8.4 µm square. Three 130 ns transients at tt with static codes (low
 highest; frequency over 100–130 ns) then read 2.164, 2.442 and 2.796 GHz, inside the plan's
 budget of at most 2.18 and at least 2.72 GHz at tt.
 
-## Tune bench refused the lowest-code record
+## Tail filter did not settle
 
-The whole circuit oscillates at both code ends, but the lowest-code record kept falling in
-amplitude (−2.4 % over the 100 ns before 250 ns at tt, signoff sim of tune after the range was
-re-centred; the meter demands under 1 %), so the tune post-processor gave no figures. The tail
-filter (τ near 1 µs) recovers from its bypass switch's charge injection at the end of the start
-window, which the tail gate takes with no capacitor of its own.
+The whole circuit oscillated at both code ends, but the lowest-code record kept falling in amplitude
+(−2.4 % over the 100 ns before 250 ns at tt, signoff sim of tune after the range was re-centred;
+the meter demands under 1 %), so the tune post-processor gave no figures. The bypass switch's
+injection was only −0.3 mV and was not the cause. The filter closed at 32 ns while TAIL was still
+near 0.06 V with the tail device in triode; when loop T then lifted TAIL, the tail device saturated
+with its gate isolated behind the filter resistor, and its gate charge moved the tail gate 42 mV
+above the mirror diode, about 40 % extra tail current, with VBN at the top of loop T's range. The
+filter's τ was also 0.62 µs rather than 1 µs, because the tail gate is 1.4 pF, not 2.3 pF. Fix: the
+bypass is released from a second RC delay, about 107 ns after EN, once TAIL has reached VTREF; the
+filter has 0.9 pF of its own and 560 kΩ (τ 1.3 µs by .ac); the bypass switch is W = 2 µm with a
+half-size dummy driven in antiphase (0.02 mV of injection in a bias-only run). A 350 ns whole-circuit
+run at tt, lowest code, then drifted −0.11 % per 100 ns over 150–250 ns, with 0.275 mV (0.34 % of
+the tail current) across the filter resistor at the end.
+
+The 1.04 V lowest-code amplitude of the first circuit came from that excess current. At the true
+2.35 mA the lowest-code amplitude at tt is 0.73 V on the first tank and 0.55 V on the re-centred
+one, and the start, which begins only after TAIL reaches VTREF, came at 110–150 ns. The start margin
+and the amplitude at ss_hot must be re-sized on the true tail current (pending rows t90 and amp).
+
+## Loop CM nearly unstable
+
+The CM loop's gain is about 110 (OTA 67 × replica 0.21 × core CM 7.9), not the planned 3, and the
+tank CM pole near 2.5 MHz lies under its 12 MHz crossover. With the bare 0.5 pF on the OTA output it
+had 14° of phase margin and rang at about 11 MHz (ζ ≈ 0.16) while oscillating, so the amplitude kept
+swinging after the filter fix. Fix: 130 kΩ in series with the 0.5 pF, a zero near 2.5 MHz that
+cancels that pole: 75.8° at the start state and 72.3° oscillating (loops bench at tt). A 2 pF and
+32 kΩ network damped it more but held CT at 0.66 V for 100 ns at the start.
+
+## First loop-margin method failed on a healthy circuit
+
+Fitting VBP and VBN with a second-order step fit broke down: VBP's CM response carries the
+compensation zero's 155 % kick, and VBN's 0.3 % overshoot on a slow tail was refused as shorter than
+one ringing period. The loops bench now takes each response against an identical run without the
+steps, averaged over whole carrier cycles so that slow drift cancels, and takes the damping from the
+first overshoot of TAIL, CT and VBN.
 
 ## Start-up at the lowest code grows from a residue
 
