@@ -1,6 +1,6 @@
 * GAMLO fine-code controller cosim
 
-* Set the compiled object path: make -C rtl writes gamlo_cosim_vvp here
+* Set the compiled object paths: make -C rtl writes gamlo_cosim_so here
 * (resolved from this file's folder; a later .param overrides it)
 .include ../build/rtl/gamlo_ctrl_cosim.param
 
@@ -38,11 +38,14 @@ AGAMLO_ADC [RST_N FRAC9 FRAC8 FRAC7 FRAC6 FRAC5 FRAC4 FRAC3 FRAC2 FRAC1 FRAC0
 + gamlo_d8 gamlo_d7 gamlo_d6 gamlo_d5 gamlo_d4 gamlo_d3 gamlo_d2 gamlo_d1 gamlo_d0] gamlo_adc
 .model gamlo_adc adc_bridge (in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-* Run the controller in Icarus; 200 ps stands for clock-to-output
+* Run the controller as a Verilator library; 200.5 ps stands for clock-to-output
+* (off the 2 ps step grid: an event landing exactly on a time point stops ngspice
+* with a too-small step). An Icarus object would run once a process and leave
+* the .ac and .noise after a transient without the controller.
 AGAMLO_CTL [gamlo_d17 gamlo_d16 gamlo_d15 gamlo_d14 gamlo_d13 gamlo_d12 gamlo_d11 gamlo_d10 gamlo_d9
 + gamlo_d8 gamlo_d7 gamlo_d6 gamlo_d5 gamlo_d4 gamlo_d3 gamlo_d2 gamlo_d1 gamlo_d0]
 + [gamlo_q5 gamlo_q4 gamlo_q3 gamlo_q2 gamlo_q1 gamlo_q0] gamlo_cosim
-.model gamlo_cosim d_cosim (simulation="ivlng" sim_args=[{gamlo_cosim_vvp}] delay=200p)
+.model gamlo_cosim d_cosim (simulation={gamlo_cosim_so} delay=200.5p)
 
 * Convert to 0/1 V with 100 ps edges
 AGAMLO_DAC [gamlo_q5 gamlo_q4 gamlo_q3 gamlo_q2 gamlo_q1 gamlo_q0]

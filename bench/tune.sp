@@ -53,7 +53,7 @@ Xdut VDD 0 EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF5
 + OUTP OUTN gamlo_dco
 
 * seed: a differential charge of C_tank x 1 mV within 100 ps of EN
-Iseed xdut.tn xdut.tp pulse(0 {seedscale*ctank*1m/100p} 2n 10p 10p 90p 1)
+Iseed xdut.tn xdut.tp pulse(0 {seedscale*ctank*1m/90p} 2n 10p 10p 80p 1)
 
 .save v(xdut.tp) v(xdut.tn) v(xdut.tail)
 .control

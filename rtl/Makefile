@@ -4,20 +4,41 @@
 BUILD   := ../build/rtl
 SRC     := gamlo_mash111.sv gamlo_ctrl.sv gamlo_ctrl_cosim.sv
 COSIM   := $(BUILD)/gamlo_ctrl_cosim.vvp
+SHARED  := $(BUILD)/gamlo_ctrl_cosim.so
 PATHINC := $(BUILD)/gamlo_ctrl_cosim.param
 
 .PHONY: all lint synth clean $(PATHINC)
 
-all: $(COSIM) $(PATHINC)
+all: $(COSIM) $(SHARED) $(PATHINC)
 
 # Compile the d_cosim object for ivlng
 $(COSIM): $(SRC) | $(BUILD)
 	iverilog -g2012 -s gamlo_ctrl_cosim -o $@ $(SRC)
 
-# Rewrite the object's absolute path for the ngspice fragment each time
-# (d_cosim opens sim_args from the run folder, which varies)
-$(PATHINC): | $(BUILD)
-	echo '.param gamlo_cosim_vvp="$(abspath $(COSIM))"' > $@
+# Compile the d_cosim library with Verilator through ngspice's vlnggen
+# (an Icarus object runs once a process, so the .ac and .noise after a
+# transient would find it dead; vlnggen names the library after the first
+# .v source, hence the copy of the wrapper)
+$(SHARED): $(SRC) | $(BUILD)
+	rm -rf $(BUILD)/gamlo_ctrl_cosim_obj_dir $@
+	cp gamlo_ctrl_cosim.sv $(BUILD)/gamlo_ctrl_cosim.v
+	cd $(BUILD) && ngspice -- vlnggen +systemverilogext+v --top-module gamlo_ctrl_cosim \
+	  gamlo_ctrl_cosim.v $(abspath gamlo_mash111.sv gamlo_ctrl.sv) > vlnggen.log 2>&1
+	test -f $@ || { cat $(BUILD)/vlnggen.log; exit 1; }
+
+# Rewrite the objects' absolute paths for the ngspice fragment each time
+# (d_cosim opens them from the run folder, which varies)
+# Copy the library to a lower-case path where needed: ngspice lower-cases the
+# d_cosim library name, so a capital in the clone's path would not load
+$(PATHINC): $(SHARED) | $(BUILD)
+	@so="$(abspath $(SHARED))"; \
+	if echo "$$so" | grep -q '[A-Z]'; then \
+	  dir=/tmp/gamlo_cosim_$$(echo "$$so" | md5sum | cut -c1-12); \
+	  mkdir -p $$dir && cp "$$so" $$dir/gamlo_ctrl_cosim.so && so=$$dir/gamlo_ctrl_cosim.so; \
+	fi; \
+	echo ".param gamlo_cosim_vvp=\"$(abspath $(COSIM))\"" > $@; \
+	echo ".param gamlo_cosim_so=\"$$so\"" >> $@; \
+	echo "wrote $@ ($$so)"
 
 $(BUILD):
 	mkdir -p $@
@@ -31,4 +52,4 @@ synth:
 	yosys -q -p "read_slang $(SRC); synth -top gamlo_ctrl; tee -o /dev/stdout stat"
 
 clean:
-	rm -f $(COSIM) $(PATHINC)
+	rm -rf $(COSIM) $(SHARED) $(PATHINC) $(BUILD)/gamlo_ctrl_cosim.v $(BUILD)/gamlo_ctrl_cosim_obj_dir

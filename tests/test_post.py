@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from make_cases import NS, dco_record, make_all, t90_of, tune_record, write_wrdata
+from make_cases import (DCO, DCO_NAMES, NODE_NOISE, NS, dco_record, make_all, t90_of,
+                        tune_record, write_node_noise, write_tank, write_wrdata)
 from meas.noise import phase_noise_estimate
 
 LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
@@ -65,30 +66,109 @@ def test_tune_errors(cases, tmp_path):
     assert rc != 0 and "truncated" in err and not fig
 
 
-def test_dco_without_noise(cases):
-    rc, fig, err = run("dco_post", cases)
-    assert rc == 0 and "dco_noise.dat" in err
+def dco_folder(tmp_path, record=None, tank=None, noise=None):
+    """A bench folder with the synthetic dco files, some replaced."""
+    write_wrdata(tmp_path / "dco.dat", DCO_NAMES, record or dco_record())
+    write_tank(tmp_path, **(tank or {}))
+    write_node_noise(tmp_path, **(noise or {}))
+    return tmp_path
+
+
+def run_dco(folder, *args, temp="27"):
+    env_temp = {} if temp is None else {"SIGNOFF_TEMP": temp}
+    old = {k: os.environ.get(k) for k in env_temp}
+    os.environ.update(env_temp)
+    try:
+        return run("dco_post", folder, *args)
+    finally:
+        for k, v in old.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+
+
+def test_dco_figures(cases):
+    rc, fig, err = run_dco(cases)
+    assert rc == 0, err
+    assert ".noise-based estimate" in err
     assert fig["idd_ma"] == pytest.approx(4.0, abs=0.01)
     assert fig["out_amp_v"] == pytest.approx(0.5, abs=1e-3)
-    assert fig["f_ghz"] == pytest.approx(2.44, abs=1e-6)
-    assert fig["t90_ns"] == pytest.approx(t90_of(0.8), abs=0.3)
-    assert not any(k.startswith("pn") for k in fig)
+    assert fig["f_ghz"] == pytest.approx(2.45, abs=2e-6)
+    assert fig["nom_err_mhz"] == pytest.approx(10.0, abs=2e-3)
+    assert fig["cf_mean"] == pytest.approx(31.5, abs=0.01)
+    assert fig["t90_ns"] == pytest.approx(12 + t90_of(0.8), abs=0.3)
+    assert fig["tank_rp_ohm"] == pytest.approx(300, rel=2e-3)
+    assert fig["tank_c_pf"] == pytest.approx(2.1, rel=2e-3)
+    for node in ("vbn", "vbp", "tg"):
+        assert fig[f"kpush_{node}_mhz_v"] == pytest.approx(DCO["k"][node] / 1e6, rel=0.02)
+        assert fig[f"step_{node}_mv"] == pytest.approx(DCO["dv"][node] * 1e3, rel=0.02)
+    pushing = {n: (NODE_NOISE[n], DCO["k"][n]) for n in NODE_NOISE}
+    want, parts = phase_noise_estimate(300, 2.1e-12, 0.8, 2.45e9, temp=300.15, pushing=pushing)
+    assert fig["pn_1mhz_dbc"] == pytest.approx(want, abs=0.05)
+    assert fig["pn_tank_dbc"] == pytest.approx(parts["tank"], abs=0.05)
 
 
-def test_dco_with_noise(cases, tmp_path):
-    folder = copy(cases, tmp_path, "dco.dat")
-    (folder / "dco_noise.dat").write_text("rp = 4.0e+02\nc = 1.6e-12\nvn_tail = 1e-8\nkpush_tail = 1e8\n")
-    rc, fig, err = run("dco_post", folder)
-    want, _ = phase_noise_estimate(400, 1.6e-12, 0.8, 2.44e9, pushing={"tail": (1e-8, 1e8)})
-    assert rc == 0 and fig["pn_1mhz_dbc"] == pytest.approx(want, abs=0.01)
-    (folder / "dco_noise.dat").write_text("rp = 4.0e+02\nvn_tail = 1e-8\n")
-    rc, fig, err = run("dco_post", folder)
-    assert rc != 0 and "incomplete" in err
+def test_dco_pushing_under_drift(tmp_path):
+    # 1 MHz per 100 ns of drift: five times the largest step
+    folder = dco_folder(tmp_path, record=dco_record(drift=1e13))
+    rc, fig, err = run_dco(folder)
+    assert rc == 0, err
+    for node in ("vbn", "vbp", "tg"):
+        assert fig[f"kpush_{node}_mhz_v"] == pytest.approx(DCO["k"][node] / 1e6, rel=0.03)
+
+
+def test_dco_scatter_is_pessimistic(cases, tmp_path):
+    # A frequency wobble no drift term follows widens the pushing's error
+    rc, clean, err = run_dco(cases)
+    rc, rough, err = run_dco(dco_folder(tmp_path, record=dco_record(wobble=1e6)))
+    assert rc == 0, err
+    assert rough["push_resid_khz"] > 50 and rough["pn_1mhz_dbc"] > clean["pn_1mhz_dbc"] + 3
+
+
+def test_dco_temperature(tmp_path):
+    folder = dco_folder(tmp_path, tank=dict(temp=358.15))
+    rc, hot, err = run_dco(folder, temp="85")
+    assert rc == 0, err
+    want, _ = phase_noise_estimate(300, 2.1e-12, 0.8, 2.45e9, temp=358.15)
+    assert hot["pn_tank_dbc"] == pytest.approx(want, abs=0.05)
+    rc, fig, err = run_dco(folder, temp=None)
+    assert rc != 0 and "temperature" in err and not fig
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(record=dco_record(stuck=31)), "modulator not running"),
+    (dict(record=tuple(c[:-2000] for c in dco_record())), "truncated"),
+    (dict(record=dco_record(a_final=2e-3)), "dead"),
+    (dict(record=dco_record(dv={"vbn": 0.0, "vbp": 5e-3, "tg": 3e-3})), "moved vbn"),
+    (dict(record=dco_record(wobble=5e6)), "not settled"),
+    (dict(tank=dict(noise_scale=0.7)), "without noise"),
+    (dict(tank=dict(f_r=4.5e9)), "resonances"),
+    (dict(noise=dict(freq=1.61e9)), "not 1e+06 Hz"),
+    (dict(noise=dict(noise={"vbn": 76e-9, "vbp": 40e-9})), "incomplete"),
+])
+def test_dco_errors(tmp_path, change, message):
+    rc, fig, err = run_dco(dco_folder(tmp_path, **change))
+    assert rc != 0 and message in err and not fig, err
+
+
+def test_dco_missing_files(cases, tmp_path):
+    for name in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat"):
+        folder = tmp_path / name.replace(".", "_")
+        folder.mkdir()
+        for other in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat"):
+            if other != name:
+                shutil.copy(cases / other, folder / other)
+        rc, fig, err = run_dco(folder)
+        assert rc != 0 and "missing" in err and not fig, err
+    folder = copy(cases, tmp_path, "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat")
+    (folder / "dco.dat").write_text((cases / "dco.dat").read_text().replace("e-", "x-", 1))
+    rc, fig, err = run_dco(folder)
+    assert rc != 0 and "non-numeric" in err and not fig
 
 
 def test_dco_reversed_sensor(tmp_path):
     cols = list(dco_record())
-    cols[5] = -cols[5]
-    write_wrdata(tmp_path / "dco.dat", ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "i(vdd-sense)"], cols)
-    rc, fig, err = run("dco_post", tmp_path)
+    cols[4] = -cols[4]
+    rc, fig, err = run_dco(dco_folder(tmp_path, record=cols))
     assert rc != 0 and "reversed" in err and not fig

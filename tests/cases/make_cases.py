@@ -58,15 +58,81 @@ def tune_record(f1, f2, a_final=0.9, tau=8 * NS, t_stop=350 * NS, seed=1):
     return t, vp, vn
 
 
-def dco_record(f=2.44e9, a_final=0.8, out_amp=0.5, idd=4e-3, t_stop=300 * NS, seed=3):
-    """Oscillator bench record: time, tp, tn, outp, outn, supply current."""
+K_BOLTZMANN = 1.380649e-23
+CLK_NS, PERIOD_NS, CF_DELAY_NS = 8.0, 31.25, 0.4
+PATTERN = (31, 33, 30, 32)
+PULSES_NS = {"vbn": (289.75, 383.5), "vbp": (383.5, 477.25), "tg": (477.25, np.inf)}
+DCO = dict(f0=2.45e9, fine=60e3, a_final=0.8, out_amp=0.5, idd=4e-3, t_seed=14 * NS,
+           v0={"vbn": 0.55, "vbp": 1.05, "tg": 0.75}, dv={"vbn": 10e-3, "vbp": 5e-3, "tg": 3e-3},
+           k={"vbn": -50e6, "vbp": 80e6, "tg": -200e6}, drift=0.0, wobble=0.0)
+TANK = dict(rp=300.0, c=2.1e-12, f_r=2.45e9, temp=300.15)
+NODE_NOISE = {"vbn": 76e-9, "vbp": 40e-9, "tg": 22e-9}
+
+
+def fine_code(t, stuck=None):
+    """Fine code as gamlo_ctrl drives it at 31 + 512/1024: 32 out of reset,
+    then 31, 33, 30, 32 from the third REFCLK edge, each a period."""
+    if stuck is not None:
+        return np.full_like(t, float(stuck))
+    k = np.floor((t / NS - CLK_NS - CF_DELAY_NS) / PERIOD_NS).astype(int)
+    pat = np.array(PATTERN, dtype=float)
+    return np.where(k < 2, 32.0, pat[np.mod(k - 2, 4)])
+
+
+def dco_record(t_stop=571 * NS, seed=3, stuck=None, **kw):
+    """Oscillator bench record: time, tp, tn, vout, idd, vbn, vbp, tg, code.
+
+    The frequency is f0 + fine (code - 31.5) + drift t + sum k_X dV_X(t),
+    plus a wobble of 90 ns period that no drift term follows,
+    each node pulsed by dv_X over its PULSES_NS span with a 3 ns settling.
+    """
+    p = {**DCO, **kw}
     t = sample_times(t_stop, seed=seed)
-    env = startup(t, a_final)
-    ph = phase(t, f)
+    code = fine_code(t, stuck)
+    nodes = {}
+    f = (p["f0"] + p["fine"] * (code - 31.5) + p["drift"] * t
+         + p["wobble"] * np.sin(2 * np.pi * t / (90 * NS)))
+    for name, (t_on, t_off) in PULSES_NS.items():
+        rise = (1 - np.exp(-np.clip(t - t_on * NS, 0, None) / (3 * NS))
+                - (1 - np.exp(-np.clip(t - t_off * NS, 0, None) / (3 * NS))))
+        nodes[name] = p["v0"][name] + p["dv"][name] * rise
+        f = f + p["k"][name] * p["dv"][name] * rise
+    ph = 2 * np.pi * np.r_[0.0, np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))]
+    env = startup(t, p["a_final"], t_en=p["t_seed"])
     vp, vn = differential(env, ph)
-    op, on = differential(env * out_amp / a_final, ph + 0.3)
-    i = idd * (env / a_final) * (1 + 0.2 * np.sin(2 * ph))
-    return t, vp, vn, op, on, i
+    vout = env * p["out_amp"] / p["a_final"] * np.sin(ph + 0.3)
+    i = p["idd"] * (env / p["a_final"]) * (1 + 0.2 * np.sin(2 * ph))
+    return t, vp, vn, vout, i, nodes["vbn"], nodes["vbp"], nodes["tg"], code
+
+
+DCO_NAMES = ["time", "v(xdut.tp)", "v(xdut.tn)", "vout", "i(vsense)", "v(xdut.vbn)",
+             "v(xdut.vbp)", "v(xdut.xbias.tg)", "code"]
+
+
+def tank_sweep(rp=TANK["rp"], c=TANK["c"], f_r=TANK["f_r"], temp=TANK["temp"], noise_scale=1.0):
+    """Parallel RLC tank as the bench writes it: frequency, probe voltage -Z
+    (real, imaginary), and the Nyquist noise density times noise_scale."""
+    f = np.linspace(1.6e9, 4.0e9, 241)
+    w = 2 * np.pi * f
+    ell = 1 / ((2 * np.pi * f_r) ** 2 * c)
+    z = 1 / (1 / rp + 1j * w * c + 1 / (1j * w * ell))
+    vn = noise_scale * np.sqrt(4 * K_BOLTZMANN * temp * z.real)
+    return f, -z, vn
+
+
+def write_tank(folder, **kw):
+    f, v, vn = tank_sweep(**kw)
+    name = "v(xdut.tp,xdut.tn)"
+    write_wrdata(f"{folder}/dco_tank_ac.dat", ["frequency", name, name], [f, v.real, v.imag])
+    write_wrdata(f"{folder}/dco_tank_noise.dat", ["frequency", "onoise_spectrum"], [f, vn])
+
+
+def write_node_noise(folder, noise=None, freq=1e6):
+    lines = ["* bias node noise, V/rtHz, at f_hz"]
+    for name, vn in (noise or NODE_NOISE).items():
+        lines += [f"vn_{name} = {vn:.6E}", f"f_{name} = {freq:.6E}"]
+    with open(f"{folder}/dco_noise.dat", "w") as fh:
+        fh.write("\n".join(lines) + "\n")
 
 
 def make_all(folder):
@@ -75,9 +141,9 @@ def make_all(folder):
                  tune_record(2.30e9, 2.30e9 + 16 * 30e3, a_final=0.9, tau=8 * NS, seed=1))
     write_wrdata(f"{folder}/tune_hi.dat", ["time", "v(tp)", "v(tn)"],
                  tune_record(2.60e9, 2.60e9 - 16 * 140e3, a_final=0.75, tau=10 * NS, seed=2))
-    write_wrdata(f"{folder}/dco.dat",
-                 ["time", "v(tp)", "v(tn)", "v(outp)", "v(outn)", "i(vdd-sense)"],
-                 dco_record())
+    write_wrdata(f"{folder}/dco.dat", DCO_NAMES, dco_record())
+    write_tank(folder)
+    write_node_noise(folder)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,138 @@
+GAMLO dco bench: NOM with the modulator running, then pushing pulses, tank .ac and bias .noise
+.include $ROOT/netlist/gamlo_coil.spice
+.include $ROOT/netlist/gamlo_dco.spice
+.include $ROOT/bench/cosim_ctrl.inc
+
+* fine word: integer 31, fraction 512/1024, so CF averages 31.5
+.param gamlo_fint = 31
+.param gamlo_frac = 512
+
+* seed 12 ns after EN, sized for 0.8 mV on the 2.13 pF tank at 2.44 GHz
+.param tseed = 14n
+.param qseed = {0.8m*2.13p}
+
+* pushing pulses from REFCLK edges 9, 12 and 15 (plus 0.5 ns), three periods each, the
+* first to settle; VBP is held by its diode and the CM loop, so it takes 30 times the current
+.param tpush = 289.75n
+.param ivbn = 2u
+.param ivbp = 60u
+.param qtg = 20f
+
+* supply through 1 ohm; Vsense carries the supply current
+Vsup vsup 0 {vdd}
+Rsup vsup vdd_s 1
+Vsense vdd_s VDD 0
+Vgnd VSS 0 0
+
+* enable, 50 % point at 2 ns, through 1 kohm (dc values serve the small-signal runs)
+Ven en_src 0 dc 0 pulse(0 {vdd} 1.95n 100p 100p 1 2)
+Ren en_src EN 1k
+
+* IBIAS 20 uA with 1 Mohm beside it, switched on with EN
+Ibias VDD IBIAS dc 0 pulse(0 20u 1.95n 100p 100p 1 2)
+Rbias VDD IBIAS 1meg
+
+* NOM coarse and medium words, CC = 8 and CM = 16, through 1 kohm
+Vone one_src 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
+Rcc0 VSS CC0 1k
+Rcc1 VSS CC1 1k
+Rcc2 VSS CC2 1k
+Rcc3 one_src CC3 1k
+Rcm0 VSS CM0 1k
+Rcm1 VSS CM1 1k
+Rcm2 VSS CM2 1k
+Rcm3 VSS CM3 1k
+Rcm4 one_src CM4 1k
+
+* reference clock, 32 MHz, first rising 50 % point at 8 ns, through 1 kohm into a clock buffer
+* (edges on the 2 ps grid: a breakpoint between grid points stops the run with a too-small step)
+Vclk clk_src 0 pulse(0 {vdd} 7.95n 100p 100p 15.55n 31.25n)
+Rclk clk_src clk_pad 1k
+Xclkbuf clk_pad VSS VSS VDD VDD REFCLK sky130_fd_sc_hd__buf_2
+
+* reset asserted at 0.5 ns (an edge the controller sees) and released at 4 ns,
+* between EN and the first clock edge
+Vrst rst_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 3.95n 0 4.05n {vdd})
+Rrst rst_src RST_N 1k
+
+* output load: 20 fF of MIM and the divider's input gate on each side
+XCLp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1
+XCLn OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1
+XGLp VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGLn VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+Xdut VDD VSS EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF5
++ OUTP OUTN gamlo_dco
+
+* seed: a differential charge within 100 ps (10 ps edges, 80 ps flat: 90 ps worth)
+Iseed xdut.tn xdut.tp pulse(0 {qseed/90p} {tseed} 10p 10p 80p 1)
+
+* pushing: current pulses into VBN and VBP, then a charge into the tail gate
+* (the tail filter, tau near 1 us, holds it to the end of the record)
+Ipvbn VSS xdut.vbn pwl(0 0 {tpush} 0 {tpush+1n} {ivbn} {tpush+93.75n} {ivbn} {tpush+94.75n} 0)
+Ipvbp VSS xdut.vbp pwl(0 0 {tpush+93.75n} 0 {tpush+94.75n} {ivbp} {tpush+187.5n} {ivbp}
++ {tpush+188.5n} 0)
+Iptg VSS xdut.xbias.tg pulse(0 {qtg/1n} {tpush+187.5n} 100p 100p 0.9n 1)
+
+* tank probe for .ac and .noise only: CT held at VDD/2 with EN low
+Iac xdut.tp xdut.tn dc 0 ac 1
+Vct ct_ref 0 {vdd/2}
+Rct ct_ref xdut.ct 1e12
+
+.save v(xdut.tp) v(xdut.tn) v(OUTP) v(OUTN) i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg)
++ v(CF0) v(CF1) v(CF2) v(CF3) v(CF4) v(CF5) v(VDD) v(ct_ref)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* keep the default truncation tolerance: XSPICE devices would lower it to 1
+set xtrtol=7
+
+* transient: start-up, settled window, pushing steps
+tran 2p 571n 0 2p
+let vout = v(OUTP) - v(OUTN)
+let code = (v(CF0) + 2*v(CF1) + 4*v(CF2) + 8*v(CF3) + 16*v(CF4) + 32*v(CF5)) / v(VDD)
+wrdata dco.dat v(xdut.tp) v(xdut.tn) vout i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg) code
+
+* the phase noise that dco_post builds from here is a .noise-based estimate:
+* ngspice's devices are silent in the transient and it has no periodic noise
+* loaded tank: EN low, pairs off, CT held at VDD/2 (CF reads 0 here, the
+* controller unclocked: 0.15 % of the tank capacitance); VDD read back from the
+* probe's reference sets the code bits' dc value
+save all
+op
+let vdd_dc = 2 * v(ct_ref)
+set vdd_dc = "$&vdd_dc"
+alter Vone dc = $vdd_dc
+alter Rct resistance = 1k
+ac lin 241 1.6g 4.0g
+wrdata dco_tank_ac.dat v(xdut.tp, xdut.tn)
+noise v(xdut.tp, xdut.tn) Iac lin 241 1.6g 4.0g
+setplot previous
+wrdata dco_tank_noise.dat onoise_spectrum
+
+* bias nodes at 1 MHz: EN high, probe open
+alter Rct resistance = 1e12
+alter Ven dc = $vdd_dc
+alter Ibias dc = 20u
+echo "* bias node noise, V/rtHz, at f_hz" > dco_noise.dat
+noise v(xdut.vbn) Iac lin 3 0.9meg 1.1meg
+setplot previous
+let vn = onoise_spectrum[1]
+let fn = frequency[1]
+echo "vn_vbn = $&vn" >> dco_noise.dat
+echo "f_vbn = $&fn" >> dco_noise.dat
+noise v(xdut.vbp) Iac lin 3 0.9meg 1.1meg
+setplot previous
+let vn = onoise_spectrum[1]
+let fn = frequency[1]
+echo "vn_vbp = $&vn" >> dco_noise.dat
+echo "f_vbp = $&fn" >> dco_noise.dat
+noise v(xdut.xbias.tg) Iac lin 3 0.9meg 1.1meg
+setplot previous
+let vn = onoise_spectrum[1]
+let fn = frequency[1]
+echo "vn_tg = $&vn" >> dco_noise.dat
+echo "f_tg = $&fn" >> dco_noise.dat
+.endc
+.end
