@@ -65,3 +65,32 @@ tail is still in triode (TAIL near 0.05 V) with the pair gates preset to CT; gro
 40 ns with τ ≈ 3.8 ns, and the envelope reaches 0.9 V only near 105 ns. The start state has no net
 gain when the seed arrives. This is left for the start-state redesign and stands in
 signoff/pending under t90.
+## dco bench: simulator traps met
+
+- The run stopped with a too-small time step at 23.575 ns: the REFCLK edge fell between points of
+  the 2 ps grid. Every source edge is now placed on that grid.
+- It stopped again at 477.027 ns where the controller's output event landed exactly on a time
+  point. The controller's delay is 200.5 ps, off the grid.
+- Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which doubled the
+  run time. The deck sets `xtrtol=7`.
+- An Icarus co-simulation runs only once in an ngspice process, so the .ac and .noise after the
+  transient failed with mismatched co-simulator counts. The controller is now a Verilator library
+  built by ngspice's vlnggen. ngspice lower-cases the library's path, so rtl/Makefile copies the
+  library to a lower-case path when the clone's path has capitals.
+- The Verilator model saw no reset with RST_N low from time zero (no falling edge), and CF started
+  at 0. RST_N now starts high, is asserted at 0.5 ns and released at 4 ns.
+- With a `.save` list `.noise` saved nothing, and a one-point noise sweep makes no integrated plot,
+  so `setplot previous` returned the previous node's spectrum. The deck saves all before the
+  small-signal runs and sweeps three points, and the post script checks each run's frequency.
+- Single pushing steps on a drifting frequency gave nonsense (VBP at −1.8 GHz/V). The bench now
+  pulses each node on and off for three clock periods, fits a linear drift, the fine code and one
+  height a pulse, and carries the fit's standard error into the estimate (|K| + 2σ).
+
+## Phase-noise estimate misses at tt (attempt 1)
+
+The dco bench at tt (signoff sim, schematic) gives a .noise-based estimate of −95.7 dBc/Hz at 1 MHz
+against the −108 dBc/Hz limit. The tank term alone is −127.3 dBc/Hz. VBP dominates (−96.4 dBc/Hz):
+its pushing is −481 ± 58 MHz/V and its noise 36 nV/√Hz at 1 MHz; VBN and the tail gate, whose
+pushing the record does not resolve, add −107.2 dBc/Hz each under the |K| + 2σ rule. VBP's noise
+must be filtered, or its coupling to the frequency reduced, before this row can be met. The row
+stands in signoff/pending.
