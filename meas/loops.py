@@ -86,6 +86,18 @@ def pm_from_zeta(zeta):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * z2 * z2) - 2 * z2)))
 
 
+def _after_step(t, y, t_step):
+    # Keep the record from the step on
+    t, y = checked_record(t, y)
+    if t_step is None:
+        t_step = t[0]
+    sel = t >= t_step
+    t, y = t[sel], y[sel]
+    if t.size < 20:
+        raise MeasureError("step record too short")
+    return t, y
+
+
 def pm_from_step(t, y, t_step=None, settle_tol=0.02, tail=0.1):
     """Phase margin from a closed-loop step response: (pm_deg, zeta).
 
@@ -99,13 +111,7 @@ def pm_from_step(t, y, t_step=None, settle_tol=0.02, tail=0.1):
     last `tail` of the record strays more than settle_tol of the step from
     its mean (unsettled), or the record is too short for a ringing period.
     """
-    t, y = checked_record(t, y)
-    if t_step is None:
-        t_step = t[0]
-    sel = t >= t_step
-    t, y = t[sel], y[sel]
-    if t.size < 20:
-        raise MeasureError("step record too short")
+    t, y = _after_step(t, y, t_step)
     # Normalise the step
     n_tail = max(3, int(tail * t.size))
     y_inf = float(np.mean(y[-n_tail:]))
@@ -122,6 +128,8 @@ def pm_from_step(t, y, t_step=None, settle_tol=0.02, tail=0.1):
         lo = math.log(OVERSHOOT_FLOOR)
         zeta = -lo / math.sqrt(math.pi ** 2 + lo * lo)
         return pm_from_zeta(zeta), zeta
+    if overshoot >= 1:
+        raise MeasureError(f"overshoot {100 * overshoot:.0f} % of the step: not a 2nd-order loop")
     # Guess from overshoot and peak time
     lo = math.log(overshoot)
     zeta0 = -lo / math.sqrt(math.pi ** 2 + lo * lo)
@@ -182,13 +190,7 @@ def pm_from_extrema(t, y, t_step=None, kind="step", settle_tol=0.02, tail=0.1):
     more than settle_tol of the response's size from its mean (unsettled), or
     the record shows no response.
     """
-    t, y = checked_record(t, y)
-    if t_step is None:
-        t_step = t[0]
-    sel = t >= t_step
-    t, y = t[sel], y[sel]
-    if t.size < 20:
-        raise MeasureError("step record too short")
+    t, y = _after_step(t, y, t_step)
     if kind not in ("step", "disturbance"):
         raise ValueError(f"kind must be step or disturbance, not {kind!r}")
     n_tail = max(3, int(tail * t.size))
