@@ -90,7 +90,7 @@ def test_step_unsettled_or_short():
 
 
 def test_step_overshoot_beyond_full_step_fails():
-    # Jump from 0 to a peak 2.3 times the step, then settle at 1
+    # Jump from 0 to a peak 2.05 times the step, then settle at 1
     t = np.linspace(0, 2e-6, 4001)
     y = 1 + 1.5 * np.exp(-t / 0.1e-6) * np.sin(2 * math.pi * 5e6 * t + 0.3)
     y[0] = 0.0
