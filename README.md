@@ -42,7 +42,32 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-RESULTS_TABLE
+The table below is from `signoff run signoff/gamlo.toml` on commit d1c509b (SIGNOFF OPEN), every
+figure from the schematic (kit devices with junction areas and estimated wire loads; nothing is
+drawn yet). A blank figure means that at least one corner gave no value; `signoff/pending` gives the
+reason and the figures of the other corners. The phase-noise figures are .noise-based estimates.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.301 GHz (ff_cold); ss_hot dead | every corner | schematic | pending |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.665 GHz (ss_cold); ss_hot dead | every corner | schematic | pending |
+| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.1639 / 2.8058 GHz | tt, 5 samples | schematic | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 161 ns (ss_cold); ss_hot dead | every corner | schematic | pending |
+| t90, mismatch | ≤ 150 ns | 122.6 ns | tt, 5 samples | schematic | met |
+| Final amplitude at ss_hot | ≥ 0.7 V | dead at the lowest code | ss_hot | schematic | pending |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 3.905 mA | tt | schematic | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.211 mA | tt, 5 samples | schematic | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 0.982 V | tt | schematic | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | no value at ss_hot, ss_cold | every corner | schematic | pending |
+| Fine step, 16 codes | 20–150 kHz | no value at ss_hot; 28.5 kHz (ss_cold) | every corner | schematic | pending |
+| Fine step, mismatch | 20–150 kHz | 61.1 kHz | tt, 5 samples | schematic | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.7 dBc/Hz | tt | schematic | pending |
+| Loop CM phase margin | ≥ 45° | 70.9° (ss_cold); ss_hot no value | every corner | schematic | pending |
+| Loop T phase margin | ≥ 45° | 37.4° (ff_cold) | every corner | schematic | pending |
+| NOM within half a coarse step of 2.44 GHz | ≤ 17.5 MHz | 6.07 MHz (2.4461 GHz) | tt | schematic | met |
+
+The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
+`signoff/pending`.
 
 ## Using it
 
@@ -66,4 +91,6 @@ Both commands make a Python virtual environment in build/venv (numpy, scipy, pyt
 the controller for d_cosim first. While designing, run one bench at one corner with
 `signoff sim signoff/gamlo.toml tune --corner tt --samples 0`.
 
-CI_TIME
+The `signoff run` named above took 24 min on 8 cores (151 CPU-min; two other simulations shared
+the machine). `make test` adds the virtual environment, the controller's build and pytest, about
+2 min on a fresh clone. A whole-circuit transient costs about 0.35 CPU-s per simulated ns.

@@ -7,8 +7,12 @@ limit that is still missed. Figures name the run that made them; all are from th
 ## Simulation cost
 
 A whole-circuit transient at tt costs 0.32 to 0.35 CPU-s per simulated ns with one ngspice thread
-(three 130 ns runs of the static-code circuit took 39 to 43 s each; a tune run, two 350 ns records,
-took 246 s of CPU).
+(three 130 ns runs of the static-code circuit took 39 to 43 s each; a tune run, two 450 ns records,
+takes about 6.5 min). A dco run (571 ns with the controller, then .ac and .noise) takes 6.6 CPU-min,
+a loops run 1.5 CPU-min. The whole `signoff run` of signoff/gamlo.toml on commit d1c509b (tune at
+4 corners and 10 mismatch samples, dco at 4 corners and 5 samples, loops at 4 corners) took 24 min
+on 8 cores and 151 CPU-min, with two other simulations sharing the machine. This is within the
+45 min budget for CI.
 
 ## Tuning range misplaced
 
