@@ -22,7 +22,7 @@ and compare the shift of t90 at the lowest code with tau_growth * ln 2. A start
 that grows from the seed moves by that much; one from round-off does not."""
 
 
-def growth_tau(t, v, t_en, final, low=0.01, high=0.3):
+def growth_tau(t, v, t_en, final, low=0.005, high=0.1):
     """Growth time constant (s) of the envelope between low and high of final.
 
     The envelope is fitted by a straight line in log over the first rise
@@ -71,7 +71,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out", default="build/seedcheck")
     ap.add_argument("--t-en-ns", type=float, default=2.0)
-    ap.add_argument("--t-settle-ns", type=float, default=250.0)
+    ap.add_argument("--t-settle-ns", type=float, default=350.0)
     ap.add_argument("--tolerance", type=float, default=0.5)
     ap.add_argument("--no-run", action="store_true", help="only measure an earlier run")
     a = ap.parse_args(argv)
@@ -81,8 +81,10 @@ def main(argv=None):
         print(f"seedcheck: tune at {a.corner}, seed 1 and 0.5", file=sys.stderr)
         cmd = ["signoff", "sim", "signoff/gamlo.toml", "tune", "--corner", a.corner,
                "--samples", "0", "--at", "seedscale=1,0.5", "--out", a.out]
+        # Note a missed row: signoff sim's status covers the rows, not only the runs
         if subprocess.run(cmd).returncode != 0:
-            raise MeasureError("signoff sim of tune failed")
+            print("seedcheck: signoff sim of tune exited non-zero (a row missed or a run failed); "
+                  "the records of both seeds are still required", file=sys.stderr)
 
     # Find the two records
     found = {}

@@ -64,11 +64,41 @@ first overshoot of TAIL, CT and VBN.
 
 ## Start-up at the lowest code grows from a residue
 
-In the same 130 ns run at the lowest code, the 1 mV seed at EN decays to 0.2 µV by 30 ns, while the
-tail is still in triode (TAIL near 0.05 V) with the pair gates preset to CT; growth starts near
-40 ns with τ ≈ 3.8 ns, and the envelope reaches 0.9 V only near 105 ns. The start state has no net
-gain when the seed arrives. This is left for the start-state redesign and stands in
-signoff/pending under t90.
+In a 130 ns run at the lowest code (tt), the 1 mV seed at EN decays to 0.2 µV by 30 ns while the
+tail is still in triode (TAIL near 0.05 V) with the pair gates preset to CT. The start state has no
+net gain when the seed arrives.
+
+`make seedcheck` (tune at tt with the full seed and with half of it, commit d1c509b's circuit, run
+in build/seedcheck) confirms it: the lowest-code envelope falls to 0.02 µV before it grows, and
+halving the seed moves t90 from 123.93 to 124.30 ns, 0.37 ns against the 3.93 ns that the growth
+(τ = 5.67 ns) predicts for a start from the seed. The check fails: at tt the start does not come
+from the seed. In the corner run the lowest code does not start at all at ss_hot, and t90 is
+161 ns at ss_cold. These stand in signoff/pending under t90, amp and the rows at ss_hot.
+
+## Start state, first cut (not adopted)
+
+A first cut of the revised start state was simulated outside the project's netlists (whole-circuit
+300 ns transients at the lowest code, seed 12 ns after EN). It presets the pair gates past their
+resistors during a 9.5 ns pulse, boosts the tail-gate mirror five times during that pulse, sets VBN
+from a quarter-scale pair diode on 625 Ω, moves the CM amplifier to divided inputs into a
+pfet-input 5T stage, lengthens the pairs to L = 0.2 µm and raises the tail to 3.2 mA. Every bias
+node then arrived within 12 ns at every corner and the envelope stayed above 0.77 mV. It was not
+adopted, for these failures:
+
+- At ss_hot the net negative conductance at the start is about 0.2 mS against about 1 mS needed,
+  so growth τ is 15 ns and the final amplitude about 0.50 V. The lowest-code amplitude is about
+  1.75·I·Rp with a loaded Rp near 135 Ω at tt, so even the whole 5.0 mA budget (tail near 3.4 mA)
+  does not give 0.85 V at ss_hot. The gm-to-loss ratio (pair width, coupling ratio, bank and gate
+  losses) must rise, not only the current.
+- Presetting VBN from below was limited by charge (about 2.4 pC from 400 µA). Parking VBN at VDD in
+  sleep, so that the generator diode discharges it, cured this.
+- VBP taken from a replica with its source on TAIL arrived after the tail, and the nfets emptied the
+  tank CM from 1.0 to 0.4 V in 2 ns. A separate source resistor for the replica raised CT at the
+  seed to 0.88 V at tt but only 0.59 V at ss_hot.
+- The CM loop recovers CT over 60–100 ns, which sets t90 (73 ns at tt).
+- The voltage across the filter resistor stayed near 0.4 mV at tt (0.51 % of the tail current)
+  whatever the resistor; its cause is not found.
+
 ## dco bench: simulator traps met
 
 - The run stopped with a too-small time step at 23.575 ns: the REFCLK edge fell between points of
