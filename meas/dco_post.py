@@ -67,11 +67,9 @@ def supply_current(t, i, t_start, t_stop):
     ngspice reports it (into its + node): positive flowing INTO the circuit.
     A negative mean means a reversed sensor and is an error.
     """
-    sel = (t >= t_start) & (t <= t_stop)
-    if np.count_nonzero(sel) < 2 or t[-1] < t_stop * (1 - 1e-6):
+    if np.count_nonzero((t >= t_start) & (t <= t_stop)) < 2 or t[-1] < t_stop * (1 - 1e-6):
         raise MeasureError("supply current record does not cover the window")
-    ts, js = t[sel], i[sel]
-    mean = float(np.sum((js[1:] + js[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0]))
+    mean = window_mean(t, i, t_start, t_stop)
     if mean <= 0:
         raise MeasureError(f"mean supply current {mean * 1e3:.4f} mA is not positive: "
                            "sensor reversed?")
@@ -111,7 +109,7 @@ def period_frequency(t, v, t0, t1):
     return (tc.size - 1) / (tc[-1] - tc[0])
 
 
-def pushing(t, v, code, nodes, a):
+def pushing(t, v, code, node_v, a):
     """Frequency pushing in Hz/V of each node from its pulse after the main window.
 
     One sample a REFCLK period (fine code settled to the next edge); the
@@ -119,7 +117,8 @@ def pushing(t, v, code, nodes, a):
     j is pushed from step edge j to step edge j + 1 (the last to the end).
     Frequency and every node voltage are fitted to a drift, the code and
     one height a pulse (step_fit); a node's pushing is its frequency height
-    over its own voltage height. Returns {node: (k_push, k_err, dv)}, k_err
+    over its own voltage height. node_v maps each node, in pulse order, to
+    its voltage record. Returns {node: (k_push, k_err, dv)}, k_err
     being the standard error of k_push from the fit, and the rms residual
     of the frequency fit (Hz).
     """
@@ -128,20 +127,20 @@ def pushing(t, v, code, nodes, a):
     starts = [edge(k) for k in a.step_edges]
     pulses = list(zip(starts, starts[1:] + [math.inf]))
     ks = [k for k in range(a.push_start_edge, a.end_edge) if k not in set(a.step_edges)]
-    tk, fk, ck, vk = [], [], [], {n: [] for n in nodes}
+    tk, fk, ck, vk = [], [], [], {n: [] for n in node_v}
     for k in ks:
         t0, t1 = edge(k), edge(k + 1)
         tk.append(t0)
         fk.append(period_frequency(t, v, t0, t1))
         ck.append(window_mean(t, code, t0, t1))
-        for n in nodes:
-            vk[n].append(window_mean(t, a.node_v[n], t0, t1))
+        for n, y in node_v.items():
+            vk[n].append(window_mean(t, y, t0, t1))
     d_f, e_f, resid = step_fit(tk, fk, ck, pulses, a.drift_order)
     if resid > a.max_resid_khz * 1e3:
         raise MeasureError(f"pushing fit leaves {resid / 1e3:.1f} kHz rms, over "
                            f"{a.max_resid_khz:g} kHz: frequency not settled")
     out = {}
-    for j, n in enumerate(nodes):
+    for j, n in enumerate(node_v):
         dv = step_fit(tk, vk[n], ck, pulses, a.drift_order)[0][j]
         if abs(dv) < a.min_step_mv * 1e-3:
             raise MeasureError(f"pushing pulse moved {n} by {dv * 1e3:.3f} mV, "
@@ -200,7 +199,7 @@ def main(argv=None):
     ncol = 5 + len(a.nodes) + 1
     t, tp, tn, vout, idd, *rest = columns(data_path("dco.dat"), ncol)
     code = rest[-1]
-    a.node_v = dict(zip(a.nodes, rest[:-1]))
+    node_v = dict(zip(a.nodes, rest[:-1]))
     per, t_clk, dly = a.period_ns * NS, a.t_clk_ns * NS, a.cf_delay_ns * NS
     t0 = t_clk + a.main_edges[0] * per + dly
     t1 = t_clk + a.main_edges[1] * per + dly
@@ -217,7 +216,7 @@ def main(argv=None):
         rise = t90(t, v, t_en, t1, seed=seed)
         out_amp, out_drift = final_amplitude(t, vout, t1, min_amp=a.out_min_v)
         cf_mean = check_code(t, code, t0, t1)
-        push, resid = pushing(t, v, code, a.nodes, a)
+        push, resid = pushing(t, v, code, node_v, a)
         figures = {
             "idd_ma": 1e3 * supply_current(t, idd, t0, t1), "out_amp_v": out_amp,
             "f_ghz": f / 1e9, "nom_err_mhz": abs(f - F_TARGET_HZ) / 1e6, "t90_ns": rise,
