@@ -15,20 +15,20 @@ if not __package__:
 
 from meas.post import emit  # noqa: E402
 from meas.readers import columns  # noqa: E402
-from meas.waveform import NS, MeasureError, envelope, t90  # noqa: E402
+from meas.waveform import NS, MeasureError, envelope, final_amplitude, t90  # noqa: E402
 
 ABOUT = """Run the tune bench at one corner with the full seed and with half of it,
 and compare the shift of t90 at the lowest code with tau_growth * ln 2. A start
 that grows from the seed moves by that much; one from round-off does not."""
 
 
-def growth_tau(t, v, t_en, final, low=0.005, high=0.1):
+def growth_tau(tp, pk, t_en, final, low=0.005, high=0.1):
     """Growth time constant (s) of the envelope between low and high of final.
 
-    The envelope is fitted by a straight line in log over the first rise
-    through the band. Raises MeasureError when the band holds under 4 cycles.
+    tp, pk: the per-cycle envelope (meas.waveform.envelope). The envelope is
+    fitted by a straight line in log over the first rise through the band.
+    Raises MeasureError when the band holds under 4 cycles.
     """
-    tp, pk = envelope(t, v)
     sel = tp >= t_en
     tp, pk = tp[sel], pk[sel]
     above = np.flatnonzero(pk >= high * final)
@@ -46,9 +46,8 @@ def growth_tau(t, v, t_en, final, low=0.005, high=0.1):
     return 1.0 / slope
 
 
-def env_min(t, v, t_en, final):
+def env_min(tp, pk, t_en, final):
     """Least envelope (V) after enable and before the growth passes 1 % of final."""
-    tp, pk = envelope(t, v)
     sel = tp >= t_en
     tp, pk = tp[sel], pk[sel]
     rise = np.flatnonzero(pk >= 0.01 * final)
@@ -62,8 +61,9 @@ def measure(path, t_en, t_end):
     t, vp, vn = columns(path, 3)[:3]
     v = vp - vn
     rise = t90(t, v, t_en, t_end)
-    final = float(np.mean(envelope(t, v)[1][-20:]))
-    return rise, growth_tau(t, v, t_en, final), env_min(t, v, t_en, final)
+    final, _ = final_amplitude(t, v, t_end)
+    tp, pk = envelope(t, v)
+    return rise, growth_tau(tp, pk, t_en, final), env_min(tp, pk, t_en, final)
 
 
 def main(argv=None):

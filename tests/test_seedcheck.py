@@ -5,7 +5,7 @@ import pytest
 
 from make_cases import NS, differential, phase, sample_times, startup
 from meas.seedcheck import env_min, growth_tau
-from meas.waveform import MeasureError
+from meas.waveform import MeasureError, envelope
 
 F0 = 2.2e9
 
@@ -27,22 +27,22 @@ def record(tau, seed=1e-3, dip=None, t_stop=200 * NS):
 def test_growth_tau_known(tau):
     print(f"growth tau {tau / NS:g} ns")
     t, v = record(tau)
-    assert growth_tau(t, v, 2 * NS, 0.8) == pytest.approx(tau, rel=0.1)
+    assert growth_tau(*envelope(t, v), 2 * NS, 0.8) == pytest.approx(tau, rel=0.1)
 
 
 def test_env_min_sees_the_dip():
     t, v = record(4 * NS, dip=2 * NS)
-    low = env_min(t, v, 2 * NS, 0.8)
+    low = env_min(*envelope(t, v), 2 * NS, 0.8)
     print(f"envelope minimum {low * 1e6:.3g} uV")
     assert low < 1e-5
     t, v = record(4 * NS)
-    assert env_min(t, v, 2 * NS, 0.8) == pytest.approx(1e-3, rel=0.2)
+    assert env_min(*envelope(t, v), 2 * NS, 0.8) == pytest.approx(1e-3, rel=0.2)
 
 
 def test_dead_record_fails():
     t = sample_times(100 * NS, seed=3)
     vp, vn = differential(1e-3 * np.exp(-t / (2 * NS)), phase(t, F0))
     with pytest.raises(MeasureError):
-        growth_tau(t, vp - vn, 2 * NS, 0.8)
+        growth_tau(*envelope(t, vp - vn), 2 * NS, 0.8)
     with pytest.raises(MeasureError):
-        env_min(t, vp - vn, 2 * NS, 0.8)
+        env_min(*envelope(t, vp - vn), 2 * NS, 0.8)
