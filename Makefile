@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done rtl
 
-# Icarus object of the fine-code controller for d_cosim
+# Verilator library of the fine-code controller for d_cosim
 rtl:
 	$(MAKE) -C rtl
 

@@ -3,17 +3,12 @@
 # Paths are relative to this folder
 BUILD   := ../build/rtl
 SRC     := gamlo_mash111.sv gamlo_ctrl.sv gamlo_ctrl_cosim.sv
-COSIM   := $(BUILD)/gamlo_ctrl_cosim.vvp
 SHARED  := $(BUILD)/gamlo_ctrl_cosim.so
 PATHINC := $(BUILD)/gamlo_ctrl_cosim.param
 
 .PHONY: all lint synth clean $(PATHINC)
 
-all: $(COSIM) $(SHARED) $(PATHINC)
-
-# Compile the d_cosim object for ivlng
-$(COSIM): $(SRC) | $(BUILD)
-	iverilog -g2012 -s gamlo_ctrl_cosim -o $@ $(SRC)
+all: $(SHARED) $(PATHINC)
 
 # Compile the d_cosim library with Verilator through ngspice's vlnggen
 # (an Icarus object runs once a process, so the .ac and .noise after a
@@ -26,8 +21,8 @@ $(SHARED): $(SRC) | $(BUILD)
 	  gamlo_ctrl_cosim.v $(abspath gamlo_mash111.sv gamlo_ctrl.sv) > vlnggen.log 2>&1
 	test -f $@ || { cat $(BUILD)/vlnggen.log; exit 1; }
 
-# Rewrite the objects' absolute paths for the ngspice fragment each time
-# (d_cosim opens them from the run folder, which varies)
+# Rewrite the library's absolute path for the ngspice fragment each time
+# (d_cosim opens it from the run folder, which varies)
 # Copy the library to a lower-case path where needed: ngspice lower-cases the
 # d_cosim library name, so a capital in the clone's path would not load
 $(PATHINC): $(SHARED) | $(BUILD)
@@ -36,8 +31,7 @@ $(PATHINC): $(SHARED) | $(BUILD)
 	  dir=/tmp/gamlo_cosim_$$(echo "$$so" | md5sum | cut -c1-12); \
 	  mkdir -p $$dir && cp "$$so" $$dir/gamlo_ctrl_cosim.so && so=$$dir/gamlo_ctrl_cosim.so; \
 	fi; \
-	echo ".param gamlo_cosim_vvp=\"$(abspath $(COSIM))\"" > $@; \
-	echo ".param gamlo_cosim_so=\"$$so\"" >> $@; \
+	echo ".param gamlo_cosim_so=\"$$so\"" > $@; \
 	echo "wrote $@ ($$so)"
 
 $(BUILD):
@@ -52,4 +46,4 @@ synth:
 	yosys -q -p "read_slang $(SRC); synth -top gamlo_ctrl; tee -o /dev/stdout stat"
 
 clean:
-	rm -rf $(COSIM) $(SHARED) $(PATHINC) $(BUILD)/gamlo_ctrl_cosim.v $(BUILD)/gamlo_ctrl_cosim_obj_dir
+	rm -rf $(SHARED) $(PATHINC) $(BUILD)/gamlo_ctrl_cosim.v $(BUILD)/gamlo_ctrl_cosim_obj_dir

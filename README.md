@@ -71,9 +71,10 @@ The model, the logic's bench, reset test and flow are not built yet, and their r
 
 ## Using it
 
-You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Icarus
-Verilog, Python 3.11 with venv, and the sky130A kit under `$PDK_ROOT`. `signoff` judges every
-figure against the specification's limits; only a last line of **SIGNOFF PASS** is signed off.
+You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with its
+vlnggen script, Verilator and a C++ compiler, Python 3.11 with venv, and the sky130A kit under
+`$PDK_ROOT`. `signoff` judges every figure against the specification's limits; only a last line
+of **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a
 sign-off.
 
@@ -88,7 +89,7 @@ signoff/):
     make test
 
 Both commands make a Python virtual environment in build/venv (numpy, scipy, pytest) and compile
-the controller for d_cosim first. While designing, run one bench at one corner with
+the controller for d_cosim (a Verilator library) first. While designing, run one bench at one corner with
 `signoff sim signoff/gamlo.toml tune --corner tt --samples 0`. `make seedcheck` runs the tune bench
 at tt with the full seed and with half of it, to show whether the start grows from the seed; its
 last result is in doc/design-notes.md.
