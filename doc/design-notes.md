@@ -12,7 +12,8 @@ takes about 6.5 min). A dco run (571 ns with the controller, then .ac and .noise
 a loops run 1.5 CPU-min. The whole `signoff run` of signoff/gamlo.toml on commit d1c509b (tune at
 4 corners and 10 mismatch samples, dco at 4 corners and 5 samples, loops at 4 corners) took 24 min
 on 8 cores and 151 CPU-min, with two other simulations sharing the machine. This is within the
-45 min budget for CI.
+45 min budget for CI. The whole `.ci/run` on a clean clone of commit 145458f (apt, venv, the
+controller's build, pytest and the same `signoff run`) took 21 min and 153 CPU-min.
 
 ## Tuning range misplaced
 
@@ -20,8 +21,8 @@ The first circuit ran from 2.329 to 3.112 GHz at tt, with NOM near 2.66 GHz, so 
 could not reach 2.36 GHz at ff_cold. The tank lacked about 0.34 pF of fixed capacitance, and the
 coarse bank's span below NOM was too small to put NOM at 2.44 GHz with the lowest code at or below
 2.18 GHz. The fixed MIM was enlarged from 22 to 25.3 µm square (1.29 pF) and the coarse unit MIM
-from 8.2 to 8.4 µm square. Three 130 ns transients at tt with static codes (lowest, NOM with CF 32,
-highest; frequency over 100–130 ns) then read 2.164, 2.442 and 2.796 GHz, inside the plan's
+from 8.2 to 8.4 µm square. Three 130 ns transients at tt with static codes (scratch decks on the schematic with the
+kit's tt models; lowest, NOM with CF 32, highest; frequency over 100–130 ns) then read 2.164, 2.442 and 2.796 GHz, inside the plan's
 budget of at most 2.18 and at least 2.72 GHz at tt.
 
 ## Tail filter did not settle
@@ -37,7 +38,7 @@ filter's τ was also 0.62 µs rather than 1 µs, because the tail gate is 1.4 pF
 bypass is released from a second RC delay, about 107 ns after EN, once TAIL has reached VTREF; the
 filter has 0.9 pF of its own and 560 kΩ (τ 1.3 µs by .ac); the bypass switch is W = 2 µm with a
 half-size dummy driven in antiphase (0.02 mV of injection in a bias-only run). A 350 ns whole-circuit
-run at tt, lowest code, then drifted −0.11 % per 100 ns over 150–250 ns, with 0.275 mV (0.34 % of
+run at tt, lowest code (scratch deck, schematic), then drifted −0.11 % per 100 ns over 150–250 ns, with 0.275 mV (0.34 % of
 the tail current) across the filter resistor at the end.
 
 The 1.04 V lowest-code amplitude of the first circuit came from that excess current. At the true
@@ -51,7 +52,7 @@ The CM loop's gain is about 110 (OTA 67 × replica 0.21 × core CM 7.9), not the
 tank CM pole near 2.5 MHz lies under its 12 MHz crossover. With the bare 0.5 pF on the OTA output it
 had 14° of phase margin and rang at about 11 MHz (ζ ≈ 0.16) while oscillating, so the amplitude kept
 swinging after the filter fix. Fix: 130 kΩ in series with the 0.5 pF, a zero near 2.5 MHz that
-cancels that pole: 75.8° at the start state and 72.3° oscillating (loops bench at tt). A 2 pF and
+cancels that pole: 75.8° at the start state and 72.3° oscillating (loops bench at tt in the `signoff run` on commit d1c509b). A 2 pF and
 32 kΩ network damped it more but held CT at 0.66 V for 100 ns at the start.
 
 ## First loop-margin method failed on a healthy circuit
@@ -128,3 +129,17 @@ its pushing is −481 ± 58 MHz/V and its noise 36 nV/√Hz at 1 MHz; VBN and th
 pushing the record does not resolve, add −107.2 dBc/Hz each under the |K| + 2σ rule. VBP's noise
 must be filtered, or its coupling to the frequency reduced, before this row can be met. The row
 stands in signoff/pending.
+
+## Limits missed at the corners
+
+The `signoff run` on commit d1c509b (schematic) shows these misses. Each stands in signoff/pending.
+No attempt at them has been adopted in the netlists yet; the attempts made are listed.
+
+| Row | Figure | Cause | Attempts |
+|---|---|---|---|
+| f_lo, f_hi, fine_step, pm_cm, pm_tail at ss_hot | no value | the lowest code does not start at ss_hot | 1: the start-state first cut above (τ 15 ns, 0.50 V, not adopted) |
+| t90 | 161 ns at ss_cold, dead at ss_hot | no net gain when the seed arrives; too little start margin | 1: the start-state first cut above (72 ns at ss_cold, ss_hot unsettled) |
+| amp, amp_mc | dead at ss_hot | as t90; lowest-code amplitude 0.565 V even at tt | 1: the start-state first cut above (0.50 V at ss_hot) |
+| main_all | no value at ss_hot and ss_cold | the dco post refuses the record when the pushing fit leaves 4.1 MHz rms (frequency still settling); no figure of the record is printed then | none |
+| pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
+| pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
