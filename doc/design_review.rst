@@ -51,10 +51,9 @@ it in this project now. Where no test covers a finding yet, the row says so.
      - The seed dies before the core has gain; a DC .ic across the coil is not a 1 mV seed.
      - high
      - A differential charge kick of at most 1 mV on the tank within 100 ps.
-     - tune and dco inject the kick; ``make seedcheck`` halves the seed at tt. It fails on the schematic of
-       commit d1c509b: t90
-       moved 0.37 ns against 3.93 ns predicted, so the start at the lowest code does not come
-       from the seed (R12, pending).
+     - tune and dco inject the kick; ``make seedcheck`` halves the seed at tt. It fails on the
+       schematic of commit d1c509b: t90 moved 0.37 ns against 3.93 ns predicted, so the start
+       at the lowest code does not come from the seed (R12, pending).
    * - R8
      - The meters accepted a dead or never-started oscillator.
      - high
