@@ -6,9 +6,12 @@ VBIN    := $(abspath $(VENV))/bin
 export PATH := $(VBIN):$(PATH)
 
 CONFIGS := $(sort $(wildcard signoff/*.toml))
-RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
+# crossings.toml is run by `make crossings`, outside CI
+RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/crossings.toml,$(CONFIGS))
+CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
+CROSS_BENCHES := loops tune
 
-.PHONY: all setup rtl main test pytest signoff seedcheck clean
+.PHONY: all setup rtl main test pytest signoff seedcheck crossings clean
 
 all: main
 
@@ -45,6 +48,15 @@ signoff: setup
 # Seed check at tt: the full seed against half of it
 seedcheck: setup
 	$(VBIN)/python meas/seedcheck.py
+
+# The crossings of the specification's ranges, once, outside CI: writes doc/crossings.md
+crossings: setup
+	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  2>&1 | tee build/crossings.log
+	$(VBIN)/python meas/crossings_doc.py build/crossings.log \
+	  --command "signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0" \
+	  > build/crossings.md
+	mv build/crossings.md doc/crossings.md
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,37 @@
+"""The crossings document: figures and rows parsed, a bad or empty log refused."""
+
+import io
+
+import pytest
+
+from meas import crossings_doc
+
+LOG = """loops x_ff_hot_lowv: pm_cm_deg=72.026, pm_tail_deg=57.959
+row pm_cm, met on the schematic: 72.02574 deg (at least 45) at x_ff_hot_lowv
+Not a sign-off. Schematic of gamlo_pairs; runs in build/signoff/crossings.sim.loops/spec
+tune x_ss_rc_low: error: lowest code dead
+""".splitlines(keepends=True)
+
+
+def test_parse_and_write():
+    figures, rows, source, other = crossings_doc.parse(LOG)
+    assert figures[("loops", "x_ff_hot_lowv")] == [("pm_cm_deg", "72.026"),
+                                                    ("pm_tail_deg", "57.959")]
+    assert rows == [("pm_cm", "met on the schematic", "72.02574 deg (at least 45)",
+                     "x_ff_hot_lowv")]
+    assert source.startswith("Not a sign-off.")
+    assert other == ["tune x_ss_rc_low: error: lowest code dead"]
+    out = io.StringIO()
+    crossings_doc.write(figures, rows, source, other, "make crossings", out)
+    assert "| pm_cm | x_ff_hot_lowv | met on the schematic |" in out.getvalue()
+    assert "lowest code dead" in out.getvalue()
+
+
+def test_unparsed_figure_is_an_error():
+    with pytest.raises(ValueError, match="unparsed"):
+        crossings_doc.parse(["loops x_ss_rc_low: pm_cm_deg=72, what\n"])
+
+
+def test_empty_log_is_an_error():
+    with pytest.raises(ValueError, match="no figures"):
+        crossings_doc.parse(["row pm_cm, no figure: - at x_ss_rc_low\n"])
