@@ -42,9 +42,11 @@ signoff: setup
 	  tail -n 1 build/$$(basename $$cfg .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
 	done
 
-# Seed check at tt: the full seed against half of it
+# Seed check at one corner (make seedcheck CORNER=ss_cold; tt unless given): the full
+# seed against half of it, in build/seedcheck/CORNER
+CORNER ?= tt
 seedcheck: setup
-	$(VBIN)/python meas/seedcheck.py
+	$(VBIN)/python meas/seedcheck.py --corner $(CORNER)
 
 clean:
 	rm -rf build spec

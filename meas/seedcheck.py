@@ -14,8 +14,9 @@ if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.post import emit  # noqa: E402
-from meas.readers import columns  # noqa: E402
-from meas.waveform import NS, MeasureError, envelope, final_amplitude, t90  # noqa: E402
+from meas.readers import columns, read_figures  # noqa: E402
+from meas.waveform import (NS, MeasureError, envelope, final_amplitude,  # noqa: E402
+                           seed_amplitude, t90)
 
 ABOUT = """Run the tune bench at one corner with the full seed and with half of it,
 and compare the shift of t90 at the lowest code with tau_growth * ln 2. A start
@@ -57,24 +58,32 @@ def env_min(tp, pk, t_en, final):
 
 
 def measure(path, t_en, t_end):
-    # Read the lowest-code record
+    # Read the lowest-code record and the seed's time that the bench states
     t, vp, vn = columns(path, 3)[:3]
+    op = read_figures(os.path.join(os.path.dirname(path), "tune_lo_op.dat"))
+    if "t_seed_ns" not in op:
+        raise MeasureError(f"no t_seed_ns beside {path}")
+    t_seed = op["t_seed_ns"] * NS
     v = vp - vn
-    rise = t90(t, v, t_en, t_end)
+    seed = seed_amplitude(t, v, t_seed, span=0.5 * NS)
+    rise = t90(t, v, t_en, t_end, seed=seed)
     final, _ = final_amplitude(t, v, t_end)
     tp, pk = envelope(t, v)
-    return rise, growth_tau(tp, pk, t_en, final), env_min(tp, pk, t_en, final)
+    return rise, growth_tau(tp, pk, t_seed, final), env_min(tp, pk, t_seed, final)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="seedcheck", description=ABOUT)
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--out", default="build/seedcheck")
+    ap.add_argument("--corner", default="tt", help="one corner of signoff/corners.toml")
+    ap.add_argument("--out", default=None, help="run folder (default build/seedcheck/CORNER)")
     ap.add_argument("--t-en-ns", type=float, default=2.0)
     ap.add_argument("--t-settle-ns", type=float, default=350.0)
     ap.add_argument("--tolerance", type=float, default=0.5)
     ap.add_argument("--no-run", action="store_true", help="only measure an earlier run")
     a = ap.parse_args(argv)
+    if "," in a.corner:
+        raise MeasureError("seedcheck takes one corner")
+    a.out = a.out or os.path.join("build", "seedcheck", a.corner)
 
     # Run the tune bench with both seeds
     if not a.no_run:
@@ -106,11 +115,11 @@ def main(argv=None):
                "env_min_full_mv": 1e3 * full[2], "env_min_half_mv": 1e3 * half[2]}
     emit(figures)
     if abs(shift - expect) > a.tolerance * expect:
-        print(f"seedcheck: FAIL: t90 moved {shift:.2f} ns, growth predicts "
+        print(f"seedcheck: FAIL at {a.corner}: t90 moved {shift:.2f} ns, growth predicts "
               f"{expect:.2f} ns +/- {100 * a.tolerance:g} %: not a start from the seed",
               file=sys.stderr)
         return 1
-    print("seedcheck: PASS: the start grows from the seed", file=sys.stderr)
+    print(f"seedcheck: PASS at {a.corner}: the start grows from the seed", file=sys.stderr)
     return 0
 
 

@@ -1,6 +1,7 @@
 """Tuning bench post-processor."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -8,62 +9,255 @@ import sys
 if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas.post import data_path, run  # noqa: E402
-from meas.readers import columns  # noqa: E402
-from meas.waveform import (NS, MeasureError, fine_step, final_amplitude,  # noqa: E402
-                           frequency, t90, worst)
+from meas.post import data_path, emit  # noqa: E402
+from meas.readers import read_figures, read_wrdata  # noqa: E402
+from meas.seedcheck import env_min, growth_tau  # noqa: E402
+from meas.waveform import (NS, MeasureError, checked_record, envelope,  # noqa: E402
+                           final_amplitude, fine_step_updown, frequency, period_mean,
+                           seed_amplitude, t90, window_mean, worst)
 
+ABOUT = """Read $SIGNOFF_DIR/tune_lo.dat and tune_hi.dat (wrdata: time, v(xdut.tp),
+v(xdut.tn), v(xdut.ct)) with tune_lo_op.dat and tune_hi_op.dat (the deck's operating
+figures: supply, seed, bias at the seed, filter resistor, tail gm/ID) and print the
+tuning, fine-step, start-up, amplitude, CM and filter figures. A figure that cannot be
+measured is an error, never a number: the others are still printed, and the exit
+status is 1."""
 
-ABOUT = """Read $SIGNOFF_DIR/tune_lo.dat and tune_hi.dat (wrdata: time, v(tp),
-v(tn)) and print the tuning, fine-step, start-up and amplitude figures."""
+VECTORS = ("time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.ct)")
+OP_NAMES = ("vdd_v", "t_seed_ns", "ctank_f", "qseed_c", "tg_seed_v", "vbn_seed_v",
+            "vtref_seed_v", "vsg_seed_v", "filter_v", "gmid_tail_per_v")
 
 
 def parse(argv=None):
     ap = argparse.ArgumentParser(prog="tune_post", description=ABOUT)
     ap.add_argument("--t-en-ns", type=float, default=2.0, help="EN 50 %% point")
-    ap.add_argument("--t-settle-ns", type=float, default=250.0, help="end of settled window")
+    ap.add_argument("--t-settle-ns", type=float, default=350.0,
+                    help="end of the settled window (f, final amplitude, CT, filter)")
     ap.add_argument("--window-ns", type=float, default=50.0, help="frequency window span")
-    ap.add_argument("--t-step-start-ns", type=float, default=300.0)
-    ap.add_argument("--t-step-stop-ns", type=float, default=350.0)
+    ap.add_argument("--t-flip-ns", type=float, default=350.0, help="fine code steps")
+    ap.add_argument("--t-back-ns", type=float, default=400.0, help="fine code steps back")
+    ap.add_argument("--t-end-ns", type=float, default=450.0, help="end of the last window")
+    ap.add_argument("--gap-ns", type=float, default=5.0, help="settling after a fine step")
     ap.add_argument("--codes", type=int, default=16, help="fine codes stepped")
     ap.add_argument("--step-min-khz", type=float, default=20.0)
     ap.add_argument("--step-max-khz", type=float, default=150.0)
+    ap.add_argument("--seed-floor-mv", type=float, default=0.1,
+                    help="an envelope below this after the seed is a start from round-off")
+    ap.add_argument("--residual-max-pct", type=float, default=0.5,
+                    help="filter residual above which the final amplitude is refused")
+    ap.add_argument("--ct-after-ns", type=float, default=40.0,
+                    help="CT excursion counted from this long after EN")
     return ap.parse_args(argv)
 
 
-def measure_side(path, a):
-    """Figures of one end of the range: f, stepped f, step, t90, amp, drift."""
-    t, vp, vn = columns(path, 3)
+class Side:
+    """Figures of one end of the range, each a number or an error."""
+
+    def __init__(self, name):
+        self.name = name
+        self.fig = {}
+        self.err = {}
+
+    def take(self, key, fn):
+        # Keep the value, or the reason there is none
+        try:
+            self.fig[key] = fn()
+        except MeasureError as err:
+            self.err[key] = f"tune_{self.name}: {key}: {err}"
+        return self.fig.get(key)
+
+    def need(self, *keys):
+        # Refuse a figure whose inputs were refused
+        for key in keys:
+            if key not in self.fig:
+                raise MeasureError(f"needs {key}, which was refused")
+        return [self.fig[k] for k in keys]
+
+
+def read_record(path):
+    vecs = read_wrdata(path)
+    for name in VECTORS:
+        if name not in vecs:
+            raise MeasureError(
+                f"{os.path.basename(path)}: missing column {name} (has {', '.join(vecs)})")
+    return checked_record(*[vecs[n] for n in VECTORS])
+
+
+def read_op(path):
+    op = read_figures(path)
+    missing = [n for n in OP_NAMES if n not in op]
+    if missing:
+        raise MeasureError(f"{os.path.basename(path)}: missing {', '.join(missing)}")
+    return op
+
+
+def measure_side(name, a):
+    """Figures of one code end; a missing or unreadable file refuses them all."""
+    s = Side(name)
+    try:
+        t, vp, vn, ct = read_record(data_path(f"tune_{name}.dat"))
+        op = read_op(data_path(f"tune_{name}_op.dat"))
+    except MeasureError as err:
+        s.err["record"] = f"tune_{name}: {err}"
+        return s
     v = vp - vn
     t_en, t_end = a.t_en_ns * NS, a.t_settle_ns * NS
-    try:
-        f = frequency(t, vp, vn, t_end - a.window_ns * NS, t_end, t_en=t_en)
-        f_step = frequency(t, vp, vn, a.t_step_start_ns * NS, a.t_step_stop_ns * NS, t_en=t_en)
-        amp, drift = final_amplitude(t, v, t_end)
-        rise = t90(t, v, t_en, t_end)
-    except MeasureError as err:
-        raise MeasureError(f"{os.path.basename(path)}: {err}") from None
-    return dict(f=f, f_step=f_step, step=fine_step(f, f_step, a.codes),
-                t90=rise, amp=amp, drift=drift)
+    t_seed = op["t_seed_ns"] * NS
+    vdd = op["vdd_v"]
+    tp, pk = envelope(t, v)
+
+    # Seed the record shows, against the one injected
+    def seed():
+        got = seed_amplitude(t, v, t_seed, span=0.5 * NS)
+        meant = op["qseed_c"] / op["ctank_f"]
+        if not got > 0.25 * meant:
+            raise MeasureError(f"{1e3 * got:.3g} mV seen after {op['t_seed_ns']:g} ns, "
+                               f"{1e3 * meant:.3g} mV injected: the seed is not in the record")
+        return got
+    s.take("seed", seed)
+
+    # Frequency, then the fine step up and back
+    s.take("f", lambda: frequency(t, vp, vn, t_end - a.window_ns * NS, t_end,
+                                  seed=s.need("seed")[0]))
+    flip, back, stop, gap = (x * NS for x in (a.t_flip_ns, a.t_back_ns, a.t_end_ns, a.gap_ns))
+
+    def window(t0, t1):
+        return frequency(t, vp, vn, t0, t1, seed=s.need("seed")[0], center=True)
+    s.take("before", lambda: window(flip - (back - flip - gap), flip))
+    s.take("mid", lambda: window(flip + gap, back))
+    s.take("after", lambda: window(back + gap, stop))
+    s.take("updown", lambda: fine_step_updown(*s.need("before", "mid", "after"), a.codes))
+
+    # Filter residual: the voltage across the filter resistor as tail current
+    s.take("residual", lambda: 100 * op["gmid_tail_per_v"] * abs(op["filter_v"]))
+
+    # Final amplitude, refused when the filter has not settled
+    def amplitude():
+        res = s.need("residual")[0]
+        if res > a.residual_max_pct:
+            raise MeasureError(f"filter residual {res:.3g} % of the tail current is above "
+                               f"{a.residual_max_pct:g} %: the final amplitude is not taken")
+        return final_amplitude(t, v, t_end)
+    s.take("amp", amplitude)
+
+    # Start: envelope after the seed, growth, t90
+    def rough_final():
+        # Band edges for the growth fit and the envelope's minimum
+        sel = (tp >= t_end - 50 * NS) & (tp <= t_end)
+        if not sel.any():
+            raise MeasureError("no cycles in the final window: dead oscillator")
+        return float(pk[sel].mean())
+    s.take("final_raw", rough_final)
+
+    def least():
+        low = env_min(tp, pk, t_seed, s.need("final_raw")[0])
+        if low < 1e-3 * a.seed_floor_mv:
+            raise MeasureError(
+                f"the envelope fell to {1e6 * low:.3g} uV after the seed, under "
+                f"{1e3 * a.seed_floor_mv:g} uV: a start from round-off, not from the seed")
+        return low
+    s.take("env_min", least)
+    s.take("tau", lambda: growth_tau(tp, pk, t_seed, s.need("final_raw")[0]))
+
+    def rise():
+        s.need("env_min", "amp")
+        return t90(t, v, t_en, t_end, seed=s.need("seed")[0])
+    s.take("t90", rise)
+
+    # Tank CM: final mean and the largest cycle-averaged excursion after EN + 40 ns
+    s.take("ct_err", lambda: abs(window_mean(t, ct, t_end - 50 * NS, t_end) - vdd / 2))
+
+    def ct_dip():
+        period = 1 / s.need("f")[0]
+        _, m = period_mean(t, ct, period, t_en + a.ct_after_ns * NS, stop)
+        return float(max(abs(m - vdd / 2)))
+    s.take("ct_dip", ct_dip)
+    s.op = op
+    return s
 
 
 def main(argv=None):
     a = parse(argv)
-    lo = measure_side(data_path("tune_lo.dat"), a)
-    hi = measure_side(data_path("tune_hi.dat"), a)
-    # Pick worst corners
-    step = worst({"lo": lo["step"], "hi": hi["step"]}, a.step_min_khz, a.step_max_khz)[1]
-    rise = worst({"lo": lo["t90"], "hi": hi["t90"]}, upper=150.0)[1]
-    amp = worst({"lo": lo["amp"], "hi": hi["amp"]}, lower=0.7)[1]
-    return {
-        "f_lo_ghz": lo["f"] / 1e9, "f_hi_ghz": hi["f"] / 1e9,
-        "f_lo_step_ghz": lo["f_step"] / 1e9, "f_hi_step_ghz": hi["f_step"] / 1e9,
-        "step_lo_khz": lo["step"], "step_hi_khz": hi["step"], "step_khz": step,
-        "t90_lo_ns": lo["t90"], "t90_hi_ns": hi["t90"], "t90_ns": rise,
-        "amp_lo_v": lo["amp"], "amp_hi_v": hi["amp"], "amp_diff_v": amp,
-        "drift_lo_pct": 100 * lo["drift"], "drift_hi_pct": 100 * hi["drift"],
-    }
+    sides = {n: measure_side(n, a) for n in ("lo", "hi")}
+    out, errors = {}, []
+    for s in sides.values():
+        errors += s.err.values()
+
+    def side(key, scale, fmt, sub=None):
+        # Per-code figures under NAME_lo_UNIT / NAME_hi_UNIT
+        for n, s in sides.items():
+            if key in s.fig:
+                value = s.fig[key] if sub is None else sub(s.fig[key])
+                out[fmt.format(n)] = scale * value
+
+    def worst_of(key, name, scale=1.0, sub=None, **limit):
+        vals = {n: s.fig[key] if sub is None else sub(s.fig[key])
+                for n, s in sides.items() if key in s.fig}
+        if len(vals) == len(sides):
+            out[name] = scale * worst(vals, **limit)[1]
+        else:
+            errors.append(f"{name}: not taken, a code's figure was refused")
+
+    side("f", 1e-9, "f_{}_ghz")
+    side("mid", 1e-9, "f_{}_step_ghz", sub=lambda x: x[0])
+    side("updown", 1.0, "step_{}_khz", sub=lambda x: x[0])
+    worst_of("updown", "step_khz", sub=lambda x: x[0],
+             lower=a.step_min_khz, upper=a.step_max_khz)
+    # drift of f over the step: kHz per 100 ns, signed a code, worst as magnitude
+    side("updown", 1e-3 * 100 * NS, "khz_per_100ns_{}", sub=lambda x: x[1])
+    worst_of("updown", "khz_per_100ns", 1e-3 * 100 * NS, sub=lambda x: abs(x[1]), upper=1e9)
+    side("t90", 1.0, "t90_{}_ns")
+    worst_of("t90", "t90_ns", upper=150.0)
+    side("amp", 1.0, "amp_{}_v", sub=lambda x: x[0])
+    worst_of("amp", "amp_diff_v", sub=lambda x: x[0], lower=0.7)
+    side("amp", 100.0, "drift_{}_pct", sub=lambda x: x[1])
+    side("seed", 1e3, "seed_{}_mv")
+    worst_of("seed", "seed_mv", 1e3, upper=1e-3)
+    side("env_min", 1e3, "env_min_{}_mv")
+    worst_of("env_min", "env_min_mv", 1e3, lower=1e-4)
+    side("tau", 1 / NS, "tau_growth_{}_ns")
+    worst_of("tau", "tau_growth_ns", 1 / NS, upper=1.0)
+    side("ct_err", 1e3, "ct_err_{}_mv")
+    worst_of("ct_err", "ct_err_mv", 1e3, upper=1.0)
+    side("ct_dip", 1e3, "ct_dip_{}_mv")
+    worst_of("ct_dip", "ct_dip_mv", 1e3, upper=1.0)
+    side("residual", 1.0, "filter_residual_{}_pct")
+    worst_of("residual", "filter_residual_pct", upper=a.residual_max_pct)
+
+    # Operating figures from the deck: seed time and charge, bias at the seed
+    for n, s in sides.items():
+        op = getattr(s, "op", None)
+        if op is None:
+            continue
+        out[f"ctank_{n}_pf"] = 1e12 * op["ctank_f"]
+        out[f"tg_seed_{n}_v"] = op["tg_seed_v"]
+        out[f"vbn_seed_{n}_v"] = op["vbn_seed_v"]
+        out[f"vtref_seed_{n}_v"] = op["vtref_seed_v"]
+        out[f"vsg_seed_{n}_v"] = op["vsg_seed_v"]
+        out[f"gmid_tail_{n}_per_v"] = op["gmid_tail_per_v"]
+    seeds = {s.op["t_seed_ns"] for s in sides.values() if hasattr(s, "op")}
+    if len(seeds) == 1:
+        out["t_seed_ns"] = seeds.pop()
+    elif seeds:
+        errors.append(f"t_seed_ns: the two codes state different seed times {sorted(seeds)}")
+    bad = [x for x in out.values() if not math.isfinite(x)]
+    if bad:
+        raise MeasureError("a figure is not finite")
+    return out, errors
+
+
+def run(argv=None):
+    """Print every figure taken; each refused one is an error and the exit is 1."""
+    try:
+        figures, errors = main(argv)
+    except MeasureError as err:
+        print(f"tune_post: error: {err}", file=sys.stderr)
+        return 1
+    emit(figures)
+    for err in errors:
+        print(f"tune_post: error: {err}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
-    sys.exit(run(main, "tune_post"))
+    sys.exit(run())

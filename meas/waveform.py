@@ -145,7 +145,7 @@ def _window_mean(tp, pk, t0, t1, what, min_points=5):
 
 def frequency(t, vp, vn, t_start, t_stop, t_en=None, seed=None, band=BAND_V,
               min_cycles=MIN_CYCLES, min_amp=MIN_AMP_V,
-              min_growth_db=MIN_GROWTH_DB):
+              min_growth_db=MIN_GROWTH_DB, center=False):
     """Frequency in Hz of v = vp - vn over a whole number of cycles.
 
     Cycles run from the first to the last rising crossing (see
@@ -154,6 +154,8 @@ def frequency(t, vp, vn, t_start, t_stop, t_en=None, seed=None, band=BAND_V,
     cycles, a mean per-cycle peak under `min_amp` in the window, or growth
     under `min_growth_db` over the seed. The seed is the largest |v| in the
     first ns after t_en (t_en defaults to the record's start) unless given.
+    With center=True returns (f, t_mid), t_mid the middle of the counted
+    cycles: the time at which a linearly drifting frequency equals f.
     """
     t, vp, vn = checked_record(t, vp, vn)
     _cover(t, t_start, t_stop)
@@ -174,7 +176,8 @@ def frequency(t, vp, vn, t_start, t_stop, t_en=None, seed=None, band=BAND_V,
     if seed is None:
         seed = seed_amplitude(t, v, t[0] if t_en is None else t_en)
     _check_growth(amp, seed, min_growth_db)
-    return (tc.size - 1) / (tc[-1] - tc[0])
+    f = (tc.size - 1) / (tc[-1] - tc[0])
+    return (f, 0.5 * (tc[0] + tc[-1])) if center else f
 
 
 def final_amplitude(t, v, t_end, window=50 * NS, prior=100 * NS,
@@ -240,6 +243,57 @@ def fine_step(f_a, f_b, codes=16):
     if not (math.isfinite(f_a) and math.isfinite(f_b)) or codes <= 0:
         raise MeasureError("fine step needs two finite frequencies")
     return abs(f_b - f_a) / codes / 1e3
+
+
+def fine_step_updown(before, mid, after, codes=16):
+    """Fine step from a step up and back: (step_khz, drift_hz_per_s).
+
+    before, mid, after: (f, t_mid) of three windows (frequency with
+    center=True), the code stepped by `codes` between before and mid and
+    back between mid and after. The frequency without the step at mid's
+    time is interpolated between before and after, which cancels a linear
+    drift; with windows placed symmetrically it is their mean, and the step
+    is |f_mid - (f_before + f_after) / 2| / codes. The drift is the slope
+    from before to after.
+    """
+    (fb, tb), (fm, tm), (fa, ta) = before, mid, after
+    vals = [fb, tb, fm, tm, fa, ta]
+    if not all(math.isfinite(x) for x in vals) or codes <= 0:
+        raise MeasureError("fine step needs three finite frequencies and times")
+    if not tb < tm < ta:
+        raise MeasureError("fine step windows are not in the order before, mid, after")
+    drift = (fa - fb) / (ta - tb)
+    f_ref = fb + drift * (tm - tb)
+    return abs(fm - f_ref) / codes / 1e3, drift
+
+
+def window_mean(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1] (trapezoids on the samples inside)."""
+    t, y = checked_record(t, y)
+    _cover(t, t0, t1)
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"no samples in [{t0 / NS:g}, {t1 / NS:g}] ns")
+    ts, ys = t[sel], y[sel]
+    return float(np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (ts[-1] - ts[0]))
+
+
+def period_mean(t, y, period, t0, t1):
+    """Means of y over a sliding window of one `period`: (t_mid, mean).
+
+    The windows start every quarter period and lie inside [t0, t1]; with the
+    carrier's period they take out the carrier and its harmonics (the 2f
+    ripple on a tank's centre tap) and leave the slow part, also where the
+    oscillation has not grown yet and has no crossings to count.
+    """
+    t, y = checked_record(t, y)
+    _cover(t, t0, t1)
+    if not 0 < period < t1 - t0:
+        raise MeasureError(f"period {period / NS:g} ns does not fit in the window")
+    area = np.r_[0.0, np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))]
+    start = np.arange(t0, t1 - period, period / 4)
+    mean = (np.interp(start + period, t, area) - np.interp(start, t, area)) / period
+    return start + period / 2, mean
 
 
 def worst(values, lower=None, upper=None):

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from make_cases import (DCO, DCO_NAMES, NODE_NOISE, NS, dco_record, make_all, t90_of,
-                        tune_record, write_node_noise, write_tank, write_wrdata)
+from make_cases import (DCO, DCO_NAMES, NODE_NOISE, NS, dco_record, make_all, startup,
+                        t90_of, tune_record, write_node_noise, write_tank, write_tune,
+                        write_wrdata)
 from meas.noise import phase_noise_estimate
 
 LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
@@ -49,21 +50,122 @@ def test_tune_figures(cases):
     assert fig["step_lo_khz"] == pytest.approx(30, abs=0.5)
     assert fig["step_hi_khz"] == pytest.approx(140, abs=0.5)
     assert fig["step_khz"] == fig["step_hi_khz"]
-    assert fig["t90_lo_ns"] == pytest.approx(t90_of(0.9), abs=0.3)
-    assert fig["t90_ns"] == fig["t90_hi_ns"] == pytest.approx(t90_of(0.75, tau=10 * NS), abs=0.3)
+    assert abs(fig["khz_per_100ns"]) < 1
+    # the start grows from the seed at 14 ns; t90 is counted from EN at 2 ns
+    assert fig["t90_lo_ns"] == pytest.approx(12 + t90_of(0.9), abs=0.3)
+    assert fig["t90_ns"] == fig["t90_hi_ns"] == pytest.approx(12 + t90_of(0.75, tau=10 * NS),
+                                                              abs=0.3)
     assert fig["amp_diff_v"] == fig["amp_hi_v"] == pytest.approx(0.75, abs=1e-3)
+    assert fig["seed_lo_mv"] == pytest.approx(1.0, rel=0.1)
+    assert fig["env_min_mv"] == pytest.approx(1.0, rel=0.1)
+    assert fig["tau_growth_lo_ns"] == pytest.approx(8, rel=0.1)
+    assert fig["tau_growth_ns"] == fig["tau_growth_hi_ns"] == pytest.approx(10, rel=0.1)
+    assert fig["ct_err_mv"] < 0.1 and fig["ct_dip_mv"] < 0.5
+    assert fig["filter_residual_lo_pct"] == pytest.approx(0.25)
+    assert fig["filter_residual_pct"] == pytest.approx(0.375)
+    assert fig["t_seed_ns"] == 14 and fig["ctank_hi_pf"] == pytest.approx(1.6)
+
+
+def tune_folder(tmp_path, lo=None, hi=None, op_lo=None, op_hi=None):
+    """A bench folder with the synthetic tune files, some replaced."""
+    write_tune(tmp_path, "lo", lo or tune_record(2.30e9, 16 * 30e3, seed=1), **(op_lo or {}))
+    write_tune(tmp_path, "hi", hi or tune_record(2.60e9, -16 * 140e3, a_final=0.75, seed=2),
+               **(op_hi or {}))
+    return tmp_path
 
 
 def test_tune_errors(cases, tmp_path):
     rc, fig, err = run("tune_post", None)
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig
-    rc, fig, err = run("tune_post", copy(cases, tmp_path, "tune_lo.dat"))
+    # one code's record missing: its figures and the worst-of ones are refused
+    rc, fig, err = run("tune_post", copy(cases, tmp_path, "tune_lo.dat", "tune_lo_op.dat"))
     assert rc != 0 and "missing" in err
-    t, vp, vn = tune_record(2.6e9, 2.599e9)
-    keep = t < 330 * NS
-    write_wrdata(tmp_path / "tune_hi.dat", ["time", "v(tp)", "v(tn)"], [t[keep], vp[keep], vn[keep]])
-    rc, fig, err = run("tune_post", tmp_path, module=True)
-    assert rc != 0 and "truncated" in err and not fig
+    assert "f_lo_ghz" in fig and "f_hi_ghz" not in fig and "t90_ns" not in fig
+    t, vp, vn, ct, tail = tune_record(2.6e9, -16e3)
+    keep = t < 430 * NS
+    folder = tmp_path / "trunc"
+    folder.mkdir()
+    tune_folder(folder, hi=[c[keep] for c in (t, vp, vn, ct, tail)])
+    rc, fig, err = run("tune_post", folder, module=True)
+    assert rc != 0 and "truncated" in err
+    assert "step_hi_khz" not in fig and "step_khz" not in fig and "khz_per_100ns" not in fig
+
+
+@pytest.mark.parametrize("step", [16 * 60e3, -16 * 60e3])
+def test_tune_step_under_drift(tmp_path, step):
+    # R15: 60 kHz a code under 2 MHz per 100 ns of drift, stepped up or down and back
+    drift = 2e6 / (100 * NS)
+    rec = tune_record(2.30e9, step, drift=drift, seed=4)
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=rec))
+    assert rc == 0, err
+    assert fig["step_lo_khz"] == pytest.approx(60, abs=0.5)
+    assert fig["khz_per_100ns_lo"] == pytest.approx(2000, rel=0.01)
+    assert fig["khz_per_100ns"] == pytest.approx(2000, rel=0.01)
+    # one code change against the window before reads the drift too
+    naive = abs(fig["f_lo_step_ghz"] - fig["f_lo_ghz"]) * 1e6 / 16
+    assert abs(naive - 60) > 40
+
+
+def test_tune_start_from_roundoff(tmp_path):
+    # the seed rings down for 20 ns (1.2 ns), then the start grows from what is left
+    t_seed, left = 14 * NS, 1e-3 * np.exp(-20 / 1.2)
+
+    def env(t):
+        ring = 1e-3 * np.exp(-np.clip(t - t_seed, 0, None) / (1.2 * NS))
+        return np.where(t < t_seed + 20 * NS, ring,
+                        startup(t - 20 * NS, 0.9, seed=left, tau=4 * NS, t_en=t_seed))
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=tune_record(2.3e9, 5e5, env=env)))
+    assert rc != 0 and "round-off" in err
+    assert "env_min_lo_mv" not in fig and "env_min_mv" not in fig
+    assert "t90_lo_ns" not in fig and "t90_ns" not in fig
+    assert fig["f_lo_ghz"] == pytest.approx(2.3, abs=1e-6)
+    assert fig["tau_growth_lo_ns"] == pytest.approx(4, rel=0.1)
+
+
+def test_tune_filter_residual_refuses_amplitude(tmp_path):
+    # 0.6 mV across the filter resistor at 12.5 /V is 0.75 % of the tail current
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, op_lo=dict(filter_v=-0.6e-3)))
+    assert rc != 0 and "filter residual" in err
+    assert fig["filter_residual_lo_pct"] == pytest.approx(0.75)
+    assert "amp_lo_v" not in fig and "amp_diff_v" not in fig and "t90_lo_ns" not in fig
+    assert "amp_hi_v" in fig and "f_lo_ghz" in fig
+
+
+def test_tune_ct_figures(tmp_path):
+    # CT 20 mV high at the end, and 100 mV low at 50 ns recovering with 30 ns
+    def ct(t):
+        return 0.02 - 0.12 * np.exp(-np.clip(t - 50 * NS, 0, None) / (30 * NS)) * (t >= 50 * NS)
+    rec = tune_record(2.3e9, 5e5, ct=ct)
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=rec))
+    assert rc == 0, err
+    assert fig["ct_err_lo_mv"] == pytest.approx(20, abs=0.2)
+    assert fig["ct_dip_lo_mv"] == pytest.approx(100, abs=2)
+    assert fig["ct_dip_mv"] == fig["ct_dip_lo_mv"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(op_lo=dict(qseed_c=0.9e-3 * 2.6e-11)), "seed is not in the record"),
+    (dict(lo=tune_record(2.3e9, 5e5, a_final=0.2)), "dead"),
+])
+def test_tune_refusals(tmp_path, change, message):
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, **change))
+    assert rc != 0 and message in err, err
+    assert "t90_lo_ns" not in fig
+
+
+def test_tune_missing_column_and_op(tmp_path):
+    t, vp, vn, ct, tail = tune_record(2.3e9, 5e5)
+    folder = tune_folder(tmp_path)
+    write_wrdata(folder / "tune_lo.dat", ["time", "v(xdut.tp)", "v(xdut.tn)"], [t, vp, vn])
+    rc, fig, err = run("tune_post", folder)
+    assert rc != 0 and "missing column v(xdut.ct)" in err and "f_lo_ghz" not in fig
+    folder = tmp_path / "op"
+    folder.mkdir()
+    tune_folder(folder)
+    text = (folder / "tune_hi_op.dat").read_text().replace("gmid_tail_per_v", "gmid_x")
+    (folder / "tune_hi_op.dat").write_text(text)
+    rc, fig, err = run("tune_post", folder)
+    assert rc != 0 and "missing gmid_tail_per_v" in err and "f_hi_ghz" not in fig
 
 
 def dco_folder(tmp_path, record=None, tank=None, noise=None):

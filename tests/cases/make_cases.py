@@ -51,11 +51,44 @@ def write_wrdata(path, names, cols):
                comments="")
 
 
-def tune_record(f1, f2, a_final=0.9, tau=8 * NS, t_stop=350 * NS, seed=1):
-    """Tuning bench record: time, v(tp), v(tn), code step at 250 ns."""
-    t = sample_times(t_stop, seed=seed)
-    vp, vn = differential(startup(t, a_final, tau=tau), phase(t, f1, f2, 250 * NS))
-    return t, vp, vn
+TUNE = dict(t_seed=14 * NS, t_flip=350 * NS, t_back=400 * NS, t_stop=450 * NS, vdd=1.8)
+TUNE_NAMES = ["time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.ct)", "v(xdut.tail)"]
+TUNE_OP = dict(vdd_v=1.8, t_seed_ns=14.0, fres_hz=2.2e9, ctank_f=2.6e-12, qseed_c=0.9e-3 * 2.6e-12,
+               tg_seed_v=0.72, vbn_seed_v=0.55, vtref_seed_v=0.257, vsg_seed_v=0.75,
+               filter_v=0.2e-3, tg_final_v=0.74, tail_final_v=0.25, gmid_tail_per_v=12.5,
+               id_tail_a=2.4e-3)
+
+
+def tune_record(f1, step, a_final=0.9, tau=8 * NS, drift=0.0, seed=1, env=None, ct=None,
+                **kw):
+    """Tuning bench record: time, v(tp), v(tn), v(ct), v(tail).
+
+    The frequency is f1 + drift * t, plus `step` (the whole step of the 16
+    codes, signed) from t_flip to t_back. The envelope is the logistic start
+    from a 1 mV seed at t_seed, or env(t); CT is VDD/2 plus a 2f ripple that
+    grows with the envelope, plus ct(t) when given.
+    """
+    p = {**TUNE, **kw}
+    t = sample_times(p["t_stop"], seed=seed)
+    f = f1 + drift * t + np.where((t >= p["t_flip"]) & (t < p["t_back"]), step, 0.0)
+    ph = 2 * np.pi * np.r_[0.0, np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))]
+    amp = startup(t, a_final, tau=tau, t_en=p["t_seed"]) if env is None else env(t)
+    vp, vn = differential(amp, ph)
+    vct = p["vdd"] / 2 + 0.03 * (amp / a_final) * np.cos(2 * ph) + (0 if ct is None else ct(t))
+    return t, vp, vn, vct, 0.25 + 0 * t
+
+
+def write_tune_op(path, **kw):
+    """Operating figures as bench/tune.sp echoes them."""
+    lines = ["* tune: operating figures (synthetic)"]
+    lines += [f"{k} = {v:.6g}" for k, v in {**TUNE_OP, **kw}.items()]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def write_tune(folder, name, record, **op):
+    write_wrdata(f"{folder}/tune_{name}.dat", TUNE_NAMES, record)
+    write_tune_op(f"{folder}/tune_{name}_op.dat", **op)
 
 
 K_BOLTZMANN = 1.380649e-23
@@ -137,10 +170,9 @@ def write_node_noise(folder, noise=None, freq=1e6):
 
 def make_all(folder):
     """Write the bench files a post-processor expects into folder."""
-    write_wrdata(f"{folder}/tune_lo.dat", ["time", "v(tp)", "v(tn)"],
-                 tune_record(2.30e9, 2.30e9 + 16 * 30e3, a_final=0.9, tau=8 * NS, seed=1))
-    write_wrdata(f"{folder}/tune_hi.dat", ["time", "v(tp)", "v(tn)"],
-                 tune_record(2.60e9, 2.60e9 - 16 * 140e3, a_final=0.75, tau=10 * NS, seed=2))
+    write_tune(folder, "lo", tune_record(2.30e9, 16 * 30e3, a_final=0.9, tau=8 * NS, seed=1))
+    write_tune(folder, "hi", tune_record(2.60e9, -16 * 140e3, a_final=0.75, tau=10 * NS, seed=2),
+               ctank_f=1.6e-12, qseed_c=0.9e-3 * 1.6e-12, filter_v=0.3e-3)
     write_wrdata(f"{folder}/dco.dat", DCO_NAMES, dco_record())
     write_tank(folder)
     write_node_noise(folder)
