@@ -41,8 +41,9 @@ def parse(argv=None):
     ap.add_argument("--codes", type=int, default=16, help="fine codes stepped")
     ap.add_argument("--step-min-khz", type=float, default=20.0)
     ap.add_argument("--step-max-khz", type=float, default=150.0)
-    ap.add_argument("--seed-floor-mv", type=float, default=0.1,
-                    help="an envelope below this after the seed is a start from round-off")
+    ap.add_argument("--roundoff-uv", type=float, default=1.0,
+                    help="an envelope below this after the seed is a start from round-off "
+                         "(ngspice's default vntol, the solver's absolute voltage tolerance)")
     ap.add_argument("--residual-max-pct", type=float, default=0.5,
                     help="filter residual above which the final amplitude is refused")
     ap.add_argument("--ct-after-ns", type=float, default=40.0,
@@ -151,10 +152,12 @@ def measure_side(name, a):
 
     def least():
         low = env_min(tp, pk, t_seed, s.need("final_raw")[0])
-        if low < 1e-3 * a.seed_floor_mv:
+        # Under the solver's absolute tolerance the record no longer holds the
+        # seed: what grows then is the numerics' residue (R7, R12)
+        if low < 1e-6 * a.roundoff_uv:
             raise MeasureError(
                 f"the envelope fell to {1e6 * low:.3g} uV after the seed, under "
-                f"{1e3 * a.seed_floor_mv:g} uV: a start from round-off, not from the seed")
+                f"{a.roundoff_uv:g} uV: a start from round-off, not from the seed")
         return low
     s.take("env_min", least)
     s.take("tau", lambda: growth_tau(tp, pk, t_seed, s.need("final_raw")[0]))

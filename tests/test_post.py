@@ -122,6 +122,20 @@ def test_tune_start_from_roundoff(tmp_path):
     assert fig["tau_growth_lo_ns"] == pytest.approx(4, rel=0.1)
 
 
+def test_tune_seed_dip_is_a_number(tmp_path):
+    # a dip to about 50 uV is a start from the seed that misses the 0.1 mV goal: a number
+    t_seed, left = 14 * NS, 1e-3 * np.exp(-3.6 / 1.2)
+
+    def env(t):
+        ring = 1e-3 * np.exp(-np.clip(t - t_seed, 0, None) / (1.2 * NS))
+        return np.where(t < t_seed + 3.6 * NS, ring,
+                        startup(t - 3.6 * NS, 0.9, seed=left, tau=4 * NS, t_en=t_seed))
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=tune_record(2.3e9, 5e5, env=env)))
+    assert rc == 0, err
+    assert fig["env_min_lo_mv"] == pytest.approx(1e3 * left, rel=0.15)
+    assert fig["env_min_mv"] == fig["env_min_lo_mv"] and "t90_lo_ns" in fig
+
+
 def test_tune_filter_residual_refuses_amplitude(tmp_path):
     # 0.6 mV across the filter resistor at 12.5 /V is 0.75 % of the tail current
     rc, fig, err = run("tune_post", tune_folder(tmp_path, op_lo=dict(filter_v=-0.6e-3)))
