@@ -46,3 +46,17 @@ def test_dead_record_fails():
         growth_tau(*envelope(t, vp - vn), 2 * NS, 0.8)
     with pytest.raises(MeasureError):
         env_min(*envelope(t, vp - vn), 2 * NS, 0.8)
+
+
+def test_measure_counts_from_the_stated_seed(tmp_path):
+    # the tune record with its seed at 14 ns: t90 from EN, growth and minimum after the seed
+    from make_cases import t90_of, tune_record, write_tune
+    from meas.seedcheck import measure
+    write_tune(tmp_path, "lo", tune_record(2.3e9, 5e5, a_final=0.9, tau=6 * NS))
+    rise, tau, low = measure(str(tmp_path / "tune_lo.dat"), 2 * NS, 350 * NS)
+    assert rise == pytest.approx(12 + t90_of(0.9, tau=6 * NS), abs=0.3)
+    assert tau == pytest.approx(6 * NS, rel=0.1)
+    assert low == pytest.approx(1e-3, rel=0.1)
+    (tmp_path / "tune_lo_op.dat").write_text("vdd_v = 1.8\n")
+    with pytest.raises(MeasureError, match="t_seed_ns"):
+        measure(str(tmp_path / "tune_lo.dat"), 2 * NS, 350 * NS)

@@ -7,7 +7,7 @@ import pytest
 
 from make_cases import NS, differential, phase, sample_times, startup, t90_of
 from meas.waveform import (MeasureError, envelope, final_amplitude, fine_step,
-                           frequency, t90, worst)
+                           fine_step_updown, frequency, period_mean, t90, window_mean, worst)
 
 F0 = 2.437e9
 
@@ -104,6 +104,41 @@ def test_t90_fails_dead_and_truncated():
 def test_fine_step_khz():
     assert fine_step(2.44e9, 2.441e9) == pytest.approx(62.5)
     assert fine_step(2.441e9, 2.44e9, codes=8) == pytest.approx(125.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fine_step_updown_cancels_linear_drift(sign):
+    # 60 kHz a code over 16 codes, 2 MHz per 100 ns of drift, windows 50 ns apart
+    drift = 2e6 / 100e-9
+
+    def f(t, stepped=False):
+        return 2.3e9 + drift * t + (sign * 16 * 60e3 if stepped else 0.0)
+    b, m, a = 327.5e-9, 377.5e-9, 427.5e-9
+    step, slope = fine_step_updown((f(b), b), (f(m, True), m), (f(a), a))
+    assert step == pytest.approx(60.0) and slope == pytest.approx(drift)
+    # off-centre windows: interpolated at the middle window's time, not averaged
+    m2 = 370e-9
+    step, _ = fine_step_updown((f(b), b), (f(m2, True), m2), (f(a), a))
+    assert step == pytest.approx(60.0)
+    with pytest.raises(MeasureError):
+        fine_step_updown((f(b), b), (f(a), a), (f(m, True), m))
+
+
+def test_frequency_center_of_counted_cycles():
+    t, vp, vn = steady()
+    f, tm = frequency(t, vp, vn, 200 * NS, 250 * NS, seed=1e-3, center=True)
+    assert abs(f / F0 - 1) < 1e-5 and abs(tm - 225 * NS) < 0.5 / F0
+
+
+def test_period_mean_takes_out_the_ripple():
+    t = sample_times(100 * NS, seed=9)
+    y = 0.9 - 0.1 * np.exp(-t / (20 * NS)) + 0.03 * np.cos(2 * 2 * np.pi * F0 * t)
+    tm, m = period_mean(t, y, 1 / F0, 10 * NS, 90 * NS)
+    assert np.all(np.abs(m - (0.9 - 0.1 * np.exp(-tm / (20 * NS)))) < 2e-4)
+    assert window_mean(t, y, 80 * NS, 90 * NS) == pytest.approx(0.9 - 0.1 * np.exp(-4.25),
+                                                                abs=1e-3)
+    with pytest.raises(MeasureError, match="truncated"):
+        period_mean(t, y, 1 / F0, 10 * NS, 120 * NS)
 
 
 @pytest.mark.parametrize("kw,expect", [
