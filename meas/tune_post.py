@@ -12,7 +12,7 @@ if not __package__:
 from meas.post import data_path, emit  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.seedcheck import env_min, growth_tau  # noqa: E402
-from meas.waveform import (NS, MeasureError, checked_record, envelope,  # noqa: E402
+from meas.waveform import (MIN_AMP_V, NS, MeasureError, checked_record, envelope,  # noqa: E402
                            final_amplitude, fine_step_updown, frequency, period_mean,
                            seed_amplitude, t90, window_mean, worst)
 
@@ -143,11 +143,16 @@ def measure_side(name, a):
 
     # Start: envelope after the seed, growth, t90
     def rough_final():
-        # Band edges for the growth fit and the envelope's minimum
+        # Band edges for the growth fit and the envelope's minimum: the final
+        # window's mean, unchecked for settling but alive
         sel = (tp >= t_end - 50 * NS) & (tp <= t_end)
         if not sel.any():
             raise MeasureError("no cycles in the final window: dead oscillator")
-        return float(pk[sel].mean())
+        final = float(pk[sel].mean())
+        if final < MIN_AMP_V:
+            raise MeasureError(f"final amplitude {final:.4f} V is below {MIN_AMP_V} V: "
+                               "dead oscillator, no start to measure")
+        return final
     s.take("final_raw", rough_final)
 
     def least():
