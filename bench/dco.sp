@@ -7,7 +7,9 @@ GAMLO dco bench: NOM with the modulator running, then pushing pulses, tank .ac a
 .param gamlo_fint = 31
 .param gamlo_frac = 512
 
-* seed 12 ns after EN, sized for 0.8 mV on the 2.13 pF tank at 2.44 GHz
+* seed 12 ns after EN (EN's 50 % point at 2 ns), at every corner: a charge of 0.8 mV
+* times the tank capacitance that the .ac probe below finds at NOM before the transient
+* (the control part sets the pulse's height; this value of 2.13 pF stands only until then)
 .param tseed = 14n
 .param qseed = {0.8m*2.13p}
 
@@ -87,6 +89,30 @@ set wr_singlescale
 set wr_vecnames
 * keep the default truncation tolerance: XSPICE devices would lower it to 1
 set xtrtol=7
+
+* seed sized on the simulated tank at NOM: the loaded tank with EN low, CT held at VDD/2
+* (CF reads 0 here, the controller unclocked: 0.15 % of the tank capacitance), its
+* resonance (imaginary part of the impedance through zero) and C = 1/(w^2 * 2 nH), the
+* coil's differential inductance (two 0.625 nH halves, k = 0.6); the seed's current pulse
+* (90 ps worth) is set to 0.8 mV * C, and the probe's settings are put back
+op
+let vdd_dc = 2 * v(ct_ref)
+set vdd_dc = "$&vdd_dc"
+alter Vone dc = $vdd_dc
+alter Rct resistance = 1k
+ac lin 481 1.6g 4.0g
+let zi = imag(v(xdut.tp) - v(xdut.tn))
+meas ac fres_seed when zi=0 cross=1
+let ctank_seed = 1 / ((2*pi*fres_seed)^2 * 2n)
+let qseed_q = 0.8m * ctank_seed
+let iseed_a = qseed_q / 90p
+set iseed_v = "$&iseed_a"
+echo "* seed sized on the probed tank (bench/dco.sp)" > dco_seed.dat
+echo "ctank_seed_f = $&ctank_seed" >> dco_seed.dat
+echo "qseed_c = $&qseed_q" >> dco_seed.dat
+alter @Iseed[pulse] = [ 0 $iseed_v 14n 10p 10p 80p 1 ]
+alter Rct resistance = 1e12
+alter Vone dc = 0
 
 * transient: start-up, settled window, pushing steps
 tran 2p 571n 0 2p
