@@ -51,9 +51,10 @@ it in this project now. Where no test covers a finding yet, the row says so.
      - The seed dies before the core has gain; a DC .ic across the coil is not a 1 mV seed.
      - high
      - A differential charge kick of at most 1 mV on the tank within 100 ps.
-     - tune and dco inject the kick; ``make seedcheck`` halves the seed at tt. It fails on the
-       schematic of commit d1c509b: t90 moved 0.37 ns against 3.93 ns predicted, so the start
-       at the lowest code does not come from the seed (R12, pending).
+     - tune and dco inject the kick; ``make seedcheck`` (``CORNER=ss_cold``, tt by default)
+       halves the seed. It fails on the schematic of commit d1c509b at tt: t90 moved 0.37 ns
+       against 3.93 ns predicted, so the start at the lowest code does not come from the seed
+       (R12, pending). tune refuses env_min_mv and t90 where the envelope falls under 1 µV.
    * - R8
      - The meters accepted a dead or never-started oscillator.
      - high
@@ -78,22 +79,26 @@ it in this project now. Where no test covers a finding yet, the row says so.
      - The start state has no gain, so the seed dies and the start comes from round-off.
      - high
      - Revised start state: bias within 12 ns, seed at a fixed time after EN, TAIL at VTREF.
-     - Not covered yet: env_min_mv and the start margin are not printed (pending, t90).
+     - tune prints env_min_mv and tau_growth_ns a code; a start from round-off (envelope
+       under 1 µV after the seed) is an error. The start margin is not printed yet (pending, t90).
    * - R13
      - The tank CM collapses during start-up at the slow corners.
      - high
      - Level-shifted CM amplifier inputs; correction device sized for the worst imbalance.
-     - Not covered yet: ct_err_mv and ct_dip_mv are not printed (pending, pm_cm).
+     - tune prints ct_err_mv and ct_dip_mv (cycle-averaged CT from 40 ns after EN); no row yet.
    * - R14
      - The tail filter does not settle, so amplitude and frequency drift.
      - high
      - Filter capacitor of its own and an injection-compensated bypass switch.
-     - tune refuses a final amplitude that drifts 1 % or more over 100 ns.
+     - tune refuses a final amplitude that drifts 1 % or more over 100 ns, or whose filter
+       resistor carries over 0.5 % of the tail current (filter_residual_pct, gm/ID measured in
+       the bench at the corner).
    * - R15
      - A fine step across one code change reads the drift.
      - medium
      - Step up and back, against the mean of the windows before and after.
-     - Not covered yet: tune still steps once (pending, fine_step).
+     - tune steps CF 0 → 16 → 0 and 63 → 47 → 63 and prints step_khz and khz_per_100ns;
+       pytest: a drifting synthetic record of known step, up and down.
    * - R16
      - The range was misplaced (2.329–3.112 GHz at tt).
      - high
@@ -102,18 +107,21 @@ it in this project now. Where no test covers a finding yet, the row says so.
    * - R17
      - The seed's charge was sized on the planned tank, not the simulated one.
      - low
-     - Charge sized from the tank capacitance simulated at tt at each code end.
-     - Not covered yet at the other corners: seed_mv is not printed.
+     - Charge of 0.9 mV on the tank capacitance that an .ac probe in the deck finds at each
+       code and corner (0.8 mV in dco, at NOM).
+     - tune prints seed_mv (the seed the record shows) a code and the worst; dco prints seed_mv.
    * - R18
      - A seed at EN decays 36 dB in 5 ns in the idle tank.
      - high
      - Seed at a fixed time after EN when the core has net gain.
-     - Not covered yet (pending, t90).
+     - tune and dco seed at 14 ns (12 ns after EN's 50 % point) and tune prints t_seed_ns and
+       env_min_mv; the circuit is not fixed yet (pending, t90).
    * - R19
      - The bias cannot arrive in 5 ns from the pre-mirror alone.
      - high
      - Ratio-preserving boost or presets to the nodes' own start values.
-     - Not covered yet (pending, t90).
+     - tune prints TG, VBN, VTREF and the pfet VSG at the seed's time a code (tg_seed_lo_v,
+       ...); the bias-only EN transient is not built yet (pending, t90).
    * - R20
      - A plain 5T OTA cannot sense CT over the start transient at 1.71 V.
      - high

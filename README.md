@@ -91,8 +91,9 @@ signoff/):
 Both commands make a Python virtual environment in build/venv (numpy, scipy, pytest) and compile
 the controller for d_cosim (a Verilator library) first. While designing, run one bench at one corner with
 `signoff sim signoff/gamlo.toml tune --corner tt --samples 0`. `make seedcheck` runs the tune bench
-at tt with the full seed and with half of it, to show whether the start grows from the seed; its
-last result is in doc/design-notes.md.
+with the full seed and with half of it, at tt or at the corner given (`make seedcheck
+CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
+doc/design-notes.md.
 
 The `signoff run` named above took 24 min on 8 cores (151 CPU-min; two other simulations shared
 the machine). `make test` adds the virtual environment, the controller's build and pytest, about

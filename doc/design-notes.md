@@ -143,3 +143,53 @@ No attempt at them has been adopted in the netlists yet; the attempts made are l
 | main_all | no value at ss_hot and ss_cold | the dco post refuses the record when the pushing fit leaves 4.1 MHz rms (frequency still settling); no figure of the record is printed then | none |
 | pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
 | pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
+
+## Tune bench and meter for the revised start state
+
+The tune bench now seeds at a fixed 14 ns, 12 ns after EN's 50 % point, at every corner and code.
+Its charge is 0.9 mV on the tank capacitance that an .ac probe in the deck finds at the code before
+each transient (EN low, CT held at VDD/2, C = 1/(ω²·2 nH) at the resonance). CF4 steps at 350 ns
+and back at 400 ns, and the step is taken against the frequency interpolated between the windows
+before and after, which cancels a linear drift. The deck writes the supply, the seed, TG, VBN, VTREF
+and the pfet VSG at the seed's time, the mean voltage across the filter resistor over 300–350 ns and
+the tail's gm/ID into tune_lo_op.dat and tune_hi_op.dat. gm/ID comes from one copy of the tail
+device, set to the record's mean TG and TAIL and solved at TG ± 5 mV, so its own mismatch draw
+shifts both points alike. tune_post prints every figure it can take, gives an error for each one it
+refuses, and exits 1 if any was refused. signoff then takes no figure from that run.
+
+Failures met while building the meter:
+
+- A first cut called any envelope under 0.1 mV a start from round-off. It refused the highest
+  code at tt, which dips to 96 µV and grows from the seed. Round-off is now an envelope under
+  1 µV, ngspice's default vntol (the solver's absolute voltage tolerance). A dip between 1 µV and
+  0.1 mV is printed as a number that misses the 0.1 mV goal. At ss_cold the minima are 0.011 pV
+  and 2.2 nV, so there is a wide gap.
+- At ss_hot, where the lowest code is dead, env_min read the seed's own ring (0.76 mV), because
+  the dead record's final amplitude made the 1 % growth mark come at once. The envelope's minimum
+  and growth τ now need a final amplitude of at least 0.35 V.
+
+Figures of main's circuit from the schematic. Deck of commit ab76f12, `signoff sim
+signoff/gamlo.toml tune --samples 0` at each corner, meter of the commit that adds this note.
+"err" means refused: the post exits 1 at ss_hot and ss_cold.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_lo / f_hi (GHz) | 2.162 / 2.807 | dead / 2.668 | 2.060 / 2.665 | 2.301 / 2.961 |
+| step lo / hi (kHz) | 47.5 / 83.3 | err / 79.3 | 31.7 / 55.2 | 50.1 / 88.6 |
+| drift lo / hi (kHz per 100 ns) | 79 / 327 | err / 642 | 147 / 469 | 21 / 140 |
+| seed seen lo / hi (mV) | 0.81 / 0.65 | 0.76 / 0.67 | 0.69 / 0.71 | 0.91 / 0.92 |
+| tank C probed lo / hi (pF) | 2.697 / 1.582 | 3.028 / 1.753 | 2.957 / 1.756 | 2.391 / 1.419 |
+| env_min lo / hi (mV) | 0.149 / 0.096 | err (dead) / 0.0096 | err / err (round-off) | 0.874 / 0.835 |
+| growth τ lo / hi (ns) | 5.60 / 2.13 | err / 1.92 | 6.25 / 1.11 | 3.47 / 1.10 |
+| t90 lo / hi (ns) | 88.9 / 39.5 | err / 66.1 | err / err | 36.7 / 26.1 |
+| amplitude lo / hi (V) | 0.562 / 1.166 | err / 0.991 | err (filter) / err (filter) | 0.789 / 1.326 |
+| ct_err lo / hi (mV) | 21.3 / 19.6 | 24.2 / 22.7 | 29.5 / 25.1 | 20.1 / 18.5 |
+| ct_dip lo / hi (mV) | 105 / 71 | err / 116 | 146 / 147 | 82 / 46 |
+| filter residual lo / hi (%) | 0.39 / 0.04 | 0.14 / 0.03 | 1.26 / 1.13 | 0.03 / 0.03 |
+| tail gm/ID (1/V) | 12.4 | 10.9 | 13.5 | 13.8 |
+| TG / VBN / VTREF / pfet VSG at 14 ns, lowest code (V) | 0.695 / 0.987 / 0.240 / 0.867 | 0.642 / 1.015 / 0.219 / 0.725 | 0.661 / 0.734 / 0.220 / 0.753 | 0.730 / 0.949 / 0.259 / 0.936 |
+
+On this circuit the CM dip misses the ±60 mV goal at every corner: CT falls to about 0.80 V at
+tt around 45 ns. The filter residual at ss_cold is 1.26 %, above the 0.5 % limit, so the final
+amplitude is refused there. At ss_cold the seed dies at both codes, so the start comes from
+round-off. These are faults of the start state, which is being reworked outside this bench.
