@@ -20,8 +20,8 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 
 * fine step up and back: CF4 flips at 350 ns and back at 400 ns, 100 ps edges
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at 450 ns. tune_post takes f before (300-350 ns), in the middle (355-400 ns)
-* and after (405-450 ns)
+* ends at 450 ns. tune_post takes f and the final amplitude over 300-350 ns, and the
+* step from f over 305-350, 355-400 and 405-450 ns (5 ns left to settle after each flip)
 .param tflip = 350n
 .param tback = 400n
 
