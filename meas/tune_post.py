@@ -105,7 +105,7 @@ def measure_side(name, a):
     t_en, t_end = a.t_en_ns * NS, a.t_settle_ns * NS
     t_seed = op["t_seed_ns"] * NS
     vdd = op["vdd_v"]
-    tp, pk = envelope(t, v)
+    s.take("envelope", lambda: envelope(t, v))
 
     # Seed the record shows, against the one injected
     def seed():
@@ -145,6 +145,7 @@ def measure_side(name, a):
     def rough_final():
         # Band edges for the growth fit and the envelope's minimum: the final
         # window's mean, unchecked for settling but alive
+        tp, pk = s.need("envelope")[0]
         sel = (tp >= t_end - 50 * NS) & (tp <= t_end)
         if not sel.any():
             raise MeasureError("no cycles in the final window: dead oscillator")
@@ -156,7 +157,8 @@ def measure_side(name, a):
     s.take("final_raw", rough_final)
 
     def least():
-        low = env_min(tp, pk, t_seed, s.need("final_raw")[0])
+        (tp, pk), final = s.need("envelope", "final_raw")
+        low = env_min(tp, pk, t_seed, final)
         # Under the solver's absolute tolerance the record no longer holds the
         # seed: what grows then is the numerics' residue (R7, R12)
         if low < 1e-6 * a.roundoff_uv:
@@ -165,7 +167,7 @@ def measure_side(name, a):
                 f"{a.roundoff_uv:g} uV: a start from round-off, not from the seed")
         return low
     s.take("env_min", least)
-    s.take("tau", lambda: growth_tau(tp, pk, t_seed, s.need("final_raw")[0]))
+    s.take("tau", lambda: growth_tau(*s.need("envelope")[0], t_seed, s.need("final_raw")[0]))
 
     def rise():
         s.need("env_min", "amp")

@@ -291,3 +291,12 @@ def test_dco_reversed_sensor(tmp_path):
     cols[4] = -cols[4]
     rc, fig, err = run_dco(dco_folder(tmp_path, record=cols))
     assert rc != 0 and "reversed" in err and not fig
+
+
+def test_tune_flat_record_refused_cleanly(tmp_path):
+    # a record with no cycle at all: every waveform figure refused, no traceback
+    t, vp, vn, ct, tail = tune_record(2.3e9, 5e5)
+    folder = tune_folder(tmp_path, lo=(t, 0.9 + 0 * t, 0.9 + 0 * t, ct, tail))
+    rc, fig, err = run("tune_post", folder)
+    assert rc == 1 and "Traceback" not in err and "dead" in err
+    assert "f_lo_ghz" not in fig and "f_hi_ghz" in fig and "ct_err_lo_mv" in fig
