@@ -194,8 +194,8 @@ tt around 45 ns. The filter residual at ss_cold is 1.26 %, above the 0.5 % limit
 amplitude is refused there. At ss_cold the seed dies at both codes, so the start comes from
 round-off. These are faults of the start state, which is being reworked outside this bench.
 
-`make seedcheck CORNER=ss_cold` on the same circuit (meter of commit 56cb92c's bench, schematic,
-build/seedcheck/ss_cold) fails. t90 at the lowest code reads 161.378 ns with the full seed and with
+`make seedcheck CORNER=ss_cold` on the same circuit fails (tune deck of commit 56cb92c, both
+seeds, schematic). t90 at the lowest code reads 161.378 ns with the full seed and with
 half of it, a shift of 0.0001 ns against the 4.33 ns that the growth (τ = 6.25 ns) predicts. The
 envelope's minimum is 11 fV and 0.42 pV. That agrees with the tune meter's round-off verdict at
 ss_cold.
