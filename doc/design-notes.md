@@ -199,3 +199,12 @@ seeds, schematic). t90 at the lowest code reads 161.378 ns with the full seed an
 half of it, a shift of 0.0001 ns against the 4.33 ns that the growth (τ = 6.25 ns) predicts. The
 envelope's minimum is 11 fV and 0.42 pV. That agrees with the tune meter's round-off verdict at
 ss_cold.
+
+Under the five mismatch samples at tt (`signoff sim signoff/gamlo.toml tune --corner tt --samples 5`,
+deck of commit 56cb92c, schematic), sample 2 has 0.69 % of the tail current across the filter
+resistor at the lowest code. Its final amplitude and t90 are refused, so every _mc row of tune
+has no value. Over the other samples, t90 at the lowest code is 84.9–90.8 ns and its amplitude is
+0.557–0.602 V. env_min is 0.083–0.206 mV, under the 0.1 mV goal at the highest code in sample 4
+(0.083) and at the lowest code in sample 2 (0.099). ct_dip is 92–114 mV and ct_err 10.6–20.7 mV.
+The step is 45.8–47.7 kHz (lowest code) and 80.6–83.7 kHz (highest). The tail's gm/ID is
+12.1–12.5 /V, which follows each sample's own operating point.
