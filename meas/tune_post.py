@@ -44,6 +44,8 @@ def parse(argv=None):
     ap.add_argument("--roundoff-uv", type=float, default=1.0,
                     help="an envelope below this after the seed is a start from round-off "
                          "(ngspice's default vntol, the solver's absolute voltage tolerance)")
+    ap.add_argument("--pre-seed-max", type=float, default=0.1,
+                    help="largest |v| in the ns before the seed, as a fraction of the seed")
     ap.add_argument("--residual-max-pct", type=float, default=0.5,
                     help="filter residual above which the final amplitude is refused")
     ap.add_argument("--ct-after-ns", type=float, default=40.0,
@@ -115,7 +117,18 @@ def measure_side(name, a):
             raise MeasureError(f"{1e3 * got:.3g} mV seen after {op['t_seed_ns']:g} ns, "
                                f"{1e3 * meant:.3g} mV injected: the seed is not in the record")
         return got
+    s.take("pre_seed", lambda: seed_amplitude(t, v, t_seed - 1 * NS, span=1 * NS))
     s.take("seed", seed)
+
+    # The tank must be quiet before the seed, or the start is not the seed's
+    def quiet():
+        pre, got = s.need("pre_seed", "seed")
+        if pre > a.pre_seed_max * got:
+            raise MeasureError(f"the tank already rings at {1e3 * pre:.3g} mV in the ns before "
+                               f"the seed ({1e3 * got:.3g} mV seen): over "
+                               f"{100 * a.pre_seed_max:g} %, the start is not the seed's")
+        return True
+    s.take("quiet", quiet)
 
     # Frequency, then the fine step up and back
     s.take("f", lambda: frequency(t, vp, vn, t_end - a.window_ns * NS, t_end,
@@ -157,7 +170,7 @@ def measure_side(name, a):
     s.take("final_raw", rough_final)
 
     def least():
-        (tp, pk), final = s.need("envelope", "final_raw")
+        (tp, pk), final, _ = s.need("envelope", "final_raw", "quiet")
         low = env_min(tp, pk, t_seed, final)
         # Under the solver's absolute tolerance the record no longer holds the
         # seed: what grows then is the numerics' residue (R7, R12)
@@ -221,6 +234,7 @@ def main(argv=None):
     side("amp", 1.0, "amp_{}_v", sub=lambda x: x[0])
     worst_of("amp", "amp_diff_v", sub=lambda x: x[0], lower=0.7)
     side("amp", 100.0, "drift_{}_pct", sub=lambda x: x[1])
+    side("pre_seed", 1e3, "pre_seed_{}_mv")
     side("seed", 1e3, "seed_{}_mv")
     worst_of("seed", "seed_mv", 1e3, upper=1e-3)
     side("env_min", 1e3, "env_min_{}_mv")

@@ -157,8 +157,15 @@ def test_tune_ct_figures(tmp_path):
     assert fig["ct_dip_mv"] == fig["ct_dip_lo_mv"]
 
 
+def ringing_before_seed(t):
+    # 0.3 mV already growing (1.2 ns) before the 1 mV seed lands at 14 ns
+    pre = 0.3e-3 * np.exp(np.clip(t - 14 * NS, None, 0) / (1.2 * NS))
+    return np.where(t < 14 * NS, pre, startup(t, 0.9, seed=1.3e-3, tau=4 * NS, t_en=14 * NS))
+
+
 @pytest.mark.parametrize("change, message", [
     (dict(op_lo=dict(qseed_c=0.9e-3 * 2.6e-11)), "seed is not in the record"),
+    (dict(lo=tune_record(2.3e9, 5e5, env=ringing_before_seed, quiet=False)), "already rings"),
     (dict(lo=tune_record(2.3e9, 5e5, a_final=0.2)), "dead"),
 ])
 def test_tune_refusals(tmp_path, change, message):
