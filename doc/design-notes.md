@@ -167,6 +167,11 @@ Failures met while building the meter:
 - At ss_hot, where the lowest code is dead, env_min read the seed's own ring (0.76 mV), because
   the dead record's final amplitude made the 1 % growth mark come at once. The envelope's minimum
   and growth τ now need a final amplitude of at least 0.35 V.
+- A start-state candidate from the parallel bias rework (scratch run at tt, schematic) already
+  rang at 0.30 and 0.46 mV in the ns before the 14 ns seed. The meter then read the seed as
+  1.37 and 1.47 mV, and the envelope's minimum as the seed itself. Now, when the tank rings at
+  over 10 % of the seed in the ns before it, env_min and t90 are refused, and pre_seed_mv is
+  printed a code.
 
 Figures of main's circuit from the schematic. Deck of commit ab76f12, `signoff sim
 signoff/gamlo.toml tune --samples 0` at each corner, meter of the commit that adds this note.
