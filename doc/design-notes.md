@@ -143,3 +143,73 @@ No attempt at them has been adopted in the netlists yet; the attempts made are l
 | main_all | no value at ss_hot and ss_cold | the dco post refuses the record when the pushing fit leaves 4.1 MHz rms (frequency still settling); no figure of the record is printed then | none |
 | pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
 | pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
+
+## Tune bench and meter for the revised start state
+
+The tune bench now seeds at a fixed 14 ns, 12 ns after EN's 50 % point, at every corner and code.
+Its charge is 0.9 mV on the tank capacitance that an .ac probe in the deck finds at the code before
+each transient (EN low, CT held at VDD/2, C = 1/(ω²·2 nH) at the resonance). CF4 steps at 350 ns
+and back at 400 ns, and the step is taken against the frequency interpolated between the windows
+before and after, which cancels a linear drift. The deck writes the supply, the seed, TG, VBN, VTREF
+and the pfet VSG at the seed's time, the mean voltage across the filter resistor over 300–350 ns and
+the tail's gm/ID into tune_lo_op.dat and tune_hi_op.dat. gm/ID comes from one copy of the tail
+device, set to the record's mean TG and TAIL and solved at TG ± 5 mV, so its own mismatch draw
+shifts both points alike. tune_post prints every figure it can take, gives an error for each one it
+refuses, and exits 1 if any was refused. signoff then takes no figure from that run.
+
+Failures met while building the meter:
+
+- A first cut called any envelope under 0.1 mV a start from round-off. It refused the highest
+  code at tt, which dips to 96 µV and grows from the seed. Round-off is now an envelope under
+  1 µV, ngspice's default vntol (the solver's absolute voltage tolerance). A dip between 1 µV and
+  0.1 mV is printed as a number that misses the 0.1 mV goal. At ss_cold the minima are 0.011 pV
+  and 2.2 nV, so there is a wide gap.
+- At ss_hot, where the lowest code is dead, env_min read the seed's own ring (0.76 mV), because
+  the dead record's final amplitude made the 1 % growth mark come at once. The envelope's minimum
+  and growth τ now need a final amplitude of at least 0.35 V.
+- A start-state candidate from the parallel bias rework (scratch run at tt, schematic) already
+  rang at 0.30 and 0.46 mV in the ns before the 14 ns seed. The meter then read the seed as
+  1.37 and 1.47 mV, and the envelope's minimum as the seed itself. Now, when the tank rings at
+  over 10 % of the seed in the ns before it, env_min and t90 are refused, and pre_seed_mv is
+  printed a code.
+
+Figures of main's circuit from the schematic. Deck of commit ab76f12, `signoff sim
+signoff/gamlo.toml tune --samples 0` at each corner, meter of the commit that adds this note.
+"err" means refused: the post exits 1 at ss_hot and ss_cold.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_lo / f_hi (GHz) | 2.162 / 2.807 | dead / 2.668 | 2.060 / 2.665 | 2.301 / 2.961 |
+| step lo / hi (kHz) | 47.5 / 83.3 | err / 79.3 | 31.7 / 55.2 | 50.1 / 88.6 |
+| drift lo / hi (kHz per 100 ns) | 79 / 327 | err / 642 | 147 / 469 | 21 / 140 |
+| seed seen lo / hi (mV) | 0.81 / 0.65 | 0.76 / 0.67 | 0.69 / 0.71 | 0.91 / 0.92 |
+| tank C probed lo / hi (pF) | 2.697 / 1.582 | 3.028 / 1.753 | 2.957 / 1.756 | 2.391 / 1.419 |
+| env_min lo / hi (mV) | 0.149 / 0.096 | err (dead) / 0.0096 | err / err (round-off) | 0.874 / 0.835 |
+| growth τ lo / hi (ns) | 5.60 / 2.13 | err / 1.92 | 6.25 / 1.11 | 3.47 / 1.10 |
+| t90 lo / hi (ns) | 88.9 / 39.5 | err / 66.1 | err / err | 36.7 / 26.1 |
+| amplitude lo / hi (V) | 0.562 / 1.166 | err / 0.991 | err (filter) / err (filter) | 0.789 / 1.326 |
+| ct_err lo / hi (mV) | 21.3 / 19.6 | 24.2 / 22.7 | 29.5 / 25.1 | 20.1 / 18.5 |
+| ct_dip lo / hi (mV) | 105 / 71 | err / 116 | 146 / 147 | 82 / 46 |
+| filter residual lo / hi (%) | 0.39 / 0.04 | 0.14 / 0.03 | 1.26 / 1.13 | 0.03 / 0.03 |
+| tail gm/ID (1/V) | 12.4 | 10.9 | 13.5 | 13.8 |
+| TG / VBN / VTREF / pfet VSG at 14 ns, lowest code (V) | 0.695 / 0.987 / 0.240 / 0.867 | 0.642 / 1.015 / 0.219 / 0.725 | 0.661 / 0.734 / 0.220 / 0.753 | 0.730 / 0.949 / 0.259 / 0.936 |
+
+On this circuit the CM dip misses the ±60 mV goal at every corner: CT falls to about 0.80 V at
+tt around 45 ns. The filter residual at ss_cold is 1.26 %, above the 0.5 % limit, so the final
+amplitude is refused there. At ss_cold the seed dies at both codes, so the start comes from
+round-off. These are faults of the start state, which is being reworked outside this bench.
+
+`make seedcheck CORNER=ss_cold` on the same circuit fails (tune deck of commit 56cb92c, both
+seeds, schematic). t90 at the lowest code reads 161.378 ns with the full seed and with
+half of it, a shift of 0.0001 ns against the 4.33 ns that the growth (τ = 6.25 ns) predicts. The
+envelope's minimum is 11 fV and 0.42 pV. That agrees with the tune meter's round-off verdict at
+ss_cold.
+
+Under the five mismatch samples at tt (`signoff sim signoff/gamlo.toml tune --corner tt --samples 5`,
+deck of commit 56cb92c, schematic), sample 2 has 0.69 % of the tail current across the filter
+resistor at the lowest code. Its final amplitude and t90 are refused, so every _mc row of tune
+has no value. Over the other samples, t90 at the lowest code is 84.9–90.8 ns and its amplitude is
+0.557–0.602 V. env_min is 0.083–0.206 mV, under the 0.1 mV goal at the highest code in sample 4
+(0.083) and at the lowest code in sample 2 (0.099). ct_dip is 92–114 mV and ct_err 10.6–20.7 mV.
+The step is 45.8–47.7 kHz (lowest code) and 80.6–83.7 kHz (highest). The tail's gm/ID is
+12.1–12.5 /V, which follows each sample's own operating point.
