@@ -52,8 +52,8 @@ XGLn 0 OUTN 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * the oscillator as in gamlo_dco, with the bias's VBN and CT ports brought out
 Xcoil TP TN CTC gamlo_coil
-Xpairs TP TN VBNP VBP TAIL VDD 0 gamlo_pairs
-Xbias IBIAS EN CTB TAIL VBN VBP NBUF VDD 0 gamlo_bias
+Xpairs TP TN VBNP VBP TAIL DAMP VDD 0 gamlo_pairs
+Xbias IBIAS EN CTB TAIL VBN VBP NBUF DAMP VDD 0 gamlo_bias
 Xcoarse TP TN CC0 CC1 CC2 CC3 VDD 0 gamlo_coarse
 Xmedium TP TN CM0 CM1 CM2 CM3 CM4 VDD 0 gamlo_medium
 Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD 0 gamlo_fine
@@ -71,6 +71,20 @@ Ipt 0 VBNP dc 0 ac 0
 Vpc CTC CTB dc 0 ac 0
 Ipc 0 CTB dc 0 ac 0
 
+* CM amplifier input range: a DC sweep forces CT (the coil's centre tap and the
+* bias's CT input) from 0.3 V to VDD - 0.3 V through Rctf, and holds the
+* amplifier's output OCM at its operating point through Rocmh; the current the
+* amplifier sinks from the held output is its output. Both resistors are
+* 1 Tohm outside the sweep.
+.param ct_lo = 0.3
+.param ct_hi = {vdd - 0.3}
+.csparam ct_lo = {ct_lo}
+.csparam ct_hi = {ct_hi}
+Vctf ctf 0 dc 0.9
+Rctf ctf CTC 1e12
+Vocmh ocmh 0 dc 0.6
+Rocmh ocmh xbias.ocm 1e12
+
 * seed the oscillation from the operating point with 20 mV (not a start-up
 * run), then step TAIL and CT; 5 ps steps keep the carrier, the loops are
 * at 10-50 MHz
@@ -79,7 +93,7 @@ Istt 0 TAIL pulse(0 {kstep*itail} {t_tail} 200p 200p 1 2)
 Istc 0 CTC pulse(0 {kstep*ict} {t_ct} 200p 200p 1 2)
 
 .save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VBNP) v(CTB) i(Vpt) i(Vpc)
-+ v(xbias.vtref) v(xbias.vhalf)
++ v(xbias.vtref) v(xbias.ocm) v(xbias.ctl) v(VDD) i(vocmh)
 .control
 set num_threads=1
 set wr_singlescale
@@ -90,8 +104,32 @@ op
 let tail_op_v = v(TAIL)
 let vtref_op_v = v(xbias.vtref)
 let ct_op_v = v(CTC)
-let vhalf_op_v = v(xbias.vhalf)
+* the CM loop balances 2/7 of CT against VDD/7: its reference is VDD/2
+let vhalf_op_v = v(VDD)/2
 print tail_op_v vtref_op_v ct_op_v vhalf_op_v t_tail t_ct t_stop > loops_op.txt
+
+* CM amplifier input range at the start-state operating point: the least
+* slope of its output current against CT over 0.3 V .. VDD - 0.3 V must be
+* positive (monotonic, tail saturated); the span is the steered tail current
+let ocm_op_v = v(xbias.ocm)
+alter @vocmh[dc] = ocm_op_v
+alter rocmh = 1e-3
+alter rctf = 1e-3
+dc vctf $&ct_lo $&ct_hi 0.01
+let cm_out_ua = i(vocmh) * (-1e6)
+let cm_slope = deriv(cm_out_ua)
+let cm_slope_min = vecmin(cm_slope)
+let cm_span_ua = vecmax(cm_out_ua) - vecmin(cm_out_ua)
+let cm_tail_vsd_min = vecmin(v(VDD) - v(xbias.ctl))
+if ( length(cm_slope) > 100 )
+  echo "cm_slope_min = $&cm_slope_min"
+  echo "cm_span_ua = $&cm_span_ua"
+  echo "cm_tail_vsd_min = $&cm_tail_vsd_min"
+else
+  echo "ERROR: loops bench: the CM input-range sweep did not run"
+end
+alter rocmh = 1e12
+alter rctf = 1e12
 
 * loop T: voltage run, then current run
 alter @vpt[acmag] = 1

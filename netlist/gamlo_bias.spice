@@ -2,15 +2,18 @@
 
 * Tail mirror with a filtered gate, loop T holding TAIL at VTREF by moving VBN,
 * VBP from a complementary replica of the pairs, and loop CM holding CT at VDD/2
-* through a small correction device in the replica. The mirror unit is an
-* nfet_01v8 W=4 L=0.5 at 20 uA.
-.subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF VDD VSS
+* through a correction device in the replica. A preset pulse PST (EN to about
+* 7.5 ns after it at tt) boosts the tail-gate source, presets VBN and VBP to
+* their own start values, clamps CT to VDD/2 and holds loop T off; DAMP (about
+* 8 ns at tt, 10.5 ns at ss_hot) damps the tank so the start grows from the seed.
+* The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
+.subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
 * enable inverter
 XIE_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIE_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay EN for the start window: 100 kohm and 0.45 pF, about 30 ns to the trip point
+* delay EN for the filter release, first stage: 100 kohm and 0.45 pF, about 30 ns
 XRD EN END VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCD END VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XID1_n ENDB END VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,20 +21,48 @@ XID1_p ENDB END VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.
 XID2_n ENDLY ENDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID2_p ENDLY ENDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* start window WIN = EN and not ENDLY (a NOR of ENB and ENDLY)
-XWN1 WIN ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWN2 WIN ENDLY VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWP1 WMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWP2 WIN ENDLY WMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* delay EN for the preset pulse: 32 kohm and 0.29 pF, about 7.5 ns to the trip point
+XRDP EN ENP VSS sky130_fd_pr__res_high_po W=0.35 L=32
+XCDP ENP VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XIP1_n ENPB ENP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1_p ENPB ENP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP2_n ENPD ENPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP2_p ENPD ENPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XWI_n WINB WIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWI_p WINB WIN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* preset pulse PS = EN and not ENPD (a NOR of ENB and ENPD)
+XPN1 PS ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN2 PS ENPD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPP1 PMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPP2 PS ENPD PMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drive about 0.2 pF of switch gates here and in the pairs: PSTB, then PST
+XPI1_n PSTB PS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPI1_p PSTB PS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPI2_n PST PSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPI2_p PST PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
-* delay the filter's release from ENDLY: 240 kohm and 0.45 pF, about 75 ns
-* to the trip point (release 107 ns after EN), so the tail gate is tied to
+* delay EN for the damping pulse: 34 kohm and 0.29 pF, about 8 ns at tt and
+* 10.5 ns at ss_hot, ending after PST and before the seed (12 ns)
+XRDD EN ENQ VSS sky130_fd_pr__res_high_po W=0.35 L=34
+XCDD ENQ VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XIQ1_n ENQB ENQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIQ1_p ENQB ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIQ2_n ENQD ENQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIQ2_p ENQD ENQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* damping pulse DQ = EN and not ENQD; DAMP drives the tank's damping switch
+XQN1 DQ ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQN2 DQ ENQD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQP1 QMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQP2 DQ ENQD QMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQI1_n DQB DQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* delay the filter's release from ENDLY: 400 kohm and 0.45 pF, about 125 ns
+* to the trip point (release about 155 ns after EN, once loop T has settled), so the tail gate is tied to
 * TGR until TAIL has reached VTREF and MT is saturated; MT leaving triode
 * with its gate isolated moved TG by 40 mV
-XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=240
+XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=400
 XCD2 END2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XID3_n END2B END2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID3_p END2B END2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,41 +77,46 @@ XBP2 BY REL BMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 
 XBI_n BYB BY VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBI_p BYB BY VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset both gate biases to the tank CM for the start window: the pairs then
-* sit at their self-biased point, where gm is highest
-XPSN_n VBN WIN CT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPSN_p VBN WINB CT VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-XPSP_n VBP WIN CT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPSP_p VBP WINB CT VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-
 * reference diode MR, always a diode so IBIAS never floats
 XMR IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pre-mirror 1:10, switched by EN, into the pfet diode PD
+* pre-mirror 1:10, switched by EN, into the pfet diode PD (200 uA: PD carries
+* the gates of the boost mirrors, and 100 uA left it 3 ns late)
 XMPRE PRE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
 XSPRE PD EN PRE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=3.48 pd=24.9 ps=29.2
 XPUPD PD EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail gate source: 200 uA into a 10-unit diode, low impedance before the filter
-XMPC TGR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=3.48 pd=24.9 ps=29.2
-XMTD TGR TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
+* tail gate source: 100 uA into a 5-unit diode (ratio 32 to MT), before the filter
+XMPC TGR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XMTD TGR TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
 
-* tail filter: 560 kohm on 0.9 pF of its own plus the 1.4 pF tail gate,
-* tau near 1.3 us; the 2.3 pF total keeps the start charge at 1.7 pC.
+* boost the tail gate source 9x during the preset: 8 more units of MPC into
+* 8 more units of MTD keep TGR at its own value while 0.9 mA charges TG.
+* The sink switch opens on PS, one inverter before the source switch: the
+* other order pulled TGR 30 mV low at the preset end
+XMPCB TGB1 PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XSPCB TGR PSTB TGB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4 pd=189 ps=198
+XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+
+* tail filter: 400 kohm on 0.97 pF of its own plus the 1.9 pF tail gate,
+* tau near 1.1 us; the lag behind a drifting TGR scales with it.
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=522
+XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=373
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* bypass the filter resistor until the release; W=2 (1.3 kohm on 2.3 pF)
-* tracks TGR within 3 ns and alone would inject 0.5 mV
-XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half-size dummy on the TG side, driven by BYB, takes that charge back:
-* 0.02 mV is left on TG
-XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bypass the filter resistor until the release; W=4 (about 700 ohm on 2.8 pF)
+XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.16 ps=8.32
+* half-size dummy on the TG side, driven by BYB, takes that charge back
+XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bypass TG to TGR strongly during the preset (80 ohm on 2.8 pF); it opens
+* while XSBY still holds TG, so its charge goes to the TGR diode
+XSBYP TGR PST TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPDTG TG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail MT, 120 units for 2.4 mA; Vov near 0.14 V keeps it saturated at VTREF
-XMT TAIL TG VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=480 nf=48 ad=69.6 as=70.8 pd=519 ps=529
+* tail MT, 160 units for 3.2 mA: the lowest-code amplitude is Rp-limited (the
+* coil alone is 4.8 mS at ss_hot) and the start margin needs 1.6 mA a device
+XMT TAIL TG VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=640 nf=64 ad=92.8 as=94.0 pd=691 ps=701
 * tail capacitor, 2 pF, takes the 2f0 current pulses
 XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
@@ -88,52 +124,105 @@ XCT TAIL VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XMPB NBUF PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB NBUF NBUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference dividers, switched by EN: VTREF = VDD/7, VHALF = VDD/2 (20 kohm units)
-XSREF RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRR1 RTOP R1 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR2 R1 R2 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR3 R2 R3 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR4 R3 R4 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR5 R4 R5 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR6 R5 VTREF VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRR7 VTREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XSHALF HTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH1 HTOP H1 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH2 H1 H2 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH3 H2 H3 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH4 H3 VHALF VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH5 VHALF H5 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH6 H5 H6 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH7 H6 H7 VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRH8 H7 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=20
-* reference filter capacitors
-XCREF VTREF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XCHALF VHALF VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* reference dividers, switched by EN: VTREF = VDD/7 for loop T; 10 kohm units
+* and a small capacitor keep its time constant near 1.3 ns (26 uA)
+XSREF RTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRR1 RTOP R1 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR2 R1 R2 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR3 R2 R3 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR4 R3 R4 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR5 R4 R5 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR6 R5 VTREF VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRR7 VTREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+* loop CM dividers, 7 units of 10 kohm each, switched at the bottom by EN:
+* VCMR = VDD/7 and CTD = 2/7 of CT, so CT = VDD/2 balances them and the
+* inputs sit near 0.25 V, inside a pfet pair's range for CT from 0 to 1.4 V
+* at 1.71 V; tau near 1 ns
+XRC1 VDD C1 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC2 C1 C2 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC3 C2 C3 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC4 C3 C4 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC5 C4 C5 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC6 C5 VCMR VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRC7 VCMR CBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XSCB CBOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XRS1 CT S1 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS2 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS3 S2 S3 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS4 S3 S4 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS5 S4 CTD VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS6 CTD S6 VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRS7 S6 SBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XSSB SBOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
 * loop T: pfet-input 5T amplifier, TAIL on the inverting side, 40 uA tail
-XMTT TTAIL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTT TTS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop T is off during the preset, so it does not pull VBN from its preset
+XSTT TTAIL PST TTS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TD1 VTREF TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMT2 VBN TAIL TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * loop T compensation, 1 pF on VBN
 XCCT VBN VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XPDBN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* park VBN at VDD in sleep (no path draws current: TG is low), so that at EN
+* the generator diode pulls it down to its start value, the direction it is strong
+XPUBN VBN EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VBP replica: 1/24 of an nfet and of a pfet of the pairs, source at TAIL
-XMRN VBP VBN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tank CM clamp for the preset: CT to VDD/2 through about 100 ohm a side
+* (9 mA for the preset only), so the tank CM, which sleeps near VDD, has
+* fallen before the gates and VBN settle, and does not drag them through the
+* coupling capacitors afterwards
+XCKP CT PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XCKN CT PST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* VBN preset to loop T's start value: a 1/4-scale pair nfet as a diode at
+* 400 uA (the pair device's density at half the tail current) on about 650 ohm
+* (VTREF at 400 uA), switched onto VBN for the preset only; the supply switch
+* XSPG at W=10 dropped 0.3 V and starved it
+XMPG VGS1 PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XSPG VBNG PSTB VGS1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XMNG VBNG VBNG VTG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XRG VTG VSS VSS sky130_fd_pr__res_high_po W=1.41 L=1.8
+* complementary switch: VBN near 1.2 V leaves an nfet alone weak at 1.71 V
+XSGN VBN PST VBNG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XSGP VBN PSTB VBNG VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+
+* VBP replica: 1/96 of an nfet from VBN plus the CM correction device (3/96
+* from OCM) into 1/24 of a pfet, sources at TAIL; at OCM = VBN the replica is
+* 1/24 of a pair nfet
+XMRN RND VBN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 kohm only: the first cut's 4 kohm lift put the replica in triode at ss_cold
+* (VBP near 0.58 V), which capped the CM correction and left CT at 0.62 V
+XRRN RND VBP VSS sky130_fd_pr__res_high_po W=0.35 L=1
+XMRP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* boost the replica during the preset (1/4 of a pair pfet) so VBP moves at
+* 400 uA: the boost nfet is 1/8 of MT on TG, so the pfets' preset follows the
+* tail current that has actually arrived. Switches sit in the drains, where
+* their drop moves no VGS
+XMRNB RNBD TG VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=8 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XSRNB RNBD PST RNS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+* lift the boost nfet's drain 0.27 V above VBP, 680 ohm
+XRRNB RNS VBP VSS sky130_fd_pr__res_high_po W=1.41 L=2.4
+XMRPB RPD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+XSRPB RPD PST VBP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPUBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CM correction device, about 1/6 of the replica nfet
-XMCM VBP OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CM correction device, 4/96 of a pair nfet beside the replica nfet: OCM moves
+* the replica current both ways around OCM = VBN (the first cut could only
+* strengthen the pfets, and ran out of range at ss_cold)
+XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preset OCM to VBN with the other presets, the centre of the correction range
+XSOCn OCM PST VBN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOCp OCM PSTB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loop CM: nfet-input 5T amplifier, CT on the inverting side, 20 uA tail
-XMCT CTL IBIAS CS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSCT CS EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1 CD1 VHALF CTL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 OCM CT CTL VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC3 CD1 CD1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC4 OCM CD1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop CM: pfet-input 5T amplifier on the divided inputs, 40 uA tail from PD;
+* CT low lifts OCM, which lowers VBP through MCM. W=8 inputs keep the tail
+* saturated at ss_cold (VSG near 1.2 V)
+XMCT CTL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * loop CM compensation, 0.5 pF on OCM through 130 kohm: the zero near
 * 2.5 MHz cancels the tank CM pole, which left 14 deg with the bare capacitor
 XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=120

@@ -5,8 +5,8 @@
 
 * core and coil
 Xcoil TP TN CT gamlo_coil
-Xpairs TP TN VBN VBP TAIL VDD VSS gamlo_pairs
-Xbias IBIAS EN CT TAIL VBN VBP NBUF VDD VSS gamlo_bias
+Xpairs TP TN VBN VBP TAIL DAMP VDD VSS gamlo_pairs
+Xbias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS gamlo_bias
 
 * tuning banks
 Xcoarse TP TN CC0 CC1 CC2 CC3 VDD VSS gamlo_coarse

@@ -2,25 +2,37 @@
 
 * Cross-coupled nfet and pfet pairs. Each gate sees the opposite drain through
 * a MIM capacitor and takes its DC bias through a poly resistor from VBN or VBP.
-.subckt gamlo_pairs TP TN VBN VBP TAIL VDD VSS
+* Sized for the start margin at the lowest code at ss_hot (bench/start.sp): the
+* coil alone is 4.8 mS of the 6.5 mS loaded-tank loss there, so the pairs' gm
+* through the divider must be about 2 x 6.5 mS; device capacitance is held to
+* about 0.12 pF differential more than the first circuit, the range's margin
+* at the highest code at ss_cold.
+.subckt gamlo_pairs TP TN VBN VBP TAIL DAMP VDD VSS
 
-* nfet pair, 6 fingers of 4 um: gm near 15 mS each at the 1.2 mA class-A start
-XMN1 TP GN1 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
-XMN2 TN GN2 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* nfet pair, 24 fingers of 4 um: gm 16 mS, gds 0.8 mS at the 1.6 mA class-A
+* start (ss_hot); the nfet gives the most gm per unit of tank capacitance
+XMN1 TP GN1 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
+XMN2 TN GN2 TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
 
-* pfet pair, twice the nfet width for matching gm
-XMP1 TP GP1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=7.54 pd=54.96 ps=60.54
-XMP2 TN GP2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=7.54 pd=54.96 ps=60.54
+* pfet pair, the same width: gm 8.7 mS, gds 0.8 mS at 1.6 mA (ss_hot); wider
+* pfets add capacitance faster than margin
+XMP1 TP GP1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=96 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
+XMP2 TN GP2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=96 nf=24 ad=13.92 as=14.5 pd=109.9 ps=114.5
 
-* coupling capacitors, about 5x the gate they drive (0.29 pF and 0.58 pF)
-XCN1 TN GN1 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-XCN2 TP GN2 sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-XCP1 TN GP1 sky130_fd_pr__cap_mim_m3_1 W=17 L=17
-XCP2 TP GP2 sky130_fd_pr__cap_mim_m3_1 W=17 L=17
+* coupling capacitors, 1.15 pF: divider ratio 0.90 (nfet) and 0.92 (pfet)
+XCN1 TN GN1 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+XCN2 TP GN2 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+XCP1 TN GP1 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+XCP2 TP GP2 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 
-* gate bias resistors, 8 kohm: R*C under 5 ns, light load on the tank
-XRN1 VBN GN1 VSS sky130_fd_pr__res_high_po W=0.35 L=8.5
-XRN2 VBN GN2 VSS sky130_fd_pr__res_high_po W=0.35 L=8.5
-XRP1 VBP GP1 VSS sky130_fd_pr__res_high_po W=0.35 L=8.5
-XRP2 VBP GP2 VSS sky130_fd_pr__res_high_po W=0.35 L=8.5
+* gate bias resistors, about 1.5 kohm: R*C near 2 ns, so the gates follow VBN
+* and VBP by the seed's time without preset switches; they cost 0.05 mS of
+* loss against 8 kohm
+XRN1 VBN GN1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
+XRN2 VBN GN2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
+XRP1 VBP GP1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
+XRP2 VBP GP2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
+* start damping: 40 um across the tank (about 60 ohm) while DAMP is high, so
+* the bias settles with no differential gain and the start grows from the seed
+XDMP TP DAMP TN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
 .ends gamlo_pairs
