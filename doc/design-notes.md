@@ -143,3 +143,72 @@ No attempt at them has been adopted in the netlists yet; the attempts made are l
 | main_all | no value at ss_hot and ss_cold | the dco post refuses the record when the pushing fit leaves 4.1 MHz rms (frequency still settling); no figure of the record is printed then | none |
 | pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
 | pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
+
+## Start state, second cut (helper A, schematic)
+
+All figures in this section are from the schematic, from scratch decks in the helper's run folder
+(`mkdeck.sh` decks: lowest code, EN 50 % at 2 ns, IBIAS switched on with EN, 1 mV seed 12 ns after
+EN's 50 % point, 300 ns records, one ngspice thread), unless a `signoff sim` run is named. Final
+circuit: commit 27e161d.
+
+- **Start margin sized by the coil.** `bench/start.sp` (new) forces the tank with an ideal
+  differential source, so the pairs' current cannot reach their gates, and takes the pairs' gm
+  through the coupling divider against the rest of the loaded tank. On the first circuit it read
+  1.16 (tt), 0.96 (ss_hot), 1.16 (ss_cold), 1.44 (ff_cold): no net gain at ss_hot. The coil alone is
+  4.8 mS of the 6.5 mS loss at ss_hot (Q 8.3 at 2.0 GHz), so only gm can move the ratio. Fix: pairs
+  W = 96 µm (n and p, L = 0.15), 1.15 pF couplings, 1.5 kΩ gate resistors (R·C 2 ns, no gate preset
+  switches; 0.05 mS more loss than 8 kΩ), tail 3.2 mA. Now 1.94 / 1.72 / 2.04 / 2.31 (tt / ss_hot /
+  ss_cold / ff_cold). **Still missed: start_margin ≥ 2 at ss_hot and tt.** A sweep (widths to 192 µm,
+  tail to 3.6 mA) reached 1.92 at ss_hot only with 0.19 pF more tank capacitance, beyond the 0.13 pF
+  that f_hi's 2 % margin at ss_cold allows. The added pair capacitance is 0.12 pF differential; the
+  start bench's f0 at the lowest code moved from 2.158 to 2.115 GHz at tt (−2.0 %); f_hi was not
+  re-measured at tt or ss_cold (estimate 2.57 GHz at ss_cold, at the edge of the 2 % margin).
+- **Start from the EN transient, not the seed (ff_cold).** With gain from 5 ns and an e-folding time
+  of 0.6 ns, the residue of EN's transient reached 100 mV before the seed at ff_cold (growth 21 dB
+  over the seed). Fix: a 40 µm damping switch across TP/TN (in gamlo_pairs, new port DAMP from
+  gamlo_bias) holds the tank without differential gain until about 8 ns after EN (tt; 10.5 ns at
+  ss_hot), after the presets. Envelope minimum after the seed: 1.43 / 1.00 / 0.96 / 8.9 mV. At
+  ff_cold the residue still grows to about 9 mV by the seed (growth 42 dB over it, at the meter's
+  40 dB edge): the release comes 6 ns before the seed there.
+- **VBN dragged down by the tank CM.** The tank sleeps near VDD; its fall at EN pulled the pair
+  gates through 2.3 pF of coupling, and the gates drained about 1 pC from VBN after the preset, so
+  TAIL sat at 0.1 V (tail in triode) at the seed. Fixes: a CT clamp to VDD/2 for the preset (pfet 24
+  / nfet 6 µm, about 15 mA for 7 ns), loop T held off during the preset (it pulled VBN from its
+  preset), and the VBN generator's supply switch widened (at W = 10 it dropped 0.3 V and starved the
+  generator). **Still missed:** TAIL at the seed is 0.09–0.15 V against VTREF 0.24–0.27 V at every
+  corner (VBN 0.94–0.99 V against 1.06–1.14 V at the operating point); TG is within 5 mV of its
+  final value at the seed (0.746 of 0.751 V at tt).
+- **TGR pulled low at the preset's end.** The boost's sink switch opened one inverter after its
+  source switch, so 800 µA pulled TGR 30 mV low and TG recovered over 15 ns. The sink switch now
+  opens on PS, before the source.
+- **CM correction one-sided and out of range.** The first cut's correction could only strengthen
+  the pfets, started from OCM = 0 and ran out at ss_cold; in the class-A operating point the replica
+  nfet's 4 kΩ drain lift put it in triode at ss_cold (VBP 0.58 V), so CT sat at 0.62 V. Fix: the
+  replica nfet is 1/96 of a pair nfet from VBN beside a 4/96 correction device from OCM, OCM preset
+  to VBN, lift 1 kΩ, CM amplifier tail 40 µA. Operating-point CT: 0.874 / 0.823 / 0.829 / 0.922 V.
+  Worst imbalance found: the class-C steady state needs VBP about 0.11 V above the class-A start
+  (tt), which holds OCM near 1.1 V, the top third of its range, at every corner; mismatch not run.
+  **Still missed:** final |mean CT − VDD/2| = 22 / 32 / 23 / 16 mV (ss_hot over 30), and CT leaves
+  ±60 mV after 40 ns at every corner (worst 94–141 mV, at 42 ns, the class-C transition).
+- **Filter residual: cause found.** After the release, TAIL's mean still moves (loop T settling,
+  amplitude growth) and MT's gate–drain capacitance, about 1/15 of the tail gate's, carries it to
+  the isolated TG: +60 mV on TAIL after the release gave +3.5 mV on TG (3.6 %) in a 300 ns record.
+  That is why a smaller filter resistor did not move it. Fixes so far: release at about 155 ns, W = 4
+  bypass. **Still missed:** 0.58 / 0.29 / 0.78 / 0.82 % at 300 ns (limit 0.5 %). A 2 pF filter
+  capacitor cut the coupling but delayed TG's arrival by 3 ns and was reverted.
+- **Loop T at ff_cold.** Scratch loops bench on commit 27e161d's circuit: pm_tail 69.6° (tt), 72.0°
+  (ff_cold; was 37.4°), pm_cm 71.5° (tt), 65.5° (ff_cold). The CM input-range sweep
+  (`cm_slope_min`, µA/V, new in the loops bench) is positive at every corner (17–29 µA/V), with the
+  amplifier's tail at VSD ≥ 0.17 V.
+- **Amplitude and current.** Lowest-code amplitude at 300 ns: 0.971 / 0.791 / 0.882 / 1.150 V, t90
+  21 / 25 / 23 / 17 ns, idd (oscillating, lowest code) 4.70 / 4.47 / 4.54 / 4.88 mA. **Still
+  missed:** 0.85 V design target at ss_hot (0.79 V, above the 0.7 V limit); idd above the 4.5 mA
+  design figure at tt (limit 5.0 mA; not run under mismatch). The amplitude is about 1.4·I·Rp and
+  the coil sets Rp, so 0.85 V needs about 3.5 mA of tail.
+- **Sign-off runs on commit 27e161d (schematic).** `signoff sim signoff/gamlo.toml tune --corner
+  ss_hot --samples 0` (seed still at EN in this bench): f_lo 2.008 GHz, f_hi 2.564 GHz, t90 29.8 ns,
+  amp 0.799 V, fine step 56.3 kHz, all rows met; f_hi is only 1.7 % above 2.52 GHz, under the 2 %
+  margin asked for (the wider pairs' 0.12 pF), and ss_cold's f_hi was not run. `signoff sim ... loops
+  --corner ff_cold`: pm_cm 58.2°, pm_tail 71.8°, cm_slope_min 24.6 µA/V, met. Scratch loops at ss_hot
+  and ss_cold: pm_cm 69.4° / 57.7°, but the post refuses loop T ("response has not settled by the
+  record's end"), so pm_tail has no figure there: open.
