@@ -78,17 +78,17 @@ Vct ct_ref 0 {vdd/2}
 Rct ct_ref xdut.ct {rct}
 
 * gm/ID of the tail device at its operating point, for the filter residual. The tail
-* MT (nfet_01v8 W=480 nf=48 L=0.5 in the bias) is copied as a sense device XMS, set
+* MT (nfet_01v8 W=640 nf=64 L=0.5 in the bias) is copied as a sense device XMS, set
 * after each transient to the record's mean TAIL (drain) and TG (gate) over the final
 * window, 300-350 ns, and solved at TG - 5 mV, TG and TG + 5 mV:
 * gm/ID = ln(I(TG + 5 mV) / I(TG - 5 mV)) / 10 mV. One device seen at two gate
 * voltages: its own mismatch draw (under the mismatch samples) shifts both points
 * alike and leaves the slope, where a difference of two sense devices would read their
-* mismatch. Its Vth draw, about 0.3 mV on 240 um^2, moves gm/ID by well under 1 %.
+* mismatch. Its Vth draw, about 0.3 mV on 320 um^2, moves gm/ID by well under 1 %.
 * The 2f ripple on TAIL is averaged out: the figure is at the mean operating point.
 Vms_g ms_g 0 dc 0.6
 Vms_d ms_d 0 dc 0.25
-XMS ms_d ms_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=480 nf=48 ad=69.6 as=70.8 pd=519 ps=529
+XMS ms_d ms_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=640 nf=64 ad=92.8 as=94.0 pd=691 ps=701
 
 .save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail) v(VDD) v(vsup)
 + v(xdut.xbias.tg) v(xdut.xbias.tgr) v(xdut.vbn) v(xdut.xbias.vtref) v(xdut.xpairs.gp1) i(Vms_d)
