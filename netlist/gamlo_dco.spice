@@ -16,8 +16,9 @@ Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD VSS gamlo_fine
 * output buffer
 Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 
-* fixed tank capacitance, 1.29 pF, that centres NOM near 2.44 GHz
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
+* fixed tank capacitance, about 1.17 pF, that centres NOM near 2.44 GHz with the
+* wider pairs (0.12 pF more device capacitance than the first circuit)
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2
 
 * estimated wire loads until drawn: tank rails 40 fF a side, outputs 10 fF
 Cwire_tp TP VSS 40f
