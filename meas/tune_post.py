@@ -20,8 +20,13 @@ ABOUT = """Read $SIGNOFF_DIR/tune_lo.dat and tune_hi.dat (wrdata: time, v(xdut.t
 v(xdut.tn), v(xdut.ct)) with tune_lo_op.dat and tune_hi_op.dat (the deck's operating
 figures: supply, seed, bias at the seed, filter resistor, tail gm/ID) and print the
 tuning, fine-step, start-up, amplitude, CM and filter figures. A figure that cannot be
-measured is an error, never a number: the others are still printed, and the exit
-status is 1."""
+measured is refused, never a number: the refusal and its reason go to stderr, the other
+figures are still printed, and a row on the refused figure then has no figure and fails.
+A record that cannot be read, lacks a column or is truncated is an error of the run:
+the exit status is then 1 and signoff takes no figure of it."""
+
+# Failures of the run itself rather than of the circuit: they make the exit status 1
+RUN_ERRORS = ("truncated record", "empty window", "record starts at")
 
 VECTORS = ("time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.ct)")
 OP_NAMES = ("vdd_v", "t_seed_ns", "ctank_f", "qseed_c", "tg_seed_v", "vbn_seed_v",
@@ -101,7 +106,7 @@ def measure_side(name, a):
         t, vp, vn, ct = read_record(data_path(f"tune_{name}.dat"))
         op = read_op(data_path(f"tune_{name}_op.dat"))
     except MeasureError as err:
-        s.err["record"] = f"tune_{name}: {err}"
+        s.err["record"] = f"tune_{name}: record: {err}"
         return s
     v = vp - vn
     t_en, t_end = a.t_en_ns * NS, a.t_settle_ns * NS
@@ -270,17 +275,24 @@ def main(argv=None):
     return out, errors
 
 
+def run_error(message):
+    """True for a refusal that comes from an unreadable or truncated record."""
+    return message.split(": ")[1:2] == ["record"] or any(m in message for m in RUN_ERRORS)
+
+
 def run(argv=None):
-    """Print every figure taken; each refused one is an error and the exit is 1."""
+    """Print every figure taken and each refusal; exit 1 only for an error of the run."""
     try:
         figures, errors = main(argv)
     except MeasureError as err:
         print(f"tune_post: error: {err}", file=sys.stderr)
         return 1
     emit(figures)
+    hard = [e for e in errors if run_error(e)]
     for err in errors:
-        print(f"tune_post: error: {err}", file=sys.stderr)
-    return 1 if errors else 0
+        kind = "error" if err in hard else "refused"
+        print(f"tune_post: {kind}: {err}", file=sys.stderr)
+    return 1 if hard else 0
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ def test_tune_errors(cases, tmp_path):
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig
     # one code's record missing: its figures and the worst-of ones are refused
     rc, fig, err = run("tune_post", copy(cases, tmp_path, "tune_lo.dat", "tune_lo_op.dat"))
-    assert rc != 0 and "missing" in err
+    assert rc != 0 and "missing" in err and "error" in err
     assert "f_lo_ghz" in fig and "f_hi_ghz" not in fig and "t90_ns" not in fig
     t, vp, vn, ct, tail = tune_record(2.6e9, -16e3)
     keep = t < 430 * NS
@@ -115,7 +115,8 @@ def test_tune_start_from_roundoff(tmp_path):
         return np.where(t < t_seed + 20 * NS, ring,
                         startup(t - 20 * NS, 0.9, seed=left, tau=4 * NS, t_en=t_seed))
     rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=tune_record(2.3e9, 5e5, env=env)))
-    assert rc != 0 and "round-off" in err
+    # a refusal of the circuit's start, not an error of the run: the rows on it fail
+    assert rc == 0 and "refused" in err and "round-off" in err
     assert "env_min_lo_mv" not in fig and "env_min_mv" not in fig
     assert "t90_lo_ns" not in fig and "t90_ns" not in fig
     assert fig["f_lo_ghz"] == pytest.approx(2.3, abs=1e-6)
@@ -139,7 +140,7 @@ def test_tune_seed_dip_is_a_number(tmp_path):
 def test_tune_filter_residual_refuses_amplitude(tmp_path):
     # 0.6 mV across the filter resistor at 12.5 /V is 0.75 % of the tail current
     rc, fig, err = run("tune_post", tune_folder(tmp_path, op_lo=dict(filter_v=-0.6e-3)))
-    assert rc != 0 and "filter residual" in err
+    assert rc == 0 and "refused" in err and "filter residual" in err
     assert fig["filter_residual_lo_pct"] == pytest.approx(0.75)
     assert "amp_lo_v" not in fig and "amp_diff_v" not in fig and "t90_lo_ns" not in fig
     assert "amp_hi_v" in fig and "f_lo_ghz" in fig
@@ -170,7 +171,7 @@ def ringing_before_seed(t):
 ])
 def test_tune_refusals(tmp_path, change, message):
     rc, fig, err = run("tune_post", tune_folder(tmp_path, **change))
-    assert rc != 0 and message in err, err
+    assert rc == 0 and "refused" in err and message in err, err
     assert "t90_lo_ns" not in fig
     if message == "dead":
         # no start to measure: the seed's own ring is not an envelope minimum
@@ -305,5 +306,5 @@ def test_tune_flat_record_refused_cleanly(tmp_path):
     t, vp, vn, ct, tail = tune_record(2.3e9, 5e5)
     folder = tune_folder(tmp_path, lo=(t, 0.9 + 0 * t, 0.9 + 0 * t, ct, tail))
     rc, fig, err = run("tune_post", folder)
-    assert rc == 1 and "Traceback" not in err and "dead" in err
+    assert rc == 0 and "Traceback" not in err and "refused" in err and "dead" in err
     assert "f_lo_ghz" not in fig and "f_hi_ghz" in fig and "ct_err_lo_mv" in fig
