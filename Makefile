@@ -8,7 +8,7 @@ export PATH := $(VBIN):$(PATH)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl main test pytest signoff seedcheck clean
+.PHONY: all setup rtl main test pytest signoff seedcheck layout layout-png clean
 
 all: main
 
@@ -25,6 +25,20 @@ setup: $(VENV)/.done rtl
 rtl:
 	$(MAKE) -C rtl
 
+# Drawn core blocks: klayout.db scripts under layout/ (never commit the GDS)
+PYTHON_EXE ?= python3
+LAYOUTS := gamlo_pairs gamlo_coarse
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/sky130_draw.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+
+# Small layout pictures for doc/ (committed)
+layout-png: layout
+	for c in $(LAYOUTS); do $(PYTHON_EXE) layout/render_png.py build/gds/$$c.gds doc/$$c.png; done
+
 # Main job: the whole oscillator at tt
 main: setup
 	signoff sim signoff/gamlo.toml dco --corner tt --samples 0
@@ -35,7 +49,7 @@ test: pytest signoff
 pytest: setup
 	$(VBIN)/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@set -e; for cfg in $(RUNCFGS); do \
 	  echo "== signoff run $$cfg"; \
 	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \

@@ -1,0 +1,331 @@
+"""GAMLO core pairs layout (netlist/gamlo_pairs.spice), drawn with klayout.db.
+
+Run: $PYTHON_EXE layout/gamlo_pairs.py build/gds/gamlo_pairs.gds
+
+Rows, bottom to top, each with its wiring channels (met2 tracks, one net a track):
+  p-tap | ch GN1 GN2 | nfet pair D A B B A D | ch TP TN TAIL VSS
+  ch GP1 GP2 | pfet pair D A B B A D | ch TP TN VDD | n-tap
+  p-tap, ch PST | preset nfets | ch VBN VBP GN1 GN2 GP1 GP2 PSB VSS VDD | preset pfets | ch PSB PST | n-tap
+  ch VBN VBP | gate resistors RP1 RN1 RN2 RP2 | ch GN1 GP1 GN2 GP2
+  coupling MIMs CP1 CN1 | CN2 CP2 (TN top plates left, TP right)
+A = MN1/MP1 (drain TP), B = MN2/MP2 (drain TN); D = dummies with every terminal on the
+rail. Tracks meet met3 trunks, one a net, beside the device rows; TP and TN reach the MIM
+top plates on met4. x = 0 is the axis of symmetry of the pairs.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sky130_draw import Drawer  # noqa: E402
+
+# ------------------------------------------------------------------ sizes (netlist)
+# One edit here follows a re-size; the floorplan follows the sizes.
+SIZES = {
+    "mn": (32.0, 0.2, 8),       # MN1/MN2: W, L, nf (drawn as two halves, ABBA)
+    "mp": (64.0, 0.2, 16),      # MP1/MP2
+    "cn": 12.0,                 # CN1/CN2 MIM side (um, square)
+    "cp": 17.0,                 # CP1/CP2
+    "r_gate": 8.5,              # RN1/RN2/RP1/RP2 res_high_po_0p35 body length
+    "sw_n": (2.0, 0.15), "sw_p": (4.0, 0.15),     # preset switches
+    "inv_n": (1.0, 0.15), "inv_p": (2.0, 0.15),   # PST inverter
+    "dummy_l": 0.2,
+}
+
+PITCH = 0.8  # track pitch (0.4 wide met2, 0.4 apart)
+SEG_GAP = 0.7  # between a row's diffusions: implants 0.45 apart (nsdm.1/psdm.1: 0.38)
+
+
+class Wiring:
+    """Tracks (met2, horizontal) and trunks (met3, vertical) by net; the block's own plan."""
+
+    def __init__(self, d):
+        self.d = d
+        self.tracks = []   # (net, y, [x ...])
+        self.trunk_x = {}
+        self.rails = []    # (net, y) of taps tied straight to a trunk
+
+    def channel(self, y0, nets):
+        """Tracks from y0 upward; returns {net: y} and the channel top."""
+        ys = {}
+        for i, n in enumerate(nets):
+            y = y0 + 0.3 + i * PITCH
+            ys[n] = y
+            self.tracks.append([n, y, []])
+        return ys, y0 + 0.3 + len(nets) * PITCH - 0.1
+
+    def tap_to(self, net, y, x):
+        for t in self.tracks:
+            if t[0] == net and abs(t[1] - y) < 1e-6:
+                t[2].append(x)
+                return
+        raise KeyError((net, y))
+
+    def drop(self, x, y_from, net, y):
+        """met1 from a device terminal at y_from to the net's track at y, via1 there."""
+        d = self.d
+        d.rect("m1", x - 0.115, min(y_from, y - 0.2), x + 0.115, max(y_from, y + 0.2))
+        d.via12(x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+        self.tap_to(net, y, x)
+
+    def finish(self):
+        d = self.d
+        spans = {}
+        for net, y, xs in self.tracks:
+            if not xs and net not in self.trunk_x:
+                continue
+            pts = list(xs)
+            if net in self.trunk_x:
+                pts.append(self.trunk_x[net])
+            d.rect("m2", min(pts) - 0.2, y - 0.2, max(pts) + 0.2, y + 0.2)
+            if net in self.trunk_x:
+                x = self.trunk_x[net]
+                d.via23(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                lo, hi = spans.get(net, (y, y))
+                spans[net] = (min(lo, y), max(hi, y))
+        for net, y in self.rails:
+            lo, hi = spans.get(net, (y, y))
+            spans[net] = (min(lo, y), max(hi, y))
+        return spans
+
+
+def seg_width(nf, l):
+    return (nf + 1) * 0.29 + nf * l
+
+
+def rail(d, w, x1, x2, y, kind, net):
+    """Tap strip with li and met1 from x1 to x2 at y (0.41 tall); returns its met1 box."""
+    d.rect("tap", x1, y, x2, y + 0.41)
+    d.rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.125, x2 + 0.125, y + 0.535)
+    d.cuts("licon", x1, y, x2, y + 0.41, 0.17, 0.17, 0.12)
+    d.rect("li", x1, y, x2, y + 0.41)
+    d.cuts("mcon", x1, y, x2, y + 0.41, 0.17, 0.19, 0.06)
+    # met1 out to the net's trunk, met3 via there
+    xt = w.trunk_x[net]
+    box = d.rect("m1", min(x1, xt - 0.2), y, max(x2, xt + 0.2), y + 0.41)
+    d.via13(xt - 0.2, y - 0.0, xt + 0.2, y + 0.41)
+    w.rails.append((net, y + 0.2))
+    return box
+
+
+def pair_row(d, w, y, kind, sizes, nets):
+    """ABBA row with a dummy at each end. nets: drain A, drain B, source, gate A, gate B,
+    rail. Gate bars below the diffusion, sources and drains up into the channel above.
+    Returns the columns' top and bottom reach and the row's x extent."""
+    wt, l, nf = sizes
+    nh = nf // 2
+    wseg = seg_width(nh, l)
+    wd = seg_width(1, SIZES["dummy_l"])
+    gap = SEG_GAP
+    order = ["D", "A", "B", "B", "A", "D"]
+    widths = [wd if o == "D" else wseg for o in order]
+    total = sum(widths) + gap * (len(order) - 1)
+    x = -total / 2
+    segs = []
+    for o, sw in zip(order, widths):
+        if o == "D":
+            m = d.mos(x, y, kind, wt / nf, SIZES["dummy_l"], 1, gate="below", nwell=False)
+        else:
+            m = d.mos(x, y, kind, wt / 2, l, nh, gate="below", nwell=False)
+        segs.append((o, m))
+        x += sw + gap
+    return segs, total
+
+
+def build(out):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("gamlo_pairs")
+    d = Drawer(ly, top)
+    w = Wiring(d)
+
+    wn, ln, nfn = SIZES["mn"]
+    wp, lp, nfp = SIZES["mp"]
+    half = max(seg_width(nfp // 2, lp) * 4 + seg_width(1, 0.2) * 2 + SEG_GAP * 5,
+               seg_width(nfn // 2, ln) * 4 + seg_width(1, 0.2) * 2 + SEG_GAP * 5) / 2
+    # trunks: '1' nets and the shared VSS/PST/VBN on the left, '2' nets and the rest right
+    left = ["TN", "GN1", "GP1", "VBN", "PST", "VSS"]
+    right = ["TP", "GN2", "GP2", "VBP", "PSB", "VDD"]
+    xt0 = half + 1.5
+    for k, n in enumerate(left):
+        w.trunk_x[n] = -(xt0 + PITCH * k)
+    for k, n in enumerate(right):
+        w.trunk_x[n] = xt0 + PITCH * k
+    x_edge = xt0 + PITCH * (len(left) - 1) + 0.2
+
+    # ---------------------------------------------------------------- row 1: nfet pair
+    y = 0.0
+    rail(d, w, -half, half, y, "p", "VSS")
+    chg, y = w.channel(y + 0.6, ["GN1", "GN2"])
+    yrow = y + 0.8
+    segs, _ = pair_row(d, w, yrow, "n", SIZES["mn"], None)
+    wf = wn / nfn
+    ytop = yrow + wf
+    chs, y = w.channel(ytop + 0.3, ["TP", "TN", "TAIL", "VSS"])
+    for o, m in segs:
+        cols = m["cols"]
+        gbx = (m["gbar"][0] + m["gbar"][2]) / 2
+        gby = m["gbar"][1]
+        if o == "D":   # every terminal on VSS: both columns onto the gate bar, one up
+            for xc in cols:
+                d.rect("m1", xc - 0.115, m["gbar"][1], xc + 0.115, m["m1"][1] + 0.1)
+            w.drop(cols[0], m["m1"][1], "VSS", chs["VSS"])
+            continue
+        w.drop(gbx, gby, "GN1" if o == "A" else "GN2", chg["GN1" if o == "A" else "GN2"])
+        for i, xc in enumerate(cols):
+            net = "TAIL" if i % 2 == 0 else ("TP" if o == "A" else "TN")
+            w.drop(xc, m["m1"][1], net, chs[net])
+    # ---------------------------------------------------------------- row 2: pfet pair
+    chg2, y = w.channel(y + 0.3, ["GP1", "GP2"])
+    yrow2 = y + 0.8
+    nw_lo = chg2["GP1"] - 0.6
+    segs2, _ = pair_row(d, w, yrow2, "p", SIZES["mp"], None)
+    wf2 = wp / nfp
+    chs2, y = w.channel(yrow2 + wf2 + 0.3, ["TP", "TN", "VDD"])
+    for o, m in segs2:
+        cols = m["cols"]
+        gbx = (m["gbar"][0] + m["gbar"][2]) / 2
+        if o == "D":
+            for xc in cols:
+                d.rect("m1", xc - 0.115, m["gbar"][1], xc + 0.115, m["m1"][1] + 0.1)
+            w.drop(cols[0], m["m1"][1], "VDD", chs2["VDD"])
+            continue
+        w.drop(gbx, m["gbar"][1], "GP1" if o == "A" else "GP2",
+               chg2["GP1" if o == "A" else "GP2"])
+        for i, xc in enumerate(cols):
+            net = "VDD" if i % 2 == 0 else ("TP" if o == "A" else "TN")
+            w.drop(xc, m["m1"][1], net, chs2[net])
+    y += 0.3
+    rail(d, w, -half, half, y, "n", "VDD")
+    d.rect("nwell", -half - 0.6, nw_lo, half + 0.6, y + 0.41 + 0.4)
+    y += 0.41 + 0.4 + 1.0
+
+    # ---------------------------------------------------------------- row 3: preset switches
+    rail(d, w, -half, half, y, "p", "VSS")
+    chp, y = w.channel(y + 0.6, ["PST"])
+    yn = y + 0.8
+    # switch order: GP1 GN1 [inverter] GN2 GP2, pitch 2.6
+    items = [("GP1", "VBP"), ("GN1", "VBN"), ("INV", None), ("GN2", "VBN"), ("GP2", "VBP")]
+    xs = [-5.2, -2.6, 0.0, 2.6, 5.2]
+    wsn, lsn = SIZES["sw_n"]
+    wsp, lsp = SIZES["sw_p"]
+    win, lin = SIZES["inv_n"]
+    wip, lip = SIZES["inv_p"]
+    nmos = []
+    for (g, vb), xc in zip(items, xs):
+        if g == "INV":
+            m = d.mos(xc - seg_width(1, lin) / 2, yn, "n", win, lin, 1, gate="below")
+        else:
+            m = d.mos(xc - seg_width(1, lsn) / 2, yn, "n", wsn, lsn, 1, gate="below")
+        nmos.append(m)
+    ymid, y = w.channel(yn + wsn + 0.3,
+                        ["VBN", "VBP", "GN1", "GN2", "GP1", "GP2", "PSB", "VSS", "VDD"])
+    yp = y + 0.8
+    pmos = []
+    for (g, vb), xc in zip(items, xs):
+        if g == "INV":
+            m = d.mos(xc - seg_width(1, lip) / 2, yp, "p", wip, lip, 1, gate="above", nwell=False)
+        else:
+            m = d.mos(xc - seg_width(1, lsp) / 2, yp, "p", wsp, lsp, 1, gate="above", nwell=False)
+        pmos.append(m)
+    chq, y = w.channel(yp + wsp + 0.65, ["PSB", "PST"])
+    for (g, vb), mn, mp in zip(items, nmos, pmos):
+        gbn = ((mn["gbar"][0] + mn["gbar"][2]) / 2, mn["gbar"][1])
+        gbp = ((mp["gbar"][0] + mp["gbar"][2]) / 2, mp["gbar"][3])
+        w.drop(gbn[0], gbn[1], "PST", chp["PST"])
+        if g == "INV":
+            w.drop(gbp[0], gbp[1], "PST", chq["PST"])
+            src_n, src_p, drn = "VSS", "VDD", "PSB"
+        else:
+            w.drop(gbp[0], gbp[1], "PSB", chq["PSB"])
+            src_n = src_p = vb
+            drn = g
+        w.drop(mn["cols"][0], mn["m1"][1], src_n, ymid[src_n])
+        w.drop(mn["cols"][1], mn["m1"][1], drn, ymid[drn])
+        w.drop(mp["cols"][0], mp["m1"][0], src_p, ymid[src_p])
+        w.drop(mp["cols"][1], mp["m1"][0], drn, ymid[drn])
+    y += 0.3
+    rail(d, w, -half, half, y, "n", "VDD")
+    d.rect("nwell", -half - 0.6, yp - 0.6, half + 0.6, y + 0.41 + 0.4)
+    y += 0.41 + 0.4 + 1.0
+
+    # ---------------------------------------------------------------- row 4: gate resistors
+    chr1, y = w.channel(y, ["VBN", "VBP"])
+    lr = SIZES["r_gate"]
+    yr0 = y + 2.4
+    rx = {"RP1": -3.75, "RN1": -1.25, "RN2": 1.25, "RP2": 3.75}
+    rnets = {"RP1": ("VBP", "GP1"), "RN1": ("VBN", "GN1"), "RN2": ("VBN", "GN2"),
+             "RP2": ("VBP", "GP2")}
+    tops = {}
+    for r, xc in rx.items():
+        tb, tt = d.res_hpo(xc, yr0, lr)
+        w.drop(xc, tb[1], rnets[r][0], chr1[rnets[r][0]])
+        tops[r] = tt
+    chr2, y = w.channel(yr0 + lr + 2.4, ["GN1", "GP1", "GN2", "GP2"])
+    for r, xc in rx.items():
+        w.drop(xc, tops[r][3], rnets[r][1], chr2[rnets[r][1]])
+
+    # ---------------------------------------------------------------- row 5: coupling MIMs
+    cn, cp = SIZES["cn"], SIZES["cp"]
+    ym = y + 1.6   # plates (capm - 0.2) >= 1.2 above the trunks' ends
+    gapc = 1.0 + 0.4 + 1.6  # inner plate edges 1.6 apart
+    x_cn = gapc / 2           # inner capm edge
+    x_cp = x_cn + cn + 0.4 + 1.6
+    caps = [("CN1", -1, x_cn, cn, "GN1", "TN"), ("CN2", 1, x_cn, cn, "GN2", "TP"),
+            ("CP1", -1, x_cp, cp, "GP1", "TN"), ("CP2", 1, x_cp, cp, "GP2", "TP")]
+    m4 = {}
+    for name, s, xin, sz, bot, topnet in caps:
+        xa = s * xin if s > 0 else -(xin + sz)
+        box = d.mim(xa, ym, sz, sz)
+        m4.setdefault(topnet, []).append(box)
+        # bottom plate with a tab down over the track channel, away from the trunks
+        d.rect("m3", xa - 0.2, ym - 0.2, xa + sz + 0.2, ym + sz + 0.2)
+        if name.startswith("CN"):
+            tx = s * (xin + 1.0)   # inner end
+        else:
+            tx = s * (xin + sz - 1.0)  # outer end
+            assert abs(tx) - 0.3 - 1.2 > x_edge, "CP tab too close to the trunks"
+        ty = chr2[bot]
+        d.rect("m3", tx - 0.3, ty - 0.3, tx + 0.3, ym)
+        d.via23(tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+        w.tap_to(bot, ty, tx)
+    # TN / TP: join each side's top plates on met4 and reach the trunk
+    for net, s in (("TN", -1), ("TP", 1)):
+        boxes = m4[net]
+        xa = min(b[0] for b in boxes)
+        xb = max(b[2] for b in boxes)
+        d.rect("m4", xa, ym + 0.195, xb, ym + 2.0)
+        xt = w.trunk_x[net]
+        d.rect("m4", xt - 0.3, chs[net] - 0.3, xt + 0.3, ym + 1.0)
+    spans = w.finish()
+    y_trunk_top = ym - 0.2 - 1.2 - 0.05
+    for net, x in w.trunk_x.items():
+        lo, hi = spans.get(net, (None, None))
+        if lo is None:
+            continue
+        if net in ("TP", "TN"):
+            hi = y_trunk_top
+            d.via34(x - 0.3, hi - 0.6, x + 0.3, hi)
+            d.rect("m4", x - 0.3, lo - 0.3, x + 0.3, ym + 1.0)
+        d.rect("m3", x - 0.2, lo - 0.2, x + 0.2, hi + 0.2 if net not in ("TP", "TN") else hi)
+    # ---------------------------------------------------------------- labels
+    for net in ("TP", "TN"):
+        xs_ = [b for b in m4[net]]
+        b = xs_[0]
+        d.label("m4", net, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
+    for net in ("VBN", "VBP", "PST", "VDD", "VSS"):
+        x = w.trunk_x[net]
+        lo, hi = spans[net]
+        d.label("m3", net, x, (lo + hi) / 2)
+    d.label("m2", "TAIL", 0.0, chs["TAIL"])
+
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    ly.write(out)
+    bb = top.dbbox()
+    print("gamlo_pairs: %.2f x %.2f um = %.0f um2 -> %s" % (bb.width(), bb.height(),
+                                                            bb.width() * bb.height(), out))
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/gamlo_pairs.gds")

@@ -143,3 +143,55 @@ No attempt at them has been adopted in the netlists yet; the attempts made are l
 | main_all | no value at ss_hot and ss_cold | the dco post refuses the record when the pushing fit leaves 4.1 MHz rms (frequency still settling); no figure of the record is printed then | none |
 | pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
 | pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
+
+## Core layout: pairs and coarse bank (klayout.db scripts)
+
+`make layout` runs layout/gamlo_pairs.py and layout/gamlo_coarse.py (device drawing in
+layout/sky130_draw.py, geometry taken from the kit's rules with margin); `make layout-png`
+draws doc/gamlo_pairs.png and doc/gamlo_coarse.png. The pairs are drawn at the sizes of the
+start-state netlist (L=0.2, nfet W=32 nf=8, pfet W=64 nf=16, preset switches on PST), whose
+copy stands in netlist/gamlo_pairs.spice for LVS only; a re-size is one edit of the SIZES
+table. Failures met, with cause and fix:
+
+- Coarse bank, Magic LU.2 (144 places): the bank's switches were up to 150 µm from the only
+  p-tap (the drivers' VSS rail). Fix: a p-tap strip beside each side of the bank, 11.5 µm from
+  the switches, tied to the VSS rail on met1.
+- Coarse drivers, licon.9 + psdm.5a: the inverters' poly contact sat 0.215 µm from the pfet
+  diffusion (0.235 needed). Fix: pfets 0.05 µm higher.
+- Coarse, m1.2 and then ct.1_b: the first VSS tie's contact box came 0.065 µm from bit 3's
+  inverter drain, and its second version overlapped the rail's own contacts into a
+  non-square cut. Fix: one 0.4 µm contact box at the rail's right end, none added on the left.
+- Pairs, nsdm.1/psdm.1: 0.6 µm between the ABBA segments left the implants 0.35 µm apart
+  (0.38 needed). Fix: 0.7 µm.
+- Coarse bank, symmetry: each W=40 nf=8 switch has 5 diffusion columns on one side and 4 on
+  the other, so with `a` always on the 5 the TP side had more wiring to VSS than the TN side
+  (bit 3: 29.4 against 22.5 fF). Fix: the column parity alternates row by row (27.2 against
+  26.8 fF); Q at ss_hot moved from 28.46 to 29.90.
+- Coarse bench: `echo "name = $&vec[0]"` printed nothing under signoff ("no such variable");
+  the figures are now printed with `print`.
+- Pairs bench: the first guessed bias (VBN 0.95 V) gave a 0.06 mA tail; a DC sweep of the deck
+  set VBN = 1.25 V (3.0 mA tail at tt) and VBP = VDD - 1.23 V (pfet current equal to the
+  nfet current at tt).
+
+Extracted off-state capacitance of the coarse bank (not fixed, for the lead): at tt, code 15
+gives 237 fF differential extracted against 125 fF on the schematic, and code 0 1155 against
+1096 fF (signoff run of signoff/gamlo_coarse.toml, bench/coarse_step.sp). Per MIM unit Magic
+finds 7.2 fF between `a` and `b` (the switch's interleaved li and met1 columns, 0.21 µm apart),
+7.2 fF between TP and `a` (met4 column over the plate margins) and 3.4 fF from each plate
+node to VSS. The step falls from 64.7 to 61.2 fF at tt, and about 110 fF more fixed
+capacitance at the highest code lowers f_hi by about 2.5 %. Shorter met1 columns would cut the
+coupling but put tens of ohms of li in series with a 10 Ω switch, so they were not drawn.
+
+Figures of the drawn blocks (`signoff run` of each configuration, extracted with
+parasitics = "c", plain decks bench/coarse_step.sp and bench/pairs_gm.sp):
+
+| Block | Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|---|
+| coarse | step, fF per LSB (schematic) | 61.2 (64.7) | 70.5 (74.2) | 70.6 (74.4) | 52.6 (55.9) | 50-80, met |
+| coarse | Q at code 0 (schematic) | 45.1 (50.6) | 29.9 (29.3) | 39.8 (44.2) | 78.5 (88.5) | >= 30, missed at ss_hot |
+| coarse | f step with 2 nH, MHz | 35.0 | 40.4 | 40.4 | 30.1 | - |
+| pairs | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.48 (5.69) | 5.50 (5.72) | 6.74 (6.98) | >= 9, missed |
+| pairs | C across TP/TN, fF (schematic) | 134 (98) | 138 (103) | 138 (102) | 127 (92) | - |
+
+Areas: gamlo_coarse 44.67 × 217.90 µm = 9734 µm², gamlo_pairs 65.40 × 81.70 µm = 5343 µm².
+Wiring capacitance (CELL.wiring_fF): gamlo_coarse 580 fF, gamlo_pairs 334 fF.
