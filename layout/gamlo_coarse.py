@@ -6,8 +6,8 @@ Floorplan (x = 0 is the tank's axis of symmetry; TP side left, TN side right):
   top     bit 3 (8 rows), bit 2 (4), bit 1 (2), bit 0 (1): one row = TP MIM unit |
           nfet switch unit | TN MIM unit; a bit's MIMs share one met3 bottom plate per side.
           TP and TN are met4 columns over the MIM top plates.
-  bottom  bit drivers: bias resistors RA (left) and RB (right) mirrored, the 8 inverters
-          between them, the pn lines under them, CC inputs on met3 at the bottom edge.
+  sides   bias resistors RA (left) and RB (right), mirrored, beside the bank.
+  bottom  the 8 inverters, the pn lines under them, CC inputs on met3 at the bottom edge.
 """
 import os
 import sys
@@ -32,10 +32,10 @@ GROUP_GAP = 1.6            # plate-to-plate >= 1.2 (capm.2b)
 PLATE_IN = 3.4             # inner edge of the met3 bottom plates (|x|)
 CAPM_IN = 4.6              # inner edge of capm
 G_X = [-1.2, -0.4, 0.4, 1.2]          # gn met3 lines (>= 1.2 from the plates)
-R_X = [14.5 + 2.4 * i for i in range(NBITS)]  # bias resistor columns and a/b met2 lines
-Y_BANK = 72.5
+R_X = [15.3 + 2.4 * i for i in range(NBITS)]  # bias resistor columns and a/b met2 lines
+Y_BANK = 16.0             # plates 1.4 above the gn jogs (capm.2b_a: 1.2)
 Y_PN = [2.0 + 0.8 * i for i in range(NBITS)]
-R_Y0 = 8.0                 # resistor bodies start
+R_Y0 = 14.0                # resistor bodies, beside the bank, from here up
 YN = 7.0                   # inverter nfets
 INV_X = [-7.0, -3.0, 1.0, 5.0]  # I inverter of each bit; J at +2
 JOG_Y = [14.0, 12.5, 12.5, 14.0]

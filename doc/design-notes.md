@@ -167,6 +167,10 @@ table. Failures met, with cause and fix:
   the other, so with `a` always on the 5 the TP side had more wiring to VSS than the TN side
   (bit 3: 29.4 against 22.5 fF). Fix: the column parity alternates row by row (27.2 against
   26.8 fF); Q at ss_hot moved from 28.46 to 29.90.
+- Coarse bank, area: the first floorplan put the 60 µm bias resistors under the bank, which
+  left 28 % of the block empty (44.67 × 217.90 µm). They now stand beside the bank, with the
+  bank starting 1.4 µm above the drivers' met3 jogs (46.27 × 161.40 µm); DRC, LVS and the
+  figures below are from this version.
 - Coarse bench: `echo "name = $&vec[0]"` printed nothing under signoff ("no such variable");
   the figures are now printed with `print`.
 - Pairs bench: the first guessed bias (VBN 0.95 V) gave a 0.06 mA tail; a DC sweep of the deck
@@ -188,10 +192,11 @@ parasitics = "c", plain decks bench/coarse_step.sp and bench/pairs_gm.sp):
 | Block | Figure | tt | ss_hot | ss_cold | ff_cold | Row |
 |---|---|---|---|---|---|---|
 | coarse | step, fF per LSB (schematic) | 61.2 (64.7) | 70.5 (74.2) | 70.6 (74.4) | 52.6 (55.9) | 50-80, met |
+| coarse | bit 0 alone, fF (schematic) | 58.5 (64.4) | 67.6 (73.9) | 67.7 (74.0) | 50.1 (55.7) | - |
 | coarse | Q at code 0 (schematic) | 45.1 (50.6) | 29.9 (29.3) | 39.8 (44.2) | 78.5 (88.5) | >= 30, missed at ss_hot |
 | coarse | f step with 2 nH, MHz | 35.0 | 40.4 | 40.4 | 30.1 | - |
 | pairs | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.48 (5.69) | 5.50 (5.72) | 6.74 (6.98) | >= 9, missed |
 | pairs | C across TP/TN, fF (schematic) | 134 (98) | 138 (103) | 138 (102) | 127 (92) | - |
 
-Areas: gamlo_coarse 44.67 × 217.90 µm = 9734 µm², gamlo_pairs 65.40 × 81.70 µm = 5343 µm².
-Wiring capacitance (CELL.wiring_fF): gamlo_coarse 580 fF, gamlo_pairs 334 fF.
+Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs 65.40 × 81.70 µm = 5343 µm².
+Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs 334 fF.
