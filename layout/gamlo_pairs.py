@@ -33,7 +33,14 @@ SIZES = {
     "dummy_l": 0.2,
 }
 
-PITCH = 0.8  # track pitch (0.4 wide met2, 0.4 apart)
+PITCH = 0.8  # pitch of plain tracks and trunks (0.4 wide, 0.4 apart)
+# wider tracks and trunks for the tank and supply currents (the coupling MIMs carry several
+# mA at 2.4 GHz through TP/TN); plain nets are 0.4 um
+WIDTH = {"TP": 1.2, "TN": 1.2, "TAIL": 1.2, "VDD": 0.8, "VSS": 0.8}
+
+
+def hw(net):
+    return WIDTH.get(net, 0.4) / 2
 SEG_GAP = 0.7  # between a row's diffusions: implants 0.45 apart (nsdm.1/psdm.1: 0.38)
 
 
@@ -49,11 +56,12 @@ class Wiring:
     def channel(self, y0, nets):
         """Tracks from y0 upward; returns {net: y} and the channel top."""
         ys = {}
-        for i, n in enumerate(nets):
-            y = y0 + 0.3 + i * PITCH
-            ys[n] = y
-            self.tracks.append([n, y, []])
-        return ys, y0 + 0.3 + len(nets) * PITCH - 0.1
+        y = y0 + 0.1
+        for n in nets:
+            ys[n] = y + hw(n)
+            self.tracks.append([n, y + hw(n), []])
+            y += 2 * hw(n) + 0.4
+        return ys, y + 0.1
 
     def tap_to(self, net, y, x):
         for t in self.tracks:
@@ -65,8 +73,9 @@ class Wiring:
     def drop(self, x, y_from, net, y):
         """met1 from a device terminal at y_from to the net's track at y, via1 there."""
         d = self.d
-        d.rect("m1", x - 0.115, min(y_from, y - 0.2), x + 0.115, max(y_from, y + 0.2))
-        d.via12(x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+        h = hw(net)
+        d.rect("m1", x - 0.115, min(y_from, y - h), x + 0.115, max(y_from, y + h))
+        d.via12(x - 0.16, y - h, x + 0.16, y + h)
         self.tap_to(net, y, x)
 
     def finish(self):
@@ -78,10 +87,11 @@ class Wiring:
             pts = list(xs)
             if net in self.trunk_x:
                 pts.append(self.trunk_x[net])
-            d.rect("m2", min(pts) - 0.2, y - 0.2, max(pts) + 0.2, y + 0.2)
+            h = hw(net)
+            d.rect("m2", min(pts) - h, y - h, max(pts) + h, y + h)
             if net in self.trunk_x:
                 x = self.trunk_x[net]
-                d.via23(x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                d.via23(x - h, y - h, x + h, y + h)
                 lo, hi = spans.get(net, (y, y))
                 spans[net] = (min(lo, y), max(hi, y))
         for net, y in self.rails:
@@ -104,7 +114,7 @@ def rail(d, w, x1, x2, y, kind, net):
     # met1 out to the net's trunk, met3 via there
     xt = w.trunk_x[net]
     box = d.rect("m1", min(x1, xt - 0.2), y, max(x2, xt + 0.2), y + 0.41)
-    d.via13(xt - 0.2, y - 0.0, xt + 0.2, y + 0.41)
+    d.via13(xt - hw(net), y - 0.0, xt + hw(net), y + 0.41)
     w.rails.append((net, y + 0.2))
     return box
 
@@ -148,11 +158,13 @@ def build(out):
     left = ["TN", "GN1", "GP1", "VBN", "PST", "VSS"]
     right = ["TP", "GN2", "GP2", "VBP", "PSB", "VDD"]
     xt0 = half + 1.5
-    for k, n in enumerate(left):
-        w.trunk_x[n] = -(xt0 + PITCH * k)
-    for k, n in enumerate(right):
-        w.trunk_x[n] = xt0 + PITCH * k
-    x_edge = xt0 + PITCH * (len(left) - 1) + 0.2
+    x_edge = 0.0
+    for side, names in ((-1, left), (1, right)):
+        x = xt0
+        for n in names:
+            w.trunk_x[n] = side * (x + hw(n))
+            x += 2 * hw(n) + 0.4
+        x_edge = max(x_edge, x - 0.4)
 
     # ---------------------------------------------------------------- row 1: nfet pair
     y = 0.0
@@ -297,7 +309,7 @@ def build(out):
         xb = max(b[2] for b in boxes)
         d.rect("m4", xa, ym + 0.195, xb, ym + 2.0)
         xt = w.trunk_x[net]
-        d.rect("m4", xt - 0.3, chs[net] - 0.3, xt + 0.3, ym + 1.0)
+        d.rect("m4", xt - hw(net), chs[net] - hw(net), xt + hw(net), ym + 1.0)
     spans = w.finish()
     y_trunk_top = ym - 0.2 - 1.2 - 0.05
     for net, x in w.trunk_x.items():
@@ -306,9 +318,10 @@ def build(out):
             continue
         if net in ("TP", "TN"):
             hi = y_trunk_top
-            d.via34(x - 0.3, hi - 0.6, x + 0.3, hi)
-            d.rect("m4", x - 0.3, lo - 0.3, x + 0.3, ym + 1.0)
-        d.rect("m3", x - 0.2, lo - 0.2, x + 0.2, hi + 0.2 if net not in ("TP", "TN") else hi)
+            d.via34(x - hw(net), hi - 1.2, x + hw(net), hi)
+            d.rect("m4", x - hw(net), lo - hw(net), x + hw(net), ym + 1.0)
+        d.rect("m3", x - hw(net), lo - hw(net), x + hw(net),
+               hi + hw(net) if net not in ("TP", "TN") else hi)
     # ---------------------------------------------------------------- labels
     for net in ("TP", "TN"):
         xs_ = [b for b in m4[net]]

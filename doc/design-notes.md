@@ -173,6 +173,10 @@ table. Failures met, with cause and fix:
   figures below are from this version.
 - Coarse bench: `echo "name = $&vec[0]"` printed nothing under signoff ("no such variable");
   the figures are now printed with `print`.
+- Pairs, wiring: TP, TN and TAIL were first 0.4 µm met2 tracks, which carry the coupling
+  MIMs' current (several mA at 2.4 GHz) and the tail current; wire resistance and
+  electromigration are not checked with parasitics = "c". They are now 1.2 µm (VDD, VSS
+  0.8 µm), at 4 fF more across TP/TN (138 against 134 fF at tt).
 - Pairs bench: the first guessed bias (VBN 0.95 V) gave a 0.06 mA tail; a DC sweep of the deck
   set VBN = 1.25 V (3.0 mA tail at tt) and VBP = VDD - 1.23 V (pfet current equal to the
   nfet current at tt).
@@ -195,8 +199,8 @@ parasitics = "c", plain decks bench/coarse_step.sp and bench/pairs_gm.sp):
 | coarse | bit 0 alone, fF (schematic) | 58.5 (64.4) | 67.6 (73.9) | 67.7 (74.0) | 50.1 (55.7) | - |
 | coarse | Q at code 0 (schematic) | 45.1 (50.6) | 29.9 (29.3) | 39.8 (44.2) | 78.5 (88.5) | >= 30, missed at ss_hot |
 | coarse | f step with 2 nH, MHz | 35.0 | 40.4 | 40.4 | 30.1 | - |
-| pairs | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.48 (5.69) | 5.50 (5.72) | 6.74 (6.98) | >= 9, missed |
-| pairs | C across TP/TN, fF (schematic) | 134 (98) | 138 (103) | 138 (102) | 127 (92) | - |
+| pairs | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.47 (5.69) | 5.49 (5.72) | 6.73 (6.98) | >= 9, missed |
+| pairs | C across TP/TN, fF (schematic) | 138 (98) | 143 (103) | 142 (102) | 132 (92) | - |
 
-Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs 65.40 × 81.70 µm = 5343 µm².
-Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs 334 fF.
+Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs 65.40 × 87.37 µm = 5714 µm².
+Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs 363 fF.
