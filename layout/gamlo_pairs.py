@@ -30,7 +30,6 @@ SIZES = {
     "r_gate": 8.5,              # RN1/RN2/RP1/RP2 res_high_po_0p35 body length
     "sw_n": (2.0, 0.15), "sw_p": (4.0, 0.15),     # preset switches
     "inv_n": (1.0, 0.15), "inv_p": (2.0, 0.15),   # PST inverter
-    "dummy_l": 0.2,
 }
 
 PITCH = 0.8  # pitch of plain tracks and trunks (0.4 wide, 0.4 apart)
@@ -126,7 +125,7 @@ def pair_row(d, w, y, kind, sizes, nets):
     wt, l, nf = sizes
     nh = nf // 2
     wseg = seg_width(nh, l)
-    wd = seg_width(1, SIZES["dummy_l"])
+    wd = seg_width(1, l)          # dummies: one finger at the row's own L
     gap = SEG_GAP
     order = ["D", "A", "B", "B", "A", "D"]
     widths = [wd if o == "D" else wseg for o in order]
@@ -135,7 +134,7 @@ def pair_row(d, w, y, kind, sizes, nets):
     segs = []
     for o, sw in zip(order, widths):
         if o == "D":
-            m = d.mos(x, y, kind, wt / nf, SIZES["dummy_l"], 1, gate="below", nwell=False)
+            m = d.mos(x, y, kind, wt / nf, l, 1, gate="below", nwell=False)
         else:
             m = d.mos(x, y, kind, wt / 2, l, nh, gate="below", nwell=False)
         segs.append((o, m))
@@ -152,8 +151,8 @@ def build(out):
 
     wn, ln, nfn = SIZES["mn"]
     wp, lp, nfp = SIZES["mp"]
-    half = max(seg_width(nfp // 2, lp) * 4 + seg_width(1, 0.2) * 2 + SEG_GAP * 5,
-               seg_width(nfn // 2, ln) * 4 + seg_width(1, 0.2) * 2 + SEG_GAP * 5) / 2
+    half = max(seg_width(nfp // 2, lp) * 4 + seg_width(1, lp) * 2 + SEG_GAP * 5,
+               seg_width(nfn // 2, ln) * 4 + seg_width(1, ln) * 2 + SEG_GAP * 5) / 2
     # trunks: '1' nets and the shared VSS/PST/VBN on the left, '2' nets and the rest right
     left = ["TN", "GN1", "GP1", "VBN", "PST", "VSS"]
     right = ["TP", "GN2", "GP2", "VBP", "PSB", "VDD"]
