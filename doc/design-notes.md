@@ -204,3 +204,13 @@ parasitics = "c", plain decks bench/coarse_step.sp and bench/pairs_gm.sp):
 
 Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs 65.40 × 87.37 µm = 5714 µm².
 Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs 363 fF.
+
+Whole-circuit trial on the drawn blocks (not committed): with the start-state netlists
+(pairs with PST, its bias and top) and the layout keys of gamlo_pairs and gamlo_coarse set in
+signoff/gamlo.toml, `signoff sim signoff/gamlo.toml tune --corner tt --samples 0` ran on the
+two extracted blocks (the others on their schematics) and gave f_lo 2.110 GHz, f_hi 2.648 GHz,
+t90 84.2 ns, lowest-code amplitude 0.773 V and fine step 58.2 kHz. The same run with
+`--schematic` gave 2.147 GHz, 2.762 GHz, 81.4 ns, 0.836 V and 64.7 kHz. The drawn wiring
+costs 4.1 % of f_hi, 1.7 % of f_lo and 7.5 % of the lowest-code amplitude at tt; the corners
+were not run. (The extracted run used the first drawn versions: the coarse bank with its
+resistors under it and fixed column parity, the pairs with 0.4 µm tracks.)
