@@ -144,6 +144,145 @@ No attempt at them has been adopted in the netlists yet; the attempts made are l
 | pn, pn_mc | −95.7 dBc/Hz at tt; −96.5 to −93.4 under mismatch | VBP noise times its pushing | none: only the estimate above, no circuit change yet |
 | pm_tail | 37.4° oscillating at ff_cold | loop T rings while oscillating at the fast corner (ζ 0.34); cause not traced | none |
 
+## Tune bench and meter for the revised start state
+
+The tune bench now seeds at a fixed 14 ns, 12 ns after EN's 50 % point, at every corner and code.
+Its charge is 0.9 mV on the tank capacitance that an .ac probe in the deck finds at the code before
+each transient (EN low, CT held at VDD/2, C = 1/(ω²·2 nH) at the resonance). CF4 steps at 350 ns
+and back at 400 ns, and the step is taken against the frequency interpolated between the windows
+before and after, which cancels a linear drift. The deck writes the supply, the seed, TG, VBN, VTREF
+and the pfet VSG at the seed's time, the mean voltage across the filter resistor over 300–350 ns and
+the tail's gm/ID into tune_lo_op.dat and tune_hi_op.dat. gm/ID comes from one copy of the tail
+device, set to the record's mean TG and TAIL and solved at TG ± 5 mV, so its own mismatch draw
+shifts both points alike. tune_post prints every figure it can take, gives an error for each one it
+refuses, and exits 1 if any was refused. signoff then takes no figure from that run.
+
+Failures met while building the meter:
+
+- A first cut called any envelope under 0.1 mV a start from round-off. It refused the highest
+  code at tt, which dips to 96 µV and grows from the seed. Round-off is now an envelope under
+  1 µV, ngspice's default vntol (the solver's absolute voltage tolerance). A dip between 1 µV and
+  0.1 mV is printed as a number that misses the 0.1 mV goal. At ss_cold the minima are 0.011 pV
+  and 2.2 nV, so there is a wide gap.
+- At ss_hot, where the lowest code is dead, env_min read the seed's own ring (0.76 mV), because
+  the dead record's final amplitude made the 1 % growth mark come at once. The envelope's minimum
+  and growth τ now need a final amplitude of at least 0.35 V.
+- A start-state candidate from the parallel bias rework (scratch run at tt, schematic) already
+  rang at 0.30 and 0.46 mV in the ns before the 14 ns seed. The meter then read the seed as
+  1.37 and 1.47 mV, and the envelope's minimum as the seed itself. Now, when the tank rings at
+  over 10 % of the seed in the ns before it, env_min and t90 are refused, and pre_seed_mv is
+  printed a code.
+
+Figures of main's circuit from the schematic. Deck of commit ab76f12, `signoff sim
+signoff/gamlo.toml tune --samples 0` at each corner, meter of the commit that adds this note.
+"err" means refused: the post exits 1 at ss_hot and ss_cold.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_lo / f_hi (GHz) | 2.162 / 2.807 | dead / 2.668 | 2.060 / 2.665 | 2.301 / 2.961 |
+| step lo / hi (kHz) | 47.5 / 83.3 | err / 79.3 | 31.7 / 55.2 | 50.1 / 88.6 |
+| drift lo / hi (kHz per 100 ns) | 79 / 327 | err / 642 | 147 / 469 | 21 / 140 |
+| seed seen lo / hi (mV) | 0.81 / 0.65 | 0.76 / 0.67 | 0.69 / 0.71 | 0.91 / 0.92 |
+| tank C probed lo / hi (pF) | 2.697 / 1.582 | 3.028 / 1.753 | 2.957 / 1.756 | 2.391 / 1.419 |
+| env_min lo / hi (mV) | 0.149 / 0.096 | err (dead) / 0.0096 | err / err (round-off) | 0.874 / 0.835 |
+| growth τ lo / hi (ns) | 5.60 / 2.13 | err / 1.92 | 6.25 / 1.11 | 3.47 / 1.10 |
+| t90 lo / hi (ns) | 88.9 / 39.5 | err / 66.1 | err / err | 36.7 / 26.1 |
+| amplitude lo / hi (V) | 0.562 / 1.166 | err / 0.991 | err (filter) / err (filter) | 0.789 / 1.326 |
+| ct_err lo / hi (mV) | 21.3 / 19.6 | 24.2 / 22.7 | 29.5 / 25.1 | 20.1 / 18.5 |
+| ct_dip lo / hi (mV) | 105 / 71 | err / 116 | 146 / 147 | 82 / 46 |
+| filter residual lo / hi (%) | 0.39 / 0.04 | 0.14 / 0.03 | 1.26 / 1.13 | 0.03 / 0.03 |
+| tail gm/ID (1/V) | 12.4 | 10.9 | 13.5 | 13.8 |
+| TG / VBN / VTREF / pfet VSG at 14 ns, lowest code (V) | 0.695 / 0.987 / 0.240 / 0.867 | 0.642 / 1.015 / 0.219 / 0.725 | 0.661 / 0.734 / 0.220 / 0.753 | 0.730 / 0.949 / 0.259 / 0.936 |
+
+On this circuit the CM dip misses the ±60 mV goal at every corner: CT falls to about 0.80 V at
+tt around 45 ns. The filter residual at ss_cold is 1.26 %, above the 0.5 % limit, so the final
+amplitude is refused there. At ss_cold the seed dies at both codes, so the start comes from
+round-off. These are faults of the start state, which is being reworked outside this bench.
+
+`make seedcheck CORNER=ss_cold` on the same circuit fails (tune deck of commit 56cb92c, both
+seeds, schematic). t90 at the lowest code reads 161.378 ns with the full seed and with
+half of it, a shift of 0.0001 ns against the 4.33 ns that the growth (τ = 6.25 ns) predicts. The
+envelope's minimum is 11 fV and 0.42 pV. That agrees with the tune meter's round-off verdict at
+ss_cold.
+
+Under the five mismatch samples at tt (`signoff sim signoff/gamlo.toml tune --corner tt --samples 5`,
+deck of commit 56cb92c, schematic), sample 2 has 0.69 % of the tail current across the filter
+resistor at the lowest code. Its final amplitude and t90 are refused, so every _mc row of tune
+has no value. Over the other samples, t90 at the lowest code is 84.9–90.8 ns and its amplitude is
+0.557–0.602 V. env_min is 0.083–0.206 mV, under the 0.1 mV goal at the highest code in sample 4
+(0.083) and at the lowest code in sample 2 (0.099). ct_dip is 92–114 mV and ct_err 10.6–20.7 mV.
+The step is 45.8–47.7 kHz (lowest code) and 80.6–83.7 kHz (highest). The tail's gm/ID is
+12.1–12.5 /V, which follows each sample's own operating point.
+
+## Start state, second cut (helper A, schematic)
+
+All figures in this section are from the schematic, from scratch decks in the helper's run folder
+(`mkdeck.sh` decks: lowest code, EN 50 % at 2 ns, IBIAS switched on with EN, 1 mV seed 12 ns after
+EN's 50 % point, 300 ns records, one ngspice thread), unless a `signoff sim` run is named. Final
+circuit: commit 27e161d.
+
+- **Start margin sized by the coil.** `bench/start.sp` (new) forces the tank with an ideal
+  differential source, so the pairs' current cannot reach their gates, and takes the pairs' gm
+  through the coupling divider against the rest of the loaded tank. On the first circuit it read
+  1.16 (tt), 0.96 (ss_hot), 1.16 (ss_cold), 1.44 (ff_cold): no net gain at ss_hot. The coil alone is
+  4.8 mS of the 6.5 mS loss at ss_hot (Q 8.3 at 2.0 GHz), so only gm can move the ratio. Fix: pairs
+  W = 96 µm (n and p, L = 0.15), 1.15 pF couplings, 1.5 kΩ gate resistors (R·C 2 ns, no gate preset
+  switches; 0.05 mS more loss than 8 kΩ), tail 3.2 mA. Now 1.94 / 1.72 / 2.04 / 2.31 (tt / ss_hot /
+  ss_cold / ff_cold). **Still missed: start_margin ≥ 2 at ss_hot and tt.** A sweep (widths to 192 µm,
+  tail to 3.6 mA) reached 1.92 at ss_hot only with 0.19 pF more tank capacitance, beyond the 0.13 pF
+  that f_hi's 2 % margin at ss_cold allows. The added pair capacitance is 0.12 pF differential; the
+  start bench's f0 at the lowest code moved from 2.158 to 2.115 GHz at tt (−2.0 %); f_hi was not
+  re-measured at tt or ss_cold (estimate 2.57 GHz at ss_cold, at the edge of the 2 % margin).
+- **Start from the EN transient, not the seed (ff_cold).** With gain from 5 ns and an e-folding time
+  of 0.6 ns, the residue of EN's transient reached 100 mV before the seed at ff_cold (growth 21 dB
+  over the seed). Fix: a 40 µm damping switch across TP/TN (in gamlo_pairs, new port DAMP from
+  gamlo_bias) holds the tank without differential gain until about 8 ns after EN (tt; 10.5 ns at
+  ss_hot), after the presets. Envelope minimum after the seed: 1.43 / 1.00 / 0.96 / 8.9 mV. At
+  ff_cold the residue still grows to about 9 mV by the seed (growth 42 dB over it, at the meter's
+  40 dB edge): the release comes 6 ns before the seed there.
+- **VBN dragged down by the tank CM.** The tank sleeps near VDD; its fall at EN pulled the pair
+  gates through 2.3 pF of coupling, and the gates drained about 1 pC from VBN after the preset, so
+  TAIL sat at 0.1 V (tail in triode) at the seed. Fixes: a CT clamp to VDD/2 for the preset (pfet 24
+  / nfet 6 µm, about 15 mA for 7 ns), loop T held off during the preset (it pulled VBN from its
+  preset), and the VBN generator's supply switch widened (at W = 10 it dropped 0.3 V and starved the
+  generator). **Still missed:** TAIL at the seed is 0.09–0.15 V against VTREF 0.24–0.27 V at every
+  corner (VBN 0.94–0.99 V against 1.06–1.14 V at the operating point); TG is within 5 mV of its
+  final value at the seed (0.746 of 0.751 V at tt).
+- **TGR pulled low at the preset's end.** The boost's sink switch opened one inverter after its
+  source switch, so 800 µA pulled TGR 30 mV low and TG recovered over 15 ns. The sink switch now
+  opens on PS, before the source.
+- **CM correction one-sided and out of range.** The first cut's correction could only strengthen
+  the pfets, started from OCM = 0 and ran out at ss_cold; in the class-A operating point the replica
+  nfet's 4 kΩ drain lift put it in triode at ss_cold (VBP 0.58 V), so CT sat at 0.62 V. Fix: the
+  replica nfet is 1/96 of a pair nfet from VBN beside a 4/96 correction device from OCM, OCM preset
+  to VBN, lift 1 kΩ, CM amplifier tail 40 µA. Operating-point CT: 0.874 / 0.823 / 0.829 / 0.922 V.
+  Worst imbalance found: the class-C steady state needs VBP about 0.11 V above the class-A start
+  (tt), which holds OCM near 1.1 V, the top third of its range, at every corner; mismatch not run.
+  **Still missed:** final |mean CT − VDD/2| = 22 / 32 / 23 / 16 mV (ss_hot over 30), and CT leaves
+  ±60 mV after 40 ns at every corner (worst 94–141 mV, at 42 ns, the class-C transition).
+- **Filter residual: cause found.** After the release, TAIL's mean still moves (loop T settling,
+  amplitude growth) and MT's gate–drain capacitance, about 1/15 of the tail gate's, carries it to
+  the isolated TG: +60 mV on TAIL after the release gave +3.5 mV on TG (3.6 %) in a 300 ns record.
+  That is why a smaller filter resistor did not move it. Fixes so far: release at about 155 ns, W = 4
+  bypass. **Still missed:** 0.58 / 0.29 / 0.78 / 0.82 % at 300 ns (limit 0.5 %). A 2 pF filter
+  capacitor cut the coupling but delayed TG's arrival by 3 ns and was reverted.
+- **Loop T at ff_cold.** Scratch loops bench on commit 27e161d's circuit: pm_tail 69.6° (tt), 72.0°
+  (ff_cold; was 37.4°), pm_cm 71.5° (tt), 65.5° (ff_cold). The CM input-range sweep
+  (`cm_slope_min`, µA/V, new in the loops bench) is positive at every corner (17–29 µA/V), with the
+  amplifier's tail at VSD ≥ 0.17 V.
+- **Amplitude and current.** Lowest-code amplitude at 300 ns: 0.971 / 0.791 / 0.882 / 1.150 V, t90
+  21 / 25 / 23 / 17 ns, idd (oscillating, lowest code) 4.70 / 4.47 / 4.54 / 4.88 mA. **Still
+  missed:** 0.85 V design target at ss_hot (0.79 V, above the 0.7 V limit); idd above the 4.5 mA
+  design figure at tt (limit 5.0 mA; not run under mismatch). The amplitude is about 1.4·I·Rp and
+  the coil sets Rp, so 0.85 V needs about 3.5 mA of tail.
+- **Sign-off runs on commit 27e161d (schematic).** `signoff sim signoff/gamlo.toml tune --corner
+  ss_hot --samples 0` (seed still at EN in this bench): f_lo 2.008 GHz, f_hi 2.564 GHz, t90 29.8 ns,
+  amp 0.799 V, fine step 56.3 kHz, all rows met; f_hi is only 1.7 % above 2.52 GHz, under the 2 %
+  margin asked for (the wider pairs' 0.12 pF), and ss_cold's f_hi was not run. `signoff sim ... loops
+  --corner ff_cold`: pm_cm 58.2°, pm_tail 71.8°, cm_slope_min 24.6 µA/V, met. Scratch loops at ss_hot
+  and ss_cold: pm_cm 69.4° / 57.7°, but the post refuses loop T ("response has not settled by the
+  record's end"), so pm_tail has no figure there: open.
+
 ## Core layout: pairs and coarse bank (klayout.db scripts)
 
 `make layout` runs layout/gamlo_pairs.py and layout/gamlo_coarse.py (device drawing in
