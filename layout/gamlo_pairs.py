@@ -3,11 +3,11 @@
 Run: $PYTHON_EXE layout/gamlo_pairs.py build/gds/gamlo_pairs.gds
 
 Rows, bottom to top, each with its wiring channels (met2 tracks, one net a track):
-  p-tap | ch GN1 GN2 | nfet pair D A B B A D | ch TP TN TAIL VSS
-  ch GP1 GP2 | pfet pair D A B B A D | ch TP TN VDD | n-tap
-  p-tap, ch PST | preset nfets | ch VBN VBP GN1 GN2 GP1 GP2 PSB VSS VDD | preset pfets | ch PSB PST | n-tap
+  p-tap | ch GN1 GN2 | nfet pair D A B B A D | ch TP TAIL TN
+  ch GP1 GP2 | pfet pair D A B B A D | ch TP VDD TN | n-tap
+  p-tap, ch DAMP | damping nfet D L R D (two mirrored halves) | ch TP TN
   ch VBN VBP | gate resistors RP1 RN1 RN2 RP2 | ch GN1 GP1 GN2 GP2
-  coupling MIMs CP1 CN1 | CN2 CP2 (TN top plates left, TP right)
+  coupling MIMs CN1 | CN2, above them CP1 | CP2 (TN top plates left, TP right)
 A = MN1/MP1 (drain TP), B = MN2/MP2 (drain TN); D = dummies with every terminal on the
 rail. Tracks meet met3 trunks, one a net, beside the device rows; TP and TN reach the MIM
 top plates on met4. x = 0 is the axis of symmetry of the pairs.
@@ -23,13 +23,12 @@ from sky130_draw import Drawer  # noqa: E402
 # ------------------------------------------------------------------ sizes (netlist)
 # One edit here follows a re-size; the floorplan follows the sizes.
 SIZES = {
-    "mn": (32.0, 0.2, 8),       # MN1/MN2: W, L, nf (drawn as two halves, ABBA)
-    "mp": (64.0, 0.2, 16),      # MP1/MP2
-    "cn": 12.0,                 # CN1/CN2 MIM side (um, square)
-    "cp": 17.0,                 # CP1/CP2
-    "r_gate": 8.5,              # RN1/RN2/RP1/RP2 res_high_po_0p35 body length
-    "sw_n": (2.0, 0.15), "sw_p": (4.0, 0.15),     # preset switches
-    "inv_n": (1.0, 0.15), "inv_p": (2.0, 0.15),   # PST inverter
+    "mn": (96.0, 0.15, 24),     # MN1/MN2: W, L, nf (drawn as two halves, ABBA)
+    "mp": (96.0, 0.15, 24),     # MP1/MP2
+    "cn": 24.0,                 # CN1/CN2 MIM side (um, square)
+    "cp": 24.0,                 # CP1/CP2
+    "r_gate": 1.5,              # RN1/RN2/RP1/RP2 res_high_po_0p35 body length
+    "dmp": (40.0, 0.15, 10),    # XDMP damping switch across TP/TN (two mirrored halves)
 }
 
 PITCH = 0.8  # pitch of plain tracks and trunks (0.4 wide, 0.4 apart)
@@ -154,8 +153,8 @@ def build(out):
     half = max(seg_width(nfp // 2, lp) * 4 + seg_width(1, lp) * 2 + SEG_GAP * 5,
                seg_width(nfn // 2, ln) * 4 + seg_width(1, ln) * 2 + SEG_GAP * 5) / 2
     # trunks: '1' nets and the shared VSS/PST/VBN on the left, '2' nets and the rest right
-    left = ["TN", "GN1", "GP1", "VBN", "PST", "VSS"]
-    right = ["TP", "GN2", "GP2", "VBP", "PSB", "VDD"]
+    left = ["TN", "GN1", "GP1", "VBN", "VSS"]
+    right = ["TP", "GN2", "GP2", "VBP", "VDD"]
     xt0 = half + 1.5
     x_edge = 0.0
     for side, names in ((-1, left), (1, right)):
@@ -168,20 +167,24 @@ def build(out):
     # ---------------------------------------------------------------- row 1: nfet pair
     y = 0.0
     rail(d, w, -half, half, y, "p", "VSS")
+    y_rail1 = y + 0.2
     chg, y = w.channel(y + 0.6, ["GN1", "GN2"])
     yrow = y + 0.8
     segs, _ = pair_row(d, w, yrow, "n", SIZES["mn"], None)
     wf = wn / nfn
     ytop = yrow + wf
-    chs, y = w.channel(ytop + 0.3, ["TP", "TN", "TAIL", "VSS"])
+    # TAIL between TP and TN; the dummies reach VSS on the p-tap rail below, so no VSS
+    # track lies beside one of TP/TN only
+    chs, y = w.channel(ytop + 0.3, ["TP", "TAIL", "TN"])
     for o, m in segs:
         cols = m["cols"]
         gbx = (m["gbar"][0] + m["gbar"][2]) / 2
         gby = m["gbar"][1]
-        if o == "D":   # every terminal on VSS: both columns onto the gate bar, one up
-            for xc in cols:
+        if o == "D":   # every terminal on VSS: both columns onto the gate bar, the outer
+            for xc in cols:   # one on down to the p-tap rail
                 d.rect("m1", xc - 0.115, m["gbar"][1], xc + 0.115, m["m1"][1] + 0.1)
-            w.drop(cols[0], m["m1"][1], "VSS", chs["VSS"])
+            xo = cols[0] if cols[0] < 0 else cols[-1]
+            d.rect("m1", xo - 0.115, y_rail1, xo + 0.115, m["gbar"][1] + 0.1)
             continue
         w.drop(gbx, gby, "GN1" if o == "A" else "GN2", chg["GN1" if o == "A" else "GN2"])
         for i, xc in enumerate(cols):
@@ -193,7 +196,7 @@ def build(out):
     nw_lo = chg2["GP1"] - 0.6
     segs2, _ = pair_row(d, w, yrow2, "p", SIZES["mp"], None)
     wf2 = wp / nfp
-    chs2, y = w.channel(yrow2 + wf2 + 0.3, ["TP", "TN", "VDD"])
+    chs2, y = w.channel(yrow2 + wf2 + 0.3, ["TP", "VDD", "TN"])
     for o, m in segs2:
         cols = m["cols"]
         gbx = (m["gbar"][0] + m["gbar"][2]) / 2
@@ -212,54 +215,44 @@ def build(out):
     d.rect("nwell", -half - 0.6, nw_lo, half + 0.6, y + 0.41 + 0.4)
     y += 0.41 + 0.4 + 1.0
 
-    # ---------------------------------------------------------------- row 3: preset switches
+    # ---------------------------------------------------------------- row 3: damping switch
+    # XDMP (W, L, nf) drawn as two halves of nf/2 mirrored about x = 0, a dummy at each
+    # end: the left half's columns run TP TN TP ..., the right half's the mirror image, so
+    # TP and TN each own half the columns and the same wiring on either side.
     rail(d, w, -half, half, y, "p", "VSS")
-    chp, y = w.channel(y + 0.6, ["PST"])
-    yn = y + 0.8
-    # switch order: GP1 GN1 [inverter] GN2 GP2, pitch 2.6
-    items = [("GP1", "VBP"), ("GN1", "VBN"), ("INV", None), ("GN2", "VBN"), ("GP2", "VBP")]
-    xs = [-5.2, -2.6, 0.0, 2.6, 5.2]
-    wsn, lsn = SIZES["sw_n"]
-    wsp, lsp = SIZES["sw_p"]
-    win, lin = SIZES["inv_n"]
-    wip, lip = SIZES["inv_p"]
-    nmos = []
-    for (g, vb), xc in zip(items, xs):
-        if g == "INV":
-            m = d.mos(xc - seg_width(1, lin) / 2, yn, "n", win, lin, 1, gate="below")
+    y_rail3 = y + 0.2
+    chd, y = w.channel(y + 0.6, ["DAMP"])
+    yd = y + 0.8
+    wdm, ldm, nfdm = SIZES["dmp"]
+    nhd = nfdm // 2
+    wfd = wdm / nfdm
+    order = ["D", "L", "R", "D"]
+    widths = [seg_width(1, ldm) if o == "D" else seg_width(nhd, ldm) for o in order]
+    x = -(sum(widths) + SEG_GAP * (len(order) - 1)) / 2
+    dsegs = []
+    for o, sw in zip(order, widths):
+        if o == "D":
+            m = d.mos(x, yd, "n", wfd, ldm, 1, gate="below")
         else:
-            m = d.mos(xc - seg_width(1, lsn) / 2, yn, "n", wsn, lsn, 1, gate="below")
-        nmos.append(m)
-    ymid, y = w.channel(yn + wsn + 0.3,
-                        ["VBN", "VBP", "GN1", "GN2", "GP1", "GP2", "PSB", "VSS", "VDD"])
-    yp = y + 0.8
-    pmos = []
-    for (g, vb), xc in zip(items, xs):
-        if g == "INV":
-            m = d.mos(xc - seg_width(1, lip) / 2, yp, "p", wip, lip, 1, gate="above", nwell=False)
-        else:
-            m = d.mos(xc - seg_width(1, lsp) / 2, yp, "p", wsp, lsp, 1, gate="above", nwell=False)
-        pmos.append(m)
-    chq, y = w.channel(yp + wsp + 0.65, ["PSB", "PST"])
-    for (g, vb), mn, mp in zip(items, nmos, pmos):
-        gbn = ((mn["gbar"][0] + mn["gbar"][2]) / 2, mn["gbar"][1])
-        gbp = ((mp["gbar"][0] + mp["gbar"][2]) / 2, mp["gbar"][3])
-        w.drop(gbn[0], gbn[1], "PST", chp["PST"])
-        if g == "INV":
-            w.drop(gbp[0], gbp[1], "PST", chq["PST"])
-            src_n, src_p, drn = "VSS", "VDD", "PSB"
-        else:
-            w.drop(gbp[0], gbp[1], "PSB", chq["PSB"])
-            src_n = src_p = vb
-            drn = g
-        w.drop(mn["cols"][0], mn["m1"][1], src_n, ymid[src_n])
-        w.drop(mn["cols"][1], mn["m1"][1], drn, ymid[drn])
-        w.drop(mp["cols"][0], mp["m1"][0], src_p, ymid[src_p])
-        w.drop(mp["cols"][1], mp["m1"][0], drn, ymid[drn])
-    y += 0.3
-    rail(d, w, -half, half, y, "n", "VDD")
-    d.rect("nwell", -half - 0.6, yp - 0.6, half + 0.6, y + 0.41 + 0.4)
-    y += 0.41 + 0.4 + 1.0
+            m = d.mos(x, yd, "n", wdm / 2, ldm, nhd, gate="below")
+        dsegs.append((o, m))
+        x += sw + SEG_GAP
+    chd2, y = w.channel(yd + wfd + 0.3, ["TP", "TN"])
+    for o, m in dsegs:
+        cols = m["cols"]
+        if o == "D":   # as in the nfet pair: onto the gate bar, the outer column to the rail
+            for xc in cols:
+                d.rect("m1", xc - 0.115, m["gbar"][1], xc + 0.115, m["m1"][1] + 0.1)
+            xo = cols[0] if cols[0] < 0 else cols[-1]
+            d.rect("m1", xo - 0.115, y_rail3, xo + 0.115, m["gbar"][1] + 0.1)
+            continue
+        gbx = (m["gbar"][0] + m["gbar"][2]) / 2
+        w.drop(gbx, m["gbar"][1], "DAMP", chd["DAMP"])
+        for i, xc in enumerate(cols):
+            first = "TP" if o == "L" else "TN"
+            other = "TN" if o == "L" else "TP"
+            w.drop(xc, m["m1"][1], first if i % 2 == 0 else other, chd2[first if i % 2 == 0 else other])
+    y += 1.0
 
     # ---------------------------------------------------------------- row 4: gate resistors
     chr1, y = w.channel(y, ["VBN", "VBP"])
@@ -278,35 +271,32 @@ def build(out):
         w.drop(xc, tops[r][3], rnets[r][1], chr2[rnets[r][1]])
 
     # ---------------------------------------------------------------- row 5: coupling MIMs
+    # 2 x 2: CN1 | CN2 below, CP1 | CP2 above (TN top plates left, TP right). The CN
+    # plates' tabs drop from their inner ends; the CP row sits 2.2 um nearer the axis so
+    # that its tabs drop straight down between CN1 and CN2, 1.4 um clear of their capm.
     cn, cp = SIZES["cn"], SIZES["cp"]
     ym = y + 1.6   # plates (capm - 0.2) >= 1.2 above the trunks' ends
-    gapc = 1.0 + 0.4 + 1.6  # inner plate edges 1.6 apart
-    x_cn = gapc / 2           # inner capm edge
-    x_cp = x_cn + cn + 0.4 + 1.6
-    caps = [("CN1", -1, x_cn, cn, "GN1", "TN"), ("CN2", 1, x_cn, cn, "GN2", "TP"),
-            ("CP1", -1, x_cp, cp, "GP1", "TN"), ("CP2", 1, x_cp, cp, "GP2", "TP")]
+    x_cp = 1.0                # inner capm edge of the CP row
+    x_cn = x_cp + 2.2         # inner capm edge of the CN row: 1.4 from the CP tabs (capm.11: 1.34)
+    ym2 = ym + cn + 2.0       # CP row: capm 2.0 above the CN row (m3 plates 1.6 apart)
+    caps = [("CN1", -1, x_cn, cn, "GN1", "TN", ym), ("CN2", 1, x_cn, cn, "GN2", "TP", ym),
+            ("CP1", -1, x_cp, cp, "GP1", "TN", ym2), ("CP2", 1, x_cp, cp, "GP2", "TP", ym2)]
     m4 = {}
-    for name, s, xin, sz, bot, topnet in caps:
+    for name, s, xin, sz, bot, topnet, yc in caps:
         xa = s * xin if s > 0 else -(xin + sz)
-        box = d.mim(xa, ym, sz, sz)
+        box = d.mim(xa, yc, sz, sz)
         m4.setdefault(topnet, []).append(box)
-        # bottom plate with a tab down over the track channel, away from the trunks
-        d.rect("m3", xa - 0.2, ym - 0.2, xa + sz + 0.2, ym + sz + 0.2)
-        if name.startswith("CN"):
-            tx = s * (xin + 1.0)   # inner end
-        else:
-            tx = s * (xin + sz - 1.0)  # outer end
-            assert abs(tx) - 0.3 - 1.2 > x_edge, "CP tab too close to the trunks"
+        # bottom plate with a tab down to its track in the channel below the MIMs
+        d.rect("m3", xa - 0.2, yc - 0.2, xa + sz + 0.2, yc + sz + 0.2)
+        tx = s * (xin + 1.0) if name.startswith("CN") else s * (xin + 0.5)
         ty = chr2[bot]
-        d.rect("m3", tx - 0.3, ty - 0.3, tx + 0.3, ym)
+        d.rect("m3", tx - 0.3, ty - 0.3, tx + 0.3, yc)
         d.via23(tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
         w.tap_to(bot, ty, tx)
-    # TN / TP: join each side's top plates on met4 and reach the trunk
-    for net, s in (("TN", -1), ("TP", 1)):
-        boxes = m4[net]
-        xa = min(b[0] for b in boxes)
-        xb = max(b[2] for b in boxes)
-        d.rect("m4", xa, ym + 0.195, xb, ym + 2.0)
+    # TN / TP: join each side's two top plates on met4 across the row gap, reach the trunk
+    for net in ("TN", "TP"):
+        lo_b, hi_b = m4[net]
+        d.rect("m4", max(lo_b[0], hi_b[0]), lo_b[3] - 1.0, min(lo_b[2], hi_b[2]), hi_b[1] + 1.0)
         xt = w.trunk_x[net]
         d.rect("m4", xt - hw(net), chs[net] - hw(net), xt + hw(net), ym + 1.0)
     spans = w.finish()
@@ -319,6 +309,8 @@ def build(out):
             hi = y_trunk_top
             d.via34(x - hw(net), hi - 1.2, x + hw(net), hi)
             d.rect("m4", x - hw(net), lo - hw(net), x + hw(net), ym + 1.0)
+        if hi - lo < 0.6:   # a trunk with one track: 1.0 um long (m3.6 area 0.24)
+            hi = lo + 0.6
         d.rect("m3", x - hw(net), lo - hw(net), x + hw(net),
                hi + hw(net) if net not in ("TP", "TN") else hi)
     # ---------------------------------------------------------------- labels
@@ -326,11 +318,12 @@ def build(out):
         xs_ = [b for b in m4[net]]
         b = xs_[0]
         d.label("m4", net, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
-    for net in ("VBN", "VBP", "PST", "VDD", "VSS"):
+    for net in ("VBN", "VBP", "VDD", "VSS"):
         x = w.trunk_x[net]
         lo, hi = spans[net]
         d.label("m3", net, x, (lo + hi) / 2)
     d.label("m2", "TAIL", 0.0, chs["TAIL"])
+    d.label("m2", "DAMP", 0.0, chd["DAMP"])
 
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     ly.write(out)
