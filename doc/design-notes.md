@@ -287,10 +287,10 @@ circuit: commit 27e161d.
 
 `make layout` runs layout/gamlo_pairs.py and layout/gamlo_coarse.py (device drawing in
 layout/sky130_draw.py, geometry taken from the kit's rules with margin); `make layout-png`
-draws doc/gamlo_pairs.png and doc/gamlo_coarse.png. The pairs are drawn at the sizes of the
-start-state netlist (L=0.2, nfet W=32 nf=8, pfet W=64 nf=16, preset switches on PST), whose
-copy stands in netlist/gamlo_pairs.spice for LVS only; a re-size is one edit of the SIZES
-table. Failures met, with cause and fix:
+draws doc/gamlo_pairs.png and doc/gamlo_coarse.png. The pairs were first drawn at the sizes of
+an earlier start-state netlist (L=0.2, nfet W=32 nf=8, pfet W=64 nf=16, preset switches on
+PST); they are now re-drawn for the pairs netlist in netlist/ (see "Pairs re-drawn" below). The
+failures met on the first drawing, with cause and fix:
 
 - Coarse bank, Magic LU.2 (144 places): the bank's switches were up to 150 µm from the only
   p-tap (the drivers' VSS rail). Fix: a p-tap strip beside each side of the bank, 11.5 µm from
@@ -338,11 +338,12 @@ parasitics = "c", plain decks bench/coarse_step.sp and bench/pairs_gm.sp):
 | coarse | bit 0 alone, fF (schematic) | 58.5 (64.4) | 67.6 (73.9) | 67.7 (74.0) | 50.1 (55.7) | - |
 | coarse | Q at code 0 (schematic) | 45.1 (50.6) | 29.9 (29.3) | 39.8 (44.2) | 78.5 (88.5) | >= 30, missed at ss_hot |
 | coarse | f step with 2 nH, MHz | 35.0 | 40.4 | 40.4 | 30.1 | - |
-| pairs | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.47 (5.69) | 5.49 (5.72) | 6.73 (6.98) | >= 9, missed |
-| pairs | C across TP/TN, fF (schematic) | 138 (98) | 143 (103) | 142 (102) | 132 (92) | - |
+| pairs, first sizes | -G at 2.2 GHz, mS (schematic) | 6.05 (6.28) | 5.47 (5.69) | 5.49 (5.72) | 6.73 (6.98) | >= 9, missed |
+| pairs, first sizes | C across TP/TN, fF (schematic) | 138 (98) | 143 (103) | 142 (102) | 132 (92) | - |
 
-Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs 65.40 × 87.37 µm = 5714 µm².
-Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs 363 fF.
+Areas: gamlo_coarse 46.27 × 161.40 µm = 7468 µm², gamlo_pairs (first sizes) 65.40 × 87.37 µm =
+5714 µm². Wiring capacitance (CELL.wiring_fF): gamlo_coarse 565 fF, gamlo_pairs (first sizes)
+363 fF. The pairs' figures at the present sizes are in the next section.
 
 Whole-circuit trial on the drawn blocks (not committed): with the start-state netlists
 (pairs with PST, its bias and top) and the layout keys of gamlo_pairs and gamlo_coarse set in
@@ -353,3 +354,57 @@ t90 84.2 ns, lowest-code amplitude 0.773 V and fine step 58.2 kHz. The same run 
 costs 4.1 % of f_hi, 1.7 % of f_lo and 7.5 % of the lowest-code amplitude at tt; the corners
 were not run. (The extracted run used the first drawn versions: the coarse bank with its
 resistors under it and fixed column parity, the pairs with 0.4 µm tracks.)
+
+### Pairs re-drawn for the re-sized pairs netlist
+
+layout/gamlo_pairs.py now draws netlist/gamlo_pairs.spice as it stands: nfet and pfet pairs
+W=96 nf=24 L=0.15, each an ABBA row of four 12-finger halves with a one-finger dummy at each
+end; four 24 µm coupling MIMs in a 2 × 2 block above the devices (CN1 | CN2 below, CP1 | CP2
+above, TN top plates left, TP right); the four 1.5 µm res_high_po gate resistors side by side
+on the axis (RP1 RN1 RN2 RP2); the damping switch XDMP (W=40 nf=10) as two 5-finger halves
+mirrored about the axis, each net on 6 of the 12 diffusion columns, dummies at the ends; ports
+TP TN (met4), VBN VBP VDD VSS (met3 trunks), TAIL and DAMP (met2) labelled in the top cell.
+TP/TN/TAIL stay 1.2 µm wide (the pairs now carry the 3.2 mA tail), VDD/VSS 0.8 µm. Failures met,
+with cause and fix:
+
+- Pairs, m3.6 / met3.6 (KLayout 2, Magic 6): with the preset-switch row gone, VBN and VBP each
+  had one track, so their met3 trunk shrank to the via box (0.4 × 0.4 µm, under 0.24 µm²).
+  Fix: a one-track trunk is drawn 1.0 µm long.
+- Pairs, MIM area: four 24 µm MIMs in one row, as the first drawing had them, made the block
+  103.40 × 77.41 µm (8004 µm²) around a 27 µm device row. Fix: the 2 × 2 block, the CP tabs
+  dropping between CN1 and CN2 to their tracks.
+- Pairs, capm.11 (Magic only, 16 places): in the first 2 × 2 version the CP tabs ran 0.6 µm
+  from the CN capm (unrelated met3 must be 1.34 µm from capm). Fix: the CN row starts 2.2 µm
+  further from the axis than the CP row (tabs 1.4 µm from the CN capm); 54.80 × 103.41 µm.
+- Pairs, TP/TN balance: the channels first ran TP TN TAIL VSS (nfet), TP TN VDD (pfet) and
+  TP TN VSS (damping), so TN lay beside TAIL, VDD and VSS tracks and TP beside none of them:
+  extracted TN to VDD/TAIL/VSS 70.0 fF against TP 60.3 fF. Fix: TAIL and VDD between TP and TN
+  (TP TAIL TN, TP VDD TN), and the dummies tied down to the p-tap rail below, so no VSS track
+  lies beside one of them: 65.9 against 63.0 fF (the final run below); TP to the gates 55.3 / 51.3 fF,
+  TN 54.4 / 52.0 fF.
+- Pairs bench, bias: a plain `ngspice -b` deck (the kit's tt header, 27 C, 1.8 V) found a 3.2 mA
+  tail at VBN 1.084 V, but under `signoff sim` the bench at 1.085 V gave 2.83 mA at tt. The
+  deck signoff wrote (run.sp with its cells.spice), copied and run with plain ngspice, again
+  gave 3.22 mA; the cause of the 13 % difference was not traced. The bench's VBN/VBP are taken
+  from a sweep under `signoff sim ... --corner tt --schematic --samples 0 --at vbn=1.092,1.094,1.096
+  --at vbpd=0.98,1.00,1.02`: VBN 1.095 V (tail 3.196 mA), VBP = VDD - 0.99 V (pfet current
+  3.215 mA, CM source 0.02 mA).
+
+Figures (`signoff run signoff/gamlo_pairs.toml -j 2`, extracted with parasitics = "c", deck
+bench/pairs_gm.sp; schematic from `signoff sim signoff/gamlo_pairs.toml pairs --corner
+tt,ss_hot,ss_cold,ff_cold --schematic --samples 0`). DRC: KLayout and Magic decks no errors;
+LVS: 13 devices and 8 ports match.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| -G at 2.2 GHz, mS (schematic) | 11.10 (11.29) | 9.54 (9.87) | 6.24 (6.55) | 14.60 (14.67) | >= 9, missed at ss_cold |
+| tail at the bench's fixed bias, mA | 3.20 | 2.49 | 1.27 | 5.26 | - |
+| C across TP/TN, fF (schematic) | 251 (178) | 261 (189) | 262 (190) | 232 (159) | - |
+
+Area 54.80 × 101.01 µm = 5535 µm²; wiring capacitance (gamlo_pairs.wiring_fF) 519 fF. The row's limit stays 9 mS by
+the same derivation as before (twice the 4.5 mS loss of the tank without the pairs at 2.2 GHz):
+the coil, the banks and the buffer are the netlists it was derived on. The miss at ss_cold is
+the bench's fixed tt bias (1.27 mA tail there), not the drawing; the schematic misses too.
+The drawn pairs add 73 fF across TP/TN at tt over the schematic (251 against 178 fF), against
+the 0.13 pF that f_hi's 2 % margin at ss_cold allowed the whole re-size: the oscillator's f_hi
+on the drawn pairs was not run.
