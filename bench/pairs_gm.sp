@@ -2,7 +2,7 @@ GAMLO core pairs alone: start-state negative conductance at 2.2 GHz
 * The pairs biased at their start point from ideal sources: TAIL at VTREF 0.25 V,
 * VBN 1.095 V and VBP at VDD - 0.99 V, the same values at every corner. Both from DC
 * sweeps of this deck at tt on the schematic under `signoff sim ... --corner tt
-* --schematic --samples 0 --at vbn=... --at vbpd=...`, not committed): the tail
+* --schematic --samples 0 --at vbn=... --at vbpd=...` (scratch runs, not committed): the tail
 * is 3.08 / 3.16 / 3.23 mA at VBN 1.092 / 1.094 / 1.096 V, so 3.2 mA at 1.095 V; the
 * pfet pair carries 3.03 / 3.40 mA at VDD - 0.98 / 1.00 V, so the nfet pair's 3.2 mA
 * (CM source under 0.1 mA) at VDD - 0.99 V. The tank common mode at VDD/2, damping

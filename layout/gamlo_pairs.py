@@ -152,7 +152,7 @@ def build(out):
     wp, lp, nfp = SIZES["mp"]
     half = max(seg_width(nfp // 2, lp) * 4 + seg_width(1, lp) * 2 + SEG_GAP * 5,
                seg_width(nfn // 2, ln) * 4 + seg_width(1, ln) * 2 + SEG_GAP * 5) / 2
-    # trunks: '1' nets and the shared VSS/PST/VBN on the left, '2' nets and the rest right
+    # trunks: '1' nets and the shared VSS/VBN on the left, '2' nets, VBP and VDD on the right
     left = ["TN", "GN1", "GP1", "VBN", "VSS"]
     right = ["TP", "GN2", "GP2", "VBP", "VDD"]
     xt0 = half + 1.5
