@@ -11,7 +11,7 @@ RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/cross
 CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
 CROSS_BENCHES := loops tune
 
-.PHONY: all setup rtl main test pytest signoff seedcheck crossings clean
+.PHONY: all setup rtl main test pytest signoff seedcheck crossings layout layout-png clean
 
 all: main
 
@@ -28,6 +28,20 @@ setup: $(VENV)/.done rtl
 rtl:
 	$(MAKE) -C rtl
 
+# Drawn core blocks: klayout.db scripts under layout/ (never commit the GDS)
+PYTHON_EXE ?= python3
+LAYOUTS := gamlo_pairs gamlo_coarse
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/sky130_draw.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+
+# Small layout pictures for doc/ (committed)
+layout-png: layout
+	for c in $(LAYOUTS); do $(PYTHON_EXE) layout/render_png.py build/gds/$$c.gds doc/$$c.png; done
+
 # Main job: the whole oscillator at tt
 main: setup
 	signoff sim signoff/gamlo.toml dco --corner tt --samples 0
@@ -38,7 +52,7 @@ test: pytest signoff
 pytest: setup
 	$(VBIN)/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@set -e; for cfg in $(RUNCFGS); do \
 	  echo "== signoff run $$cfg"; \
 	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \
