@@ -29,7 +29,8 @@ rtl:
 	$(MAKE) -C rtl
 
 # Drawn core blocks: klayout.db scripts under layout/ (never commit the GDS)
-PYTHON_EXE ?= python3
+# a Python with the klayout module (the machine's $PYTHON_EXE; not the venv, which lacks it)
+PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUTS := gamlo_pairs gamlo_coarse
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
