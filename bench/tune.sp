@@ -18,12 +18,13 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 * seed scale: 1 for the seed, 0.5 for the seed check (make seedcheck)
 .param seedscale = 1
 
-* fine step up and back: CF4 flips at 350 ns and back at 400 ns, 100 ps edges
+* fine step up and back: CF4 flips at 450 ns and back at 500 ns, 100 ps edges
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at 450 ns. tune_post takes f and the final amplitude over 300-350 ns, and the
-* step from f over 305-350, 355-400 and 405-450 ns (5 ns left to settle after each flip)
-.param tflip = 350n
-.param tback = 400n
+* ends at 550 ns. tune_post takes f and the final amplitude over 400-450 ns, and the
+* step from f over 405-450, 455-500 and 505-550 ns (5 ns left to settle after each flip).
+* The final window starts about 175 ns after the tail filter's release at tt.
+.param tflip = 450n
+.param tback = 500n
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
@@ -80,7 +81,7 @@ Rct ct_ref xdut.ct {rct}
 * gm/ID of the tail device at its operating point, for the filter residual. The tail
 * MT (nfet_01v8 W=640 nf=64 L=0.5 in the bias) is copied as a sense device XMS, set
 * after each transient to the record's mean TAIL (drain) and TG (gate) over the final
-* window, 300-350 ns, and solved at TG - 5 mV, TG and TG + 5 mV:
+* window, 400-450 ns, and solved at TG - 5 mV, TG and TG + 5 mV:
 * gm/ID = ln(I(TG + 5 mV) / I(TG - 5 mV)) / 10 mV. One device seen at two gate
 * voltages: its own mismatch draw (under the mismatch samples) shifts both points
 * alike and leaves the slope, where a difference of two sense devices would read their
@@ -101,7 +102,7 @@ set wr_vecnames
 * part of the impedance through zero), C = 1/(w^2 * 2 nH), the coil's differential
 * inductance (two 0.625 nH halves, k = 0.6, netlist/gamlo_coil.spice); then the seed
 * charge 0.9 mV * C by alterparam, the transient, and the operating figures at the seed
-* (14 ns) and over the final window (300-350 ns) into tune_CODE_op.dat for tune_post
+* (14 ns) and over the final window (400-450 ns) into tune_CODE_op.dat for tune_post
 
 * lowest code
 alterparam rct = 1k
@@ -117,7 +118,7 @@ set fv = "$&fres_lo"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 2p 450n 0 2p
+tran 2p 550n 0 2p
 wrdata tune_lo.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail)
 let vsg = v(VDD) - v(xdut.xpairs.gp1)
 let vfilt = v(xdut.xbias.tgr) - v(xdut.xbias.tg)
@@ -126,9 +127,9 @@ meas tran m_tg_lo find v(xdut.xbias.tg) at=14n
 meas tran m_vbn_lo find v(xdut.vbn) at=14n
 meas tran m_vtref_lo find v(xdut.xbias.vtref) at=14n
 meas tran m_vsg_lo find vsg at=14n
-meas tran m_filt_lo avg vfilt from=300n to=350n
-meas tran m_tgf_lo avg v(xdut.xbias.tg) from=300n to=350n
-meas tran m_tailf_lo avg v(xdut.tail) from=300n to=350n
+meas tran m_filt_lo avg vfilt from=400n to=450n
+meas tran m_tgf_lo avg v(xdut.xbias.tg) from=400n to=450n
+meas tran m_tailf_lo avg v(xdut.tail) from=400n to=450n
 echo "* tune lowest code: operating figures (bench/tune.sp)" > tune_lo_op.dat
 echo "vdd_v = $&m_vdd_lo" >> tune_lo_op.dat
 echo "t_seed_ns = 14" >> tune_lo_op.dat
@@ -169,7 +170,7 @@ set fv = "$&fres_hi"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 2p 450n 0 2p
+tran 2p 550n 0 2p
 wrdata tune_hi.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail)
 let vsg = v(VDD) - v(xdut.xpairs.gp1)
 let vfilt = v(xdut.xbias.tgr) - v(xdut.xbias.tg)
@@ -178,9 +179,9 @@ meas tran m_tg_hi find v(xdut.xbias.tg) at=14n
 meas tran m_vbn_hi find v(xdut.vbn) at=14n
 meas tran m_vtref_hi find v(xdut.xbias.vtref) at=14n
 meas tran m_vsg_hi find vsg at=14n
-meas tran m_filt_hi avg vfilt from=300n to=350n
-meas tran m_tgf_hi avg v(xdut.xbias.tg) from=300n to=350n
-meas tran m_tailf_hi avg v(xdut.tail) from=300n to=350n
+meas tran m_filt_hi avg vfilt from=400n to=450n
+meas tran m_tgf_hi avg v(xdut.xbias.tg) from=400n to=450n
+meas tran m_tailf_hi avg v(xdut.tail) from=400n to=450n
 echo "* tune highest code: operating figures (bench/tune.sp)" > tune_hi_op.dat
 echo "vdd_v = $&m_vdd_hi" >> tune_hi_op.dat
 echo "t_seed_ns = 14" >> tune_hi_op.dat

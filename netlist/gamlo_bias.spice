@@ -58,11 +58,14 @@ XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58
 XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* delay the filter's release from ENDLY: 400 kohm and 0.45 pF, about 125 ns
-* to the trip point (release about 155 ns after EN, once loop T has settled), so the tail gate is tied to
+* delay the filter's release from ENDLY: 620 kohm and 0.45 pF, about 195 ns
+* to the trip point (release about 225 ns after EN at tt, once loop T and the
+* tank CM have settled: TAIL still moving after a release at 155 ns reached
+* the isolated gate through MT's Cgd, 0.6-1.3 % of the tail current at the
+* record's end), so the tail gate is tied to
 * TGR until TAIL has reached VTREF and MT is saturated; MT leaving triode
 * with its gate isolated moved TG by 40 mV
-XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=400
+XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=620
 XCD2 END2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XID3_n END2B END2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID3_p END2B END2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,6 +11,11 @@ XI0P vc0 CF0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * Use one unit on TP only: half a pair, 0.105 fF differential
 * 0.42/0.26 unit sets the 60 kHz step; the imbalance is negligible
 XV0P vc0 TP vc0 VDD sky130_fd_pr__pfet_01v8 L=0.26 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+* Dummy unit on TN, source and drain at VDD: the TP unit's state when bit 0 is
+* clear (the lowest code, every even code), so both sides of the tank carry the
+* same capacitance there and a common-mode step puts no charge into the
+* differential mode before the seed
+XV0D VDD TN VDD VDD sky130_fd_pr__pfet_01v8 L=0.26 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * Invert bit 1
 XI1N vc1 CF1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

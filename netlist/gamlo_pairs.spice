@@ -33,6 +33,10 @@ XRN2 VBN GN2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 XRP1 VBP GP1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 XRP2 VBP GP2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 * start damping: 40 um across the tank (about 60 ohm) while DAMP is high, so
-* the bias settles with no differential gain and the start grows from the seed
-XDMP TP DAMP TN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
+* the bias settles with no differential gain and the start grows from the seed.
+* Two mirrored halves, drains on opposite sides: one device put 1.2 um^2 more
+* junction on TN than on TP, which turned the start's CM fall into a
+* differential kick that grew before the seed (as drawn: each side owns half)
+XDMP1 TP DAMP TN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=28.8
+XDMP2 TN DAMP TP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=28.8
 .ends gamlo_pairs
