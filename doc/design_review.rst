@@ -125,10 +125,55 @@ it in this project now. Where no test covers a finding yet, the row says so.
    * - R20
      - A plain 5T OTA cannot sense CT over the start transient at 1.71 V.
      - high
-     - Level-shifted inputs.
-     - Not covered yet (pending, pm_cm).
+     - Level-shifted inputs: EN-gated 70 kΩ poly dividers take 2/7 of CT against VDD/7 into a
+       pfet-input 5T amplifier; the correction device works both ways about OCM = VBN.
+     - loops sweeps CT from 0.3 V to VDD − 0.3 V at every corner and prints cm_slope_min (own
+       row cm_range, at least 1 µA/V).
    * - R21
      - The start margin was sized at the wrong corner and left out the pairs' own loss.
      - high
-     - Size at the lower of ss_cold and ss_hot, loss from an .ac of the loaded tank.
-     - Not covered yet (pending, t90).
+     - Pairs W = 96 µm (n and p), 1.15 pF couplings, 1.5 kΩ gate resistors, 3.2 mA tail, sized
+       at ss_hot, the lower corner.
+     - start (new bench) prints start_margin by .ac with the cross-coupling broken, at every
+       corner (own row start_margin, at least 2); tune prints tau_growth_ns.
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification without simulating. Its three cases held for
+the plan; each is listed here with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - t90 is taken against a final amplitude that has not settled: a tail filter still
+       recovering from its start window hides a slow start behind a low "final" value.
+     - high
+     - The filter has its own capacitor and a half-size dummy switch and is released about
+       225 ns after EN (tt), once loop T and the tank CM have settled; the tune record runs to
+       550 ns with its final window at 400–450 ns.
+     - tune prints filter_residual_pct (the voltage across the filter resistor at the record's
+       end, as tail current, with the tail device's gm/ID measured at the corner) and refuses
+       the final amplitude and t90 above 0.5 %; own row filter_residual at every corner; pytest
+       test_tune_filter_residual_refuses_amplitude.
+   * - 2
+     - The steady-state test of loop T steps IBIAS behind the tail filter, whose τ of about
+       1 µs hides ringing of loop T.
+     - high
+     - The step is a current into TAIL, after the filter, fitted on TAIL and VBN; pm_tail is the
+       lower of that and the start state's .ac margin, each loop with the other closed.
+     - loops at every corner (row pm_tail); pytest test_loops_post.
+   * - 3
+     - Nothing checks that the tank is held at VDD/2, and the correction range is small.
+     - high
+     - The CM amplifier senses level-shifted inputs and its correction device moves the replica
+       both ways; the worst imbalance found is in the design notes.
+     - tune prints ct_err_mv and ct_dip_mv; own rows ct_err and ct_dip at every corner and under
+       mismatch (ct_dip still missed: signoff/pending).

@@ -135,13 +135,17 @@ def measure_side(name, a):
         return True
     s.take("quiet", quiet)
 
-    # Frequency, then the fine step up and back
+    # Frequency, then the fine step up and back. Growth is checked against the seed the
+    # bench injected (R8: a record that has not grown 40 dB over it is not a self-started
+    # oscillation); a tank that rang before the seed has refused the start figures above,
+    # but its frequency is still the oscillator's
+    injected = op["qseed_c"] / op["ctank_f"]
     s.take("f", lambda: frequency(t, vp, vn, t_end - a.window_ns * NS, t_end,
-                                  seed=s.need("seed")[0]))
+                                  seed=injected))
     flip, back, stop, gap = (x * NS for x in (a.t_flip_ns, a.t_back_ns, a.t_end_ns, a.gap_ns))
 
     def window(t0, t1):
-        return frequency(t, vp, vn, t0, t1, seed=s.need("seed")[0], center=True)
+        return frequency(t, vp, vn, t0, t1, seed=injected, center=True)
     s.take("before", lambda: window(flip - (back - flip - gap), flip))
     s.take("mid", lambda: window(flip + gap, back))
     s.take("after", lambda: window(back + gap, stop))

@@ -173,6 +173,9 @@ def test_tune_refusals(tmp_path, change, message):
     rc, fig, err = run("tune_post", tune_folder(tmp_path, **change))
     assert rc == 0 and "refused" in err and message in err, err
     assert "t90_lo_ns" not in fig
+    if message == "already rings":
+        # the start figures are refused, the frequency is still the oscillator's
+        assert "env_min_lo_mv" not in fig and "f_lo_ghz" in fig and "step_lo_khz" in fig
     if message == "dead":
         # no start to measure: the seed's own ring is not an envelope minimum
         assert "env_min_lo_mv" not in fig and "tau_growth_lo_ns" not in fig
