@@ -211,9 +211,16 @@ def main(argv=None):
             raise MeasureError(f"truncated record: ends at {t[-1] / NS:.3f} ns, "
                                f"pushing steps need {t_end / NS:.3f} ns")
         seed = seed_amplitude(t, v, t_seed)
-        f = frequency(t, tp, tn, t0, t1, seed=seed)
+        # Growth is checked against the seed the bench injected (R8), from the deck's
+        # dco_seed.dat; the seed the record shows (seed_mv) also holds any ringing that
+        # the circuit's own start left in the tank before the seed
+        sized = read_figures(data_path("dco_seed.dat"))
+        if not ("qseed_c" in sized and sized.get("ctank_seed_f", 0) > 0):
+            raise MeasureError("dco_seed.dat lacks qseed_c or ctank_seed_f")
+        injected = sized["qseed_c"] / sized["ctank_seed_f"]
+        f = frequency(t, tp, tn, t0, t1, seed=injected)
         amp, drift = final_amplitude(t, v, t1)
-        rise = t90(t, v, t_en, t1, seed=seed)
+        rise = t90(t, v, t_en, t1, seed=injected)
         out_amp, out_drift = final_amplitude(t, vout, t1, min_amp=a.out_min_v)
         cf_mean = check_code(t, code, t0, t1)
         push, resid = pushing(t, v, code, node_v, a)

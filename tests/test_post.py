@@ -11,6 +11,7 @@ import pytest
 
 from conftest import ROOT
 from make_cases import (DCO, DCO_NAMES, NODE_NOISE, NS, dco_record, make_all, startup,
+                        write_dco_seed,
                         t90_of, tune_record, write_node_noise, write_tank, write_tune,
                         write_wrdata)
 from meas.noise import phase_noise_estimate
@@ -196,12 +197,19 @@ def test_tune_missing_column_and_op(tmp_path):
     assert rc != 0 and "missing gmid_tail_per_v" in err and "f_hi_ghz" not in fig
 
 
-def dco_folder(tmp_path, record=None, tank=None, noise=None):
+def dco_folder(tmp_path, record=None, tank=None, noise=None, seed=True):
     """A bench folder with the synthetic dco files, some replaced."""
     write_wrdata(tmp_path / "dco.dat", DCO_NAMES, record or dco_record())
     write_tank(tmp_path, **(tank or {}))
     write_node_noise(tmp_path, **(noise or {}))
+    if seed:
+        write_dco_seed(tmp_path)
     return tmp_path
+
+
+def test_dco_needs_the_injected_seed(tmp_path):
+    rc, fig, err = run_dco(dco_folder(tmp_path, seed=False))
+    assert rc != 0 and "dco_seed.dat" in err and not fig
 
 
 def run_dco(folder, *args, temp="27"):

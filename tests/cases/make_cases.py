@@ -172,12 +172,20 @@ def write_node_noise(folder, noise=None, freq=1e6):
         fh.write("\n".join(lines) + "\n")
 
 
+def write_dco_seed(folder, ctank=2.13e-12, mv=0.8):
+    """The seed the dco deck injected, as it writes it (dco_seed.dat)."""
+    with open(f"{folder}/dco_seed.dat", "w") as fh:
+        fh.write(f"* seed sized on the probed tank\nctank_seed_f = {ctank:g}\n"
+                 f"qseed_c = {1e-3 * mv * ctank:g}\n")
+
+
 def make_all(folder):
     """Write the bench files a post-processor expects into folder."""
     write_tune(folder, "lo", tune_record(2.30e9, 16 * 30e3, a_final=0.9, tau=8 * NS, seed=1))
     write_tune(folder, "hi", tune_record(2.60e9, -16 * 140e3, a_final=0.75, tau=10 * NS, seed=2),
                ctank_f=1.6e-12, qseed_c=0.9e-3 * 1.6e-12, filter_v=0.3e-3)
     write_wrdata(f"{folder}/dco.dat", DCO_NAMES, dco_record())
+    write_dco_seed(folder)
     write_tank(folder)
     write_node_noise(folder)
 

@@ -16,7 +16,8 @@ fractional word onto the fine bank from the 32 MHz reference clock.
                │ MR diode ─ pre-mirror 1:10 (EN) ─ RC filter ─► MT tail │
                │ loop T: TAIL held at VTREF by moving VBN               │◄── CT (coil centre tap)
                │ VBP from a replica that tracks VBN                     │
-               │ loop CM: 5T OTA, CT against VDD/2 ─► correction device │
+               │ loop CM: 2/7 CT against VDD/7 ─► two-way correction    │
+               │ start: presets, CT clamp, DAMP about 8 ns after EN     │
                └───┬──────┬──────┬──────────────┬──────────────────────┘
                VBN │ TAIL │  VBP │         NBUF │
             ┌──────▼──────▼──────▼──┐  TP ──────┼──────────────────┐
@@ -34,11 +35,12 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 |---|---|
 | netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
 | rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
-| bench/ | ngspice testbenches: tune, dco, loops |
+| bench/ | ngspice testbenches: tune, dco, loops, start; the drawn blocks' own benches pairs_gm and coarse_step |
+| layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse); `make layout` writes build/gds/ |
 | meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
 | tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and corners, and the list of open items (pending) |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml and gamlo_coarse.toml for the drawn blocks; crossings.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
+| doc/ | design review table, design notes, the crossings record and the layout pictures |
 
 ## Results
 
@@ -69,11 +71,26 @@ reason and the figures of the other corners. The phase-noise figures are .noise-
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
 `signoff/pending`.
 
+## Layout
+
+The core's pairs and coarse bank are drawn by klayout.db scripts (`make layout`; the GDS is
+written to build/gds/ and never committed). Both pass DRC in the kit's KLayout deck and in Magic's
+full rules, match their schematics in LVS, and are extracted with capacitance (`signoff run
+signoff/gamlo_pairs.toml` and `signoff/gamlo_coarse.toml`, each with one row on the block alone).
+The bias network is not drawn yet, and the whole-circuit rows above are still simulated on the
+schematics (signoff/pending, key layout).
+
+| Block | Area | Wiring capacitance | Picture |
+|---|---|---|---|
+| gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 519 fF | doc/gamlo_pairs.png |
+| gamlo_coarse (binary MIM units, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
+
 ## Using it
 
 You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with its
-vlnggen script, Verilator and a C++ compiler, Python 3.11 with venv, and the sky130A kit under
-`$PDK_ROOT`. `signoff` judges every figure against the specification's limits; only a last line
+vlnggen script, Verilator and a C++ compiler, Python 3.11 with venv, Magic, Netgen and KLayout with
+a Python that has its module (`$PYTHON_EXE`, default /opt/eda/bin/python3), and the sky130A kit
+under `$PDK_ROOT`. `signoff` judges every figure against the specification's limits; only a last line
 of **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not a
 sign-off.

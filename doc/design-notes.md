@@ -408,3 +408,71 @@ the bench's fixed tt bias (1.27 mA tail there), not the drawing; the schematic m
 The drawn pairs add 73 fF across TP/TN at tt over the schematic (251 against 178 fF), against
 the 0.13 pF that f_hi's 2 % margin at ss_cold allowed the whole re-size: the oscillator's f_hi
 on the drawn pairs was not run.
+
+## Integration of the second cut (tune, loops, start and dco runs named below, schematic)
+
+The second cut of the start state (section above), the tune bench and meter for the revised start
+state, and the drawn pairs and coarse bank were merged on main. Runs are `signoff sim` on the
+commit named, one corner a run, schematic.
+
+- **Range re-centred for the wider pairs.** The pairs add 0.12 pF; the fixed MIM went from 25.3 to
+  24.2 µm (commit "Re-centre the tank for the wider pairs"). dco at tt: NOM 2.4398 GHz (0.18 MHz
+  from 2.44 GHz), idd 4.675 mA, buffer output 1.057 V. tune on commit 94513a2: f_lo 2.171 / 2.050 /
+  2.068 / 2.303 GHz and f_hi 2.773 / 2.647 / 2.643 / 2.912 GHz (tt / ss_hot / ss_cold / ff_cold):
+  f_lo has 2.4 % margin at ff_cold and f_hi 4.9 % at ss_cold.
+- **Filter residual fixed by a later release.** With the release at about 155 ns the residual read
+  0.58–0.68 % at tt and 1.0–1.3 % at ss_cold; a 2 pF larger filter capacitor (40 µm MIM) gave
+  0.50 % at tt and 1.29 % at ss_cold. Releasing at about 225 ns (XRD2 620 kΩ), once TAIL and the
+  tank CM have settled, and moving the tune record's final window to 400–450 ns, gives 0.25 / 0.18 /
+  0.41 / 0.37 % (commit 94513a2).
+- **The tank rings before the seed (attempts 1–3).** Between the damping switch's release (about
+  8 ns after EN at tt, 10.5 ns at ss_hot, earlier at ff_cold) and the seed (12 ns after EN) the core
+  has gain while the bias and the tank CM still move, and any asymmetry turns that motion into a
+  differential kick that grows. Attempt 1 (second cut): the damping switch itself; the tank still
+  rang at 0.29 mV (tt) and 0.82 mV (ff_cold) in the ns before a 0.9 mV seed. Attempt 2: a TN dummy
+  for the fine bank's single bit-0 unit alone made tt worse (0.66 mV), and a wider CT clamp nfet
+  worse again (0.87 mV, 30.6 mV at the highest code): the damping switch, drawn as one device, had
+  1.2 µm² more junction on TN, which the fine unit on TP had partly cancelled. Attempt 3: the fine
+  dummy with the damping switch in two mirrored halves (as the layout draws it): quiet at tt's
+  lowest code, 0.19 mV at its highest code (21 % of the seed), and 1.4–13 mV under the five mismatch
+  samples at tt, where device mismatch converts the same motion (commit 94513a2). The meter refuses
+  env_min and t90 there, so t90 at tt and ff_cold, t90_mc, env_min and env_min_mc stand in
+  signoff/pending. The cure needs the damping to last until the bias is static and to end just before
+  the seed at every corner and sample, which an RC delay with a 6.5–10.5 ns spread cannot give; a
+  release timed from the bias itself (TAIL reaching VTREF) is the next attempt. The earlier pass of
+  t90_mc (commit d1c509b) was measured by a meter that did not see a start from round-off (R12).
+- **Growth against the injected seed.** With the tank ringing before the seed, the meter took the
+  ringing as the seed and refused the frequency too ("growth 33 dB over 22 mV"). R8 asks for 40 dB
+  of growth over the seed the bench injects, so the frequency windows now check growth against
+  the injected charge over the probed tank capacitance; the start figures stay refused.
+- **Seed size.** At 0.9 mV on the probed tank the record showed 1.13 mV at ss_hot (the pairs on
+  change the tank's capacitance); the seed is now 0.75 mV on the probed tank.
+- **Loops.** loops on the merged circuit (before commit 94513a2): pm_cm 59.9 / 69.0 / 61.0 /
+  58.2° and pm_tail 72.2 / 71.9 / 72.1 / 71.8° (tt / ss_hot / ss_cold / ff_cold): both met at every
+  corner, pm_tail at ff_cold up from 37.4°. cm_slope_min 27.5 / 28.2 / 20.5 / 24.6 µA/V.
+- **Start margin.** start on the same circuit: 2.07 / 1.82 / 2.14 / 2.26, growth τ 0.81 / 1.14 /
+  0.80 / 0.61 ns. ss_hot misses 2 (attempts: the second cut's widths and currents, above).
+- **Tank CM.** ct_err 21.2 / 28.7 / 21.9 / 15.9 mV is met at the corners, but sample 4 at tt reads
+  41.1 mV; ct_dip is 98–144 mV at every corner (the class-C transition near 42 ns moves CT faster
+  than the proportional CM loop corrects). Both stand in signoff/pending.
+- **Phase noise.** dco at tt on the merged circuit: −102.4 dBc/Hz (.noise-based estimate; limit
+  −108), up from −95.7: VBP's pushing fell to −224 MHz/V at 21 nV/√Hz (−108.3 dBc/Hz), and the tail
+  gate now leads (−104.8 dBc/Hz), then VBN (−110.6). Still pending.
+
+## Crossings (make crossings, commit 284c880, schematic)
+
+doc/crossings.md holds every figure (generated). Where the circuit misses at a crossing:
+
+- **pm_tail 44.1° at x_ff_rc_high** (ff, 1.89 V, −20 C, res and cap high; limit 45): loop T in the
+  oscillating state rings more with fast devices and a slow, large tank; 69.6–71.4° at the other
+  crossings. Not mended yet; listed in signoff/pending (key crossings).
+- **Filter residual 0.55 % at x_ss_cold_rc_typ and 0.61 % at x_ss_rc_low** (limit 0.5): with
+  typical or low resistors the RC delay releases the filter earlier than at ss_cold, so TAIL still
+  moves after the release; the meter refuses amp and t90 there. A release timed from the bias
+  itself, not from an RC, would serve both this and the ringing before the seed.
+- **Ringing before the seed at x_ff_hot_lowv** (0.77 mV at the highest code): t90 and env_min
+  refused, as at tt and ff_cold.
+- ct_dip 103–141 mV and seed_mv up to 1.23 mV, as at the corners.
+- Met at every crossing: f_lo (at most 2.289 GHz), f_hi (at least 2.670 GHz), fine step
+  (31.4–91.3 kHz), pm_cm (at least 55.8°), ct_err (at most 24.4 mV), cm_range (at least
+  20.5 µA/V); t90 44.5 ns and amplitude 0.98 V at x_ff_rc_high.
