@@ -80,6 +80,12 @@ Iptg VSS xdut.xbias.tg pulse(0 {qtg/1n} {tpush+187.5n} 100p 100p 0.9n 1)
 Iac xdut.tp xdut.tn dc 0 ac 1
 Vct ct_ref 0 {vdd/2}
 Rct ct_ref xdut.ct 1e12
+* the bias parks VBN at VDD in sleep, which with CT held at VDD/2 turns the pair
+* nfets on across the tank (Rp read 23-35 ohm in some runs); for the probes VBN is
+* pulled to 0 V through 100 ohm, so the pairs are off (open in the transient and
+* in the bias nodes' .noise)
+Vvbn vbn_ref 0 0
+Rvbn vbn_ref xdut.vbn 1e12
 
 .save v(xdut.tp) v(xdut.tn) v(OUTP) v(OUTN) i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg)
 + v(CF0) v(CF1) v(CF2) v(CF3) v(CF4) v(CF5) v(VDD) v(ct_ref)
@@ -100,6 +106,7 @@ let vdd_dc = 2 * v(ct_ref)
 set vdd_dc = "$&vdd_dc"
 alter Vone dc = $vdd_dc
 alter Rct resistance = 1k
+alter Rvbn resistance = 100
 ac lin 481 1.6g 4.0g
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_seed when zi=0 cross=1
@@ -112,6 +119,7 @@ echo "ctank_seed_f = $&ctank_seed" >> dco_seed.dat
 echo "qseed_c = $&qseed_q" >> dco_seed.dat
 alter @Iseed[pulse] = [ 0 $iseed_v 14n 10p 10p 80p 1 ]
 alter Rct resistance = 1e12
+alter Rvbn resistance = 1e12
 alter Vone dc = 0
 
 * transient: start-up, settled window, pushing steps
@@ -131,6 +139,7 @@ let vdd_dc = 2 * v(ct_ref)
 set vdd_dc = "$&vdd_dc"
 alter Vone dc = $vdd_dc
 alter Rct resistance = 1k
+alter Rvbn resistance = 100
 ac lin 241 1.6g 4.0g
 wrdata dco_tank_ac.dat v(xdut.tp, xdut.tn)
 noise v(xdut.tp, xdut.tn) Iac lin 241 1.6g 4.0g
@@ -139,6 +148,7 @@ wrdata dco_tank_noise.dat onoise_spectrum
 
 * bias nodes at 1 MHz: EN high, probe open
 alter Rct resistance = 1e12
+alter Rvbn resistance = 1e12
 alter Ven dc = $vdd_dc
 alter Ibias dc = 20u
 echo "* bias node noise, V/rtHz, at f_hz" > dco_noise.dat

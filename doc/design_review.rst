@@ -78,19 +78,23 @@ it in this project now. Where no test covers a finding yet, the row says so.
    * - R12
      - The start state has no gain, so the seed dies and the start comes from round-off.
      - high
-     - Revised start state: bias within 12 ns, seed at a fixed time after EN, TAIL at VTREF.
-     - tune prints env_min_mv and tau_growth_ns a code; a start from round-off (envelope
-       under 1 µV after the seed) is an error. The start margin is not printed yet (pending, t90).
+     - Revised start state: presets of VBN, VBP and the tail gate to their own start values,
+       a CT clamp, and the tank damped until about 8 ns after EN; seed 12 ns after EN.
+     - tune prints env_min_mv and tau_growth_ns a code (own rows env_min, env_min_mc); a start
+       from round-off, or a tank ringing before the seed, is refused. Met at ss_hot and ss_cold;
+       refused at tt, ff_cold and under mismatch, where the tank rings before the seed (pending).
    * - R13
      - The tank CM collapses during start-up at the slow corners.
      - high
      - Level-shifted CM amplifier inputs; correction device sized for the worst imbalance.
-     - tune prints ct_err_mv and ct_dip_mv (cycle-averaged CT from 40 ns after EN); no row yet.
+     - tune prints ct_err_mv and ct_dip_mv (cycle-averaged CT from 40 ns after EN); own rows
+       ct_err, ct_dip (and _mc). ct_err met at the corners; ct_dip and ct_err_mc missed (pending).
    * - R14
      - The tail filter does not settle, so amplitude and frequency drift.
      - high
-     - Filter capacitor of its own and an injection-compensated bypass switch.
-     - tune refuses a final amplitude that drifts 1 % or more over 100 ns, or whose filter
+     - Filter capacitor of its own, a half-size dummy on the bypass switch, and the release
+       about 225 ns after EN, once TAIL has settled.
+     - Own row filter_residual (met at every corner); tune refuses a final amplitude that drifts 1 % or more over 100 ns, or whose filter
        resistor carries over 0.5 % of the tail current (filter_residual_pct, gm/ID measured in
        the bench at the corner).
    * - R15
@@ -107,21 +111,23 @@ it in this project now. Where no test covers a finding yet, the row says so.
    * - R17
      - The seed's charge was sized on the planned tank, not the simulated one.
      - low
-     - Charge of 0.9 mV on the tank capacitance that an .ac probe in the deck finds at each
+     - Charge of 0.75 mV on the tank capacitance that an .ac probe in the deck finds at each
        code and corner (0.8 mV in dco, at NOM).
-     - tune prints seed_mv (the seed the record shows) a code and the worst; dco prints seed_mv.
+     - tune prints seed_mv (the seed the record shows) a code and the worst, own row seed (met at
+       ss_hot and ss_cold; over 1 mV at tt and ff_cold, where the tank rings before the seed).
    * - R18
      - A seed at EN decays 36 dB in 5 ns in the idle tank.
      - high
      - Seed at a fixed time after EN when the core has net gain.
      - tune and dco seed at 14 ns (12 ns after EN's 50 % point) and tune prints t_seed_ns and
-       env_min_mv; the circuit is not fixed yet (pending, t90).
+       env_min_mv; the damping holds the tank until about 8 ns after EN, 2–5 ns before the
+       seed, which is not enough at tt, ff_cold and under mismatch (pending, t90).
    * - R19
      - The bias cannot arrive in 5 ns from the pre-mirror alone.
      - high
      - Ratio-preserving boost or presets to the nodes' own start values.
      - tune prints TG, VBN, VTREF and the pfet VSG at the seed's time a code (tg_seed_lo_v,
-       ...); the bias-only EN transient is not built yet (pending, t90).
+       ...); the bias-only EN transient at ss_cold and ff_cold is not built yet.
    * - R20
      - A plain 5T OTA cannot sense CT over the start transient at 1.71 V.
      - high

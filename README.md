@@ -44,32 +44,46 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-The table below is from `signoff run signoff/gamlo.toml` on commit d1c509b (SIGNOFF OPEN), every
-figure from the schematic (kit devices with junction areas and estimated wire loads; nothing is
-drawn yet). A blank figure means that at least one corner gave no value; `signoff/pending` gives the
-reason and the figures of the other corners. The phase-noise figures are .noise-based estimates.
+The table below is from `signoff run signoff/gamlo.toml` on commit 284c880, every figure from the
+schematic (kit devices with junction areas and estimated wire loads; the drawn pairs and coarse bank
+are not yet in these runs). Rows from the dco bench (idd_mc, main_all) are from `signoff sim ... dco`
+on the commit that mended the dco bench's tank probe, after the dco bench's tank probe was mended (see doc/design-notes.md). A blank
+figure means that at least one corner or sample gave no value; signoff/pending gives the reason.
+The phase-noise figures are .noise-based estimates. CI re-runs all of it.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the lowest code | ≤ 2.36 GHz | 2.301 GHz (ff_cold); ss_hot dead | every corner | schematic | pending |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.665 GHz (ss_cold); ss_hot dead | every corner | schematic | pending |
-| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.1639 / 2.8058 GHz | tt, 5 samples | schematic | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 161 ns (ss_cold); ss_hot dead | every corner | schematic | pending |
-| t90, mismatch | ≤ 150 ns | 122.6 ns | tt, 5 samples | schematic | met |
-| Final amplitude at ss_hot | ≥ 0.7 V | dead at the lowest code | ss_hot | schematic | pending |
-| Supply current at 2.44 GHz | ≤ 5.0 mA | 3.905 mA | tt | schematic | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.211 mA | tt, 5 samples | schematic | met |
-| Buffer output amplitude (main_tt) | ≥ 0.3 V | 0.982 V | tt | schematic | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | no value at ss_hot, ss_cold | every corner | schematic | pending |
-| Fine step, 16 codes | 20–150 kHz | no value at ss_hot; 28.5 kHz (ss_cold) | every corner | schematic | pending |
-| Fine step, mismatch | 20–150 kHz | 61.1 kHz | tt, 5 samples | schematic | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.7 dBc/Hz | tt | schematic | pending |
-| Loop CM phase margin | ≥ 45° | 70.9° (ss_cold); ss_hot no value | every corner | schematic | pending |
-| Loop T phase margin | ≥ 45° | 37.4° (ff_cold) | every corner | schematic | pending |
-| NOM within half a coarse step of 2.44 GHz | ≤ 17.5 MHz | 6.07 MHz (2.4461 GHz) | tt | schematic | met |
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.303 GHz | ff_cold (every corner) | schematic | met |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.643 GHz | ss_cold (every corner) | schematic | met |
+| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.176 / 2.762 GHz | tt, 5 samples | schematic | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 25.3 ns (ss_hot), 23.8 ns (ss_cold); refused at tt and ff_cold (the tank rings before the seed) | every corner | schematic | pending |
+| t90, mismatch | ≤ 150 ns | refused in all five samples (ringing before the seed) | tt, 5 samples | schematic | pending |
+| Final amplitude, lowest code | ≥ 0.7 V | 0.834 V | ss_hot | schematic | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.825 V | ss_hot, 5 samples | schematic | met |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.694 mA | tt | schematic | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.920 mA (sample 3; 4.516–4.920) | tt, 5 samples | schematic | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.057 V | tt | schematic | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | no value at ss_hot, ss_cold (amplitude still drifting 1.1–1.2 %) and ff_cold (tank probe) | every corner | schematic | pending |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.6 kHz (ss_cold) | every corner | schematic | met |
+| Fine step, mismatch | 20–150 kHz | 67.5 kHz | tt, 5 samples | schematic | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −102.2 dBc/Hz | tt | schematic | pending |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −99.4 dBc/Hz (sample 2) | tt, 5 samples | schematic | pending |
+| Loop CM phase margin | ≥ 45° | 58.2° | ff_cold (every corner) | schematic | met |
+| Loop T phase margin | ≥ 45° | 71.8° | ff_cold (every corner) | schematic | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 0.42 MHz | tt | schematic | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.67 mV (ss_cold); refused at tt and ff_cold | every corner, and 5 samples | schematic | pending |
+| Seed the record shows (own) | ≤ 1 mV | 3.67 mV (ff_cold, ringing before the seed) | every corner | schematic | pending |
+| Start margin, lowest code (own) | ≥ 2 | 1.82 (ss_hot) | every corner | schematic | pending |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 28.7 mV (ss_hot); 41.1 mV (tt sample 4) | every corner; 5 samples | schematic | met; pending under mismatch |
+| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 143.6 mV (ss_hot); 145.6 mV (tt sample 4) | every corner, and 5 samples | schematic | pending |
+| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.5 µA/V | ss_cold (every corner) | schematic | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.41 % | ss_cold (every corner) | schematic | met |
+| Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 6.24 mS | ss_cold | extracted pairs | pending |
+| Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.6–70.6 fF | every corner | extracted bank | met |
+| Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 29.9 | ss_hot | extracted bank | pending |
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`.
+`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md.
 
 ## Layout
 
@@ -112,6 +126,9 @@ with the full seed and with half of it, at tt or at the corner given (`make seed
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-The `signoff run` named above took 24 min on 8 cores (151 CPU-min; two other simulations shared
-the machine). `make test` adds the virtual environment, the controller's build and pytest, about
-2 min on a fresh clone. A whole-circuit transient costs about 0.35 CPU-s per simulated ns.
+The `signoff run` named above took 41 min on 8 cores (its spec check 2477 s) while `make
+crossings` and the two drawn blocks' configurations shared the machine; `.ci/run` prints its own
+time at its end. `make test` adds the virtual environment, the controller's build, the layouts and
+pytest, about 3 min on a fresh clone. A whole-circuit transient costs about 0.35 CPU-s per
+simulated ns. `make crossings` runs the loops and tune benches at the four crossings of
+signoff/crossings.toml, outside CI, and writes doc/crossings.md.

@@ -476,3 +476,19 @@ doc/crossings.md holds every figure (generated). Where the circuit misses at a c
 - Met at every crossing: f_lo (at most 2.289 GHz), f_hi (at least 2.670 GHz), fine step
   (31.4–91.3 kHz), pm_cm (at least 55.8°), ct_err (at most 24.4 mV), cm_range (at least
   20.5 µA/V); t90 44.5 ns and amplitude 0.98 V at x_ff_rc_high.
+
+## dco bench: the tank probe saw the pairs on (signoff run on commit 284c880)
+
+The dco post refused ff_cold and mismatch samples 3 and 5 at tt: "tank .noise gives Rp = 23 Ω
+against 35 Ω from .ac". The tank probe runs with EN low and CT held at VDD/2; the second cut parks
+VBN at VDD in sleep, so the pair nfets were on across the tank (gate at VDD, drains at 0.9 V), a
+channel resistance whose noise is not a resistor's. The probe now also pulls VBN to 0 V through
+100 Ω (open in the transient and the bias .noise), so the pairs are off as the probe assumes.
+Sample 1 was refused for growth of 39.8 dB over the 12.9 mV the record showed at the seed's time
+(the tank rang before the seed); dco_post now checks growth against the injected seed from
+dco_seed.dat, as tune_post does.
+After the mend, `signoff sim signoff/gamlo.toml dco --corner tt` (nominal and five samples) gives
+idd 4.516–4.920 mA (met) and pn −103.9 to −99.4 dBc/Hz (.noise-based estimate, missed); ss_hot is
+still refused for drift (+1.08 %), and ff_cold still reads Rp 25.7 Ω by .noise against 34.0 Ω by
+.ac with VBN held low, so another element conducts across the tank in that probe at ff_cold: not
+found yet (main_all stays pending).
