@@ -5,7 +5,7 @@ Run: $PYTHON_EXE layout/gamlo_pairs.py build/gds/gamlo_pairs.gds
 Rows, bottom to top, each with its wiring channels (met2 tracks, one net a track):
   p-tap | ch GN1 GN2 | nfet pair D A B B A D | ch TP TAIL TN
   ch GP1 GP2 | pfet pair D A B B A D | ch TP VDD TN | n-tap
-  p-tap, ch DAMP | damping nfet D L R D (two mirrored halves) | ch TP TN
+  p-tap, ch DAMP | damping low-Vt nfet D L R D (two mirrored halves) | ch TP TN
   ch VBN VBP | gate resistors RP1 RN1 RN2 RP2 | ch GN1 GP1 GN2 GP2
   coupling MIMs CN1 | CN2, above them CP1 | CP2 (TN top plates left, TP right)
 A = MN1/MP1 (drain TP), B = MN2/MP2 (drain TN); D = dummies with every terminal on the
@@ -28,7 +28,7 @@ SIZES = {
     "cn": 24.0,                 # CN1/CN2 MIM side (um, square)
     "cp": 24.0,                 # CP1/CP2
     "r_gate": 1.5,              # RN1/RN2/RP1/RP2 res_high_po_0p35 body length
-    "dmp": (40.0, 0.15, 10),    # XDMP damping switch across TP/TN (two mirrored halves)
+    "dmp": (120.0, 0.15, 30),   # XDMP damping switch across TP/TN (two mirrored halves, low Vt)
 }
 
 PITCH = 0.8  # pitch of plain tracks and trunks (0.4 wide, 0.4 apart)
@@ -229,6 +229,9 @@ def build(out):
     order = ["D", "L", "R", "D"]
     widths = [seg_width(1, ldm) if o == "D" else seg_width(nhd, ldm) for o in order]
     x = -(sum(widths) + SEG_GAP * (len(order) - 1)) / 2
+    # low-Vt implant over the whole row, dummies included (nfet_01v8_lvt: the switch's
+    # source sits at VDD/2, and the standard device had too little overdrive there)
+    d.rect("lvtn", x - 0.3, yd - 0.3, -x + 0.3, yd + wfd + 0.3)
     dsegs = []
     for o, sw in zip(order, widths):
         if o == "D":

@@ -14,7 +14,7 @@ from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.seedcheck import env_min, growth_tau  # noqa: E402
 from meas.waveform import (MIN_AMP_V, NS, MeasureError, checked_record, envelope,  # noqa: E402
                            final_amplitude, fine_step_updown, frequency, period_mean,
-                           seed_amplitude, t90, window_mean, worst)
+                           ring_amplitude, t90, window_mean, worst)
 
 ABOUT = """Read $SIGNOFF_DIR/tune_lo.dat and tune_hi.dat (wrdata: time, v(xdut.tp),
 v(xdut.tn), v(xdut.ct)) with tune_lo_op.dat and tune_hi_op.dat (the deck's operating
@@ -114,15 +114,16 @@ def measure_side(name, a):
     vdd = op["vdd_v"]
     s.take("envelope", lambda: envelope(t, v))
 
-    # Seed the record shows, against the one injected
+    # Seed the record shows, against the one injected. Both it and the ringing in the
+    # ns before are half the peak-to-peak: a static offset across the coil is no ring
     def seed():
-        got = seed_amplitude(t, v, t_seed, span=0.5 * NS)
+        got = ring_amplitude(t, v, t_seed, span=0.5 * NS)
         meant = op["qseed_c"] / op["ctank_f"]
         if not got > 0.25 * meant:
             raise MeasureError(f"{1e3 * got:.3g} mV seen after {op['t_seed_ns']:g} ns, "
                                f"{1e3 * meant:.3g} mV injected: the seed is not in the record")
         return got
-    s.take("pre_seed", lambda: seed_amplitude(t, v, t_seed - 1 * NS, span=1 * NS))
+    s.take("pre_seed", lambda: ring_amplitude(t, v, t_seed - 1 * NS, span=1 * NS))
     s.take("seed", seed)
 
     # The tank must be quiet before the seed, or the start is not the seed's

@@ -133,6 +133,20 @@ def seed_amplitude(t, v, t_en, span=SEED_SPAN):
     return float(np.max(np.abs(v[sel])))
 
 
+def ring_amplitude(t, v, t0, span):
+    """Half the peak-to-peak of v in [t0, t0 + span]: the ringing there.
+
+    A static differential offset (the pairs' mismatch current through the
+    coil's few ohms) moves every sample alike and is no ringing, so unlike
+    seed_amplitude it does not count here.
+    """
+    t, v = checked_record(t, v)
+    sel = (t >= t0) & (t <= t0 + span)
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError(f"no samples in the span after {t0 / NS:g} ns")
+    return float(np.ptp(v[sel]) / 2)
+
+
 def _window_mean(tp, pk, t0, t1, what, min_points=5):
     # Average envelope in a window
     sel = (tp >= t0) & (tp <= t1)

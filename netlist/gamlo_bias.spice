@@ -1,11 +1,15 @@
 * GAMLO dynamic bias
 
-* Tail mirror with a filtered gate, loop T holding TAIL at VTREF by moving VBN,
+* Tail mirror with a filtered gate, loop T holding TAIL at VDD/7 by moving VBN,
 * VBP from a complementary replica of the pairs, and loop CM holding CT at VDD/2
 * through a correction device in the replica. A preset pulse PST (EN to about
-* 7.5 ns after it at tt) boosts the tail-gate source, presets VBN and VBP to
-* their own start values, clamps CT to VDD/2 and holds loop T off; DAMP (about
-* 8 ns at tt, 10.5 ns at ss_hot) damps the tank so the start grows from the seed.
+* 8.4 ns after it) boosts the tail-gate source, presets VBN and VBP to their own
+* start values, clamps CT to VDD/2 and holds loop T off; DAMP (EN to about
+* 11.4 ns after it) damps the tank while the bias settles, so the start grows
+* from the seed (12 ns after EN in the benches). Both pulses end when a ramp,
+* a mirror current from IBIAS into a MOS capacitor, crosses an inverter's
+* threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
+* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns).
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
@@ -21,9 +25,14 @@ XID1_p ENDB END VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.
 XID2_n ENDLY ENDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID2_p ENDLY ENDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay EN for the preset pulse: 32 kohm and 0.29 pF, about 7.5 ns to the trip point
-XRDP EN ENP VSS sky130_fd_pr__res_high_po W=0.35 L=32
-XCDP ENP VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* delay EN for the preset pulse: a ramp, 160 uA from PD (1:5 of the PD diode)
+* into a pfet MOS capacitor (about 1.2 pF, inverted over the whole ramp: VSG
+* 1.8 V down to 0.9 V), reset while EN is low; the inverter trips about 8.4 ns
+* after EN at every corner (tt 8.36, ss_hot 8.62, ss_cold 8.02, ff_cold 8.20).
+* A MIM here would follow its own +-11.5 % corners; the gate oxide moves less
+XMRPP ENP PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XRPR ENP ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDP VDD ENP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=37.6 nf=4 ad=2.73 as=4.09 pd=21.9 ps=32.9
 XIP1_n ENPB ENP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1_p ENPB ENP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP2_n ENPD ENPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,10 +49,15 @@ XPI1_p PSTB PS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.5
 XPI2_n PST PSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPI2_p PST PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
-* delay EN for the damping pulse: 34 kohm and 0.29 pF, about 8 ns at tt and
-* 10.5 ns at ss_hot, ending after PST and before the seed (12 ns)
-XRDD EN ENQ VSS sky130_fd_pr__res_high_po W=0.35 L=34
-XCDD ENQ VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* delay EN for the damping pulse: the same ramp with a 1.6x larger capacitor,
+* so the damping ends about 11.4 ns after EN (about 3 ns after PST, once VBN,
+* VBP and CT have settled, and about 0.6 ns before the seed): the start's CM
+* motion, turned differential by device mismatch, rang at 1.4-13 mV before the
+* seed when the damping ended 4-6 ns before it. The 160 uA source is 16 um
+* (the 4 um first cut moved the end by +-0.5 ns under mismatch)
+XMRQ ENQ PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XRQR ENQ ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDD VDD ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=54 nf=4 ad=3.92 as=5.87 pd=29.9 ps=44.8
 XIQ1_n ENQB ENQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIQ1_p ENQB ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIQ2_n ENQD ENQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,7 +69,11 @@ XQP1 QMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 XQP2 DQ ENQD QMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQI1_n DQB DQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a weak pull-down (about 40 uA into the 0.25 pF of the damping gates): DAMP
+* falls slowly through the switch's threshold (about 1.5 V with its source at
+* VDD/2), so the switch keeps the two sides equal while its channel charge
+* leaves; a fast edge left 0.1-0.3 mV of ringing under mismatch
+XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * delay the filter's release from ENDLY: 620 kohm and 0.45 pF, about 195 ns

@@ -32,11 +32,15 @@ XRN1 VBN GN1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 XRN2 VBN GN2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 XRP1 VBP GP1 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
 XRP2 VBP GP2 VSS sky130_fd_pr__res_high_po W=0.35 L=1.5
-* start damping: 40 um across the tank (about 60 ohm) while DAMP is high, so
+* start damping: 120 um of low-Vt nfet across the tank while DAMP is high, so
 * the bias settles with no differential gain and the start grows from the seed.
+* The source sits at VDD/2, so the body effect leaves a standard nfet about
+* 0.25 V of overdrive: at 40 um the tank still rang, growing, under mismatch
+* while damped, and at 120 um it decayed with 1.4 ns only. The low-Vt device
+* has about 0.2 V more overdrive and the same capacitance.
 * Two mirrored halves, drains on opposite sides: one device put 1.2 um^2 more
 * junction on TN than on TP, which turned the start's CM fall into a
 * differential kick that grew before the seed (as drawn: each side owns half)
-XDMP1 TP DAMP TN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=28.8
-XDMP2 TN DAMP TP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=28.8
+XDMP1 TP DAMP TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=15 ad=8.7 as=9.28 pd=74.7 ps=76.8
+XDMP2 TN DAMP TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=15 ad=8.7 as=9.28 pd=74.7 ps=76.8
 .ends gamlo_pairs

@@ -182,6 +182,26 @@ def test_tune_refusals(tmp_path, change, message):
         assert "env_min_lo_mv" not in fig and "tau_growth_lo_ns" not in fig
 
 
+def test_tune_static_offset_is_no_ring(tmp_path):
+    # 0.3 mV of static differential offset (a pair mismatch current through the coil)
+    # under a quiet tank and a 1 mV seed: no ringing before the seed, and the seed
+    # reads as its own ring
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=tune_record(2.3e9, 5e5,
+                                                                         offset=0.3e-3)))
+    assert rc == 0, err
+    assert fig["pre_seed_lo_mv"] < 0.01
+    assert fig["seed_lo_mv"] == pytest.approx(1.0, rel=0.1)
+    assert "t90_lo_ns" in fig and "env_min_lo_mv" in fig
+
+
+def test_tune_ring_over_offset_still_refused(tmp_path):
+    # the same offset does not hide a ring that is there: 0.3 mV growing before the seed
+    rec = tune_record(2.3e9, 5e5, env=ringing_before_seed, quiet=False, offset=0.3e-3)
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=rec))
+    assert rc == 0 and "already rings" in err, err
+    assert "t90_lo_ns" not in fig and "env_min_lo_mv" not in fig
+
+
 def test_tune_missing_column_and_op(tmp_path):
     t, vp, vn, ct, tail = tune_record(2.3e9, 5e5)
     folder = tune_folder(tmp_path)

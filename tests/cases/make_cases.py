@@ -60,14 +60,15 @@ TUNE_OP = dict(vdd_v=1.8, t_seed_ns=14.0, fres_hz=2.2e9, ctank_f=2.6e-12, qseed_
 
 
 def tune_record(f1, step, a_final=0.9, tau=8 * NS, drift=0.0, seed=1, env=None, ct=None,
-                quiet=True, **kw):
+                quiet=True, offset=0.0, **kw):
     """Tuning bench record: time, v(tp), v(tn), v(ct), v(tail).
 
     The frequency is f1 + drift * t, plus `step` (the whole step of the 16
     codes, signed) from t_flip to t_back. The envelope is the logistic start
     from a 1 mV seed at t_seed, or env(t), 1 nV before t_seed unless not
     quiet; CT is VDD/2 plus a 2f ripple that
-    grows with the envelope, plus ct(t) when given.
+    grows with the envelope, plus ct(t) when given. offset is a static
+    differential voltage added throughout (a mismatch current through the coil).
     """
     p = {**TUNE, **kw}
     t = sample_times(p["t_stop"], seed=seed)
@@ -78,6 +79,7 @@ def tune_record(f1, step, a_final=0.9, tau=8 * NS, drift=0.0, seed=1, env=None, 
         # a quiet tank (1 nV) until the seed
         amp = np.where(t < p["t_seed"], 1e-9, amp)
     vp, vn = differential(amp, ph)
+    vp, vn = vp + offset / 2, vn - offset / 2
     vct = p["vdd"] / 2 + 0.03 * (amp / a_final) * np.cos(2 * ph) + (0 if ct is None else ct(t))
     return t, vp, vn, vct, 0.25 + 0 * t
 

@@ -492,3 +492,47 @@ idd 4.516–4.920 mA (met) and pn −103.9 to −99.4 dBc/Hz (.noise-based estim
 still refused for drift (+1.08 %), and ff_cold still reads Rp 25.7 Ω by .noise against 34.0 Ω by
 .ac with VBN held low, so another element conducts across the tank in that probe at ff_cold: not
 found yet (main_all stays pending).
+
+## Start state, third cut: a ramp-timed damping release (attempt 4 at the ringing before the seed)
+
+Scratch start-window decks (/work/runs/S/mk.sh: the top with every block as transistors, both code
+ends, 0.75 mV seed at 14 ns, 15.5-35 ns records, one ngspice thread; mismatch sample k is the tt
+header with MC_MM_SWITCH=1 and seed=k, as signoff writes it), schematic. "Ringing" below is half
+the peak-to-peak of v(TP) − v(TN) in the ns before the seed.
+
+- **What rang.** On main (commit 910287e) the damping ended 4 ns (tt) to 6 ns (ff_cold) before the
+  seed, where the growth τ is 1.07 ns (tt) and 0.64 ns (ff_cold): any residue grew 40× (tt) to
+  13000× (ff_cold) before the seed. Under mismatch the tank also rang *while damped* and grew
+  (sample 4: 0.12 mV at 8 ns, 0.81 mV at 12.5 ns with the damping on): at VDD/2 on its source the
+  40 µm damping nfet has about 0.25 V of overdrive (body effect), too little against the pairs'
+  negative conductance. The preset's end (CT clamp, VBN and VBP switches opening) is a CM step
+  that mismatch turns into a 0.1-0.35 mV differential kick.
+- **Release from a ramp, not an RC.** Both the preset pulse and the damping pulse now end when a
+  ramp crosses an inverter's threshold: 160 µA from PD (IBIAS mirrored) into a pfet MOS capacitor
+  held in inversion over the whole ramp. t = C·(VDD/2)/I holds no resistor, and the gate oxide
+  moves less over the corners than the MIM (±11.5 %). A MIM on the ramp first gave the damping's
+  end 10.4-13.3 ns after EN over the corners (ss 12 % slow, ff 16 % fast: the MIM corner); the
+  MOS capacitor gives 10.5-11.5 ns. The first 4 µm current source moved the end by ±0.5 ns under
+  mismatch; most of that is the IBIAS diode's own mismatch (W = 4, L = 0.5, kept small so that
+  IBIAS arrives fast), which the 16 µm source does not remove: ±0.4 ns remains at tt.
+- **Damping strong enough.** 120 µm of standard nfet (two 60 µm halves) damps the tank with
+  τ ≈ 1.4 ns only (sample 2: 0.34 mV after the preset's end, 0.06 mV at the release); 240 µm
+  slowed the gate and costs more tank capacitance; the low-Vt nfet (nfet_01v8_lvt) at 120 µm has
+  about 0.2 V more overdrive at the same capacitance and leaves at most 0.025 mV at the release.
+- **A slow release edge.** A fast DAMP edge (W = 4 µm pull-down) left 0.1-0.3 mV of ringing at
+  the release under mismatch (the two halves' channel charges differ); a weak pull-down (about
+  40 µA) lets the switch keep the two sides equal while its channel empties: 0.01-0.05 mV.
+- **Result (scratch decks, final netlists).** Ringing in the ns before the seed: at most 0.0001 mV
+  at the four corners (both codes) and 0.004-0.025 mV over the five mismatch samples at tt (both
+  codes), against 0.19 mV (tt), 1.3 mV (ff_cold) and 1.4-13 mV (samples) before. The damping's
+  switch is off (DAMP below 1.5 V) 10.5-11.8 ns after EN over corners and samples, 0.2 ns or more
+  before the seed.
+- **Meter: a static offset is no ring.** Under mismatch the pairs' current imbalance through the
+  coil's 3 Ω leaves a static differential offset of 0.02-0.16 mV across the tank. The meter took
+  the largest |v| in the ns before the seed as ringing, and the offset alone would have failed the
+  10 % check. tune_post now reads the ringing before the seed, and the seed itself, as half the
+  peak-to-peak (meas/waveform.py ring_amplitude); tests/test_post.py has a record with a 0.3 mV
+  offset and no ring (passes) and one with the same offset over a growing ring (still refused).
+- **Seed size.** With gain at the seed's time the record shows the seed grown over the meter's
+  0.5 ns window: 0.75 mV on the probed tank read 0.96 mV at tt and about 1.3 mV at ff_cold
+  (scratch). The seed is now 0.5 mV on the probed tank in tune and dco.
