@@ -74,6 +74,12 @@ class Drawer:
         self.rect("m4", x1, y1, x2, y2)
         self.cuts("via3", x1, y1, x2, y2, 0.2, 0.2, 0.09)  # via3.4/5, m4.3
 
+    def via14(self, x1, y1, x2, y2):
+        """met1 up to met4 in one box (>= 0.38 each side)."""
+        self.via12(x1, y1, x2, y2)
+        self.via23(x1, y1, x2, y2)
+        self.via34(x1, y1, x2, y2)
+
     def via13(self, x1, y1, x2, y2):
         self.via12(x1, y1, x2, y2)
         self.via23(x1, y1, x2, y2)
@@ -175,29 +181,38 @@ class Drawer:
         self.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19, 0.06)
 
     # ---------------------------------------------------------------- poly resistor
-    def res_hpo(self, xc, y0, lb):
-        """sky130_fd_pr__res_high_po_0p35, vertical, body of length lb from y0 upward.
+    def res_hpo(self, xc, y0, lb, w=0.35):
+        """sky130_fd_pr__res_high_po of width w (0.35 or 1.41), vertical, body of length lb
+        from y0 upward.
 
         Returns the met1 boxes of the bottom and top terminals. The head geometry
-        follows the kit's device (2.0 um contact slots, rpm 0.46 around the poly).
+        follows the kit's device (2.0 um contact slots, rpm 0.46 around the poly); a wider
+        body gets as many 0.19 um slots across it as fit at 0.36 um pitch.
         """
+        hw = w / 2
         yb, yt = y0, y0 + lb
-        self.rect("poly", xc - 0.175, yb - 2.08, xc + 0.175, yt + 2.08)
-        self.rect("polyres", xc - 0.175, yb, xc + 0.175, yt)
-        self.rect("psdm", xc - 0.285, yb - 2.19, xc + 0.285, yt + 2.19)
-        self.rect("rpm", xc - 0.635, yb - 2.28, xc + 0.635, yt + 2.28)
-        self.rect("npc", xc - 0.27, yb - 2.175, xc + 0.27, yt + 2.175)
+        self.rect("poly", xc - hw, yb - 2.08, xc + hw, yt + 2.08)
+        self.rect("polyres", xc - hw, yb, xc + hw, yt)
+        self.rect("psdm", xc - hw - 0.11, yb - 2.19, xc + hw + 0.11, yt + 2.19)
+        self.rect("rpm", xc - hw - 0.46, yb - 2.28, xc + hw + 0.46, yt + 2.28)
+        self.rect("npc", xc - hw - 0.095, yb - 2.175, xc + hw + 0.095, yt + 2.175)
+        ns = max(1, int(math.floor((w - 0.16 + 0.17) / 0.36 + 1e-9)))
+        span = ns * 0.19 + (ns - 1) * 0.17
+        xs = [g(xc - span / 2 + 0.095 + i * 0.36) for i in range(ns)]
+        mhw = max(0.125, span / 2 + 0.02)
         terms = []
         for s, ye in ((-1, yb), (1, yt)):
             ya, yz = sorted((ye, ye + s * 2.0))
-            self.rect("licon", xc - 0.095, ya, xc + 0.095, yz)
+            for x in xs:
+                self.rect("licon", x - 0.095, ya, x + 0.095, yz)
             la, lz = sorted((ye - s * 0.08, ye + s * 2.08))
-            self.rect("li", xc - 0.175, la, xc + 0.175, lz)
-            for j in range(6):
-                ym = ye + s * (0.01 + 0.36 * j) + (0 if s > 0 else -0.17)
-                self.rect("mcon", xc - 0.085, ym, xc + 0.085, ym + 0.17)
+            self.rect("li", xc - max(hw, span / 2 + 0.08), la, xc + max(hw, span / 2 + 0.08), lz)
+            for x in xs:
+                for j in range(6):
+                    ym = ye + s * (0.01 + 0.36 * j) + (0 if s > 0 else -0.17)
+                    self.rect("mcon", x - 0.085, ym, x + 0.085, ym + 0.17)
             ma, mz = sorted((ye - s * 0.055, ye + s * 2.05))
-            terms.append(self.rect("m1", xc - 0.125, ma, xc + 0.125, mz))
+            terms.append(self.rect("m1", xc - mhw, ma, xc + mhw, mz))
         return terms
 
     # ---------------------------------------------------------------- MIM
