@@ -31,7 +31,7 @@ rtl:
 # Drawn core blocks: klayout.db scripts under layout/ (never commit the GDS)
 # a Python with the klayout module (the machine's $PYTHON_EXE; not the venv, which lacks it)
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS := gamlo_pairs gamlo_coarse
+LAYOUTS := gamlo_pairs gamlo_coarse gamlo_bias
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 

@@ -19,9 +19,15 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
             PUBP SOCp, loop CM amplifier MCT MC1 MC2 (input pair side by side), (e) SREF
   n row     (c) MT3 MT4 | (d) MC3 MC4 PDCM | (e) SCB SSB | (a) sequencer nfets
   p row     (a) sequencer pfets
-  res row   (a) XRD2 (620 um, folded), XRD | (b) XRF (folded) | (d) XRZC
+  res row   (a) XRD2 (620 um, folded), XRD, XRDP, XRDD | (b) XRF (folded) | (d) XRZC
   res row   (e) dividers: RC and RS interleaved (loop CM's matched strings), RR (VTREF) |
-            (a) XRDP XRDD | (c) XRG | (d) XRRN XRRNB
+            (c) XRG | (d) XRRN XRRNB
+
+A folded resistor is drawn as equal pieces in series, and the kit's model gives every
+piece its own head resistance (about 0.7 kohm) and 0.25 um more body: 19 pieces of XRD2
+read about 2.5 % over 620 kohm. The short timing resistors XRDP and XRDD (the preset and
+damping pulses) are therefore drawn whole (32 and 34 um, one piece each); folded into
+8 um pieces they had read about 9 % high and lengthened the preset pulse.
   MIM row   (a) XCD XCD2 XCDP XCDD | (d) XCCC
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
@@ -186,6 +192,11 @@ SEQ_N = ["IE_n", "ID1_n", "ID2_n", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2
 SEQ_P = [n[:-2] + "_p" if n.endswith("_n") else n for n in SEQ_N]
 SEQ_P = [{"PN1": "PP1", "PN2": "PP2", "QN1": "QP1", "QN2": "QP2", "BN1": "BP1",
           "BN2": "BP2"}.get(n, n) for n in SEQ_P]
+# the sequencer's n and p devices stand in the same columns (slot = the wider of the two),
+# so each gate's output and inputs are short vertical runs between the two rows
+SEQ_SLOT = {}
+for _n, _p in zip(SEQ_N, SEQ_P):
+    SEQ_SLOT[_n] = SEQ_SLOT[_p] = (_n, _p)
 DIV_CS = [x for k in range(1, 8) for x in ("RC%d" % k, "RS%d" % k)]
 DIV_R = ["RR%d" % k for k in range(1, 8)]
 
@@ -196,14 +207,15 @@ ROWS = [
     ("mimup", ["CT", "CF", "CCT"], {}),
     ("n", ["MT", "MRNB", "SPRE", "MPRE", "MR", "MNB"], {}),
     ("n", ["MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG",
-           "MRN", "MCM", "SRNB", "SRPB", "SOCn", "MNG", "SGN", "CKN"], {}),
+           "MRN", "MCM", "SRNB", "SRPB", "SOCn", "MNG", "SGN", "CKN",
+           "MT3", "MT4", "MC3", "MC4", "PDCM", "SCB", "SSB"], {}),
     ("p", ["MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
            "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC1", "MC2", "SREF"], {}),
-    ("n", ["MT3", "MT4", "MC3", "MC4", "PDCM", "SCB", "SSB"] + SEQ_N, {}),
+    ("res", DIV_CS + DIV_R + ["RG", "RRN", "RRNB"], {"lmax": 10.0}),
+    ("n", SEQ_N, {}),
     ("p", SEQ_P, {}),
-    ("res", ["RD2", "RD", "RF", "RZC"], {"lmax": 34.0}),
-    ("res", DIV_CS + DIV_R + ["RDP", "RDD", "RG", "RRN", "RRNB"], {"lmax": 10.0}),
+    ("res", ["RDP", "RDD", "RD", "RD2", "RF", "RZC"], {"lmax": 40.0}),
     ("mimdn", ["CD", "CD2", "CDP", "CDD", "CCC"], {}),
 ]
 
@@ -254,7 +266,7 @@ class Block:
 
     def row_width(self, kind, names, opt):
         if kind in ("n", "p"):
-            ws = [seg_width(self.dev[n][4], self.dev[n][3]) for n in names]
+            ws = [self.slot(n) for n in names]
             return sum(ws) + DEV_GAP * (len(ws) - 1)
         if kind == "res":
             x = 0.0
@@ -268,6 +280,12 @@ class Block:
             return x + prev
         ws = [self.dev[n][2] for n in names]
         return sum(ws) + MIM_GAP * (len(ws) - 1)
+
+    def slot(self, n):
+        """Width a MOS device takes in its row: its own, or its sequencer column's."""
+        if n in SEQ_SLOT:
+            return max(seg_width(self.dev[m][4], self.dev[m][3]) for m in SEQ_SLOT[n])
+        return seg_width(self.dev[n][4], self.dev[n][3])
 
     # ------------------------------------------------------------ channels
     def new_channel(self):
@@ -373,7 +391,7 @@ class Block:
             self.pin(ch_g, gn, self.gate_x(x, nf, l), m["gbar"][1])
             for i, xc in enumerate(m["cols"]):
                 self.pin(ch_sd, sn if i % 2 == 0 else dn, xc, m["m1"][1])
-            x += seg_width(nf, l) + DEV_GAP
+            x += self.slot(n) + DEV_GAP
         return y0 + hmax + 0.3
 
     def rail(self, y, kind):
