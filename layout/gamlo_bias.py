@@ -8,27 +8,25 @@ DEVICES and its name in a row. The floorplan follows: each row is as tall as its
 device, the block as wide as its widest row.
 
 Floorplan by function, bottom to top (x = 0 at the left edge of the device rows):
-  MIM row   XCT (tail capacitor, under MT), XCF (tail filter), XCCT (loop T compensation)
+  MIM row   (b) XCT (tail capacitor, under MT), XCF (tail filter) | (c) XCCT (loop T)
   n row     (b) MT 64 fingers | MRNB (replica boost, 1/8 of MT on TG) | SPRE MPRE MR MNB
             (IBIAS mirror: diode MR between its 1:10 pre-mirror and the buffer diode)
-  n row     (b) MTD MTDB (tail-gate diode and its boost, side by side) STDB, bypass switches
-            SBY SBYD SBYP PDTG | (d) replica MRN MCM (side by side) and its switches |
-            (c) VBN preset generator MNG SGN, CT clamp CKN
-  p row     (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB | (c) loop T amplifier
-            MTT STT MT1 MT2 (input pair side by side) PUBN, MPG SPG SGP CKP | (d) MRP MRPB
-            PUBP SOCp, loop CM amplifier MCT MC1 MC2 (input pair side by side), (e) SREF
-  n row     (c) MT3 MT4 | (d) MC3 MC4 PDCM | (e) SCB SSB | (a) sequencer nfets
-  p row     (a) sequencer pfets
-  res row   (a) XRD2 (620 um, folded), XRD, XRDP, XRDD | (b) XRF (folded) | (d) XRZC
-  res row   (e) dividers: RC and RS interleaved (loop CM's matched strings), RR (VTREF) |
-            (c) XRG | (d) XRRN XRRNB
-
-A folded resistor is drawn as equal pieces in series, and the kit's model gives every
-piece its own head resistance (about 0.7 kohm) and 0.25 um more body: 19 pieces of XRD2
-read about 2.5 % over 620 kohm. The short timing resistors XRDP and XRDD (the preset and
-damping pulses) are therefore drawn whole (32 and 34 um, one piece each); folded into
-8 um pieces they had read about 9 % high and lengthened the preset pulse.
+  n row     (e) SSB SCB | (d) loop CM mirror MC3 MC4, MCM MRN (side by side), SOCn PDCM,
+            boost switches | (c) MT3 MT4, VBN preset MNG SGN, CT clamp CKN | (b) MTD MTDB
+            (tail-gate diode and its boost, side by side) STDB, bypass switches SBY SBYD
+            SBYP PDTG
+  p row     (e) SREF | (d) loop CM amplifier MC1 MC2 (input pair side by side) MCT SOCp,
+            replica MRP MRPB PUBP | (c) loop T amplifier MTT STT MT1 MT2 (side by side)
+            PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB
+  res row   (d) XRZC (its OCM end first), XRRN XRRNB | (e) loop CM's dividers, RC and RS
+            interleaved, then RR (VTREF) | (c) XRG
+  n row     (a) sequencer nfets      } the n and p device of each gate in one column
+  p row     (a) sequencer pfets      }
+  res row   (a) XRDP XRDD XRD XRD2 (620 um, folded) | (b) XRF (folded)
   MIM row   (a) XCD XCD2 XCDP XCDD | (d) XCCC
+The loop CM and loop T amplifiers stand at the left of their rows, above one another and
+under their dividers and XRZC, so that OCM, CTD and VCMR stay short; the tail-gate source
+stands at the right, the sequencer and its RC delays next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -199,6 +197,9 @@ for _n, _p in zip(SEQ_N, SEQ_P):
     SEQ_SLOT[_n] = SEQ_SLOT[_p] = (_n, _p)
 DIV_CS = [x for k in range(1, 8) for x in ("RC%d" % k, "RS%d" % k)]
 DIV_R = ["RR%d" % k for k in range(1, 8)]
+# loop CM's strings drawn from their bottom (units 7 to 1), so CTD and VCMR, units 5-6 from
+# the top, sit near the amplifier's inputs at the row's left end
+DIV_CS_R = [x for k in range(7, 0, -1) for x in ("RC%d" % k, "RS%d" % k)]
 
 # Rows, bottom to top: (kind, [devices], options). Kinds: mimup (tabs up), mimdn (tabs
 # down), n, p, res (max body length of a fold: a longer resistor is folded into equal
@@ -206,18 +207,22 @@ DIV_R = ["RR%d" % k for k in range(1, 8)]
 ROWS = [
     ("mimup", ["CT", "CF", "CCT"], {}),
     ("n", ["MT", "MRNB", "SPRE", "MPRE", "MR", "MNB"], {}),
-    ("n", ["MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG",
-           "MRN", "MCM", "SRNB", "SRPB", "SOCn", "MNG", "SGN", "CKN",
-           "MT3", "MT4", "MC3", "MC4", "PDCM", "SCB", "SSB"], {}),
-    ("p", ["MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB",
+    ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SRNB", "SRPB",
+           "MT3", "MT4", "MNG", "SGN", "CKN",
+           "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG"], {}),
+    ("p", ["SREF", "MC1", "MC2", "MCT", "SOCp", "MRP", "MRPB", "PUBP",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
-           "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC1", "MC2", "SREF"], {}),
-    ("res", DIV_CS + DIV_R + ["RG", "RRN", "RRNB"], {"lmax": 10.0}),
+           "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB"], {}),
+    ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
     ("n", SEQ_N, {}),
     ("p", SEQ_P, {}),
-    ("res", ["RDP", "RDD", "RD", "RD2", "RF", "RZC"], {"lmax": 40.0}),
+    ("res", ["RDP", "RDD", "RD", "RD2", "RF"], {"lmax": 40.0}),
     ("mimdn", ["CD", "CD2", "CDP", "CDD", "CCC"], {}),
 ]
+
+# resistors drawn from their second terminal: XRZC's OCM end next to the loop CM amplifier
+# (every fF on OCM, the 130 kohm zero resistor's high end, costs loop CM phase margin)
+REVERSED = {"RZC"}
 
 # Nets labelled in the top cell: the ports, and inner nets that benches probe by name
 PORTS = ["IBIAS", "EN", "CT", "TAIL", "VBN", "VBP", "NBUF", "DAMP", "VDD", "VSS"]
@@ -432,12 +437,14 @@ class Block:
         flip = {}
         # a divider string alternates its pieces' orientation, so each inner node is a
         # jumper-free pair of terminals in one channel
-        for strg in (DIV_CS[0::2], DIV_CS[1::2], DIV_R):
+        for strg in (DIV_CS_R[0::2], DIV_CS_R[1::2], DIV_R):
             for i, n in enumerate(strg):
                 flip[n] = (i % 2 == 1)
         for n in names:
             cnt, lb, w = self.res_pieces(n, lmax)
             a, b = self.dev[n][5]
+            if n in REVERSED:
+                a, b = b, a
             h = w / 2 + 0.46
             xs = []
             for _ in range(cnt):
