@@ -36,7 +36,7 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 | netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
 | rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
 | bench/ | ngspice testbenches: tune, dco, loops, start; the drawn blocks' own benches pairs_gm and coarse_step |
-| layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse); `make layout` writes build/gds/ |
+| layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse, gamlo_bias); `make layout` writes build/gds/ |
 | meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
 | tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
 | signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml and gamlo_coarse.toml for the drawn blocks; crossings.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
@@ -87,17 +87,19 @@ The model, the logic's bench, reset test and flow are not built yet, and their r
 
 ## Layout
 
-The core's pairs and coarse bank are drawn by klayout.db scripts (`make layout`; the GDS is
-written to build/gds/ and never committed). Both pass DRC in the kit's KLayout deck and in Magic's
-full rules, match their schematics in LVS, and are extracted with capacitance (`signoff run
-signoff/gamlo_pairs.toml` and `signoff/gamlo_coarse.toml`, each with one row on the block alone).
-The bias network is not drawn yet, and the whole-circuit rows above are still simulated on the
-schematics (signoff/pending, key layout).
+The core's pairs, coarse bank and bias network are drawn by klayout.db scripts (`make layout`;
+the GDS is written to build/gds/ and never committed). All three pass DRC in the kit's KLayout
+deck and in Magic's full rules, match their schematics in LVS, and are extracted with capacitance
+(`signoff run signoff/gamlo_pairs.toml`, `signoff/gamlo_coarse.toml` and
+`signoff/gamlo_bias.toml`, each with one row on the block alone). The whole-circuit rows above
+are still simulated on the schematics (signoff/pending, key layout); on the drawn bias, loop CM's
+margin falls at tt (design notes, "Bias network drawn").
 
 | Block | Area | Wiring capacitance | Picture |
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 519 fF | doc/gamlo_pairs.png |
 | gamlo_coarse (binary MIM units, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns, RC resistors and sequencer MIMs at the top) | 87.40 × 225.20 µm = 19682 µm² | 1603 fF | doc/gamlo_bias.png |
 
 ## Using it
 

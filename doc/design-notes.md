@@ -409,6 +409,96 @@ The drawn pairs add 73 fF across TP/TN at tt over the schematic (251 against 178
 the 0.13 pF that f_hi's 2 % margin at ss_cold allowed the whole re-size: the oscillator's f_hi
 on the drawn pairs was not run.
 
+### Bias network drawn (layout/gamlo_bias.py)
+
+layout/gamlo_bias.py draws netlist/gamlo_bias.spice as it stands on main (commit 910287e): every
+device's size and nets in one table (DEVICES) at the top, the rows by function in ROWS, the
+sequencer's n and p devices in shared columns, folded resistors as equal series pieces, the
+eight MIMs (all with VSS on the bottom plate) in a row at the bottom (XCT under MT, XCF, XCCT)
+and one at the top (sequencer capacitors, XCCC) on one met3 plate each. Wiring is the block's own
+plan: a met2 channel above and below each row, one met1 drop per terminal, a met3 trunk for each
+net that meets more than one channel, VDD and VSS trunks at both edges, tap rails along each
+device row. res_hpo in sky130_draw.py now takes a width (XRG and XRRNB are 1.41 µm), and via14
+stacks met1 to met4. Ports and TG, TGR, VTREF, OCM, PST and DQ are labelled in the top cell; the
+extracted netlist keeps them (tg, tgr, vtref, ...), and the tune bench's v(xdut.xbias.tg) and
+v(xdut.xbias.vtref) resolve by those names.
+
+Failures met, with cause and fix:
+
+- First DRC/LVS (nwell.1, diff/tap.11, nwell.4, LU.2, LU.3; LVS: bodies on untied wells): the
+  rails passed the row's kind to Drawer.tap, whose kind is the tap's, so n rows got an n-tap in
+  an n-well and p rows a p-tap. Fix: a p-tap (VSS) along an n row, an n-tap (VDD) along a p row.
+- m1.2 (1 place): two terminals of one net in neighbouring columns (0.44 µm apart) each had a
+  0.32 µm via box, 0.12 µm apart. Fix: one met1 box over both vias.
+- Folded timing resistors: XRDP and XRDD folded into 8 µm pieces read about 9 % high (the kit
+  model gives each piece a head resistance of about 0.7 kΩ and 0.25 µm more body), which
+  lengthens the preset and damping pulses. Fix: both drawn whole (32 and 34 µm, one piece);
+  XRD2 (16 pieces), XRF (10), XRD (3) and XRZC (6) keep about 1.5-2.5 % more resistance.
+- Sequencer wiring: with the sequencer's n devices in a row after the loop devices and its p
+  devices in a row of their own, each gate's nodes ran 30-40 µm and its RC nodes (END, ENP,
+  ENQ, END2) 42-47 fF of wiring. Fix: the n and p device of each gate in one column, the RC
+  resistors next to their capacitors: ENP 32 fF, ENQ 33 fF, PS 26 fF, PSTB 48 fF.
+- Loop CM phase margin on the drawn bias (attempt 1, first floorplan): the whole-circuit loops
+  bench at tt gave pm_cm 37.8° against 59.9° on the schematic. With the drawn netlist's wiring
+  capacitors removed (an .ac-only copy of the run, loops_post.py) it read 59.1°; removing only
+  those on OCM gave 48.3°, on CT/CTD 44.4°, on VBP and the replica 43.2°. Cause: XRZC (130 kΩ)
+  sits at OCM, the amplifier's high-impedance output, so OCM's wiring makes a pole at
+  1/(2π·130 kΩ·C): about 60 MHz for 20 fF, against a 62 MHz crossover. Fixes tried: the
+  dividers beside the amplifier (41.8°), XRZC and the replica beside it too, XRZC drawn from its
+  OCM end (41.1° with OCM at 19.7 fF; 40.0° in the last version, OCM 21.5 fF, CTD 17 fF). The
+  OCM trunk must cross two device rows (MCM's gate in the n row, MC2's drain in the p row,
+  XRZC above): about 45 µm of met3 that this row style cannot shorten. Not closed by the layout:
+  loop CM as drawn needs OCM's parasitic below about 5 fF, or a compensation that tolerates
+  20 fF there (a smaller zero resistor on a larger XCCC); for the lead.
+- Bias bench, CT hold: with CT on a 1 kΩ / 1 kΩ divider the stand-in's pfet/nfet imbalance
+  dragged CT to 0.43 V after the clamp's release, and the pair nfets and MT into triode, so the
+  figure timed the stand-in's CT (29 ns at tt) rather than the bias (8 ns). Fix: 50 Ω / 50 Ω.
+- Plain ngspice against signoff: a copy of signoff's own run folder (run.sp and cells.spice)
+  run with `ngspice -b` gave t_settle 8.2 ns at tt on the schematic where signoff gave 12.75 ns.
+  signoff's run.log reads "Compatibility modes selected: hs a"; with `set ngbehavior=hsa` in a
+  .spiceinit beside the copy it gives 12.75 ns too. This is likely the unexplained 13 % of the
+  pairs bench above; scratch decks compared with signoff runs need the same setting.
+
+Figures. DRC: KLayout and Magic decks no errors; LVS matches (devices and the 10 ports);
+`signoff run signoff/gamlo_bias.toml` on the layout of commit 64e2568: area 87.40 × 225.20 µm = 19682 µm², wiring capacitance (gamlo_bias.wiring_fF)
+1603 fF (TAIL 217 fF, TG 154 fF, VBN 102 fF). The own row, bias_settle (bench/bias_settle.sp:
+last time the tail current through a stand-in core at DC is outside 2 % of its final value,
+from EN's 50 % point; limit 12 ns, the architecture's "bias arrives within 12 ns"); the
+schematic from `signoff sim signoff/gamlo_bias.toml bias --corner tt,ss_hot,ss_cold,ff_cold
+--schematic --samples 0`:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| t_settle_ns, drawn (schematic) | 35.4 (12.5) | 50.2 (12.0) | 58.9 (55.1) | 12.6 (17.2) |
+| tail current error 12 ns after EN, % (schematic) | +7.7 (−1.2) | +23.7 (+1.8) | −16.1 (−20.5) | −1.6 (−7.7) |
+| TAIL within 10 mV of VTREF, ns (schematic) | 54.3 (50.8) | 72.4 (70.7) | 55.5 (53.8) | 35.9 (35.7) |
+| final tail current, mA (schematic) | 3.09 (3.09) | 3.01 (3.02) | 3.06 (3.07) | 3.16 (3.13) |
+
+The row misses at every corner on the drawn bias and at tt (by 0.45 ns), ss_cold and ff_cold on
+the schematic; it stands in signoff/pending. The circuit was not changed. What the drawn bias
+adds (scratch copies of the same run folders, re-run with the nets saved and ngbehavior=hsa):
+
+- The RC delays run late (times after EN's 50 % point, tt / ss_hot / ss_cold / ff_cold): the
+  preset PS ends at 8.6 / 11.4 / 10.8 / 6.4 ns against 7.4 / 9.9 / 9.1 / 5.5 ns on the
+  schematic, the damping pulse DAMP at 9.2 / 12.2 / 11.5 / 6.9 against 7.9 / 10.6 / 9.6 /
+  5.8 ns, and the filter release at 256 / 342 / 298 / 189 against 228 / 308 / 266 / 166 ns:
+  the wiring of the RC nodes and of the small gates, and the folded XRD2's heads. With the
+  seed 12 ns after EN, the damping now ends 2.8 ns before it at tt, 0.5 ns before it at
+  ss_cold and 0.2 ns after it at ss_hot.
+- The glitch at the preset's end (the sink boost opens on PS one inverter before the source
+  boost on PSTB) lifts TGR by about 45 mV on the drawn bias at tt (a few mV on the schematic)
+  and TG by 8 mV through XSBYP, so the tail overshoots by 8-24 % and takes 20-40 ns to come back
+  within 2 %. A slow drift of about 2 % (TAIL settling to VTREF through loop T, 50-70 ns) then
+  keeps the figure near the band's edge, so it moves by tens of ns with small changes (ff_cold
+  read 12.5 or 35 ns on one layout depending on the vectors saved).
+
+Whole-circuit trial (signoff/gamlo.toml with gamlo_bias's layout key set, not committed; the
+other blocks on their schematics): `signoff sim signoff/gamlo.toml loops --corner tt --samples 0`
+ran on the extracted bias: pm_cm 40.0° (.ac at the start state; 50.0° oscillating), crossover
+46.8 MHz, against 59.9° (67.8° oscillating) and 61.7 MHz on the schematic run the same way; pm_tail
+72.4° (72.3° on the schematic); cm_range 27.48 µA/V (the same). pm_cm misses the 45° limit on the
+drawn bias (see the loop CM item above). Only tt was run; tune, dco and the corners were not.
+
 ## Integration of the second cut (tune, loops, start and dco runs named below, schematic)
 
 The second cut of the start state (section above), the tune bench and meter for the revised start
