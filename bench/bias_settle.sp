@@ -50,6 +50,10 @@ XLB VDD NBUF 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 .control
 set num_threads=1
 save i(Vit) v(TAIL) v(xdut.vtref) v(EN)
+* Gear integration: under the default trapezoidal rule the current through Vit rang
+* from step to step (+0.7 % and +2.0 % on alternate points at ff_cold on the drawn bias,
+* 10-50 ns), which moved the settling time by 40 ns
+option method=gear
 tran 20p 450n 0 50p
 let it = 1e3*i(Vit)
 meas tran itail_ma avg it from=400n to=440n

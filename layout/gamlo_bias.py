@@ -210,7 +210,7 @@ ROWS = [
     ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SRNB", "SRPB",
            "MT3", "MT4", "MNG", "SGN", "CKN",
            "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG"], {}),
-    ("p", ["SREF", "MC1", "MC2", "MCT", "SOCp", "MRP", "MRPB", "PUBP",
+    ("p", ["SREF", "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC2", "MC1",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
            "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB"], {}),
     ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
@@ -223,6 +223,13 @@ ROWS = [
 # resistors drawn from their second terminal: XRZC's OCM end next to the loop CM amplifier
 # (every fF on OCM, the 130 kohm zero resistor's high end, costs loop CM phase margin)
 REVERSED = {"RZC"}
+
+# MOS devices drawn with the gate bar above: loop CM's inputs (CTD, VCMR) and MCM's gate
+# (OCM) then meet the channel next to the dividers and XRZC, and the amplifier's inner nodes
+# (CD1, CTL) stay in the channel between the amplifier's two rows
+FLIPPED = {"MCM", "MC1", "MC2", "MCT"}
+# the RS string starts flipped, so that CTD (units 5-6) meets the channel under the row, as
+# VCMR (units 6-7) does
 
 # Nets labelled in the top cell: the ports, and inner nets that benches probe by name
 PORTS = ["IBIAS", "EN", "CT", "TAIL", "VBN", "VBP", "NBUF", "DAMP", "VDD", "VSS"]
@@ -382,20 +389,25 @@ class Block:
         Here y is the top of the gate channel; returns the y where the S/D channel starts.
         """
         d = self.d
-        hmax = max(self.dev[n][2] / self.dev[n][4] for n in names)
+        hmax = max(self.dev[n][2] / self.dev[n][4] + (0.7 if n in FLIPPED else 0.0)
+                   for n in names)
         y0 = y + 0.85          # gate bar bottom 0.3 above the channel
         self.nw_y0 = y0 - 0.5
         x = X0
         for n in names:
             _, k, w, l, nf, (dn, gn, sn) = self.dev[n]
+            up = n in FLIPPED
             if self.dry:
                 m = {"cols": [g(x + 0.145 + i * (0.29 + l)) for i in range(nf + 1)],
                      "m1": (0, 0), "gbar": (0, 0, 0, 0)}
             else:
-                m = d.mos(x, y0, k, w, l, nf, gate="below", nwell=False)
-            self.pin(ch_g, gn, self.gate_x(x, nf, l), m["gbar"][1])
+                m = d.mos(x, y0, k, w, l, nf, gate="above" if up else "below", nwell=False)
+            # a flipped device: gate bar above, gate to the channel above, sources and
+            # drains down to the channel below
+            ch_gate, ch_cols = (ch_sd, ch_g) if up else (ch_g, ch_sd)
+            self.pin(ch_gate, gn, self.gate_x(x, nf, l), m["gbar"][3 if up else 1])
             for i, xc in enumerate(m["cols"]):
-                self.pin(ch_sd, sn if i % 2 == 0 else dn, xc, m["m1"][1])
+                self.pin(ch_cols, sn if i % 2 == 0 else dn, xc, m["m1"][0 if up else 1])
             x += self.slot(n) + DEV_GAP
         return y0 + hmax + 0.3
 
@@ -437,9 +449,9 @@ class Block:
         flip = {}
         # a divider string alternates its pieces' orientation, so each inner node is a
         # jumper-free pair of terminals in one channel
-        for strg in (DIV_CS_R[0::2], DIV_CS_R[1::2], DIV_R):
+        for strg, first in ((DIV_CS_R[0::2], False), (DIV_CS_R[1::2], True), (DIV_R, False)):
             for i, n in enumerate(strg):
-                flip[n] = (i % 2 == 1)
+                flip[n] = (i % 2 == 1) != first
         for n in names:
             cnt, lb, w = self.res_pieces(n, lmax)
             a, b = self.dev[n][5]

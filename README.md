@@ -99,7 +99,7 @@ margin falls at tt (design notes, "Bias network drawn").
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 519 fF | doc/gamlo_pairs.png |
 | gamlo_coarse (binary MIM units, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns, RC resistors and sequencer MIMs at the top) | 87.40 × 225.20 µm = 19682 µm² | 1603 fF | doc/gamlo_bias.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns, RC resistors and sequencer MIMs at the top) | 87.40 × 229.60 µm = 20067 µm² | 1650 fF | doc/gamlo_bias.png |
 
 ## Using it
 

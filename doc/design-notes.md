@@ -438,18 +438,21 @@ Failures met, with cause and fix:
   devices in a row of their own, each gate's nodes ran 30-40 µm and its RC nodes (END, ENP,
   ENQ, END2) 42-47 fF of wiring. Fix: the n and p device of each gate in one column, the RC
   resistors next to their capacitors: ENP 32 fF, ENQ 33 fF, PS 26 fF, PSTB 48 fF.
-- Loop CM phase margin on the drawn bias (attempt 1, first floorplan): the whole-circuit loops
-  bench at tt gave pm_cm 37.8° against 59.9° on the schematic. With the drawn netlist's wiring
+- Loop CM phase margin on the drawn bias (the first floorplan): the whole-circuit loops bench
+  at tt gave pm_cm 37.8° against 59.9° on the schematic. With the drawn netlist's wiring
   capacitors removed (an .ac-only copy of the run, loops_post.py) it read 59.1°; removing only
   those on OCM gave 48.3°, on CT/CTD 44.4°, on VBP and the replica 43.2°. Cause: XRZC (130 kΩ)
   sits at OCM, the amplifier's high-impedance output, so OCM's wiring makes a pole at
-  1/(2π·130 kΩ·C): about 60 MHz for 20 fF, against a 62 MHz crossover. Fixes tried: the
-  dividers beside the amplifier (41.8°), XRZC and the replica beside it too, XRZC drawn from its
-  OCM end (41.1° with OCM at 19.7 fF; 40.0° in the last version, OCM 21.5 fF, CTD 17 fF). The
-  OCM trunk must cross two device rows (MCM's gate in the n row, MC2's drain in the p row,
-  XRZC above): about 45 µm of met3 that this row style cannot shorten. Not closed by the layout:
-  loop CM as drawn needs OCM's parasitic below about 5 fF, or a compensation that tolerates
-  20 fF there (a smaller zero resistor on a larger XCCC); for the lead.
+  1/(2π·130 kΩ·C): about 60 MHz for 20 fF, against a 62 MHz crossover. Fixes tried, each with
+  DRC and LVS clean: the dividers beside the amplifier (41.8°); XRZC and the replica beside it,
+  XRZC drawn from its OCM end (41.1°, OCM 19.7 fF); the amplifier at the rows' left end under
+  its dividers, MC1, MC2, MCT and MCM drawn with the gate bar above so that CTD, VCMR and OCM
+  meet the channel next to the dividers (40.6°, OCM 20 fF, CTD 8.8 fF, VCMR 7.4 fF, the
+  committed version). OCM must still cross the amplifier's p row (MCM's gate in the n row,
+  XRZC above the p row), and about 3.5 fF of it is MCM's own gate bar beside its drain:
+  about 20 fF is this row style's floor. Not closed by the layout: loop CM as drawn needs OCM's
+  parasitic below about 5 fF, or a compensation that tolerates 20 fF there (a smaller zero
+  resistor on a larger XCCC); for the lead.
 - Bias bench, CT hold: with CT on a 1 kΩ / 1 kΩ divider the stand-in's pfet/nfet imbalance
   dragged CT to 0.43 V after the clamp's release, and the pair nfets and MT into triode, so the
   figure timed the stand-in's CT (29 ns at tt) rather than the bias (8 ns). Fix: 50 Ω / 50 Ω.
@@ -460,22 +463,26 @@ Failures met, with cause and fix:
   pairs bench above; scratch decks compared with signoff runs need the same setting.
 
 Figures. DRC: KLayout and Magic decks no errors; LVS matches (devices and the 10 ports);
-`signoff run signoff/gamlo_bias.toml` on the layout of commit 64e2568: area 87.40 × 225.20 µm = 19682 µm², wiring capacitance (gamlo_bias.wiring_fF)
-1603 fF (TAIL 217 fF, TG 154 fF, VBN 102 fF). The own row, bias_settle (bench/bias_settle.sp:
-last time the tail current through a stand-in core at DC is outside 2 % of its final value,
-from EN's 50 % point; limit 12 ns, the architecture's "bias arrives within 12 ns"); the
-schematic from `signoff sim signoff/gamlo_bias.toml bias --corner tt,ss_hot,ss_cold,ff_cold
---schematic --samples 0`:
+`signoff run signoff/gamlo_bias.toml` on the layout committed with these notes: area
+87.40 × 229.60 µm = 20067 µm², wiring capacitance (gamlo_bias.wiring_fF) 1650 fF (TAIL 219 fF,
+TG 157 fF, VBN 102 fF, OCM 20 fF). The own row, bias_settle (bench/bias_settle.sp: last time the
+tail current through a stand-in core at DC is outside 2 % of its final value, from EN's 50 %
+point; limit 12 ns, the architecture's "bias arrives within 12 ns"); the schematic from
+`signoff sim signoff/gamlo_bias.toml bias --corner tt,ss_hot,ss_cold,ff_cold --schematic
+--samples 0`:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| t_settle_ns, drawn (schematic) | 35.4 (12.5) | 50.2 (12.0) | 58.9 (55.1) | 12.6 (17.2) |
-| tail current error 12 ns after EN, % (schematic) | +7.7 (−1.2) | +23.7 (+1.8) | −16.1 (−20.5) | −1.6 (−7.7) |
-| TAIL within 10 mV of VTREF, ns (schematic) | 54.3 (50.8) | 72.4 (70.7) | 55.5 (53.8) | 35.9 (35.7) |
+| t_settle_ns, drawn (schematic) | 30.7 (11.1) | 47.0 (24.6) | 55.9 (54.2) | 11.9 (16.4) |
+| tail current error 12 ns after EN, % (schematic) | +8.5 (−1.5) | +21.1 (+2.2) | −15.9 (−20.8) | −2.0 (−8.1) |
+| TAIL within 10 mV of VTREF, ns (schematic) | 53.8 (50.8) | 72.2 (70.7) | 54.9 (53.9) | 35.3 (35.7) |
 | final tail current, mA (schematic) | 3.09 (3.09) | 3.01 (3.02) | 3.06 (3.07) | 3.16 (3.13) |
 
-The row misses at every corner on the drawn bias and at tt (by 0.45 ns), ss_cold and ff_cold on
-the schematic; it stands in signoff/pending. The circuit was not changed. What the drawn bias
+The row misses at tt, ss_hot and ss_cold on the drawn bias (met at ff_cold), and at ss_hot,
+ss_cold and ff_cold on the schematic; it stands in signoff/pending. The circuit was not changed.
+The bench integrates with Gear: under the trapezoidal rule the current through the bench's
+0 V source rang from step to step (+0.7 % and +2.0 % on alternate points at ff_cold, 10-50 ns),
+which moved the figure by up to 40 ns (12.5 against 51.7 ns on one layout). What the drawn bias
 adds (scratch copies of the same run folders, re-run with the nets saved and ngbehavior=hsa):
 
 - The RC delays run late (times after EN's 50 % point, tt / ss_hot / ss_cold / ff_cold): the
@@ -487,17 +494,16 @@ adds (scratch copies of the same run folders, re-run with the nets saved and ngb
   ss_cold and 0.2 ns after it at ss_hot.
 - The glitch at the preset's end (the sink boost opens on PS one inverter before the source
   boost on PSTB) lifts TGR by about 45 mV on the drawn bias at tt (a few mV on the schematic)
-  and TG by 8 mV through XSBYP, so the tail overshoots by 8-24 % and takes 20-40 ns to come back
-  within 2 %. A slow drift of about 2 % (TAIL settling to VTREF through loop T, 50-70 ns) then
-  keeps the figure near the band's edge, so it moves by tens of ns with small changes (ff_cold
-  read 12.5 or 35 ns on one layout depending on the vectors saved).
+  and TG by 8 mV through XSBYP, so the tail overshoots by 8-21 % and takes 20-40 ns to come back
+  within 2 %. TAIL reaches VTREF (10 mV) only after 35-72 ns on both netlists (loop T).
 
 Whole-circuit trial (signoff/gamlo.toml with gamlo_bias's layout key set, not committed; the
 other blocks on their schematics): `signoff sim signoff/gamlo.toml loops --corner tt --samples 0`
-ran on the extracted bias: pm_cm 40.0° (.ac at the start state; 50.0° oscillating), crossover
-46.8 MHz, against 59.9° (67.8° oscillating) and 61.7 MHz on the schematic run the same way; pm_tail
-72.4° (72.3° on the schematic); cm_range 27.48 µA/V (the same). pm_cm misses the 45° limit on the
-drawn bias (see the loop CM item above). Only tt was run; tune, dco and the corners were not.
+ran on the extracted bias of the committed layout: pm_cm 40.6° (.ac at the start state; 50.6°
+oscillating), crossover 47.5 MHz, against 59.9° (67.8° oscillating) and 61.7 MHz on the
+schematic run the same way; pm_tail 72.2° (72.3° on the schematic); cm_range 27.48 µA/V (the
+same). pm_cm misses the 45° limit on the drawn bias (see the loop CM item above). Only tt was
+run; tune, dco and the corners were not.
 
 ## Integration of the second cut (tune, loops, start and dco runs named below, schematic)
 
