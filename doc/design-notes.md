@@ -437,7 +437,8 @@ Failures met, with cause and fix:
 - Sequencer wiring: with the sequencer's n devices in a row after the loop devices and its p
   devices in a row of their own, each gate's nodes ran 30-40 µm and its RC nodes (END, ENP,
   ENQ, END2) 42-47 fF of wiring. Fix: the n and p device of each gate in one column, the RC
-  resistors next to their capacitors: ENP 32 fF, ENQ 33 fF, PS 26 fF, PSTB 48 fF.
+  resistors next to their capacitors: END 36 fF, ENP 32 fF, ENQ 33 fF, END2 36 fF, PS 32 fF,
+  PSTB 38 fF, PST 40 fF in the committed version.
 - Loop CM phase margin on the drawn bias (the first floorplan): the whole-circuit loops bench
   at tt gave pm_cm 37.8° against 59.9° on the schematic. With the drawn netlist's wiring
   capacitors removed (an .ac-only copy of the run, loops_post.py) it read 59.1°; removing only
@@ -455,7 +456,8 @@ Failures met, with cause and fix:
   resistor on a larger XCCC); for the lead.
 - Bias bench, CT hold: with CT on a 1 kΩ / 1 kΩ divider the stand-in's pfet/nfet imbalance
   dragged CT to 0.43 V after the clamp's release, and the pair nfets and MT into triode, so the
-  figure timed the stand-in's CT (29 ns at tt) rather than the bias (8 ns). Fix: 50 Ω / 50 Ω.
+  figure timed the stand-in's CT rather than the bias (29 against 8.1 ns, tt schematic, an
+  early plain-ngspice run without the setting below). Fix: 50 Ω / 50 Ω.
 - Plain ngspice against signoff: a copy of signoff's own run folder (run.sp and cells.spice)
   run with `ngspice -b` gave t_settle 8.2 ns at tt on the schematic where signoff gave 12.75 ns.
   signoff's run.log reads "Compatibility modes selected: hs a"; with `set ngbehavior=hsa` in a
@@ -482,7 +484,8 @@ The row misses at tt, ss_hot and ss_cold on the drawn bias (met at ff_cold), and
 ss_cold and ff_cold on the schematic; it stands in signoff/pending. The circuit was not changed.
 The bench integrates with Gear: under the trapezoidal rule the current through the bench's
 0 V source rang from step to step (+0.7 % and +2.0 % on alternate points at ff_cold, 10-50 ns),
-which moved the figure by up to 40 ns (12.5 against 51.7 ns on one layout). What the drawn bias
+which moved the figure by up to 40 ns (ff_cold on the committed layout: 51.7 ns
+trapezoidal, 11.9 ns Gear). What the drawn bias
 adds (scratch copies of the same run folders, re-run with the nets saved and ngbehavior=hsa):
 
 - The RC delays run late (times after EN's 50 % point, tt / ss_hot / ss_cold / ff_cold): the
@@ -493,9 +496,11 @@ adds (scratch copies of the same run folders, re-run with the nets saved and ngb
   seed 12 ns after EN, the damping now ends 2.8 ns before it at tt, 0.5 ns before it at
   ss_cold and 0.2 ns after it at ss_hot.
 - The glitch at the preset's end (the sink boost opens on PS one inverter before the source
-  boost on PSTB) lifts TGR by about 45 mV on the drawn bias at tt (a few mV on the schematic)
-  and TG by 8 mV through XSBYP, so the tail overshoots by 8-21 % and takes 20-40 ns to come back
-  within 2 %. TAIL reaches VTREF (10 mV) only after 35-72 ns on both netlists (loop T).
+  boost on PSTB) peaks TGR at 56 / 98 / 104 / 22 mV over its final value on the drawn bias
+  against 32 / 65 / 63 / 0 mV on the schematic, and TG, which XSBYP still ties to TGR, at
+  +15 / +14 / −10 / +4 mV against +3 / +4 / −14 / −3 mV; with MT's 12.5 /V that is the tail's
+  +8 to +21 % at 12 ns, which takes 20-40 ns to come back within 2 %. TAIL reaches VTREF
+  (10 mV) only after 35-72 ns on both netlists (loop T).
 
 Whole-circuit trial (signoff/gamlo.toml with gamlo_bias's layout key set, not committed; the
 other blocks on their schematics): `signoff sim signoff/gamlo.toml loops --corner tt --samples 0`
