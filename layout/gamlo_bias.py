@@ -310,7 +310,6 @@ class Block:
 
     # ------------------------------------------------------------ build
     def build(self, out):
-        d = self.d
         self.W = max(self.row_width(k, n, o) for k, n, o in ROWS) + 2 * X0
         W = self.W
         # power trunks: VSS inner, VDD outer, both sides
@@ -379,7 +378,6 @@ class Block:
                 y = self.res_row(y, names, opt, below, above)
             else:
                 y = self.mim_row(y, kind, names, below, above)
-            y += 0.0
         self.y_top = y
 
     # ------------------------------------------------------------ MOS rows
@@ -476,7 +474,6 @@ class Block:
             for k in range(cnt - 1):
                 far = ("t" if end_a == "b" else "b") if k % 2 == 0 else end_a
                 if not self.dry:
-                    tb, tt = terms[k], terms[k + 1]
                     if far == "t":
                         ya = min(terms[k][1][3], terms[k + 1][1][3])
                         d.rect("m1", xs[k] - 0.125, ya - 0.4, xs[k + 1] + 0.125, ya)
@@ -498,7 +495,6 @@ class Block:
         trunks. Tabs up: capm tops aligned, each top plate's met4 tab rises to a via
         stack 1.6 um above the plate, then met1 to its track. Tabs down: the mirror."""
         d = self.d
-        W = self.W
         sizes = [self.dev[n][2] for n in names]
         hmax = max(sizes)
         if kind == "mimup":
@@ -651,7 +647,6 @@ class Block:
                 for xa, xb in zip(xs_, xs_[1:]):
                     if xb - xa < 0.47:
                         d.rect("m1", xa - 0.16, y - hw(net), xb + 0.16, y + hw(net))
-        self.track_y = {}
         for net, x in self.trunk.items():
             h = hw(net)
             y1, y2 = ylo[net] - h, yhi[net] + h
