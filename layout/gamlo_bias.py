@@ -24,9 +24,10 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   p row     (a) sequencer pfets      }
   res row   (a) XRDP XRDD XRD XRD2 (620 um, folded) | (b) XRF (folded)
   MIM row   (a) XCD XCD2 XCDP XCDD | (d) XCCC
-The loop CM and loop T amplifiers stand at the left of their rows, above one another and
-under their dividers and XRZC, so that OCM, CTD and VCMR stay short; the tail-gate source
-stands at the right, the sequencer and its RC delays next to their capacitors at the top.
+The loop CM amplifier and the replica stand at the left of their rows, n devices under p
+devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
+costs loop CM phase margin); loop T is in the middle, the tail-gate source at the right, the
+sequencer and its RC delays next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -184,12 +185,14 @@ DEVICES = [
     ("PDCM", "n", 1.0, 0.15, 1, ("OCM", "ENB", "VSS")),
 ]
 
+# the sequencer in signal order, its n devices and the p device of the same gate in the
+# same position (an added gate: its n and p devices at one position in both lists)
 SEQ_N = ["IE_n", "ID1_n", "ID2_n", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
          "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "ID3_n", "ID4_n", "BN1", "BN2",
          "BI_n"]
-SEQ_P = [n[:-2] + "_p" if n.endswith("_n") else n for n in SEQ_N]
-SEQ_P = [{"PN1": "PP1", "PN2": "PP2", "QN1": "QP1", "QN2": "QP2", "BN1": "BP1",
-          "BN2": "BP2"}.get(n, n) for n in SEQ_P]
+SEQ_P = ["IE_p", "ID1_p", "ID2_p", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
+         "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "ID3_p", "ID4_p", "BP1", "BP2",
+         "BI_p"]
 # the sequencer's n and p devices stand in the same columns (slot = the wider of the two),
 # so each gate's output and inputs are short vertical runs between the two rows
 SEQ_SLOT = {}
