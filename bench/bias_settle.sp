@@ -7,7 +7,8 @@ GAMLO bias network alone: settling of the tail current after EN
 * a 50 ohm / 50 ohm divider (25 ohm). Stiff on purpose: this bench has no tank CM, and with
 * a 1 kohm / 1 kohm divider the stand-in's pfet/nfet imbalance dragged CT to 0.43 V after the
 * clamp's release, the pair nfets and MT into triode, and the row would have timed the
-* stand-in's CT instead of the bias (tt schematic, plain ngspice: 29 ns against 8.1 ns here).
+* stand-in's CT instead of the bias (tt schematic, an early plain-ngspice run: 29 ns
+* against 8.1 ns with this divider).
 * Supply through 1 ohm; EN through 1 kohm with 100 ps edges, 50 % point at 2 ns; IBIAS
 * 20 uA with 1 Mohm beside it, switched on with EN (the worst case); NBUF loaded by a
 * 4 um x 0.5 um nfet (the buffer's mirror).
