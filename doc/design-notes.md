@@ -507,8 +507,15 @@ other blocks on their schematics): `signoff sim signoff/gamlo.toml loops --corne
 ran on the extracted bias of the committed layout: pm_cm 40.6° (.ac at the start state; 50.6°
 oscillating), crossover 47.5 MHz, against 59.9° (67.8° oscillating) and 61.7 MHz on the
 schematic run the same way; pm_tail 72.2° (72.3° on the schematic); cm_range 27.48 µA/V (the
-same). pm_cm misses the 45° limit on the drawn bias (see the loop CM item above). Only tt was
-run; tune, dco and the corners were not.
+same). pm_cm misses the 45° limit on the drawn bias (see the loop CM item above). The same
+trial of `signoff sim signoff/gamlo.toml tune --corner tt --samples 0` did not finish: the
+lowest-code record took 15.5 min (5.7 min on the schematic), and the bench's 30-minute limit
+ended the run in the highest-code record, so it gave no figure. The extracted bias holds 364
+devices (each finger of a multi-finger device apart; 129 on the schematic) and about 870
+wiring capacitors. The schematic run at tt (the same command with --schematic) gave f_lo
+2.1705 GHz, f_hi 2.7728 GHz, amplitude 1.012 V, fine step 69.8 kHz, ct_err 21.2 mV, ct_dip
+127 mV, filter residual 0.25 %, seed 1.02 mV, t90 and env_min refused (the ringing before the
+seed, as in signoff/pending). dco and the corners were not run on the drawn bias.
 
 ## Integration of the second cut (tune, loops, start and dco runs named below, schematic)
 
