@@ -43,7 +43,7 @@ XCN1 CT GN1 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XCN2 CT GN2 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XCP1 CT GP1 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
 XCP2 CT GP2 sky130_fd_pr__cap_mim_m3_1 W=24 L=24
-XDMP CT DAMP CT 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=10 ad=5.8 as=6.96 pd=49.8 ps=57.6
+XDMP CT DAMP CT 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=30 ad=17.4 as=18.56 pd=149.4 ps=153.6
 Rct1 VDD CT 50
 Rct2 CT 0 50
 XLB VDD NBUF 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

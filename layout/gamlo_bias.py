@@ -20,14 +20,15 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
             PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB
   res row   (d) XRZC (its OCM end first), XRRN XRRNB | (e) loop CM's dividers, RC and RS
             interleaved, then RR (VTREF) | (c) XRG
-  n row     (a) sequencer nfets      } the n and p device of each gate in one column
-  p row     (a) sequencer pfets      }
-  res row   (a) XRDP XRDD XRD XRD2 (620 um, folded) | (b) XRF (folded)
-  MIM row   (a) XCD XCD2 XCDP XCDD | (d) XCCC
+  n row     (a) sequencer nfets      } the n and p device of each gate in one column (the
+  p row     (a) sequencer pfets      } preset and damping ramps: reset nfet under source pfet)
+  p row     (a) the ramps' MOS capacitors XCDP XCDD
+  res row   (a) XRD XRD2 (620 um, folded) | (b) XRF (folded)
+  MIM row   (a) XCD XCD2 | (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
 costs loop CM phase margin); loop T is in the middle, the tail-gate source at the right, the
-sequencer and its RC delays next to their capacitors at the top.
+sequencer with its ramps and RC delays next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -49,7 +50,7 @@ from sky130_draw import Drawer, g  # noqa: E402
 # name: kind (n/p MOS, r res_high_po, c MIM), W, L, nf, terminals (MOS: d g s, bulk is
 # VSS for n and VDD for p; r and c: first, second; a MIM's first terminal is its top plate)
 DEVICES = [
-    # (a) start sequencer: enable inverter, RC delays, their inverters, NOR gates, drivers
+    # (a) start sequencer: enable inverter, the preset and damping ramps, RC delays, their inverters, NOR gates, drivers
     ("IE_n", "n", 1.0, 0.15, 1, ("ENB", "EN", "VSS")),
     ("IE_p", "p", 2.0, 0.15, 1, ("ENB", "EN", "VDD")),
     ("RD", "r", 0.35, 100.0, 0, ("EN", "END")),
@@ -58,8 +59,9 @@ DEVICES = [
     ("ID1_p", "p", 2.0, 0.15, 1, ("ENDB", "END", "VDD")),
     ("ID2_n", "n", 1.0, 0.15, 1, ("ENDLY", "ENDB", "VSS")),
     ("ID2_p", "p", 2.0, 0.15, 1, ("ENDLY", "ENDB", "VDD")),
-    ("RDP", "r", 0.35, 32.0, 0, ("EN", "ENP")),
-    ("CDP", "c", 12.0, 12.0, 0, ("ENP", "VSS")),
+    ("MRPP", "p", 16.0, 0.5, 4, ("ENP", "PD", "VDD")),
+    ("RPR", "n", 1.0, 0.15, 1, ("ENP", "ENB", "VSS")),
+    ("CDP", "p", 37.6, 4.0, 8, ("VDD", "ENP", "VDD")),
     ("IP1_n", "n", 1.0, 0.15, 1, ("ENPB", "ENP", "VSS")),
     ("IP1_p", "p", 2.0, 0.15, 1, ("ENPB", "ENP", "VDD")),
     ("IP2_n", "n", 1.0, 0.15, 1, ("ENPD", "ENPB", "VSS")),
@@ -72,8 +74,9 @@ DEVICES = [
     ("PI1_p", "p", 4.0, 0.15, 1, ("PSTB", "PS", "VDD")),
     ("PI2_n", "n", 4.0, 0.15, 1, ("PST", "PSTB", "VSS")),
     ("PI2_p", "p", 8.0, 0.15, 2, ("PST", "PSTB", "VDD")),
-    ("RDD", "r", 0.35, 34.0, 0, ("EN", "ENQ")),
-    ("CDD", "c", 12.0, 12.0, 0, ("ENQ", "VSS")),
+    ("MRQ", "p", 16.0, 0.5, 4, ("ENQ", "PD", "VDD")),
+    ("RQR", "n", 1.0, 0.15, 1, ("ENQ", "ENB", "VSS")),
+    ("CDD", "p", 54.0, 4.0, 8, ("VDD", "ENQ", "VDD")),
     ("IQ1_n", "n", 1.0, 0.15, 1, ("ENQB", "ENQ", "VSS")),
     ("IQ1_p", "p", 2.0, 0.15, 1, ("ENQB", "ENQ", "VDD")),
     ("IQ2_n", "n", 1.0, 0.15, 1, ("ENQD", "ENQB", "VSS")),
@@ -84,7 +87,7 @@ DEVICES = [
     ("QP2", "p", 4.0, 0.15, 1, ("DQ", "ENQD", "QMID")),
     ("QI1_n", "n", 1.0, 0.15, 1, ("DQB", "DQ", "VSS")),
     ("QI1_p", "p", 2.0, 0.15, 1, ("DQB", "DQ", "VDD")),
-    ("QI2_n", "n", 2.0, 0.15, 1, ("DAMP", "DQB", "VSS")),
+    ("QI2_n", "n", 0.42, 1.0, 1, ("DAMP", "DQB", "VSS")),
     ("QI2_p", "p", 4.0, 0.15, 1, ("DAMP", "DQB", "VDD")),
     ("RD2", "r", 0.35, 620.0, 0, ("ENDLY", "END2")),
     ("CD2", "c", 15.0, 15.0, 0, ("END2", "VSS")),
@@ -187,11 +190,11 @@ DEVICES = [
 
 # the sequencer in signal order, its n devices and the p device of the same gate in the
 # same position (an added gate: its n and p devices at one position in both lists)
-SEQ_N = ["IE_n", "ID1_n", "ID2_n", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
-         "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "ID3_n", "ID4_n", "BN1", "BN2",
+SEQ_N = ["IE_n", "ID1_n", "ID2_n", "RPR", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
+         "RQR", "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "ID3_n", "ID4_n", "BN1", "BN2",
          "BI_n"]
-SEQ_P = ["IE_p", "ID1_p", "ID2_p", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
-         "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "ID3_p", "ID4_p", "BP1", "BP2",
+SEQ_P = ["IE_p", "ID1_p", "ID2_p", "MRPP", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
+         "MRQ", "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "ID3_p", "ID4_p", "BP1", "BP2",
          "BI_p"]
 # the sequencer's n and p devices stand in the same columns (slot = the wider of the two),
 # so each gate's output and inputs are short vertical runs between the two rows
@@ -219,8 +222,9 @@ ROWS = [
     ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
     ("n", SEQ_N, {}),
     ("p", SEQ_P, {}),
-    ("res", ["RDP", "RDD", "RD", "RD2", "RF"], {"lmax": 40.0}),
-    ("mimdn", ["CD", "CD2", "CDP", "CDD", "CCC"], {}),
+    ("p", ["CDP", "CDD"], {}),
+    ("res", ["RD", "RD2", "RF"], {"lmax": 40.0}),
+    ("mimdn", ["CD", "CD2", "CCC"], {}),
 ]
 
 # resistors drawn from their second terminal: XRZC's OCM end next to the loop CM amplifier

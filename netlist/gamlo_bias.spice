@@ -32,7 +32,7 @@ XID2_p ENDLY ENDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=
 * A MIM here would follow its own +-11.5 % corners; the gate oxide moves less
 XMRPP ENP PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRPR ENP ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDP VDD ENP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=37.6 nf=4 ad=2.73 as=4.09 pd=21.9 ps=32.9
+XCDP VDD ENP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=37.6 nf=8 ad=2.58 as=3.18 pd=21.9 ps=26.8
 XIP1_n ENPB ENP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1_p ENPB ENP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP2_n ENPD ENPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +57,7 @@ XPI2_p PST PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 
 * (the 4 um first cut moved the end by +-0.5 ns under mismatch)
 XMRQ ENQ PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRQR ENQ ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDD VDD ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=54 nf=4 ad=3.92 as=5.87 pd=29.9 ps=44.8
+XCDD VDD ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=54 nf=8 ad=3.52 as=4.40 pd=29.3 ps=36.4
 XIQ1_n ENQB ENQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIQ1_p ENQB ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIQ2_n ENQD ENQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -644,3 +644,21 @@ the peak-to-peak of v(TP) − v(TN) in the ns before the seed.
 - **Seed size.** With gain at the seed's time the record shows the seed grown over the meter's
   0.5 ns window: 0.75 mV on the probed tank read 0.96 mV at tt and about 1.3 mV at ff_cold
   (scratch). The seed is now 0.5 mV on the probed tank in tune and dco.
+
+### The drawn bias follows the third cut of the start state
+
+The third cut (section "Start state, third cut" above) replaced XRDP/XCDP and XRDD/XCDD by the two
+ramps (XMRPP, XRPR, XCDP and XMRQ, XRQR, XCDD, the MOS capacitors at nf = 8 so that their fingers
+stay under 7 µm) and made XQI2_n a weak pull-down (W = 0.42, L = 1). layout/gamlo_bias.py takes
+them as table edits: each ramp's reset nfet under its source pfet in the sequencer's columns, the
+two MOS capacitors in a p row of their own above the sequencer, the two RC delays gone from the
+resistor row and the MIM row. `signoff run signoff/gamlo_bias.toml` on that layout: DRC no
+errors in both decks, LVS match, area 87.40 × 238.36 µm = 20833 µm², wiring 1749 fF. The
+bias_settle row still misses (64 ns at ss_cold); its stand-in damping switch now follows the
+pairs (120 µm low-Vt).
+
+Not done: the whole-circuit benches of signoff/gamlo.toml still take the bias network's
+schematic. On the extracted bias one tune record took 15.5 min against 5.7 min on the schematic
+at tt (364 devices against 129, about 870 wiring capacitors), so a tune run passes the bench's
+30-minute limit and the whole configuration would not fit CI's 45 minutes; and loop CM's margin
+on the drawn bias is 40.6° at tt (limit 45°). Both stand in signoff/pending (key layout).
