@@ -191,9 +191,9 @@ XRG VTG VSS VSS sky130_fd_pr__res_high_po W=1.41 L=1.8
 XSGN VBN PST VBNG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XSGP VBN PSTB VBNG VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
 
-* VBP replica: 1/96 of an nfet from VBN plus the CM correction device (16/96
-* from OCM) into 1/24 of a pfet, sources at TAIL; OCM sits about 0.15-0.2 V
-* below VBN in the class-A start and near VBN in class C (see XMCM)
+* VBP replica: 1/96 of an nfet from VBN plus the CM correction device (8/96
+* from OCM) into 1/24 of a pfet, sources at TAIL; OCM sits below VBN in the
+* class-A start and near or above it in class C (see XMCM)
 XMRN RND VBN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 kohm only: the first cut's 4 kohm lift put the replica in triode at ss_cold
 * (VBP near 0.58 V), which capped the CM correction and left CT at 0.62 V
@@ -215,11 +215,14 @@ XPUBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 
 * and ran out of range at ss_cold). At 4/96 the class-C state held OCM at
 * 1.03-1.07 V (tt, ss_hot), at the amplifier's ceiling (CTD + |VTP|, about
 * 1.05 V at tt), where its gain collapsed: CT fell 98-144 mV at the class-C
-* transition and stayed 16-29 mV low. At 16/96 the same currents need OCM
-* 0.1-0.15 V lower (0.93-0.98 V, tt and ss_hot, class C), inside the range
-XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.9 as=3.48 pd=19.9 ps=22.8
-* preset OCM to VBN with the other presets (the top of the class-A range: the
-* loop pulls it 0.15-0.2 V down within about 5 ns of the preset's end)
+* transition and stayed 16-29 mV low. At 8/96 the same currents need OCM about
+* 0.06 V lower (0.96-1.0 V at ss_hot, class C). 16/96 gave more room but its
+* gate on the compensation resistor slowed loop T's settling at ss_hot, and
+* its start with OCM preset to VBN kicked the tank before the seed
+XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+* preset OCM to VBN with the other presets (the class-A balance at 4/96; at
+* 8/96 it is the top of the class-A range and the loop pulls OCM down after
+* the preset; an OCM left to the amplifier in the preset sat at 0.25-0.3 V)
 XSOCn OCM PST VBN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOCp OCM PSTB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -234,12 +237,12 @@ XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=
 XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loop CM compensation, 0.5 pF on OCM through 40 kohm (zero near 8 MHz). The
-* bare capacitor left 14 deg; 130 kohm left 29 deg once MCM was 16/96 (OCM's
-* own pole, MCM's gate on R, near 50 MHz); 40 kohm lowers the flat gain above
-* the zero. A 1.6 pF, 40 kohm network had more margin but was too slow to
-* follow the class-C transition (CT 83-114 mV low at 42 ns, ss_hot, ss_cold)
-XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=37
+* loop CM compensation, 0.5 pF on OCM through 80 kohm (zero near 4 MHz). The
+* bare capacitor left 14 deg; 130 kohm left 29 deg with MCM at 16/96 (OCM's
+* own pole, MCM's gate on R, near 50 MHz); 80 kohm with MCM at 8/96 keeps the
+* flat gain above the zero low enough. A 1.6 pF, 40 kohm network had more
+* margin but was too slow for the class-C transition (CT 83-114 mV low)
+XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=74
 XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 * preset the capacitor with OCM: without it, OCM's preset to VBN leaked back
 * into the capacitor (discharged in sleep) after the preset, so OCM restarted
