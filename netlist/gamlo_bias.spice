@@ -228,10 +228,10 @@ XSOCp OCM PSTB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.5
 
 * loop CM: pfet-input 5T amplifier on the divided inputs, 40 uA tail from PD;
 * CT low lifts OCM, which lowers VBP through MCM. W=8 inputs keep the tail
-* saturated at ss_cold (VSG near 1.2 V). Mirror load L=1 W=2: its diode sits
-* near 0.75 V, closer to the OCM the loop needs (0.75-1.1 V) than L=0.5 W=4's,
-* so less of CT's error is spent holding OCM up; L=2 gave more DC gain but a
-* slow tail (tau near 120 ns) in the loops bench's CT response
+* saturated at ss_cold (VSG near 1.2 V). Mirror load L=1 W=2 (W/L 2 against
+* the first cut's 8 at the same 20 uA): its diode sits higher, nearer the OCM
+* the loop needs (0.75-1.15 V in the scratch tune decks), so less of CT's error
+* is spent holding OCM up (L=2 W=2 read within 1 dB of it in the .ac)
 XMCT CTL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
