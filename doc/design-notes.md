@@ -492,3 +492,108 @@ idd 4.516–4.920 mA (met) and pn −103.9 to −99.4 dBc/Hz (.noise-based estim
 still refused for drift (+1.08 %), and ff_cold still reads Rp 25.7 Ω by .noise against 34.0 Ω by
 .ac with VBN held low, so another element conducts across the tank in that probe at ff_cold: not
 found yet (main_all stays pending).
+
+## Loop CM through the class-C transition (CM helper, schematic)
+
+All figures are from the schematic. "Scratch" figures come from short decks in the CM helper's run
+folder (`cm6/mk.sh`: the tune bench's stimulus, 0–150 ns, one code, fixed seed charge 2.0 fC
+lowest code and 1.24 fC highest; the CT excursion is the cycle-mean |CT − VDD/2| after 42 ns, and
+"final" is the mean over 120–150 ns, before the filter's release, so it is not the tune bench's
+ct_err) and from a start-state .ac of loop CM (`cm6/mkac.sh`: the loops bench's Tian probe at its
+operating point). Figures of record are `signoff sim signoff/gamlo.toml tune|loops --corner C
+--samples 0` runs, named below by their output folder under `cm6/so/`.
+
+**Cause found.** The first cut left CT 98–144 mV low after 40 ns for two reasons; neither was loop
+speed.
+- *The preset of OCM was lost.* XSOCn/XSOCp preset OCM to VBN, but the 0.5 pF compensation
+  capacitor behind 130 kΩ stayed at the 0 V that sleep leaves it at, so after the preset OCM fell
+  back to 0.35 V (tt, 14 ns) and climbed for about 30 ns, and CT fell meanwhile (scratch `b0`: CT
+  0.829 V at 30 ns and 0.773 V at 42 ns at tt).
+- *OCM ran into the amplifier's ceiling.* The class-C state needs more replica current than the
+  class-A start: OCM settled at 1.03–1.07 V (tt, ss_hot, lowest code, 4/96 correction device),
+  where the pfet input device on CTD leaves saturation (OCM ≤ CTD + |VTP|, about 1.05 V at tt),
+  so the gain collapsed and CT recovered only slowly (scratch `b0`: cycle mean 0.779 V at 42 ns,
+  0.862 V at 150 ns at tt). The same loss of gain left ct_err 16–29 mV at the corners and 41 mV in
+  sample 4.
+
+**Attempts.**
+1. *Preset the capacitor with OCM* (XSOCZ, an nfet bypass of the compensation resistor during
+   PST; scratch `v1`). CT excursion 38 / 50 mV (tt / ss_hot lowest code), 19 mV at tt's highest
+   code; final −21 / −33 mV. Held, but OCM still at 1.03–1.06 V, so the error stays.
+2. *Larger correction device* (XMCM 8/96, 12/96; scratch `v2`, `v3`): OCM in class C 0.98 /
+   0.96 V (tt), CT excursion 29 / 26 mV at tt, 35 / 30 mV at ss_hot; final −13 to −23 mV.
+3. *Mirror load L = 2 W = 2 with 16/96* (scratch `v5`: the mirror's diode higher, so less error
+   holds OCM up): excursion 7–39 mV over the four corners and both code ends, 16 mV in sample 4,
+   final within ±7 mV. **Failed the loops bench**: pm_cm 28.8° (ss_cold) and 29.3° (ff_cold) at
+   61–79 MHz (run `loops_v5`): with 16/96 the correction device's gate on the 130 kΩ puts a pole
+   near 50 MHz.
+4. *Compensation re-done for 16/96* (scratch .ac at tt): 60 kΩ / 1.1 pF 67°, 40 kΩ / 1.6 pF
+   91°, 40 kΩ / 0.5 pF 83°, 40 kΩ / 0.25 pF 72°, 80 kΩ / 0.72 pF 51°. The 1.6 pF network was too
+   slow for the transition (excursion 59 / 83 / 114 mV at tt / ss_hot / ss_cold); 40 kΩ / 0.5 pF
+   kept it at 16–37 mV (ss_cold, ss_hot, sample 4). With the mirror at L = 1 W = 2 (commit
+   3503428) the tune runs held both ct rows at every corner: ct_dip 40.5 / 47.1 / 30.1 / 25.1 mV and
+   ct_err 5.2 / 6.3 / 8.8 / 3.8 mV (tt / ss_hot / ss_cold / ff_cold; runs `tune_v6_*`); loops
+   pm_cm 73.3 / 72.7 / 73.3° (tt / ss_cold / ff_cold; run `loops_v6all`). **Failed**: (a) at
+   ss_hot the loops post refuses loop T's oscillating step ("VBN has not settled by the record's
+   end"): after the TAIL step VBN drifts back by about 1.5 µV/ns to the end of the window, a slow
+   common mode of the two loops that 40 kΩ / 0.25 pF did not remove either (run `loops_v6B`);
+   (b) the start kicks the tank before the seed: with OCM preset to VBN a 16/96 device makes the
+   replica about 3× too strong for a few ns after the preset, so seed_mv reads 36.9 mV at ff_cold
+   (was 3.67 mV) and 1.009 mV at ss_hot (was 0.94 mV, limit 1; runs `tune_v6_ff_cold`,
+   `tune_v6_ss_hot`).
+5. *Correction device on VSS instead of TAIL* (scratch `v9`, 16/96): .ac 53°, final +21 mV.
+   Not adopted.
+6. *OCM left to the amplifier during the preset* (XSOCn/XSOCp removed, scratch `v11`): OCM sat at
+   0.25–0.3 V after the preset, and CT fell 128–161 mV. Not adopted; the preset to VBN stays.
+7. **Adopted (commits 98890f2, 3a40bc2): 8/96 correction device, mirror load L = 1 W = 2, 80 kΩ
+   with the 0.5 pF, the capacitor preset by XSOCZ.** Start-state .ac 68.5° (ss_hot), 65.9° (tt).
+   Scratch excursion 33.5 mV (ss_hot) and 42.3 mV (ss_cold), lowest code. loops at ss_hot (run
+   `loops_v10`): pm_cm 70.4°, pm_tail 61.2°, cm_slope_min 28.3 µA/V. The pre-seed kick at
+   ff_cold's highest code (differential amplitude over 12–14 ns, scratch 30 ns decks): 42 mV on
+   the first cut, 362 mV with this circuit, 39 mV with OCM not preset (attempt 6).
+
+   Figures of record for this circuit (runs `tune_v10_<corner>`, `loops_v10` at ss_hot,
+   `loops_v10b` at tt, ss_cold, ff_cold; commit 98890f2, schematic):
+
+   | | tt | ss_hot | ss_cold | ff_cold |
+   |---|---|---|---|---|
+   | ct_dip lo / hi (mV) | 32.4 / 14.2 | 41.4 / 25.5 | 49.1 / 27.6 | 19.7 (worse code) |
+   | ct_err lo / hi (mV) | 7.9 / 6.0 | 10.4 / 7.7 | 11.1 / 9.3 | 5.4 (worse code) |
+   | pm_cm (°) | 65.3 | 70.4 | 62.7 | 64.1 |
+   | pm_tail (°) | 72.9 | 61.2 | 70.8 | 71.9 |
+   | cm_slope_min (µA/V) | 27.6 | 28.3 | 20.7 | 24.8 |
+   | amp (V) | 1.018 | 0.840 | 0.937 | 1.184 |
+   | t90 (ns) | refused (rings before the seed, as before) | 25.3 | 22.1 | refused (as before) |
+   | fine step (kHz) | 71.2 | 69.7 | 26.7 | 74.3 |
+   | filter_residual (%) | 0.105 | 0.307 | 0.078 | 0.167 |
+   | seed_mv (mV) | 1.023 (was 1.02) | 0.959 (was 0.94) | 0.813 (was 0.82) | **34.7 (was 3.67)** |
+
+   idd and phase noise were not run on this circuit (the dco bench was not run).
+   **Still missed.** (a) Under mismatch (scratch 150 ns decks, tt, lowest code; the tune bench
+   was not run with samples): samples 1, 2, 4, 5 read excursions of 9.7, 22.3, 29.5, 19.1 mV,
+   but sample 3 reads 61.5 mV at 42 ns and −39.4 mV over 420–450 ns (scratch 450 ns deck): OCM
+   sits at 0.98 V there, at the amplifier's ceiling again, so that sample's offset (input pair
+   and dividers, times 3.5 through the 2/7 divider) is not corrected. (b) The start kick at
+   ff_cold: OCM preset to VBN is the class-A balance only for a 4/96 device, so at 8/96 the
+   replica is too strong for the few ns after the preset and the tank rings before the seed
+   (seed_mv 34.7 mV, was 3.67 mV; t90 and env_min at ff_cold were already refused for ringing
+   before the seed). Next: preset OCM to the class-A balance of the wider device (a tap below
+   VBN), which also lets 16/96 back in for the mismatch headroom, then re-check loop T's
+   settling at ss_hot.
+
+**Loops bench: a step leaked across the windows.** Loop T's window ends at t_ct, where the CT step
+started; the carrier cycle that straddled t_ct carried the CT step into loop T's last cycle mean
+(TAIL +90 µV against a 2.2 mV response at ss_hot, run `loops_v6`; +65 µV at tt, run
+`loops_v5c4`), which the post read as unsettled. The first cut passed only because its cycle grid
+happened to fall short of 150 ns. The CT step now starts 1 ns after t_ct (bench/loops.sp); both
+windows and the meter are unchanged.
+
+**Worst imbalance found.** The CM correction must move between the class-A start and the class-C
+state. With the first cut's 4/96 device that is OCM from VBN (the preset, the class-A balance)
+to at least VBN + 0.12 V (tt, lowest code, class C, scratch `b0` at 150 ns) and VBN + 0.10 V
+(ss_hot), "at least" because OCM sat at the ceiling there; at ss_cold, where the start is
+slowest, OCM sits at 1.3–1.4 V (its ceiling) until about 25 ns while CT recovers from
+0.42–0.49 V at 14 ns (scratch `v3`, `v5`, `v11`). At the highest code the class-C state needs
+the other sign (OCM 0.08 V below VBN at tt, scratch `b0`). Under mismatch the largest excursion in the scratch decks was
+sample 3 at tt with the adopted circuit (above); with attempt 4's 16/96 circuit, sample 4 read
+37 mV.
