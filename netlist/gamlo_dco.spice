@@ -16,11 +16,15 @@ Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD VSS gamlo_fine
 * output buffer
 Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 
-* fixed tank capacitance, about 1.17 pF, that centres NOM near 2.44 GHz with the
-* wider pairs (0.12 pF more device capacitance than the first circuit)
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2
+* fixed tank capacitance, about 1.03 pF, that centres NOM near 2.44 GHz on the
+* drawn pairs and coarse bank, whose wiring adds about 0.15 pF across the tank at
+* NOM (24.2 um on the schematics put NOM at 2.356 GHz on the extracted blocks).
+* 22.7 um leaves NOM about 7 MHz under 2.44 GHz and the lowest code at ff_cold
+* more than 2 % under 2.36 GHz, the margin that binds (small-signal estimate)
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.7 L=22.7
 
-* estimated wire loads until drawn: tank rails 40 fF a side, outputs 10 fF
+* estimated wire loads of the top level, not drawn yet (the blocks' own wiring is in
+* their extraction): tank rails 40 fF a side, outputs 10 fF
 Cwire_tp TP VSS 40f
 Cwire_tn TN VSS 40f
 Cwire_op OUTP VSS 10f
