@@ -492,3 +492,132 @@ idd 4.516–4.920 mA (met) and pn −103.9 to −99.4 dBc/Hz (.noise-based estim
 still refused for drift (+1.08 %), and ff_cold still reads Rp 25.7 Ω by .noise against 34.0 Ω by
 .ac with VBN held low, so another element conducts across the tank in that probe at ff_cold: not
 found yet (main_all stays pending).
+
+## Whole circuit on the drawn pairs and coarse bank
+
+signoff/gamlo.toml now gives gamlo_pairs and gamlo_coarse their layout keys (build/gds/*.gds,
+the ports of their own configurations, parasitics = "c"), so every bench of gamlo runs on the two
+extracted blocks; the bias network, the medium and fine banks and the buffer are still schematics,
+and the top level's estimated rail loads (40 fF a side on TP/TN, 10 fF on the outputs) stay in
+netlist/gamlo_dco.spice until the top level is drawn. `make signoff` (and so `.ci/run`, through
+`make test`) builds the GDS before `signoff run`. Every run below is `signoff sim signoff/gamlo.toml
+BENCH --corner C --samples 0 -j 1` on the commit named, "extracted pairs and coarse, other blocks
+schematic" unless it says schematic; no mismatch sample was run. The schematic figures compared are
+the README's (commit 284c880, fixed MIM 24.2 µm) unless named otherwise.
+
+**Start bench without device parameters.** bench/start.sp read the pairs' gm from
+@m.xdut.xpairs.xmn1...[gm], which the extracted netlist does not have (its devices are renumbered
+fingers). It now measures each pair device's transconductance in four more .ac runs: TP/TN (tied by
+the forcing source at 0 V ac), TAIL, VBN, VBP and VDD held at ac ground by 1 F (1 aF, nothing, in
+the first run, and open in the operating point), one gate driven by an ac current, and the current
+that the TP/TN ground returns read through a 0 V source; gm_i = Re(i / v_gate). G_neg, G_loss
+(the pairs' output conductance included), start_margin and growth τ are then formed from the first
+run's gate voltages as before. The gate nets gn1, gn2, gp1, gp2 are labelled in the drawn pairs, so
+the probes resolve and no label was added. Check on the schematic at tt (commit b88b296, fixed MIM
+24.2 µm): the old bench 2.071 (G_neg 12.773, G_loss 6.168 mS), the new 2.119 (12.508, 5.903 mS);
+f0 2.1534 GHz, the dividers 0.890 / 0.916, C 2.683 pF and τ 0.812 ns are the same. The measured gm is
+18.63 mS (nfet) and 9.21 mS (pfet) against the model's 18.93 and 9.50 mS, the same from 1 MHz to
+10 GHz, so it is not a frequency effect: it fits a series resistance outside the intrinsic device
+(0.85 Ω on the nfet, 3.3 Ω on the pfet, as the kit's diffusion sheet resistance would give); this
+was not traced further. @m[gm] is the intrinsic gm, while the tank sees the terminal one: the old
+figure put the 0.27 mS difference into both G_neg and G_loss. The new figure is the one the tank sees
+and is adopted; it reads 2.3 % higher than the old on the same circuit.
+
+**Drawn wiring at the old fixed MIM (24.2 µm).** tune at tt and ss_cold (commit f690cb4), dco at tt
+(commit b88b296, the start bench's change only):
+
+| Figure | tt extracted (schematic) | ss_cold extracted (schematic) |
+|---|---|---|
+| f_lo, GHz | 2.119 (2.171): −2.4 % | 2.023 (2.068): −2.2 % |
+| f_hi, GHz | 2.635 (2.773): −5.0 % | 2.521 (2.643): −4.6 %, 0.03 % over 2.52 |
+| fine step, kHz | 62.2 | 26.3 |
+| amplitude, lowest / highest code, V | 0.965 / 1.358 | 0.890 / refused |
+| t90, ns | refused (rings before the seed) | 24.5 (lowest); highest refused |
+| seed, mV | 1.25 (ringing before it) | 0.83 |
+| ct_err / ct_dip, mV | 22.0 / 115 | 22.7 / 130 |
+| filter residual, % | 0.31 | 0.51 (limit 0.5) |
+| NOM (dco), GHz | 2.3555, 84.5 MHz low (2.4398) | - |
+| idd (dco), mA | 4.692 (4.694) | - |
+| buffer output (dco), V | 1.053 (1.057) | - |
+| pn at 1 MHz (dco, .noise-based estimate), dBc/Hz | −98.7 (−102.2) | - |
+
+The drawn blocks add 0.13 pF across the tank at the lowest code, 0.15 pF at NOM and 0.18 pF at the
+highest code (small-signal tank C at tt: 2.810 / 2.264 / 1.783 pF against 2.683 / 2.110 / 1.602 pF on
+the schematic, scratch deck below): the pairs' 73 fF and the coarse bank's off-state coupling, which
+adds most at the highest code (237 against 125 fF at code 15, section "Core layout"). At ss_cold the
+residual 0.509 % refused the highest code's amplitude and t90.
+
+**Range re-centred: fixed MIM 24.2 → 22.7 µm** (netlist/gamlo_dco.spice and bench/loops.sp, commit
+5998025). The width came from a small-signal scratch deck (the start bench's forced-tank .ac at the
+lowest, NOM and highest codes, W = 22.6 and 24.2 µm, every corner, extracted and schematic; not
+committed), each corner's small-signal f0 scaled by its large-signal/small-signal ratio from the
+runs above (from the schematic's at ff_cold and ss_hot). Predicted for 22.7 µm: NOM 7 MHz low,
+f_lo at ff_cold 2.299 GHz (2.6 % margin), f_hi at ss_cold 2.630 GHz (4.4 %). f_lo at ff_cold binds:
+a NOM centred within 2 MHz (22.6 µm) left it 2.4 %, and 22.7 µm keeps NOM 10 MHz inside its row. Runs
+on commit 5998025:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_lo, GHz (limit ≤ 2.36) | 2.174 * | 2.059 * | 2.077 | 2.300 (2.56 % margin) |
+| f_hi, GHz (limit ≥ 2.52) | not run † | not run † | 2.621 (4.0 % margin) | 2.859 |
+| fine step, kHz | - | - | 28.3 | 71.7 |
+| amplitude, lowest / highest code, V | 1.007 * / - | 0.830 * / - | 0.931 / 1.320 | 1.169 / 1.519 |
+| t90, ns | - | - | 24.0 / 22.7 | refused |
+| seed, mV | - | - | 0.84 | 161 (rings before the seed) |
+| env_min, mV | - | - | 0.70 | refused |
+| ct_err / ct_dip, mV | - | - | 22.2 / 128 | 16.3 / 94 |
+| filter residual, % | - | - | 0.45 | 0.39 |
+| start_margin (new bench; schematic, new bench) | 2.071 (2.193) | 1.816 (1.917) | 2.160 (2.282) | 2.271 (2.409) |
+| growth τ, ns | 0.83 | 1.17 | 0.81 | 0.63 |
+| pm_cm / pm_tail, deg | 60.7 / 72.2 | 69.2 / 72.2 | 61.7 / 71.5 | 59.1 / 71.6 |
+| cm_slope_min, µA/V | 27.5 | 28.2 | 20.5 | 24.6 |
+
+dco at tt: NOM 2.4299 GHz, nom_err 10.1 MHz (met), idd 4.694 mA, buffer output 1.055 V, t90 30.4 ns,
+pn −99.0 dBc/Hz (.noise-based estimate; tank term −129.8, VBP −101.4, tail gate −104.2, VBN −108.1;
+limit −108, schematic −102.2). The schematic start margins are `--schematic` runs of the new bench on
+the same commit.
+
+\* tune at tt and ss_hot on commit 5998025 timed out at the bench's 30 min (the machine's load was
+13 on 8 cores): only the lowest code's record was written and the meter did not run. The figures
+marked are a scratch reading of that record (zero crossings and peak of v(tp) − v(tn) over
+400–450 ns), not the meter's. † The highest code was not simulated. The tune and dco time-outs are
+now 60 min (commit 003ae13), and tune at tt and ss_hot was started again on it; see the end of this
+section.
+
+What moved against the schematic:
+
+- **Range.** At 24.2 µm the drawn wiring cost 4.6–5.0 % of f_hi and 2.2–2.4 % of f_lo (the earlier
+  trial on the first drawings: 4.1 % and 1.7 %). At 22.7 µm f_hi at ss_cold is 2.621 GHz against the
+  schematic's 2.643 and f_lo at ff_cold 2.300 against 2.303: the range is narrower (ratio 1.262 at
+  ss_cold against 1.278 on the schematic), because the wiring adds more in proportion at the highest
+  code.
+- **Start margin.** The wiring costs 5.3–5.7 % of it at every corner (G_loss +0.28 mS at tt, dividers
+  0.878 / 0.899 against 0.890 / 0.916): ss_hot 1.816 against 2 stays missed (1.917 on the schematic
+  with the new bench, 1.82 on the README's with the old).
+- **Ringing before the seed is worse on the drawn blocks.** In the ns before the seed the tank
+  already rings at 0.67 mV (tt, lowest code, 24.2 µm) and 0.95 mV (tt, lowest, 22.7 µm), 0.21 mV at
+  ss_hot's lowest code (28 % of the 0.75 mV seed; quiet on the schematic, t90 25.3 ns there), and
+  13.7 and 62.9 mV at ff_cold (1.30 mV on the schematic), where the oscillation has nearly built up
+  by the seed's time. The records show a kick at the damping switch's release and the tail's fall
+  (7–9 ns: 35 µV at tt, 150 µV at ff_cold) that grows 20 to 90 times by 13 ns: the drawn blocks'
+  TP/TN capacitance to VDD, VSS and TAIL differs by a few fF (pairs 65.9 against 63.0 fF to
+  VDD/TAIL/VSS), which turns the start's CM motion (CT from 1.6 to 0.8 V) into a differential kick.
+  ss_cold stays quiet (40 µV). Not mended here: the lead is changing the bias network's start timing.
+- **Amplitude.** ss_hot's lowest code 0.830 V (scratch reading, 22.7 µm) against 0.834 V on the
+  schematic at 24.2 µm: the smaller fixed MIM raises the tank's Rp and makes up for the wiring's loss
+  (the earlier trial lost 7.5 % at tt at an unchanged MIM). Met (0.7 V), under the 0.85 V design
+  target.
+- **Phase noise** −99.0 dBc/Hz against −102.2: VBP's term leads at −101.4 dBc/Hz (its noise
+  voltage reads 41 nV/√Hz against the 21 nV/√Hz noted on the schematic, pushing −234 MHz/V). Not
+  traced; the schematic's −102.2 is from commit 284c880, before the dco bench's tank-probe mend, and
+  no schematic dco run was made on this branch, so the layout's share is not known.
+- **Filter residual** at ss_cold 0.51 % at 24.2 µm and 0.45 % at 22.7 µm (0.41 % on the schematic).
+- Loops, CM range, idd, buffer output and ct_err moved by less than 2 %.
+
+Failures met, with cause and fix:
+
+- dco at tt on commit f690cb4: "no file ../build/rtl/gamlo_ctrl_cosim.param": the fresh worktree
+  had not run `make rtl`. Fix: `make rtl` (make setup), then the run on b88b296.
+- First new start bench: gm read negative: i(Vsense) flows from TP into the source, so the current
+  the ground returns into TP is −i. Fix: the sign.
+- tune at tt and ss_hot on 5998025: time-out at 30 min (above). Fix: 60 min for tune and dco.
