@@ -607,10 +607,12 @@ What moved against the schematic:
   schematic at 24.2 µm: the smaller fixed MIM raises the tank's Rp and makes up for the wiring's loss
   (the earlier trial lost 7.5 % at tt at an unchanged MIM). Met (0.7 V), under the 0.85 V design
   target.
-- **Phase noise** −99.0 dBc/Hz against −102.2: VBP's term leads at −101.4 dBc/Hz (its noise
-  voltage reads 41 nV/√Hz against the 21 nV/√Hz noted on the schematic, pushing −234 MHz/V). Not
-  traced; the schematic's −102.2 is from commit 284c880, before the dco bench's tank-probe mend, and
-  no schematic dco run was made on this branch, so the layout's share is not known.
+- **Phase noise** −99.0 dBc/Hz against −101.6 dBc/Hz from `--schematic` on the same circuit (dco
+  at tt, commit 003ae13, 22.7 µm; NOM 2.522 GHz there): the tank term (−129.8), VBN's (−108.1 against
+  −109.5) and the tail gate's (−104.2 against −103.3) barely move, but VBP's term rises from −109.5 to
+  −101.4 dBc/Hz: the bias .noise reads 41.3 nV/√Hz on VBP with the drawn pairs against 21.1 nV/√Hz
+  on the schematic (pushing −234 against −195 MHz/V). The drawn pairs' VBP net (the pfet gate
+  resistors' end and its met3 trunk) doubles VBP's noise voltage; the cause was not traced.
 - **Filter residual** at ss_cold 0.51 % at 24.2 µm and 0.45 % at 22.7 µm (0.41 % on the schematic).
 - Loops, CM range, idd, buffer output and ct_err moved by less than 2 %.
 
