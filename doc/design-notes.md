@@ -559,14 +559,14 @@ on commit 5998025:
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | f_lo, GHz (limit ≤ 2.36) | 2.174 * | 2.059 * | 2.077 | 2.300 (2.56 % margin) |
-| f_hi, GHz (limit ≥ 2.52) | not run † | not run † | 2.621 (4.0 % margin) | 2.859 |
-| fine step, kHz | - | - | 28.3 | 71.7 |
-| amplitude, lowest / highest code, V | 1.007 * / - | 0.830 * / - | 0.931 / 1.320 | 1.169 / 1.519 |
-| t90, ns | - | - | 24.0 / 22.7 | refused |
-| seed, mV | - | - | 0.84 | 161 (rings before the seed) |
-| env_min, mV | - | - | 0.70 | refused |
-| ct_err / ct_dip, mV | - | - | 22.2 / 128 | 16.3 / 94 |
-| filter residual, % | - | - | 0.45 | 0.39 |
+| f_hi, GHz (limit ≥ 2.52) | 2.737 * | 2.625 * | 2.621 (4.0 % margin) | 2.859 |
+| fine step, kHz | 68.3 * | 65.2 * | 28.3 | 71.7 |
+| amplitude, lowest / highest code, V | 1.007 / 1.399 * | 0.830 / 1.267 * | 0.931 / 1.320 | 1.169 / 1.519 |
+| t90, ns | refused * | refused * | 24.0 / 22.7 | refused |
+| seed, mV | 2.20 * | 1.13 * | 0.84 | 161 (rings before the seed) |
+| env_min, mV | refused * | refused * | 0.70 | refused |
+| ct_err / ct_dip, mV | 21.6 / 113 * | 29.2 / 143 * | 22.2 / 128 | 16.3 / 94 |
+| filter residual, % | 0.25 * | 0.18 * | 0.45 | 0.39 |
 | start_margin (new bench; schematic, new bench) | 2.071 (2.193) | 1.816 (1.917) | 2.160 (2.282) | 2.271 (2.409) |
 | growth τ, ns | 0.83 | 1.17 | 0.81 | 0.63 |
 | pm_cm / pm_tail, deg | 60.7 / 72.2 | 69.2 / 72.2 | 61.7 / 71.5 | 59.1 / 71.6 |
@@ -578,11 +578,9 @@ limit −108, schematic −102.2). The schematic start margins are `--schematic`
 the same commit.
 
 \* tune at tt and ss_hot on commit 5998025 timed out at the bench's 30 min (the machine's load was
-13 on 8 cores): only the lowest code's record was written and the meter did not run. The figures
-marked are a scratch reading of that record (zero crossings and peak of v(tp) − v(tn) over
-400–450 ns), not the meter's. † The highest code was not simulated. The tune and dco time-outs are
-now 60 min (commit 003ae13), and tune at tt and ss_hot was started again on it; see the end of this
-section.
+13 on 8 cores) after the lowest code's record. The figures marked are from the re-runs on commit
+003ae13 (the same circuit, tune and dco time-outs 60 min), which took about 28 min each; the meter
+refused t90 and env_min at both for ringing before the seed (0.95 mV at tt, 0.21 mV at ss_hot).
 
 What moved against the schematic:
 
@@ -603,7 +601,7 @@ What moved against the schematic:
   TP/TN capacitance to VDD, VSS and TAIL differs by a few fF (pairs 65.9 against 63.0 fF to
   VDD/TAIL/VSS), which turns the start's CM motion (CT from 1.6 to 0.8 V) into a differential kick.
   ss_cold stays quiet (40 µV). Not mended here: the lead is changing the bias network's start timing.
-- **Amplitude.** ss_hot's lowest code 0.830 V (scratch reading, 22.7 µm) against 0.834 V on the
+- **Amplitude.** ss_hot's lowest code 0.830 V (commit 003ae13, 22.7 µm) against 0.834 V on the
   schematic at 24.2 µm: the smaller fixed MIM raises the tank's Rp and makes up for the wiring's loss
   (the earlier trial lost 7.5 % at tt at an unchanged MIM). Met (0.7 V), under the 0.85 V design
   target.
@@ -622,4 +620,7 @@ Failures met, with cause and fix:
   had not run `make rtl`. Fix: `make rtl` (make setup), then the run on b88b296.
 - First new start bench: gm read negative: i(Vsense) flows from TP into the source, so the current
   the ground returns into TP is −i. Fix: the sign.
-- tune at tt and ss_hot on 5998025: time-out at 30 min (above). Fix: 60 min for tune and dco.
+- tune at tt and ss_hot on 5998025: time-out at 30 min (above). Fix: 60 min for tune and dco; the
+  re-runs on 003ae13 finished.
+- t90 and env_min at ss_hot, met on the schematic (25.3 ns), are now refused: the drawn blocks' kick
+  before the seed (above). The seed row reads 2.20 mV at tt, 1.13 mV at ss_hot and 161 mV at ff_cold.
