@@ -79,16 +79,20 @@ it in this project now. Where no test covers a finding yet, the row says so.
      - The start state has no gain, so the seed dies and the start comes from round-off.
      - high
      - Revised start state: presets of VBN, VBP and the tail gate to their own start values,
-       a CT clamp, and the tank damped until about 8 ns after EN; seed 12 ns after EN.
-     - tune prints env_min_mv and tau_growth_ns a code (own rows env_min, env_min_mc); a start
-       from round-off, or a tank ringing before the seed, is refused. Met at ss_hot and ss_cold;
-       refused at tt, ff_cold and under mismatch, where the tank rings before the seed (pending).
+       a CT clamp, and the tank damped by a 120 µm low-Vt switch until about 11.4 ns after EN
+       (the preset and the damping each end when an IBIAS ramp into a MOS capacitor crosses an
+       inverter's threshold, not an RC), with a slow release edge; seed 12 ns after EN.
+     - tune prints env_min_mv, pre_seed_mv and tau_growth_ns a code (own rows env_min,
+       env_min_mc); a start from round-off, or a tank ringing before the seed (over 10 % of the
+       seed, as half the peak-to-peak), is refused. Figures and status: README results table
+       and signoff/pending.
    * - R13
      - The tank CM collapses during start-up at the slow corners.
      - high
-     - Level-shifted CM amplifier inputs; correction device sized for the worst imbalance.
+     - Level-shifted CM amplifier inputs; correction device 8/96 of a pair nfet, sized for the
+       worst imbalance found (doc/design-notes.md), its compensation capacitor preset with OCM.
      - tune prints ct_err_mv and ct_dip_mv (cycle-averaged CT from 40 ns after EN); own rows
-       ct_err, ct_dip (and _mc). ct_err met at the corners; ct_dip and ct_err_mc missed (pending).
+       ct_err, ct_dip (and _mc). Figures and status: README results table and signoff/pending.
    * - R14
      - The tail filter does not settle, so amplitude and frequency drift.
      - high
@@ -111,23 +115,26 @@ it in this project now. Where no test covers a finding yet, the row says so.
    * - R17
      - The seed's charge was sized on the planned tank, not the simulated one.
      - low
-     - Charge of 0.75 mV on the tank capacitance that an .ac probe in the deck finds at each
-       code and corner (0.8 mV in dco, at NOM).
-     - tune prints seed_mv (the seed the record shows) a code and the worst, own row seed (met at
-       ss_hot and ss_cold; over 1 mV at tt and ff_cold, where the tank rings before the seed).
+     - Charge of 0.5 mV on the tank capacitance that an .ac probe in the deck finds at each
+       code and corner (0.5 mV in dco, at NOM).
+     - tune prints seed_mv (half the peak-to-peak the record shows in the 0.5 ns after the seed)
+       a code and the worst, own row seed (README results table, signoff/pending).
    * - R18
      - A seed at EN decays 36 dB in 5 ns in the idle tank.
      - high
      - Seed at a fixed time after EN when the core has net gain.
      - tune and dco seed at 14 ns (12 ns after EN's 50 % point) and tune prints t_seed_ns and
-       env_min_mv; the damping holds the tank until about 8 ns after EN, 2–5 ns before the
-       seed, which is not enough at tt, ff_cold and under mismatch (pending, t90).
+       env_min_mv; the damping holds the tank until 10.5–11.8 ns after EN over the corners and
+       the five samples (scratch decks, doc/design-notes.md), so the core has gain at the seed
+       and nothing grows before it.
    * - R19
      - The bias cannot arrive in 5 ns from the pre-mirror alone.
      - high
      - Ratio-preserving boost or presets to the nodes' own start values.
      - tune prints TG, VBN, VTREF and the pfet VSG at the seed's time a code (tg_seed_lo_v,
-       ...); the bias-only EN transient at ss_cold and ff_cold is not built yet.
+       ...); the bias-only EN transient is bench/bias_settle.sp in signoff/gamlo_bias.toml (row
+       bias_settle, the tail current within 2 % by 12 ns, on the drawn bias at every corner):
+       missed (signoff/pending).
    * - R20
      - A plain 5T OTA cannot sense CT over the start transient at 1.71 V.
      - high

@@ -17,7 +17,7 @@ fractional word onto the fine bank from the 32 MHz reference clock.
                │ loop T: TAIL held at VTREF by moving VBN               │◄── CT (coil centre tap)
                │ VBP from a replica that tracks VBN                     │
                │ loop CM: 2/7 CT against VDD/7 ─► two-way correction    │
-               │ start: presets, CT clamp, DAMP about 8 ns after EN     │
+               │ start: presets, CT clamp, DAMP to 11.4 ns (IBIAS ramp) │
                └───┬──────┬──────┬──────────────┬──────────────────────┘
                VBN │ TAIL │  VBP │         NBUF │
             ┌──────▼──────▼──────▼──┐  TP ──────┼──────────────────┐
@@ -35,11 +35,11 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 |---|---|
 | netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
 | rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
-| bench/ | ngspice testbenches: tune, dco, loops, start; the drawn blocks' own benches pairs_gm and coarse_step |
+| bench/ | ngspice testbenches: tune, dco, loops, start; the drawn blocks' own benches pairs_gm, coarse_step and bias_settle |
 | layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse, gamlo_bias); `make layout` writes build/gds/ |
 | meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
 | tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
-| signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml and gamlo_coarse.toml for the drawn blocks; crossings.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
+| signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml, gamlo_coarse.toml and gamlo_bias.toml for the drawn blocks; crossings.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
 | doc/ | design review table, design notes, the crossings record and the layout pictures |
 
 ## Results
@@ -91,15 +91,17 @@ The core's pairs, coarse bank and bias network are drawn by klayout.db scripts (
 the GDS is written to build/gds/ and never committed). All three pass DRC in the kit's KLayout
 deck and in Magic's full rules, match their schematics in LVS, and are extracted with capacitance
 (`signoff run signoff/gamlo_pairs.toml`, `signoff/gamlo_coarse.toml` and
-`signoff/gamlo_bias.toml`, each with one row on the block alone). The whole-circuit rows above
-are still simulated on the schematics (signoff/pending, key layout); on the drawn bias, loop CM's
-margin falls at tt (design notes, "Bias network drawn").
+`signoff/gamlo_bias.toml`, each with one row on the block alone). Every bench of
+signoff/gamlo.toml runs on the extracted pairs and coarse bank. The bias network's extraction is
+not used there: on it one tune record took 15.5 min against 5.7 min on the schematic, beyond CI's
+time, and loop CM's margin on it read 40.6° at tt in a trial (limit 45°; design notes, "Bias
+network drawn"). Both stand in signoff/pending (key layout).
 
 | Block | Area | Wiring capacitance | Picture |
 |---|---|---|---|
-| gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 519 fF | doc/gamlo_pairs.png |
+| gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, low-Vt damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 543 fF | doc/gamlo_pairs.png |
 | gamlo_coarse (binary MIM units, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns, RC resistors and sequencer MIMs at the top) | 87.40 × 229.60 µm = 20067 µm² | 1650 fF | doc/gamlo_bias.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its ramps, their MOS capacitors, RC resistors and MIMs at the top) | 89.02 × 236.06 µm = 21014 µm² | 1746 fF | doc/gamlo_bias.png |
 
 ## Using it
 
