@@ -7,11 +7,11 @@ GAMLO dco bench: NOM with the modulator running, then pushing pulses, tank .ac a
 .param gamlo_fint = 31
 .param gamlo_frac = 512
 
-* seed 12 ns after EN (EN's 50 % point at 2 ns), at every corner: a charge of 0.5 mV
+* seed 12 ns after EN (EN's 50 % point at 2 ns), at every corner: a charge of 0.4 mV
 * times the tank capacitance that the .ac probe below finds at NOM before the transient
 * (the control part sets the pulse's height; this value of 2.13 pF stands only until then)
 .param tseed = 14n
-.param qseed = {0.5m*2.13p}
+.param qseed = {0.4m*2.13p}
 
 * pushing pulses from REFCLK edges 9, 12 and 15 (plus 0.5 ns), three periods each, the
 * first to settle; VBP is held by its diode and the CM loop, so it takes 30 times the current
@@ -111,7 +111,7 @@ ac lin 481 1.6g 4.0g
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_seed when zi=0 cross=1
 let ctank_seed = 1 / ((2*pi*fres_seed)^2 * 2n)
-let qseed_q = 0.5m * ctank_seed
+let qseed_q = 0.4m * ctank_seed
 let iseed_a = qseed_q / 90p
 set iseed_v = "$&iseed_a"
 echo "* seed sized on the probed tank (bench/dco.sp)" > dco_seed.dat

@@ -90,11 +90,7 @@ Rocmh ocmh xbias.ocm 1e12
 * at 10-50 MHz
 Iseed TN TP pulse(0 {ctank*20m/100p} 1n 10p 10p 90p 1)
 Istt 0 TAIL pulse(0 {kstep*itail} {t_tail} 200p 200p 1 2)
-* the CT step starts 1 ns after t_ct, the end of loop T's window: the carrier
-* cycle that straddled t_ct carried the CT step into loop T's last cycle mean
-* (TAIL +90 uV against a 2.2 mV response at ss_hot, run loops_v6 of the CM
-* helper's run folder)
-Istc 0 CTC pulse(0 {kstep*ict} {t_ct+1n} 200p 200p 1 2)
+Istc 0 CTC pulse(0 {kstep*ict} {t_ct} 200p 200p 1 2)
 
 .save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VBNP) v(CTB) i(Vpt) i(Vpc)
 + v(xbias.vtref) v(xbias.ocm) v(xbias.ctl) v(VDD) i(vocmh)

@@ -8,13 +8,14 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param cflip = {(1-hi)*vdd}
 
 * seed: injected at a fixed time, tseed = 14 ns, 12 ns after EN's 50 % point (2 ns),
-* the same at every corner and code. Its charge is 0.5 mV times the tank capacitance
+* the same at every corner and code. Its charge is 0.4 mV times the tank capacitance
 * that the .ac probe below finds at the code; the control part sets qseed by alterparam
-* before each transient (the value here stands only until then). 0.5 mV, not 1 mV: the
+* before each transient (the value here stands only until then). 0.4 mV, not 1 mV: the
 * probe takes the tank with EN low, the pairs off, and the core already has gain when
 * the seed lands, so the record shows more over the meter's 0.5 ns: 0.75 mV showed as
-* 0.96 mV at tt and about 1.3 mV at ff_cold (growth tau 0.6 ns there); tune_post prints
-* the seed that the record shows (seed_mv). tseed is also written out as t_seed_ns below.
+* 0.96 mV at tt and about 1.3 mV at ff_cold (growth tau 0.6 ns there), 0.5 mV about
+* 1.0 mV at ff_cold on the extracted blocks; tune_post prints the seed that the record
+* shows (seed_mv). tseed is also written out as t_seed_ns below.
 .param tseed = 14n
 .param qseed = 1.9f
 * seed scale: 1 for the seed, 0.5 for the seed check (make seedcheck)
@@ -103,7 +104,7 @@ set wr_vecnames
 * each code: the .ac probe of the loaded tank with EN low, its resonance (imaginary
 * part of the impedance through zero), C = 1/(w^2 * 2 nH), the coil's differential
 * inductance (two 0.625 nH halves, k = 0.6, netlist/gamlo_coil.spice); then the seed
-* charge 0.5 mV * C by alterparam, the transient, and the operating figures at the seed
+* charge 0.4 mV * C by alterparam, the transient, and the operating figures at the seed
 * (14 ns) and over the final window (400-450 ns) into tune_CODE_op.dat for tune_post
 
 * lowest code
@@ -113,7 +114,7 @@ ac lin 481 1.6g 4.0g
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_lo when zi=0 cross=1
 let ctank_lo = 1 / ((2*pi*fres_lo)^2 * 2n)
-let q_lo = 0.5m * ctank_lo
+let q_lo = 0.4m * ctank_lo
 set qv = "$&q_lo"
 set cv = "$&ctank_lo"
 set fv = "$&fres_lo"
@@ -165,7 +166,7 @@ ac lin 481 1.6g 4.0g
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_hi when zi=0 cross=1
 let ctank_hi = 1 / ((2*pi*fres_hi)^2 * 2n)
-let q_hi = 0.5m * ctank_hi
+let q_hi = 0.4m * ctank_hi
 set qv = "$&q_hi"
 set cv = "$&ctank_hi"
 set fv = "$&fres_hi"

@@ -69,11 +69,13 @@ XQP1 QMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 XQP2 DQ ENQD QMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQI1_n DQB DQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a weak pull-down (about 40 uA into the 0.25 pF of the damping gates): DAMP
+* a weak pull-down (about 70 uA into the 0.25 pF of the damping gates): DAMP
 * falls slowly through the switch's threshold (about 1.5 V with its source at
 * VDD/2), so the switch keeps the two sides equal while its channel charge
-* leaves; a fast edge left 0.1-0.3 mV of ringing under mismatch
-XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* leaves; a fast edge left 0.1-0.3 mV of ringing under mismatch. W=0.42 (about
+* 40 uA) was too slow where CT still sits low (ss_cold, about 0.5 V): the low-Vt
+* switch stayed on past the seed and the seed showed as 0.15 mV
+XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.7 ad=0.2 as=0.2 pd=2.0 ps=2.0
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * delay the filter's release from ENDLY: 620 kohm and 0.45 pF, about 195 ns
@@ -209,9 +211,9 @@ XRG VTG VSS VSS sky130_fd_pr__res_high_po W=1.41 L=1.8
 XSGN VBN PST VBNG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XSGP VBN PSTB VBNG VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
 
-* VBP replica: 1/96 of an nfet from VBN plus the CM correction device (8/96
-* from OCM) into 1/24 of a pfet, sources at TAIL; OCM sits below VBN in the
-* class-A start and near or above it in class C (see XMCM)
+* VBP replica: 1/96 of an nfet from VBN plus the CM correction device (3/96
+* from OCM) into 1/24 of a pfet, sources at TAIL; at OCM = VBN the replica is
+* 1/24 of a pair nfet
 XMRN RND VBN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 kohm only: the first cut's 4 kohm lift put the replica in triode at ss_cold
 * (VBP near 0.58 V), which capped the CM correction and left CT at 0.62 V
@@ -228,43 +230,25 @@ XRRNB RNS VBP VSS sky130_fd_pr__res_high_po W=1.41 L=2.4
 XMRPB RPD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XSRPB RPD PST VBP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPUBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CM correction device, 8/96 of a pair nfet beside the replica nfet: OCM moves
-* the replica current both ways (the first cut could only strengthen the pfets,
-* and ran out of range at ss_cold). At 4/96 the class-C state held OCM at
-* 1.03-1.07 V (tt, ss_hot), at the amplifier's ceiling (CTD + |VTP|, about
-* 1.05 V at tt), where its gain collapsed: CT fell 98-144 mV at the class-C
-* transition and stayed 16-29 mV low. At 8/96 the same currents need OCM about
-* 0.06 V lower (0.96-1.0 V at ss_hot, class C). 16/96 gave more room but its
-* gate on the compensation resistor slowed loop T's settling at ss_hot, and
-* its start with OCM preset to VBN kicked the tank before the seed
-XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-* preset OCM to VBN with the other presets (the class-A balance at 4/96; at
-* 8/96 it is the top of the class-A range and the loop pulls OCM down after
-* the preset; an OCM left to the amplifier in the preset sat at 0.25-0.3 V)
+* CM correction device, 4/96 of a pair nfet beside the replica nfet: OCM moves
+* the replica current both ways around OCM = VBN (the first cut could only
+* strengthen the pfets, and ran out of range at ss_cold)
+XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preset OCM to VBN with the other presets, the centre of the correction range
 XSOCn OCM PST VBN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOCp OCM PSTB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop CM: pfet-input 5T amplifier on the divided inputs, 40 uA tail from PD;
 * CT low lifts OCM, which lowers VBP through MCM. W=8 inputs keep the tail
-* saturated at ss_cold (VSG near 1.2 V). Mirror load L=1 W=2 (W/L 2 against
-* the first cut's 8 at the same 20 uA): its diode sits higher, nearer the OCM
-* the loop needs (0.75-1.15 V in the scratch tune decks), so less of CT's error
-* is spent holding OCM up (L=2 W=2 read within 1 dB of it in the .ac)
+* saturated at ss_cold (VSG near 1.2 V)
 XMCT CTL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loop CM compensation, 0.5 pF on OCM through 80 kohm (zero near 4 MHz). The
-* bare capacitor left 14 deg; 130 kohm left 29 deg with MCM at 16/96 (OCM's
-* own pole, MCM's gate on R, near 50 MHz); 80 kohm with MCM at 8/96 keeps the
-* flat gain above the zero low enough. A 1.6 pF, 40 kohm network had more
-* margin but was too slow for the class-C transition (CT 83-114 mV low)
-XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=74
+XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop CM compensation, 0.5 pF on OCM through 130 kohm: the zero near
+* 2.5 MHz cancels the tank CM pole, which left 14 deg with the bare capacitor
+XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=120
 XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
-* preset the capacitor with OCM: without it, OCM's preset to VBN leaked back
-* into the capacitor (discharged in sleep) after the preset, so OCM restarted
-* from 0.35 V and climbed for 30 ns while CT fell 120 mV (tt)
-XSOCZ OCM PST OCZ VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPDCM OCM ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gamlo_bias

@@ -899,3 +899,57 @@ Failures met, with cause and fix:
   re-runs on 003ae13 finished.
 - t90 and env_min at ss_hot, met on the schematic (25.3 ns), are now refused: the drawn blocks' kick
   before the seed (above). The seed row reads 2.20 mV at tt, 1.13 mV at ss_hot and 161 mV at ff_cold.
+
+## Integration: third cut, new loop CM, extracted pairs and coarse bank (signoff run on commit 951eb9f)
+
+`signoff run signoff/gamlo.toml` on a clean clone of commit 951eb9f (the third cut of the start
+state, the loop CM of the section above, every bench on the extracted pairs and coarse bank, the
+fixed MIM at 22.4 µm; the bias network and the other blocks on their schematics). Tune figures,
+worse code unless named (tt / ss_hot / ss_cold / ff_cold):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_lo / f_hi (GHz) | 2.173 / 2.732 | 2.059 / 2.624 | 2.076 / 2.619 | 2.296 / 2.851 |
+| t90 (ns) | 26.5 | 27.1 | 26.6 | 18.6 |
+| amplitude, lowest code (V) | 1.011 | 0.837 | 0.935 | 1.173 |
+| seed the record shows (mV) | 0.71 | 0.51 | 0.22 | 0.89 |
+| envelope minimum (mV) | 0.60 | 0.48 | 0.049 (highest code; 0.122 lowest) | 0.61 |
+| ct_err / ct_dip (mV) | 8.2 / 29.9 | 10.8 / 44.2 | 11.4 / 51.9 | 5.7 / 22.0 |
+| filter residual (%) | 0.09 | 0.46 | 0.07 | 0.10 |
+| fine step (kHz) | 69.1 | 68.5 | 27.3 | 71.0 |
+
+Under the mismatch samples at tt (1-4): t90 26.4-27.0 ns, envelope minimum 0.34-0.81 mV, seed
+0.42-0.82 mV, ct_dip 16-58 mV, ct_err 5.6-40.9 mV (samples 1 and 2 over 30).
+
+- **The start comes from the seed at every corner and sample.** The ringing in the ns before the
+  seed is at most 0.03 mV (sample 4, lowest code), at most 4 % of the seed the record shows.
+- **Envelope minimum at ss_cold's highest code: 0.049 mV (attempt 5 at that row, missed).**
+  The seed shows as 0.15 mV there against 0.5 mV injected: at ss_cold CT still sits near 0.5 V
+  when the damping ends (loop CM recovers from the preset's end over about 25 ns there), so the
+  low-Vt switch, whose source follows CT, stays on until DAMP's slow edge is near 0.8 V, past the
+  seed. A release edge that is slow only near the switch's threshold, or CT held at VDD/2
+  through the damping, is the next attempt.
+- **Growth τ refused at the highest code (tt, ff_cold, sample 4): "only 3 cycles in the growth
+  band".** The start is so fast there that the meter's 1 %-10 % band holds three cycles; no row
+  reads tau_growth_ns (start_margin reads the start's gm by .ac).
+
+### What was kept of the run above (attempt 6 at the envelope minimum; loop CM not adopted)
+
+- **Loop CM of the section above not adopted.** In the same run the five mismatch samples at
+  ss_hot (the amp_mc row) read a tail filter residual of 0.78 / 0.91 / 0.82 % in samples 2-4
+  (limit 0.5 %, 0.46 % at ss_hot itself), so their final amplitude is refused and amp_mc, met
+  before, has no value. The slow mode that loop T and loop CM share at ss_hot with the wider
+  correction device (the CM helper saw VBN drift 1.5 µV/ns after loop T's step) still moves TAIL
+  when the filter is released. The netlist, the drawn bias and the loops bench went back to the
+  loop CM of commit 1b25ea7; ct_dip, ct_dip_mc and ct_err_mc stay pending with that loop's
+  figures. The section above stays as the record of that attempt.
+- **The seed swallowed at ss_cold.** With signoff's ngspice settings (ngbehavior hsa; the scratch
+  decks above ran without it) the damping ends 0.7-0.9 ns later than in the scratch decks, and
+  DAMP's 40 µA pull-down lets the low-Vt switch, whose source follows CT (about 0.5 V at ss_cold
+  then), conduct past the seed. Scratch decks on the extracted pairs and coarse bank (the run's
+  own cells, hsa): with a 0.7 µm pull-down (about 70 µA) the seed shows as 0.29-0.40 mV at
+  ss_cold instead of 0.12-0.15 mV and nothing dips below it, while the ringing before the seed
+  stays at most 0.02 mV (4.7 % of the seed) over the five samples at tt and two at ss_hot.
+- **Seed 0.4 mV.** With that pull-down the core has its gain at the seed at ff_cold, where the
+  record showed 0.99 mV for a 0.5 mV seed in 0.5 ns (scratch); the seed is now 0.4 mV on the
+  probed tank (0.80 mV shown at ff_cold, scratch).
