@@ -61,7 +61,7 @@ state); "487170c" is `signoff sim` on commit 487170c (schematic). The phase-nois
 | Start-up to 90 % (t90) | ≤ 150 ns | 27.1 ns | ss_hot (every corner) | extracted, 951eb9f | met |
 | t90, mismatch | ≤ 150 ns | 27.0 ns | tt, samples 1-5 | extracted, 951eb9f | met |
 | Final amplitude, lowest code | ≥ 0.7 V | 0.837 V | ss_hot | extracted, 951eb9f | met |
-| Final amplitude, mismatch | ≥ 0.7 V | 0.825 V | ss_hot, 5 samples | schematic, 284c880 | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.825 V (samples 1, 4, 5); refused in samples 2 and 3 (filter residual 0.54 and 0.74 %) | ss_hot, 5 samples | extracted, CI on dda6a94 | missed (was met on the schematic, 284c880) |
 | Supply current at 2.44 GHz | ≤ 5.0 mA | 4.694 mA | tt | extracted, 003ae13 | met |
 | Supply current, mismatch | ≤ 5.0 mA | 4.920 mA | tt, 5 samples | schematic, 910287e | met |
 | Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.055 V | tt | extracted, 003ae13 | met |

@@ -953,3 +953,19 @@ Under the mismatch samples at tt (1-4): t90 26.4-27.0 ns, envelope minimum 0.34-
 - **Seed 0.4 mV.** With that pull-down the core has its gain at the seed at ff_cold, where the
   record showed 0.99 mV for a 0.5 mV seed in 0.5 ns (scratch); the seed is now 0.4 mV on the
   probed tank (0.80 mV shown at ff_cold, scratch).
+
+## CI on commit dda6a94: amp_mc refused at ss_hot (open)
+
+`.ci/run` on a clean clone of commit dda6a94 (extracted pairs and coarse bank, the third cut of
+the start state with the 0.7 µm DAMP pull-down, 0.4 mV seed, loop CM of commit 1b25ea7). Its tune
+runs read, worst over the corners: t90 30.7 ns (tt sample 3), env_min 0.22 mV, seed 0.79 mV
+(ff_cold), ct_err 29.16 mV (ss_hot), filter residual 0.42 % (ss_cold); all met. Under the five
+mismatch samples at ss_hot, samples 2 and 3 read a filter residual of 0.54 % and 0.74 % (limit
+0.5 %), so the meter refuses their final amplitude and the row amp_mc, met on commit 910287e's
+schematic, has no value there: CI fails on it. Samples 1, 4 and 5 read 0.85 / 0.84 / 0.83 V.
+The same samples read 0.78-0.91 % with the wider CM correction device (run on 951eb9f), so the
+loop CM change is not the whole cause; what moved the residual since 910287e (the extracted
+blocks, or the third cut's start) has not been run apart. amp_mc is not in signoff/pending: a
+row once met is not listed there. Next: run tune at ss_hot with samples 2 and 3 on the schematic
+and on the extracted blocks, with TG and TGR saved, and time the filter's release from the bias
+(TAIL settled) rather than from the 620 kΩ RC, whose resistor corner moves it later at ss_hot.
