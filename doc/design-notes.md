@@ -964,8 +964,13 @@ mismatch samples at ss_hot, samples 2 and 3 read a filter residual of 0.54 % and
 0.5 %), so the meter refuses their final amplitude and the row amp_mc, met on commit 910287e's
 schematic, has no value there: CI fails on it. Samples 1, 4 and 5 read 0.85 / 0.84 / 0.83 V.
 The same samples read 0.78-0.91 % with the wider CM correction device (run on 951eb9f), so the
-loop CM change is not the whole cause; what moved the residual since 910287e (the extracted
-blocks, or the third cut's start) has not been run apart. amp_mc is not in signoff/pending: a
-row once met is not listed there. Next: run tune at ss_hot with samples 2 and 3 on the schematic
-and on the extracted blocks, with TG and TGR saved, and time the filter's release from the bias
-(TAIL settled) rather than from the 620 kΩ RC, whose resistor corner moves it later at ss_hot.
+loop CM change is not the whole cause; `signoff sim signoff/gamlo.toml tune --corner ss_hot
+--samples 3 --schematic` on the same commit (every block on its schematic) reads, lowest code:
+residual 0.041 / 0.083 / 0.008 / 0.059 % and amplitude 0.878 / 0.860 / 0.879 / 0.884 V
+(ss_hot / samples 1-3), against 0.54 and 0.74 % in samples 2 and 3 on the extracted pairs and
+coarse bank. So the drawn blocks' wiring, not the third cut's start, moves the residual: a
+likely path is their capacitance on TAIL, VBN and VBP slowing loop T, so that TAIL still moves
+when the filter is released. amp_mc is not in signoff/pending: a row once met is not listed
+there. Next: tune at ss_hot, samples 2 and 3, extracted, with TAIL, TG and TGR saved; then
+either loop T's compensation re-done for the drawn pairs or the filter's release timed from the
+bias (TAIL settled) rather than from the 620 kΩ RC.
