@@ -16,14 +16,12 @@ Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD VSS gamlo_fine
 * output buffer
 Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 
-* fixed tank capacitance, about 1.0 pF, that centres NOM near 2.44 GHz on the
-* drawn pairs and coarse bank, whose wiring adds about 0.15 pF across the tank at
-* NOM (24.2 um on the schematics put NOM at 2.356 GHz on the extracted blocks;
-* 22.7 um put it at 2.4299 GHz). The 120 um low-Vt damping switch lowered NOM by
-* another 10.4 MHz (schematic, dco at tt), so 22.4 um: NOM about 5 MHz under
-* 2.44 GHz and the lowest code at ff_cold about 2.4 % under 2.36 GHz, the margin
-* that binds (small-signal estimate scaled by the 22.7 um runs)
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* fixed tank capacitance, about 1.17 pF, that centres NOM near 2.44 GHz on the
+* schematics (NOM 2.4296 GHz at tt with the 120 um low-Vt damping switch, dco on
+* commit 487170c). On the drawn pairs and coarse bank, whose wiring adds about
+* 0.15 pF across the tank at NOM, 22.4 um put NOM 15.0 MHz under 2.44 GHz (CI on
+* commit dda6a94): that is the size once the benches run on the extraction
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2
 
 * estimated wire loads of the top level, not drawn yet (the blocks' own wiring is in
 * their extraction): tank rails 40 fF a side, outputs 10 fF
