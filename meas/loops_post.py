@@ -126,8 +126,12 @@ def step_margin(loop, t0, t1, a, step, ref):
         tr, yr = ref[2][name]
         if tm[-1] < t1 - 2 * NS or tr[-1] < t1 - 2 * NS:
             raise MeasureError(f"truncated record: loop {loop} window ends at {t1 / NS:g} ns")
-        # Take the response as the difference from the reference
-        sel = (tm > t0 - 2 * NS) & (tm <= t1)
+        # Take the response as the difference from the reference, over whole
+        # cycles that end by t1: the cycle that runs over t1 holds the next
+        # loop's step (its mean moved TAIL by 0.09 mV at ff_cold, against a
+        # 2.5 mV response), and a cycle's mean spans half a cycle each side
+        ends = tm + 0.5 * np.gradient(tm)
+        sel = (tm > t0 - 2 * NS) & (ends <= t1)
         x, y = tm[sel], ym[sel] - np.interp(tm[sel], tr, yr)
         pre = x < t0 - 0.5 * NS
         if not np.any(pre) or np.sum(~pre) < 20:

@@ -57,6 +57,16 @@ def test_lower_node_wins(tmp_path):
     assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
 
 
+@pytest.mark.parametrize("t_shift_ps", [0, 100, 200, 300])
+def test_tail_window_ends_before_ct_step(tmp_path, t_shift_ps):
+    # The CT step also moves TAIL at once; the cycle that runs over T_CT is
+    # not part of loop T's response, wherever the carrier's cycles fall
+    make_loops(str(tmp_path), ct_on_tail=1e-3, t_shift=t_shift_ps * 1e-12)
+    rc, fig, err = run(tmp_path)
+    assert rc == 0, err
+    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+
+
 def test_missing_and_garbled(case):
     rc, fig, err = run(None)
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig

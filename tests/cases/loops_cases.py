@@ -61,14 +61,18 @@ def write_op(folder, d_tail=-0.005, d_ct=-0.01):
         fh.write("\n".join(lines) + "\n")
 
 
-def write_steps(folder, z_tail=0.5, z_vbn=0.6, z_ct=0.3, amp=0.7, f_ring=(30e6, 30e6, 40e6)):
+def write_steps(folder, z_tail=0.5, z_vbn=0.6, z_ct=0.3, amp=0.7, f_ring=(30e6, 30e6, 40e6),
+                ct_on_tail=0.0, t_shift=0.0):
     """Reference and stepped transient records with known loop responses.
 
     The oscillation carries 2f0 ripple on the bias nodes; the stepped run adds
-    a TAIL kick and a VBN step at T_TAIL, and a CT kick at T_CT.
+    a TAIL kick and a VBN step at T_TAIL, and a CT kick at T_CT. ct_on_tail (V)
+    is a fast edge (0.1 ns) that the CT step also puts on TAIL, as the circuit
+    does: it belongs to loop CM's window, not to loop T's. t_shift (s) moves the
+    carrier's cycles against the steps.
     """
     t = sample_times(T_STOP, dt_min=8e-12, dt_max=12e-12, seed=3)
-    ph = 2 * math.pi * F0 * t
+    ph = 2 * math.pi * F0 * (t - t_shift)
     vp, vn = 0.9 + amp / 2 * np.sin(ph), 0.9 - amp / 2 * np.sin(ph)
     ripple = 0.02 * np.cos(2 * ph)
     base = {"v(TAIL)": 0.25 + ripple, "v(VBN)": 1.14 + 0.1 * ripple,
@@ -76,6 +80,7 @@ def write_steps(folder, z_tail=0.5, z_vbn=0.6, z_ct=0.3, amp=0.7, f_ring=(30e6, 
     resp = {"v(TAIL)": 4e-3 * kick2(t - T_TAIL, z_tail, f_ring[0]),
             "v(VBN)": -2e-3 * step2(t - T_TAIL, z_vbn, f_ring[1]),
             "v(CTC)": 3e-3 * kick2(t - T_CT, z_ct, f_ring[2])}
+    resp["v(TAIL)"] += ct_on_tail * np.where(t > T_CT, 1 - np.exp(-(t - T_CT) / (0.1 * NS)), 0.0)
     names = ["time", "v(TP)", "v(TN)", *base]
     write_wrdata(os.path.join(folder, "steps_ref.dat"), names, [t, vp, vn, *base.values()])
     write_wrdata(os.path.join(folder, "steps.dat"), names,
