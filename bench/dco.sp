@@ -13,9 +13,9 @@ GAMLO dco bench: NOM with the modulator running, then pushing pulses, tank .ac a
 .param tseed = 14n
 .param qseed = {0.4m*2.13p}
 
-* pushing pulses from REFCLK edges 9, 12 and 15 (plus 0.5 ns), three periods each, the
+* pushing pulses from REFCLK edges 13, 16 and 19 (plus 0.5 ns), three periods each, the
 * first to settle; VBP is held by its diode and the CM loop, so it takes 30 times the current
-.param tpush = 289.75n
+.param tpush = 414.75n
 .param ivbn = 2u
 .param ivbp = 60u
 .param qtg = 20f
@@ -122,8 +122,12 @@ alter Rct resistance = 1e12
 alter Rvbn resistance = 1e12
 alter Vone dc = 0
 
-* transient: start-up, settled window, pushing steps
-tran 2p 571n 0 2p
+* transient: start-up, settled window (REFCLK edges 9 to 13, 289-414 ns; the post's
+* defaults), pushing steps. The window sits after the filter's release (about 225 ns
+* after EN) and the tank CM's slow rise after the class-C transition: ending at
+* 289 ns, the amplitude still rose 1.02 % over the 100 ns before (tt, mismatch sample
+* 2, commit 177cc83), against the meter's 1 %
+tran 2p 696n 0 2p
 let vout = v(OUTP) - v(OUTN)
 let code = (v(CF0) + 2*v(CF1) + 4*v(CF2) + 8*v(CF3) + 16*v(CF4) + 32*v(CF5)) / v(VDD)
 wrdata dco.dat v(xdut.tp) v(xdut.tn) vout i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg) code

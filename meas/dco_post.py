@@ -36,12 +36,12 @@ def parse(argv=None):
     ap.add_argument("--period-ns", type=float, default=31.25, help="REFCLK period")
     ap.add_argument("--cf-delay-ns", type=float, default=0.5,
                     help="REFCLK edge to settled fine code; window starts")
-    ap.add_argument("--main-edges", type=int, nargs=2, default=[5, 9],
+    ap.add_argument("--main-edges", type=int, nargs=2, default=[9, 13],
                     help="REFCLK edges bounding the settled window (a whole modulator period)")
-    ap.add_argument("--step-edges", type=int, nargs="+", default=[9, 12, 15],
+    ap.add_argument("--step-edges", type=int, nargs="+", default=[13, 16, 19],
                     help="REFCLK edge starting each node's pushing pulse, in column order")
-    ap.add_argument("--end-edge", type=int, default=18, help="last REFCLK edge of the record")
-    ap.add_argument("--push-start-edge", type=int, default=7,
+    ap.add_argument("--end-edge", type=int, default=22, help="last REFCLK edge of the record")
+    ap.add_argument("--push-start-edge", type=int, default=11,
                     help="first REFCLK edge of the pushing fit's baseline")
     ap.add_argument("--nodes", nargs="+", default=["vbn", "vbp", "tg"], help="pushed nodes")
     ap.add_argument("--min-step-mv", type=float, default=0.5,

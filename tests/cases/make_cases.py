@@ -100,7 +100,7 @@ def write_tune(folder, name, record, **op):
 K_BOLTZMANN = 1.380649e-23
 CLK_NS, PERIOD_NS, CF_DELAY_NS = 8.0, 31.25, 0.4
 PATTERN = (31, 33, 30, 32)
-PULSES_NS = {"vbn": (289.75, 383.5), "vbp": (383.5, 477.25), "tg": (477.25, np.inf)}
+PULSES_NS = {"vbn": (414.75, 508.5), "vbp": (508.5, 602.25), "tg": (602.25, np.inf)}
 DCO = dict(f0=2.45e9, fine=60e3, a_final=0.8, out_amp=0.5, idd=4e-3, t_seed=14 * NS,
            v0={"vbn": 0.55, "vbp": 1.05, "tg": 0.75}, dv={"vbn": 10e-3, "vbp": 5e-3, "tg": 3e-3},
            k={"vbn": -50e6, "vbp": 80e6, "tg": -200e6}, drift=0.0, wobble=0.0)
@@ -118,7 +118,7 @@ def fine_code(t, stuck=None):
     return np.where(k < 2, 32.0, pat[np.mod(k - 2, 4)])
 
 
-def dco_record(t_stop=571 * NS, seed=3, stuck=None, **kw):
+def dco_record(t_stop=696 * NS, seed=3, stuck=None, **kw):
     """Oscillator bench record: time, tp, tn, vout, idd, vbn, vbp, tg, code.
 
     The frequency is f0 + fine (code - 31.5) + drift t + sum k_X dV_X(t),
