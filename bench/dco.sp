@@ -87,8 +87,6 @@ Rct ct_ref xdut.ct 1e12
 Vvbn vbn_ref 0 0
 Rvbn vbn_ref xdut.vbn 1e12
 
-.save v(xdut.tp) v(xdut.tn) v(OUTP) v(OUTN) i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg)
-+ v(CF0) v(CF1) v(CF2) v(CF3) v(CF4) v(CF5) v(VDD) v(ct_ref)
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,11 +94,21 @@ set wr_vecnames
 * keep the default truncation tolerance: XSPICE devices would lower it to 1
 set xtrtol=7
 
-* seed sized on the simulated tank at NOM: the loaded tank with EN low, CT held at VDD/2
-* (CF reads 0 here, the controller unclocked: 0.15 % of the tank capacitance), its
-* resonance (imaginary part of the impedance through zero) and C = 1/(w^2 * 2 nH), the
-* coil's differential inductance (two 0.625 nH halves, k = 0.6); the seed's current pulse
-* (90 ps worth) is set to 0.8 mV * C, and the probe's settings are put back
+* the loaded tank at NOM, EN low, pairs off, CT held at VDD/2 (CF reads 0 here, the
+* controller unclocked: 0.15 % of the tank capacitance); VDD read back from the probe's
+* reference sets the code bits' dc value. Its .ac gives the seed's size: the resonance
+* (imaginary part of the impedance through zero) and C = 1/(w^2 * 2 nH), the coil's
+* differential inductance (two 0.625 nH halves, k = 0.6); the seed's current pulse
+* (90 ps worth) is set to 0.4 mV * C. The same .ac and the tank's .noise go to dco_post
+* for the phase-noise estimate, a .noise-based estimate: ngspice's devices are silent
+* in the transient and it has no periodic noise.
+* Every small-signal run comes before the transient, from an operating point solved
+* afresh: after the transient the operating point started from the record's last state
+* and, in the simulator's HSPICE mode, settled at ss_cold and ff_cold on a false solution
+* (TP at 2.78 V, above VDD), where the probe read Rp 34 ohm against 246 ohm before the
+* transient (ss_cold, commit 32900d5). .noise needs every vector saved; the
+* transient saves only what dco_post reads
+save all
 op
 let vdd_dc = 2 * v(ct_ref)
 set vdd_dc = "$&vdd_dc"
@@ -108,6 +116,7 @@ alter Vone dc = $vdd_dc
 alter Rct resistance = 1k
 alter Rvbn resistance = 100
 ac lin 481 1.6g 4.0g
+wrdata dco_tank_ac.dat v(xdut.tp, xdut.tn)
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_seed when zi=0 cross=1
 let ctank_seed = 1 / ((2*pi*fres_seed)^2 * 2n)
@@ -118,34 +127,6 @@ echo "* seed sized on the probed tank (bench/dco.sp)" > dco_seed.dat
 echo "ctank_seed_f = $&ctank_seed" >> dco_seed.dat
 echo "qseed_c = $&qseed_q" >> dco_seed.dat
 alter @Iseed[pulse] = [ 0 $iseed_v 14n 10p 10p 80p 1 ]
-alter Rct resistance = 1e12
-alter Rvbn resistance = 1e12
-alter Vone dc = 0
-
-* transient: start-up, settled window (REFCLK edges 9 to 13, 289-414 ns; the post's
-* defaults), pushing steps. The window sits after the filter's release (about 225 ns
-* after EN) and the tank CM's slow rise after the class-C transition: ending at
-* 289 ns, the amplitude still rose 1.02 % over the 100 ns before (tt, mismatch sample
-* 2, commit 177cc83), against the meter's 1 %
-tran 2p 696n 0 2p
-let vout = v(OUTP) - v(OUTN)
-let code = (v(CF0) + 2*v(CF1) + 4*v(CF2) + 8*v(CF3) + 16*v(CF4) + 32*v(CF5)) / v(VDD)
-wrdata dco.dat v(xdut.tp) v(xdut.tn) vout i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg) code
-
-* the phase noise that dco_post builds from here is a .noise-based estimate:
-* ngspice's devices are silent in the transient and it has no periodic noise
-* loaded tank: EN low, pairs off, CT held at VDD/2 (CF reads 0 here, the
-* controller unclocked: 0.15 % of the tank capacitance); VDD read back from the
-* probe's reference sets the code bits' dc value
-save all
-op
-let vdd_dc = 2 * v(ct_ref)
-set vdd_dc = "$&vdd_dc"
-alter Vone dc = $vdd_dc
-alter Rct resistance = 1k
-alter Rvbn resistance = 100
-ac lin 241 1.6g 4.0g
-wrdata dco_tank_ac.dat v(xdut.tp, xdut.tn)
 noise v(xdut.tp, xdut.tn) Iac lin 241 1.6g 4.0g
 setplot previous
 wrdata dco_tank_noise.dat onoise_spectrum
@@ -174,5 +155,22 @@ let vn = onoise_spectrum[1]
 let fn = frequency[1]
 echo "vn_tg = $&vn" >> dco_noise.dat
 echo "f_tg = $&fn" >> dco_noise.dat
+
+* the probes' settings put back for the transient
+alter Ven dc = 0
+alter Ibias dc = 0
+alter Vone dc = 0
+delete all
+save v(xdut.tp) v(xdut.tn) v(OUTP) v(OUTN) i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg) v(CF0) v(CF1) v(CF2) v(CF3) v(CF4) v(CF5) v(VDD)
+
+* transient: start-up, settled window (REFCLK edges 9 to 13, 289-414 ns; the post's
+* defaults), pushing steps. The window sits after the filter's release (about 225 ns
+* after EN) and the tank CM's slow rise after the class-C transition: ending at
+* 289 ns, the amplitude still rose 1.02 % over the 100 ns before (tt, mismatch sample
+* 2, commit 177cc83), against the meter's 1 %
+tran 2p 696n 0 2p
+let vout = v(OUTP) - v(OUTN)
+let code = (v(CF0) + 2*v(CF1) + 4*v(CF2) + 8*v(CF3) + 16*v(CF4) + 32*v(CF5)) / v(VDD)
+wrdata dco.dat v(xdut.tp) v(xdut.tn) vout i(Vsense) v(xdut.vbn) v(xdut.vbp) v(xdut.xbias.tg) code
 .endc
 .end

@@ -974,3 +974,42 @@ when the filter is released. amp_mc is not in signoff/pending: a row once met is
 there. Next: tune at ss_hot, samples 2 and 3, extracted, with TAIL, TG and TGR saved; then
 either loop T's compensation re-done for the drawn pairs or the filter's release timed from the
 bias (TAIL settled) rather than from the 620 kΩ RC.
+
+## CI on commit 177cc83: three benches refused, and their mends
+
+`.ci/run` on a clean clone of commit 177cc83 (every bench on the schematics) failed on rows
+met before, none of them for a figure out of its limit:
+
+- **loops at ff_cold: "loop tail (step, v(TAIL)): response has not settled by the record's
+  end"** (pm_cm, pm_tail and cm_range had no value). Loop T's window ran to the CT step at
+  150 ns and took every cycle whose middle lay before it; the last such cycle ran over 150 ns
+  and its mean held the CT step's first 0.2 ns, which moved TAIL by 0.09 mV against a 2.5 mV
+  response, over the 2 % settle rule. The record itself was settled. Fix (meas/loops_post.py):
+  the window takes whole cycles that end by the next step; a pytest case puts the CT step on
+  TAIL at four carrier phases (two of them failed before the fix). The same record then reads
+  pm_tail 71.7° (oscillating; 87.2° start) and pm_cm 58.1° at ff_cold (`signoff sim
+  signoff/gamlo.toml loops --corner ff_cold --samples 0` on commit 177cc83, post re-run).
+- **dco at tt, mismatch sample 2: "amplitude drift +1.02 % is not within 1 %"** (idd_mc and
+  pn_mc had no value; ss_hot read +1.07 %). The amplitude was not stepping at the filter's
+  release: it rose smoothly from 1.125 V at 100 ns to 1.162 V at 290 ns, following the tank CM
+  (0.76 V at 40 ns to 0.82 V at 280 ns in sample 2, τ about 65 ns) as loop CM recovers from the
+  class-C transition (the slow recovery that the pending ct_dip rows describe). The dco bench's
+  settled window ended at 289 ns, where the tune bench's ends at 450 ns. Fix (bench/dco.sp,
+  meas/dco_post.py): the window is REFCLK edges 9-13 (289-414 ns) and the pushing pulses
+  follow it from edge 13 (record 696 ns, about 20 % longer). Drift then reads 0.08 % at tt,
+  0.10-0.15 % in the samples and 0.20 % at ss_hot. The circuit is unchanged; the slow CM
+  recovery stays open under ct_dip.
+- **dco at ss_cold and ff_cold: "tank .noise gives Rp = 21.0 ohm against 33.7 ohm from .ac"**
+  (main_all; the cause was not found on commit 910287e). The tank's .ac and .noise ran after
+  the transient, and their operating point started from the record's last state. With the
+  simulator in its HSPICE mode (ngbehavior hsa, as `signoff` runs it) it settled on a false
+  solution with TP at 2.78 V, above VDD: a 60 ns transient followed by the probe read Rp
+  39 Ω at ss_cold, the same probe before the transient 246 Ω, and the blocks one at a time
+  (scratch decks on the run's own cells) 248 Ω with all of them. Fix: every small-signal run
+  (the tank's .ac, which also sizes the seed, its .noise, and the bias nodes' .noise) comes
+  before the transient, each from an operating point solved afresh; `save all` is on for
+  them only. The probe then reads Rp 246 Ω at ss_cold and 294 Ω at ff_cold.
+  The same cause explains VBP's noise voltage reading 21 nV/√Hz in some runs and 41 nV/√Hz in
+  others (signoff/pending, row pn, "cause not traced"): the bias nodes' .noise after the
+  transient took whatever operating point the record's last state led to. From a fresh
+  operating point it reads 41.2 nV/√Hz at tt (VBN 64.0, TG 11.5 nV/√Hz).
