@@ -50,8 +50,12 @@ Every figure below is from a named run on the schematic or on the extracted pair
 bank, the third cut of the start state, and a loop CM that was then taken back: its tune figures
 other than the CT rows stand for this circuit, whose start was re-checked by the scratch decks in
 doc/design-notes.md); "003ae13" is the drawn-blocks branch's runs (extracted, the earlier start
-state); "487170c" is `signoff sim` on commit 487170c (schematic). The phase-noise figures are
-.noise-based estimates. signoff/pending gives the reason for every miss.
+state); "487170c" is `signoff sim` on commit 487170c (schematic); "fb0304a" and "32900d5" are
+`signoff sim signoff/gamlo.toml dco` on those commits (schematic: tt with its five samples,
+ss_cold and ff_cold on fb0304a, ss_hot on 32900d5), after the dco bench's settled window moved
+to 289-414 ns and its small-signal runs before the transient (design notes, "CI on commit
+177cc83"). The phase-noise figures are .noise-based estimates. signoff/pending gives the reason
+for every miss.
 
 | Row | Limit | Worst figure | Where | Source, run | Status |
 |---|---|---|---|---|---|
@@ -63,12 +67,12 @@ state); "487170c" is `signoff sim` on commit 487170c (schematic). The phase-nois
 | Final amplitude, lowest code | ≥ 0.7 V | 0.837 V | ss_hot | extracted, 951eb9f | met |
 | Final amplitude, mismatch | ≥ 0.7 V | 0.860 V (samples 1-3, schematic, `signoff sim` on b5a770d's circuit); on the extracted blocks refused in samples 2 and 3 (filter residual 0.54 and 0.74 %, CI on dda6a94) | ss_hot, 5 samples | schematic; extracted | met on the schematic; missed on the extracted blocks (pending, key layout) |
 | Supply current at 2.44 GHz | ≤ 5.0 mA | 4.694 mA | tt | extracted, 003ae13 | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.920 mA | tt, 5 samples | schematic, 910287e | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.846 mA | tt, 5 samples | schematic, fb0304a | met |
 | Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.055 V | tt | extracted, 003ae13 | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | no value at ss_hot, ss_cold (drift) and ff_cold (tank probe) | every corner | schematic, 910287e | pending |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.008 V | ff_cold (every corner) | schematic, fb0304a (ss_hot: 32900d5) | met |
 | Fine step, 16 codes up and back | 20–150 kHz | 27.3 kHz (ss_cold) | every corner | extracted, 951eb9f | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −99.0 dBc/Hz | tt | extracted, 003ae13 | pending |
-| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −99.4 dBc/Hz | tt, 5 samples | schematic, 910287e | pending |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.1 dBc/Hz | tt | schematic, fb0304a | pending |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −87.5 dBc/Hz | tt, 5 samples | schematic, fb0304a | pending |
 | Loop CM phase margin | ≥ 45° | 59.1° | ff_cold (every corner) | extracted, 003ae13 | met |
 | Loop T phase margin | ≥ 45° | 71.5° | ss_cold (every corner) | extracted, 003ae13 | met |
 | NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 11.3 MHz | tt | extracted, 951eb9f | met |
@@ -97,7 +101,9 @@ deck and in Magic's full rules, match their schematics in LVS, and are extracted
 `signoff/gamlo_bias.toml`, each with one row on the block alone). signoff/gamlo.toml runs on
 the schematics: with every bench on the extracted pairs and coarse bank (CI on commit dda6a94)
 the final amplitude under mismatch at ss_hot was refused for the tail filter's residual, which
-the schematic does not show, so its layout keys wait for that mend. The bias network's
+the schematic does not show. Scratch runs traced that residual to the solver (reltol 1e-4 on the
+400 kΩ filter node; 0.19-0.22 % and the amplitude met at reltol 1e-5, design notes), but that
+setting with the extraction has not been timed through CI, so the layout keys are not in yet. The bias network's
 extraction is not used there either: on it one tune record took 15.5 min against 5.7 min on the schematic, beyond CI's
 time, and loop CM's margin on it read 40.6° at tt in a trial (limit 45°; design notes, "Bias
 network drawn"). Both stand in signoff/pending (key layout).

@@ -1013,3 +1013,44 @@ met before, none of them for a figure out of its limit:
   others (signoff/pending, row pn, "cause not traced"): the bias nodes' .noise after the
   transient took whatever operating point the record's last state led to. From a fresh
   operating point it reads 41.2 nV/√Hz at tt (VBN 64.0, TG 11.5 nV/√Hz).
+
+## Filter residual on the extracted core: a solver error at reltol 1e-4 (helper run, extracted pairs and coarse bank)
+
+Continues "CI on commit dda6a94: amp_mc refused at ss_hot". Runs of `signoff sim
+signoff/gamlo.toml tune` in a scratch copy of commit 177cc83 with the layout keys of the pairs
+and the coarse bank put back and the fixed MIM at 22.4 µm (run folders under the helper's scratch
+tree, not kept in the repository).
+
+- **Where the residual came from.** At ss_hot the filter is released 302-322 ns after EN (the
+  620 kΩ delay is slower there than the 225 ns at tt), and the window is 400-450 ns. In sample 3,
+  lowest code, TGR stayed at 745.82 mV while TG climbed about 5 µV/ns from 745.85 mV at the
+  release to 746.63 mV at 450 ns (0.68 mV over TGR, residual 0.745 %; sample 2 0.51 mV,
+  0.544 %), and the amplitude followed. TAIL fell meanwhile (229.5 to 227.5 mV), which through
+  MT's Cgd would pull TG down, not up, so about 17 nA net seemed to flow into TG.
+- **Why it is numerical.** Scratch decks from the run's own files, with signoff's ngspice
+  start-up file (HSPICE mode): the same deck with 0 V current probes in the seven branches at TG
+  read TG falling slightly after the release (745.71 mV at 450 ns, residual 0.093 %; sample 2
+  0.080 %), and no branch carried over about 1 nA; the unchanged deck at reltol 1e-5 read
+  0.104 %. Two changes of the numerics that leave the circuit alone agree, so the climb was the
+  solver's: TG is a 0.75 V node held by 400 kΩ, which reltol 1e-4 lets wander by about 75 µV a
+  step while MT's 4.4 GHz gate current flows through it; the meter needs about 0.4 mV.
+- **What moves physically.** TAIL falls 2-4 mV after the release as loop T and loop CM still
+  settle (VBN falls about 13 mV from 320 to 425 ns at the highest code); through MT's Cgd
+  (ratio about 0.045) that moves TG down by 0.1-0.3 mV, 0.1-0.43 % of the tail current. The
+  drawn pairs add only about 2 fF on VBN and VBP and 54 fF on TAIL (against 2 pF), so their
+  wiring does not slow loop T; the samples differ after extraction because the extracted
+  fingers are separate devices, which changes every block's random draw.
+- **With reltol 1e-5** (same scratch setting, extracted): tune at ss_hot samples 1-3 reads
+  residual 0.219 / 0.222 / 0.191 % and amplitude 0.849 / 0.881 / 0.809 V (amp_mc met), t90
+  28.2 / 26.7 / 29.9 ns, envelope minimum 0.37-0.46 mV; tt: residual 0.253 %, t90 29.8 ns,
+  ct_err 21.6 mV; ss_cold: residual 0.426 % (highest code), t90 27.0 ns, ct_err 22.3 mV;
+  loops at tt / ff_cold: pm_tail 71.9 / 71.5°, pm_cm 60.7 / 59.0°. Not run there: ss_hot
+  nominal and samples 4-5, ff_cold tune, the dco and start benches, and a whole `signoff run`.
+  In the same runs ct_err read 56.4 mV at ss_hot sample 1 and ct_dip up to 168 mV (both
+  already pending).
+- **Not adopted in this session.** reltol 1e-5 on every bench, with the extraction, was not
+  timed for a whole CI run (a tune record on the extraction took about 17 min at ss_hot on a
+  loaded machine), and the earlier figures under reltol 1e-4 (the crossings' 0.55-0.61 %,
+  ss_cold's 0.51 %) may hold the same error; they were not re-run at 1e-5. signoff/gamlo.toml
+  stays on the schematics at reltol 1e-4 (pending, key layout). The margin left at ss_cold
+  (0.43 %) is physical: loop T and loop CM would need to settle before the release.
