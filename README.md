@@ -44,49 +44,48 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure below is from a named run on the schematic or on the extracted pairs and coarse bank
-(the other blocks on their schematics); signoff/gamlo.toml itself now runs on the schematics
-(signoff/pending, key layout), with the fixed MIM back at 24.2 µm, and CI re-runs it. "951eb9f" is `signoff run signoff/gamlo.toml` on commit 951eb9f (extracted pairs and coarse
-bank, the third cut of the start state, and a loop CM that was then taken back: its tune figures
-other than the CT rows stand for this circuit, whose start was re-checked by the scratch decks in
-doc/design-notes.md); "003ae13" is the drawn-blocks branch's runs (extracted, the earlier start
-state); "487170c" is `signoff sim` on commit 487170c (schematic); "fb0304a" and "32900d5" are
-`signoff sim signoff/gamlo.toml dco` on those commits (schematic: tt with its five samples,
-ss_cold and ff_cold on fb0304a, ss_hot on 32900d5), after the dco bench's settled window moved
-to 289-414 ns and its small-signal runs before the transient (design notes, "CI on commit
-177cc83"). The phase-noise figures are .noise-based estimates. signoff/pending gives the reason
-for every miss.
+Every figure below is from `.ci/run` on a clean clone of commit 0e462d0 (33 min on 8 cores),
+which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics (the pairs,
+coarse bank and bias network are drawn, and their own configurations run on their extraction).
+Figures of the whole circuit on the extracted pairs and coarse bank are in doc/design-notes.md
+(runs on commits 951eb9f and dda6a94, and the scratch runs at reltol 1e-5); the layout keys wait
+in signoff/pending (key layout). The phase-noise figures are .noise-based estimates.
+signoff/pending gives the reason for every miss.
 
-| Row | Limit | Worst figure | Where | Source, run | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the lowest code | ≤ 2.36 GHz | 2.296 GHz | ff_cold (every corner) | extracted, 951eb9f | met |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.619 GHz | ss_cold (every corner) | extracted, 951eb9f | met |
-| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.178 / 2.718 GHz | tt, samples 1-4 | extracted, 951eb9f | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 27.1 ns | ss_hot (every corner) | extracted, 951eb9f | met |
-| t90, mismatch | ≤ 150 ns | 27.0 ns | tt, samples 1-5 | extracted, 951eb9f | met |
-| Final amplitude, lowest code | ≥ 0.7 V | 0.837 V | ss_hot | extracted, 951eb9f | met |
-| Final amplitude, mismatch | ≥ 0.7 V | 0.860 V (samples 1-3, schematic, `signoff sim` on b5a770d's circuit); on the extracted blocks refused in samples 2 and 3 (filter residual 0.54 and 0.74 %, CI on dda6a94) | ss_hot, 5 samples | schematic; extracted | met on the schematic; missed on the extracted blocks (pending, key layout) |
-| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.694 mA | tt | extracted, 003ae13 | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.846 mA | tt, 5 samples | schematic, fb0304a | met |
-| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.055 V | tt | extracted, 003ae13 | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.008 V | ff_cold (every corner) | schematic, fb0304a (ss_hot: 32900d5) | met |
-| Fine step, 16 codes up and back | 20–150 kHz | 27.3 kHz (ss_cold) | every corner | extracted, 951eb9f | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.1 dBc/Hz | tt | schematic, fb0304a | pending |
-| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −87.5 dBc/Hz | tt, 5 samples | schematic, fb0304a | pending |
-| Loop CM phase margin | ≥ 45° | 59.1° | ff_cold (every corner) | extracted, 003ae13 | met |
-| Loop T phase margin | ≥ 45° | 71.5° | ss_cold (every corner) | extracted, 003ae13 | met |
-| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 11.3 MHz | tt | extracted, 951eb9f | met |
-| Envelope minimum after the seed (own) | ≥ 0.1 mV | about 0.23 mV (scratch, tt sample 3) | every corner, and 5 samples | extracted, scratch decks after d194be4's change | met in the scratch decks |
-| Seed the record shows (own) | ≤ 1 mV | about 0.80 mV (scratch, ff_cold) | every corner | extracted, scratch decks | met in the scratch decks |
-| Start margin, lowest code (own) | ≥ 2 | 1.82 (ss_hot) | every corner | extracted, 003ae13 | pending |
-| Final tank CM from VDD/2 (own) | ≤ 30 mV | 29.2 mV (ss_hot); 48.6 mV (tt sample 5) | every corner; 5 samples | extracted 003ae13; schematic 487170c | met; pending under mismatch |
-| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 143 mV (ss_hot); 148 mV (tt sample 5) | every corner, and 5 samples | extracted 003ae13; schematic 487170c | pending |
-| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.5 µA/V | ss_cold (every corner) | schematic, 284c880 | met |
-| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.45 % | ss_cold (every corner) | extracted, 003ae13 | met |
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.295 GHz | ff_cold (every corner) | schematic | met |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.630 GHz | ss_cold (every corner) | schematic | met |
+| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.169 / 2.741 GHz | tt, 5 samples | schematic | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 35.3 ns | tt (every corner) | schematic | met |
+| t90, mismatch | ≤ 150 ns | 36.3 ns | tt, 5 samples | schematic | met |
+| Final amplitude, lowest code | ≥ 0.7 V | 0.828 V | ss_hot | schematic | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.807 V | ss_hot, 5 samples | schematic | met (on the extraction: met at reltol 1e-5 in scratch runs, refused at 1e-4; pending, key layout) |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.663 mA | tt | schematic | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.846 mA | tt, 5 samples | schematic | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.056 V | tt | schematic | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.008 V | ff_cold (every corner) | schematic | met |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.5 kHz | ss_cold (every corner) | schematic | met |
+| Fine step, mismatch | 20–150 kHz | 64.2 kHz | tt, 5 samples | schematic | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.1 dBc/Hz | tt | schematic | pending |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −87.5 dBc/Hz | tt, 5 samples | schematic | pending |
+| Loop CM phase margin | ≥ 45° | 58.1° | ff_cold (every corner) | schematic | met |
+| Loop T phase margin | ≥ 45° | 71.7° | ff_cold (every corner) | schematic | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 7.9 MHz | tt | schematic | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.339 mV | ss_cold (every corner) | schematic | met |
+| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.342 mV | tt, 5 samples | schematic | met |
+| Seed the record shows (own) | ≤ 1 mV | 0.612 mV | ff_cold (every corner) | schematic | met |
+| Start margin, lowest code (own) | ≥ 2 | 1.84 | ss_hot | schematic | pending |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 28.8 mV | ss_hot (every corner) | schematic | met |
+| Final tank CM, mismatch (own) | ≤ 30 mV | 48.6 mV | tt, 5 samples | schematic | pending |
+| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 143.0 mV | ss_hot (every corner) | schematic | pending |
+| Tank CM excursion, mismatch (own) | ≤ 60 mV | 148.2 mV | tt, 5 samples | schematic | pending |
+| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.5 µA/V | ss_cold (every corner) | schematic | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.39 % | ss_cold (every corner) | schematic | met |
 | Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 6.24 mS | ss_cold | extracted pairs | pending |
 | Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.6–70.6 fF | every corner | extracted bank | met |
 | Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 29.9 | ss_hot | extracted bank | pending |
-| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 64.0 ns | ss_cold | extracted bias, d194be4 | pending |
+| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 64.0 ns | ss_cold | extracted bias | pending |
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
 `signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md (from
@@ -141,7 +140,8 @@ with the full seed and with half of it, at tt or at the corner given (`make seed
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-CI on commit 910287e (every bench on the schematics) took 31 min on 8 cores. On the extracted
+CI on commit 0e462d0 (every bench on the schematics) took 33 min on 8 cores, with `make crossings`
+running beside it at low priority. On the extracted
 pairs and coarse bank a tune run takes about 25 min where it took about 12 (the tune and dco
 benches' limits are now 60 min): the signoff run on 951eb9f had spent 52 min and finished the
 tune runs and two dco runs when it was stopped, so CI now needs more than the 45 minutes the
