@@ -3,7 +3,7 @@
 
 The specification asks for each block's shortest bench to be run once, outside CI, at the crossings that its ranges allow (slow and cold; fast and hot at low supply; passives against transistors). The crossing corners are defined, with their reasons, in signoff/crossings.toml.
 
-Run: `make crossings (signoff sim signoff/crossings.toml loops tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0)` on commit 284c880.
+Run: `signoff sim signoff/crossings.toml loops tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0` on commit bcbcc01.
 
 Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_bias, gamlo_coarse, gamlo_medium, gamlo_fine and 1 more; runs in build/signoff/crossings.sim.loops+tune/spec
 
@@ -11,30 +11,30 @@ Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_bias, gamlo_coarse, ga
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| f_lo | x_ff_hot_lowv | met on the schematic | 2.288531 GHz (at most 2.36); 4 values from 2.0617 to 2.2885 |
-| f_hi | x_ff_rc_high | met on the schematic | 2.669504 GHz (at least 2.52); 4 values from 2.6695 to 2.909 |
-| t90 | see figure | not measured | 3 of 4 runs gave no value: at x_ss_cold_rc_typ, no line 't90_ns = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 56 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ss_cold_rc_typ/run.log |
+| f_lo | x_ff_hot_lowv | met on the schematic | 2.280453 GHz (at most 2.36); 4 values from 2.0559 to 2.2805 |
+| f_hi | x_ff_rc_high | met on the schematic | 2.657666 GHz (at least 2.52); 4 values from 2.6577 to 2.8933 |
+| t90 | see figure | not measured | 2 of 4 runs gave no value: at x_ss_cold_rc_typ, no line 't90_ns = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 56 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ss_cold_rc_typ/run.log |
 | amp | see figure | not measured | 2 of 4 runs gave no value: at x_ss_cold_rc_typ, no line 'amp_diff_v = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 56 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ss_cold_rc_typ/run.log |
-| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.42117 kHz (at least 20, at most 150); 4 values from 31.421 to 91.313 |
-| pm_cm | x_ff_rc_high | met on the schematic | 55.80196 deg (at least 45); 4 values from 55.802 to 72.604 |
-| pm_tail | x_ff_rc_high | missed on the schematic | 44.06503 deg (at least 45); 4 values from 44.065 to 71.373, 1 outside |
-| env_min | see figure | not measured | 1 of 4 runs gave no value: at x_ff_hot_lowv, no line 'env_min_mv = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 57 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ff_hot_lowv/run.log |
-| seed | x_ff_hot_lowv | missed on the schematic | 1.231525 mV (at most 1); 4 values from 0.89596 to 1.2315, 3 outside |
-| ct_err | x_ss_rc_low | met on the schematic | 24.39852 mV (at most 30); 4 values from 19.06 to 24.399 |
-| ct_dip | x_ss_rc_low | missed on the schematic | 140.5372 mV (at most 60); 4 values from 102.74 to 140.54, 4 outside |
+| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.16927 kHz (at least 20, at most 150); 4 values from 31.169 to 89.937 |
+| pm_cm | x_ff_rc_high | met on the schematic | 55.75251 deg (at least 45); 4 values from 55.753 to 72.499 |
+| pm_tail | x_ff_rc_high | missed on the schematic | 41.05809 deg (at least 45); 4 values from 41.058 to 71.277, 1 outside |
+| env_min | x_ff_rc_high | met on the schematic | 0.3923443 mV (at least 0.1); 4 values from 0.39234 to 0.48589 |
+| seed | x_ff_hot_lowv | met on the schematic | 0.5751194 mV (at most 1); 4 values from 0.46385 to 0.57512 |
+| ct_err | x_ss_rc_low | met on the schematic | 24.45692 mV (at most 30); 4 values from 19.123 to 24.457 |
+| ct_dip | x_ss_rc_low | missed on the schematic | 146.4473 mV (at most 60); 4 values from 103.2 to 146.45, 4 outside |
 | cm_range | x_ss_cold_rc_typ | met on the schematic | 20.5264 uA/V (at least 1); 4 values from 20.526 to 30.026 |
-| filter_residual | x_ss_rc_low | missed on the schematic | 0.6054473 % (at most 0.5); 4 values from 0.17982 to 0.60545, 2 outside |
+| filter_residual | x_ss_rc_low | missed on the schematic | 0.5989283 % (at most 0.5); 4 values from 0.18328 to 0.59893, 2 outside |
 
 ## Every printed figure
 
-- loops at x_ff_hot_lowv: cm_slope_min = 30.026, cm_span_ua = 46.062, cm_tail_vsd_min = 0.3072, pm_cm_deg = 72.232, pm_cm_ac_deg = 72.232, pm_cm_osc_deg = 72.303, fc_cm_mhz = 50.929, pm_tail_deg = 71.373, pm_tail_ac_deg = 88.812, pm_tail_osc_deg = 71.373, fc_tail_mhz = 5.4105
-- loops at x_ff_rc_high: cm_slope_min = 24.575, cm_span_ua = 60.791, cm_tail_vsd_min = 0.30154, pm_cm_deg = 55.802, pm_cm_ac_deg = 55.802, pm_cm_osc_deg = 63.797, fc_cm_mhz = 61.213, pm_tail_deg = 44.065, pm_tail_ac_deg = 87.345, pm_tail_osc_deg = 44.065, fc_tail_mhz = 5.9556
-- loops at x_ss_cold_rc_typ: cm_slope_min = 20.526, cm_span_ua = 46.226, cm_tail_vsd_min = 0.17164, pm_cm_deg = 60.259, pm_cm_ac_deg = 60.259, pm_cm_osc_deg = 66.077, fc_cm_mhz = 60.803, pm_tail_deg = 70.38, pm_tail_ac_deg = 86.902, pm_tail_osc_deg = 70.38, fc_tail_mhz = 5.0737
-- loops at x_ss_rc_low: cm_slope_min = 28.255, cm_span_ua = 43.307, cm_tail_vsd_min = 0.27861, pm_cm_deg = 72.604, pm_cm_ac_deg = 73.528, pm_cm_osc_deg = 72.604, fc_cm_mhz = 52.435, pm_tail_deg = 69.574, pm_tail_ac_deg = 88.925, pm_tail_osc_deg = 69.574, fc_tail_mhz = 4.9734
-- tune at x_ff_hot_lowv: fres_lo = 2.2645e+09, m_vdd_lo = 1.71, m_tg_lo = 0.69463, m_vbn_lo = 0.87413, m_vtref_lo = 0.24052, m_vsg_lo = 0.74764, m_filt_lo = 0.00033383, m_tgf_lo = 0.70974, m_tailf_lo = 0.24023, fres_hi = 2.9292e+09, m_vdd_hi = 1.71, m_tg_hi = 0.69491, m_vbn_hi = 0.88191, m_vtref_hi = 0.24047, m_vsg_hi = 0.74233, m_filt_hi = 0.00011857, m_tgf_hi = 0.70996, m_tailf_hi = 0.23785, f_lo_ghz = 2.2885, f_hi_ghz = 2.909, f_lo_step_ghz = 2.2894, f_hi_step_ghz = 2.9076, step_lo_khz = 52.536, step_hi_khz = 91.313, step_khz = 91.313, khz_per_100ns_lo = -14.142, khz_per_100ns_hi = 39.198, khz_per_100ns = 39.198, t90_lo_ns = 22.957, amp_lo_v = 0.96661, and 35 more = (in the run folder's post.log)
-- tune at x_ff_rc_high: fres_lo = 2.04e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75208, m_vbn_lo = 1.0216, m_vtref_lo = 0.26834, m_vsg_lo = 0.94113, m_filt_lo = -0.00012397, m_tgf_lo = 0.75476, m_tailf_lo = 0.26727, fres_hi = 2.6679e+09, m_vdd_hi = 1.89, m_tg_hi = 0.75189, m_vbn_hi = 1.0305, m_vtref_hi = 0.26806, m_vsg_hi = 0.93462, m_filt_hi = 0.00012978, m_tgf_hi = 0.75451, m_tailf_hi = 0.26621, f_lo_ghz = 2.0617, f_hi_ghz = 2.6695, f_lo_step_ghz = 2.0623, f_hi_step_ghz = 2.6687, step_lo_khz = 33.873, step_hi_khz = 57.231, step_khz = 57.231, khz_per_100ns_lo = 34.637, khz_per_100ns_hi = 285.74, khz_per_100ns = 285.74, t90_lo_ns = 20.15, t90_hi_ns = 44.544, and 39 more = (in the run folder's post.log)
-- tune at x_ss_cold_rc_typ: fres_lo = 2.1759e+09, m_vdd_lo = 1.71, m_tg_lo = 0.75566, m_vbn_lo = 0.93009, m_vtref_lo = 0.24315, m_vsg_lo = 1.0303, m_filt_lo = 0.00040081, m_tgf_lo = 0.78735, m_tailf_lo = 0.23933, fres_hi = 2.7868e+09, m_vdd_hi = 1.71, m_tg_hi = 0.75606, m_vbn_hi = 0.93912, m_vtref_hi = 0.2432, m_vsg_hi = 1.024, m_filt_hi = 0.00031436, m_tgf_hi = 0.78744, m_tailf_hi = 0.23776, f_lo_ghz = 2.1827, f_hi_ghz = 2.7567, f_lo_step_ghz = 2.1832, f_hi_step_ghz = 2.756, step_lo_khz = 31.421, step_hi_khz = 52.223, step_khz = 31.421, khz_per_100ns_lo = -26.69, khz_per_100ns_hi = 220.3, khz_per_100ns = 220.3, t90_hi_ns = 22.167, amp_hi_v = 1.3636, and 34 more = (in the run folder's post.log)
-- tune at x_ss_rc_low: fres_lo = 2.2704e+09, m_vdd_lo = 1.71, m_tg_lo = 0.71357, m_vbn_lo = 0.886, m_vtref_lo = 0.23994, m_vsg_lo = 0.85098, m_filt_lo = 0.00055177, m_tgf_lo = 0.74718, m_tailf_lo = 0.23829, fres_hi = 2.9222e+09, m_vdd_hi = 1.71, m_tg_hi = 0.7141, m_vbn_hi = 0.89473, m_vtref_hi = 0.23989, m_vsg_hi = 0.84718, m_filt_hi = 5.374e-06, m_tgf_hi = 0.74773, m_tailf_hi = 0.2353, f_lo_ghz = 2.2869, f_hi_ghz = 2.8872, f_lo_step_ghz = 2.2877, f_hi_step_ghz = 2.8858, step_lo_khz = 52.018, step_hi_khz = 89.552, step_khz = 89.552, khz_per_100ns_lo = -35.634, khz_per_100ns_hi = 18.525, khz_per_100ns = 35.634, t90_hi_ns = 22.462, amp_hi_v = 1.3478, and 34 more = (in the run folder's post.log)
+- loops at x_ff_hot_lowv: cm_slope_min = 30.026, cm_span_ua = 46.062, cm_tail_vsd_min = 0.3072, pm_cm_deg = 72.183, pm_cm_ac_deg = 72.183, pm_cm_osc_deg = 72.389, fc_cm_mhz = 50.917, pm_tail_deg = 71.277, pm_tail_ac_deg = 88.812, pm_tail_osc_deg = 71.277, fc_tail_mhz = 5.4105
+- loops at x_ff_rc_high: cm_slope_min = 24.576, cm_span_ua = 60.791, cm_tail_vsd_min = 0.30154, pm_cm_deg = 55.753, pm_cm_ac_deg = 55.753, pm_cm_osc_deg = 63.681, fc_cm_mhz = 61.204, pm_tail_deg = 41.058, pm_tail_ac_deg = 87.345, pm_tail_osc_deg = 41.058, fc_tail_mhz = 5.9556
+- loops at x_ss_cold_rc_typ: cm_slope_min = 20.526, cm_span_ua = 46.226, cm_tail_vsd_min = 0.17164, pm_cm_deg = 60.202, pm_cm_ac_deg = 60.202, pm_cm_osc_deg = 65.874, fc_cm_mhz = 60.79, pm_tail_deg = 70.375, pm_tail_ac_deg = 86.902, pm_tail_osc_deg = 70.375, fc_tail_mhz = 5.0737
+- loops at x_ss_rc_low: cm_slope_min = 28.255, cm_span_ua = 43.307, cm_tail_vsd_min = 0.27861, pm_cm_deg = 72.499, pm_cm_ac_deg = 73.471, pm_cm_osc_deg = 72.499, fc_cm_mhz = 52.421, pm_tail_deg = 69.595, pm_tail_ac_deg = 88.925, pm_tail_osc_deg = 69.595, fc_tail_mhz = 4.9733
+- tune at x_ff_hot_lowv: fres_lo = 2.2565e+09, m_vdd_lo = 1.71, m_tg_lo = 0.7038, m_vbn_lo = 0.89645, m_vtref_lo = 0.24085, m_vsg_lo = 0.78169, m_filt_lo = 0.00032402, m_tgf_lo = 0.70975, m_tailf_lo = 0.24022, fres_hi = 2.9121e+09, m_vdd_hi = 1.71, m_tg_hi = 0.70384, m_vbn_hi = 0.90249, m_vtref_hi = 0.24081, m_vsg_hi = 0.77671, m_filt_hi = 0.00010885, m_tgf_hi = 0.70996, m_tailf_hi = 0.23795, f_lo_ghz = 2.2805, f_hi_ghz = 2.8933, f_lo_step_ghz = 2.2813, f_hi_step_ghz = 2.8919, step_lo_khz = 52.098, step_hi_khz = 89.937, step_khz = 89.937, khz_per_100ns_lo = -13.794, khz_per_100ns_hi = 51.91, khz_per_100ns = 51.91, t90_lo_ns = 22.399, t90_hi_ns = 25.549, and 39 more = (in the run folder's post.log)
+- tune at x_ff_rc_high: fres_lo = 2.0343e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75037, m_vbn_lo = 1.0052, m_vtref_lo = 0.26792, m_vsg_lo = 0.94099, m_filt_lo = -0.00011433, m_tgf_lo = 0.75475, m_tailf_lo = 0.26729, fres_hi = 2.6553e+09, m_vdd_hi = 1.89, m_tg_hi = 0.75018, m_vbn_hi = 1.0133, m_vtref_hi = 0.2677, m_vsg_hi = 0.93449, m_filt_hi = 0.00013227, m_tgf_hi = 0.75451, m_tailf_hi = 0.26625, f_lo_ghz = 2.0559, f_hi_ghz = 2.6577, f_lo_step_ghz = 2.0565, f_hi_step_ghz = 2.6569, step_lo_khz = 33.658, step_hi_khz = 56.662, step_khz = 56.662, khz_per_100ns_lo = 35.466, khz_per_100ns_hi = 281.91, khz_per_100ns = 281.91, t90_lo_ns = 20.829, t90_hi_ns = 44.615, and 39 more = (in the run folder's post.log)
+- tune at x_ss_cold_rc_typ: fres_lo = 2.1681e+09, m_vdd_lo = 1.71, m_tg_lo = 0.7588, m_vbn_lo = 0.91461, m_vtref_lo = 0.2432, m_vsg_lo = 1.0317, m_filt_lo = 0.00040317, m_tgf_lo = 0.78735, m_tailf_lo = 0.23932, fres_hi = 2.7707e+09, m_vdd_hi = 1.71, m_tg_hi = 0.7589, m_vbn_hi = 0.92113, m_vtref_hi = 0.24329, m_vsg_hi = 1.0256, m_filt_hi = 0.00032251, m_tgf_hi = 0.78743, m_tailf_hi = 0.23783, f_lo_ghz = 2.1751, f_hi_ghz = 2.7421, f_lo_step_ghz = 2.1756, f_hi_step_ghz = 2.7414, step_lo_khz = 31.169, step_hi_khz = 51.567, step_khz = 31.169, khz_per_100ns_lo = -25.64, khz_per_100ns_hi = 217.52, khz_per_100ns = 217.52, t90_hi_ns = 20.119, amp_hi_v = 1.3583, and 34 more = (in the run folder's post.log)
+- tune at x_ss_rc_low: fres_lo = 2.2615e+09, m_vdd_lo = 1.71, m_tg_lo = 0.73677, m_vbn_lo = 0.9141, m_vtref_lo = 0.2407, m_vsg_lo = 0.89862, m_filt_lo = 0.00054583, m_tgf_lo = 0.74718, m_tailf_lo = 0.23835, fres_hi = 2.9034e+09, m_vdd_hi = 1.71, m_tg_hi = 0.73678, m_vbn_hi = 0.91996, m_vtref_hi = 0.24063, m_vsg_hi = 0.8949, m_filt_hi = -2.3994e-06, m_tgf_hi = 0.74773, m_tailf_hi = 0.23546, f_lo_ghz = 2.278, f_hi_ghz = 2.87, f_lo_step_ghz = 2.2788, f_hi_step_ghz = 2.8686, step_lo_khz = 51.524, step_hi_khz = 88.081, step_khz = 88.081, khz_per_100ns_lo = -34.08, khz_per_100ns_hi = 34.717, khz_per_100ns = 34.717, t90_hi_ns = 20.919, amp_hi_v = 1.3421, and 34 more = (in the run folder's post.log)
 
 ## Errors and refusals in the log
 
