@@ -88,8 +88,9 @@ signoff/pending gives the reason for every miss.
 | Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 64.0 ns | ss_cold | extracted bias | pending |
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md (from
-commit 284c880's circuit; not re-run since).
+`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md (`make crossings` on
+commit bcbcc01, schematic): loop T's margin (41.1° at x_ff_rc_high) and the tail filter's
+residual at two crossings are missed and stand in signoff/pending (key crossings).
 
 ## Layout
 

@@ -1054,3 +1054,15 @@ tree, not kept in the repository).
   ss_cold's 0.51 %) may hold the same error; they were not re-run at 1e-5. signoff/gamlo.toml
   stays on the schematics at reltol 1e-4 (pending, key layout). The margin left at ss_cold
   (0.43 %) is physical: loop T and loop CM would need to settle before the release.
+
+## Crossings re-run (make crossings on commit bcbcc01, schematic, reltol 1e-4)
+
+Loops and tune at the four crossings of signoff/crossings.toml (doc/crossings.md). Met: f_lo
+(at most 2.280 GHz), f_hi (at least 2.658 GHz), fine step, pm_cm (at least 55.8°), envelope
+minimum, seed, ct_err, the CM amplifier's range. Missed: pm_tail 41.1° at x_ff_rc_high (ff,
+1.89 V, -20 C, passives high; 44.1° on commit 284c880); the tail filter's residual 0.60 % at
+x_ss_rc_low and 0.55 % at x_ss_cold_rc_typ, where tune refuses the final amplitude and so gives
+no t90 or amp there; ct_dip 103-146 mV, as at the corners. A first attempt of this run under
+low priority beside CI timed out in the loops bench (10 min); the second ran alone. Not mended
+in this session; the residuals were not re-run at reltol 1e-5, which moved the extracted core's
+residual by 0.3-0.5 % (section above).
