@@ -1,48 +1,67 @@
-GAMLO loops bench: loop T and loop CM margins at the start state and oscillating
+GAMLO loops bench: loop T and loop CM margins in the start state, before and after the release
 .include $ROOT/netlist/gamlo_coil.spice
 
-* lowest code: all bank bits 0 (largest tank C, lowest Rp and amplitude)
-.param ctank = 2.67p
-* disturbances for the oscillating state: 2 % of the tail current into TAIL,
-* then a CM current into the coil's centre tap; kstep = 0 runs the reference
+* code end: hi = 0 lowest code, hi = 1 highest code (the control part runs both)
+.param hi = 0
+.param bit = {hi*vdd}
+
+* disturbances: 2 % of the tail current into TAIL, then a CM current into the coil's
+* centre tap; kstep = 0 runs the reference. Before the release (REL held low through
+* the whole run) the steps come at t_tb and t_cb, once the class-C transition has
+* passed; after it (REL free, about 135-140 ns after EN) at t_ta and t_ca, at least the
+* post's guard (50 ns) after REL. Every time and edge is a whole number of 3.125 ps steps
 .param kstep = 0
 .param itail = 48u
 .param ict = 50u
-.param t_tail = 70n
-.param t_ct = 150n
-.param t_stop = 230n
-.csparam t_tail = {t_tail}
-.csparam t_ct = {t_ct}
-.csparam t_stop = {t_stop}
+.param t_tb = 50n
+.param t_cb = 130n
+.param t_stop_b = 170n
+.param t_ta = 210n
+.param t_ca = 290n
+.param t_stop_a = 330n
+.param tseed = 14n
+.param qseed = 1.06f
+.csparam t_tb = {t_tb}
+.csparam t_cb = {t_cb}
+.csparam t_stop_b = {t_stop_b}
+.csparam t_ta = {t_ta}
+.csparam t_ca = {t_ca}
+.csparam t_stop_a = {t_stop_a}
+* step times of the run in hand, set by the control part
+.param t_ts = 50n
+.param t_cs = 130n
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
 Rsup vsup VDD 1
 
-* EN high from the operating point, through 1 kohm
-Ven en_src 0 {vdd}
+* enable, 50 % point at 2 ns, through 1 kohm; en_dc = 1 for the operating points, 0 for
+* the transients, which start from EN low
+.param en_dc = 1
+Ven en_src 0 dc {en_dc*vdd} pulse(0 {vdd} 1.95n 100p 100p 1 2)
 Ren en_src EN 1k
 
-* IBIAS 20 uA with 1 Mohm beside it
-Ibias VDD IBIAS 20u
+* IBIAS 20 uA with 1 Mohm beside it, switched on with EN
+Ibias VDD IBIAS dc {en_dc*20u} pulse(0 20u 1.95n 100p 100p 1 2)
 Rbias VDD IBIAS 1meg
 
-* static code bits low through 1 kohm
-Rcc0 0 CC0 1k
-Rcc1 0 CC1 1k
-Rcc2 0 CC2 1k
-Rcc3 0 CC3 1k
-Rcm0 0 CM0 1k
-Rcm1 0 CM1 1k
-Rcm2 0 CM2 1k
-Rcm3 0 CM3 1k
-Rcm4 0 CM4 1k
-Rcf0 0 CF0 1k
-Rcf1 0 CF1 1k
-Rcf2 0 CF2 1k
-Rcf3 0 CF3 1k
-Rcf4 0 CF4 1k
-Rcf5 0 CF5 1k
+* static code bits through 1 kohm
+Vbit bit_src 0 dc {bit} pwl(0 0 1n 0 1.1n {bit})
+Rcc0 bit_src CC0 1k
+Rcc1 bit_src CC1 1k
+Rcc2 bit_src CC2 1k
+Rcc3 bit_src CC3 1k
+Rcm0 bit_src CM0 1k
+Rcm1 bit_src CM1 1k
+Rcm2 bit_src CM2 1k
+Rcm3 bit_src CM3 1k
+Rcm4 bit_src CM4 1k
+Rcf0 bit_src CF0 1k
+Rcf1 bit_src CF1 1k
+Rcf2 bit_src CF2 1k
+Rcf3 bit_src CF3 1k
+Rcf4 bit_src CF4 1k
+Rcf5 bit_src CF5 1k
 
 * output load: 20 fF of MIM and the divider's input gate on each side
 XCLp OUTP 0 sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1
@@ -50,7 +69,8 @@ XCLn OUTN 0 sky130_fd_pr__cap_mim_m3_1 W=3.1 L=3.1
 XGLp 0 OUTP 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGLn 0 OUTN 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* the oscillator as in gamlo_dco, with the bias's VBN and CT ports brought out
+* the oscillator as in gamlo_dco, with the bias's VBN and CT ports brought out.
+* This list must follow netlist/gamlo_dco.spice
 Xcoil TP TN CTC gamlo_coil
 Xpairs TP TN VBNP VBP TAIL DAMP VDD 0 gamlo_pairs
 Xbias IBIAS EN CTB TAIL VBN VBP NBUF DAMP VDD 0 gamlo_bias
@@ -71,6 +91,13 @@ Ipt 0 VBNP dc 0 ac 0
 Vpc CTC CTB dc 0 ac 0
 Ipc 0 CTB dc 0 ac 0
 
+* release hold: REL pulled to 0 V through Rrelh (1 mohm holds it, 1 Tohm leaves it
+* free). An operating point with EN high has every EN-timed delay in its final
+* state, so the start state needs REL held as it is before the release
+Vrelh relh 0 dc 0
+.param rrel = 1e12
+Rrelh relh xbias.rel {rrel}
+
 * CM amplifier input range: a DC sweep forces CT (the coil's centre tap and the
 * bias's CT input) from 0.3 V to VDD - 0.3 V through Rctf, and holds the
 * amplifier's output OCM at its operating point through Rocmh; the current the
@@ -85,78 +112,149 @@ Rctf ctf CTC 1e12
 Vocmh ocmh 0 dc 0.6
 Rocmh ocmh xbias.ocm 1e12
 
-* seed the oscillation from the operating point with 20 mV (not a start-up
-* run), then step TAIL and CT; 5 ps steps keep the carrier, the loops are
-* at 10-50 MHz
-Iseed TN TP pulse(0 {ctank*20m/100p} 1n 10p 10p 90p 1)
-Istt 0 TAIL pulse(0 {kstep*itail} {t_tail} 200p 200p 1 2)
-Istc 0 CTC pulse(0 {kstep*ict} {t_ct} 200p 200p 1 2)
+* a start from EN as in the tune bench: the seed is a differential charge within
+* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 14 ns, about 0.4 mV on
+* the lowest code's tank; the loops' windows come long after the start
+Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
+Istt 0 TAIL pulse(0 {kstep*itail} {t_ts} 200p 200p 1 2)
+Istc 0 CTC pulse(0 {kstep*ict} {t_cs} 200p 200p 1 2)
 
-.save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VBNP) v(CTB) i(Vpt) i(Vpc)
-+ v(xbias.vtref) v(xbias.ocm) v(xbias.ctl) v(VDD) i(vocmh)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* start-state operating point: EN high, no oscillation
-op
-let tail_op_v = v(TAIL)
-let vtref_op_v = v(xbias.vtref)
-let ct_op_v = v(CTC)
-* the CM loop balances 2/7 of CT against VDD/7: its reference is VDD/2
-let vhalf_op_v = v(VDD)/2
-print tail_op_v vtref_op_v ct_op_v vhalf_op_v t_tail t_ct t_stop > loops_op.txt
+echo "* loops bench timing (s)" > loops_timing.txt
+echo "t_tb = $&t_tb" >> loops_timing.txt
+echo "t_cb = $&t_cb" >> loops_timing.txt
+echo "t_stop_b = $&t_stop_b" >> loops_timing.txt
+echo "t_ta = $&t_ta" >> loops_timing.txt
+echo "t_ca = $&t_ca" >> loops_timing.txt
+echo "t_stop_a = $&t_stop_a" >> loops_timing.txt
 
-* CM amplifier input range at the start-state operating point: the least
-* slope of its output current against CT over 0.3 V .. VDD - 0.3 V must be
-* positive (monotonic, tail saturated); the span is the steered tail current
-let ocm_op_v = v(xbias.ocm)
-alter @vocmh[dc] = ocm_op_v
-alter rocmh = 1e-3
-alter rctf = 1e-3
-dc vctf $&ct_lo $&ct_hi 0.01
-let cm_out_ua = i(vocmh) * (-1e6)
-let cm_slope = deriv(cm_out_ua)
-let cm_slope_min = vecmin(cm_slope)
-let cm_span_ua = vecmax(cm_out_ua) - vecmin(cm_out_ua)
-let cm_tail_vsd_min = vecmin(v(VDD) - v(xbias.ctl))
-if ( length(cm_slope) > 100 )
-  echo "cm_slope_min = $&cm_slope_min"
-  echo "cm_span_ua = $&cm_span_ua"
-  echo "cm_tail_vsd_min = $&cm_tail_vsd_min"
-else
-  echo "ERROR: loops bench: the CM input-range sweep did not run"
+foreach code 0 1
+  if $code = 0
+    set tag = lo
+  else
+    set tag = hi
+  end
+  alterparam hi = $code
+  alterparam kstep = 0
+  alterparam rrel = 1e-3
+  alterparam en_dc = 1
+  reset
+
+  * start state: EN high, REL held low, no oscillation
+  save all
+  op
+  let tail_op_v = v(TAIL)
+  let vtref_op_v = v(xbias.vtref)
+  let ct_op_v = v(CTC)
+  let vhalf_op_v = v(VDD)/2
+  let rel_op_v = v(xbias.rel)
+  let vdd_op_v = v(VDD)
+  let vbn_op_v = v(VBN)
+  let ttail_op_v = v(xbias.ttail)
+  let ocm_op_v = v(xbias.ocm)
+  let ctl_op_v = v(xbias.ctl)
+  print tail_op_v vtref_op_v ct_op_v vhalf_op_v rel_op_v vdd_op_v vbn_op_v ttail_op_v ocm_op_v ctl_op_v > loops_op_{$tag}.txt
+
+  * CM amplifier input range, lowest code only: the least slope of its output current
+  * against CT over 0.3 V .. VDD - 0.3 V must be positive (monotonic, tail saturated)
+  if $code = 0
+    alter @vocmh[dc] = ocm_op_v
+    alter rocmh = 1e-3
+    alter rctf = 1e-3
+    dc vctf $&ct_lo $&ct_hi 0.01
+    let cm_out_ua = i(vocmh) * (-1e6)
+    let cm_slope = deriv(cm_out_ua)
+    let cm_slope_min = vecmin(cm_slope)
+    let cm_span_ua = vecmax(cm_out_ua) - vecmin(cm_out_ua)
+    let cm_tail_vsd_min = vecmin(v(VDD) - v(xbias.ctl))
+    if ( length(cm_slope) > 100 )
+      echo "cm_slope_min = $&cm_slope_min"
+      echo "cm_span_ua = $&cm_span_ua"
+      echo "cm_tail_vsd_min = $&cm_tail_vsd_min"
+    else
+      echo "ERROR: loops bench: the CM input-range sweep did not run"
+    end
+    alter rocmh = 1e12
+    alter rctf = 1e12
+  end
+
+  * start state, loop T then loop CM: voltage run, then current run of each probe
+  alter @vpt[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopt_v_start_{$tag}.dat v(VBNP)
+  alter @vpt[acmag] = 0
+  alter @ipt[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopt_i_start_{$tag}.dat i(Vpt)
+  alter @ipt[acmag] = 0
+  alter @vpc[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopcm_v_start_{$tag}.dat v(CTB)
+  alter @vpc[acmag] = 0
+  alter @ipc[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopcm_i_start_{$tag}.dat i(Vpc)
+  alter @ipc[acmag] = 0
+
+  * released operating point (REL free, not oscillating): each loop's gain at 1 MHz.
+  * alter, not alterparam: no reset between the two operating points
+  alter rrelh = 1e12
+  op
+  let rel_rel_v = v(xbias.rel)
+  print rel_rel_v > loops_rel_{$tag}.txt
+  alter @vpt[acmag] = 1
+  ac lin 3 0.9meg 1.1meg
+  wrdata loopt_v_rel_{$tag}.dat v(VBNP)
+  alter @vpt[acmag] = 0
+  alter @ipt[acmag] = 1
+  ac lin 3 0.9meg 1.1meg
+  wrdata loopt_i_rel_{$tag}.dat i(Vpt)
+  alter @ipt[acmag] = 0
+  alter @vpc[acmag] = 1
+  ac lin 3 0.9meg 1.1meg
+  wrdata loopcm_v_rel_{$tag}.dat v(CTB)
+  alter @vpc[acmag] = 0
+  alter @ipc[acmag] = 1
+  ac lin 3 0.9meg 1.1meg
+  wrdata loopcm_i_rel_{$tag}.dat i(Vpc)
+  alter @ipc[acmag] = 0
+
+  * oscillating from EN with REL held low: reference run, then the two steps
+  delete all
+  save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  alterparam rrel = 1e-3
+  alterparam en_dc = 0
+  alterparam t_ts = $&t_tb
+  alterparam t_cs = $&t_cb
+  reset
+  tran 3.125p $&t_stop_b 0 3.125p
+  wrdata steps_ref_pre_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  rusage trantime tranpoints
+  alterparam kstep = 1
+  reset
+  tran 3.125p $&t_stop_b 0 3.125p
+  wrdata steps_pre_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  rusage trantime tranpoints
+
+  * oscillating from EN with REL free: reference run, then the steps once settled
+  alterparam rrel = 1e12
+  alterparam kstep = 0
+  alterparam t_ts = $&t_ta
+  alterparam t_cs = $&t_ca
+  reset
+  tran 3.125p $&t_stop_a 0 3.125p
+  wrdata steps_ref_post_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  rusage trantime tranpoints
+  alterparam kstep = 1
+  reset
+  tran 3.125p $&t_stop_a 0 3.125p
+  wrdata steps_post_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  rusage trantime tranpoints
+  delete all
 end
-alter rocmh = 1e12
-alter rctf = 1e12
-
-* loop T: voltage run, then current run
-alter @vpt[acmag] = 1
-ac dec 20 1k 10g
-wrdata loopt_v.dat v(VBNP)
-alter @vpt[acmag] = 0
-alter @ipt[acmag] = 1
-ac dec 20 1k 10g
-wrdata loopt_i.dat i(Vpt)
-alter @ipt[acmag] = 0
-
-* loop CM: voltage run, then current run
-alter @vpc[acmag] = 1
-ac dec 20 1k 10g
-wrdata loopcm_v.dat v(CTB)
-alter @vpc[acmag] = 0
-alter @ipc[acmag] = 1
-ac dec 20 1k 10g
-wrdata loopcm_i.dat i(Vpc)
-alter @ipc[acmag] = 0
-
-* oscillating state: a reference run, then the same run with the two steps
-tran 5p $&t_stop 0 5p
-wrdata steps_ref.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC)
-alterparam kstep = 1
-reset
-tran 5p $&t_stop 0 5p
-wrdata steps.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC)
 .endc
 .end

@@ -11,42 +11,59 @@ if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.loops import cycle_mean, phase_margin, pm_from_extrema, tian_loop_gain  # noqa: E402
-from meas.post import data_path, run  # noqa: E402
+from meas.post import data_path, emit  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.waveform import NS, MeasureError, envelope  # noqa: E402
 
 ABOUT = """Read the loops bench's files in $SIGNOFF_DIR and print the phase margin of
-loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lower of the start
-state (Tian probe, .ac at the operating point) and the oscillating state (a
-current step into TAIL, then into CT, taken against a run without steps; the
-first overshoot of each response gives the damping of the equivalent
-second-order loop)."""
+loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of three states at
+both code ends: the start state (Tian probe, .ac at the operating point with REL
+held low), oscillating from EN with REL held low, and oscillating after the
+release (a current step into TAIL, then into CT, against a run without steps;
+the first overshoot gives the damping of the equivalent second-order loop).
+A margin is refused where the loop's amplifier is out of saturation (an output
+device with less than the headroom), and an after-release step that comes less
+than the guard after REL is refused too. Each loop's gain at 1 MHz is printed
+at the start state and at the released operating point."""
 
-OP_FILE = "loops_op.txt"
-LOOPS = {
-    # name: (.ac voltage file, its vector, .ac current file, its vector)
-    "tail": ("loopt_v.dat", "v(VBNP)", "loopt_i.dat", "i(Vpt)"),
-    "cm": ("loopcm_v.dat", "v(CTB)", "loopcm_i.dat", "i(Vpc)"),
+CODES = ("lo", "hi")
+STATES = ("start", "pre", "post")
+LOOPS = ("tail", "cm")
+# .ac files of each loop: voltage run and its vector, current run and its vector
+AC = {
+    "tail": ("loopt_v_{s}_{c}.dat", "v(VBNP)", "loopt_i_{s}_{c}.dat", "i(Vpt)"),
+    "cm": ("loopcm_v_{s}_{c}.dat", "v(CTB)", "loopcm_i_{s}_{c}.dat", "i(Vpc)"),
 }
+# Each loop's amplifier: its output and the source of its pfet input pair. The
+# output's own VDS to ground (the nfet load) and the input device's VSD (source
+# minus output) must both keep the headroom
+AMPS = {"tail": ("v(VBN)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
+OP_AMPS = {"tail": ("vbn_op_v", "ttail_op_v"), "cm": ("ocm_op_v", "ctl_op_v")}
 # Oscillating state: nodes read after each loop's step, and how
 OBSERVED = {
     "tail": (("v(TAIL)", "disturbance"), ("v(VBN)", "step")),
     "cm": (("v(CTC)", "disturbance"),),
 }
-STEP_FILE, REF_FILE = "steps.dat", "steps_ref.dat"
 DIFF = ("v(TP)", "v(TN)")
+REL = "v(xbias.rel)"
+T_EN = 2 * NS     # EN's 50 % point in the bench
+F_GAIN = 1e6
 
 
 def parse(argv=None):
     ap = argparse.ArgumentParser(prog="loops_post", description=ABOUT)
     ap.add_argument("--tail-tol-mv", type=float, default=30.0,
-                    help="TAIL within this of VTREF at the operating point")
+                    help="TAIL within this of VTREF at the start state")
     ap.add_argument("--ct-tol-mv", type=float, default=60.0,
-                    help="CT within this of VHALF at the operating point")
+                    help="CT within this of VHALF at the start state")
     ap.add_argument("--min-amp-v", type=float, default=0.35,
                     help="differential amplitude that counts as oscillating")
     ap.add_argument("--min-step-mv", type=float, default=0.2,
                     help="smallest settled response that is fitted")
+    ap.add_argument("--headroom-mv", type=float, default=100.0,
+                    help="least VDS of an amplifier's output devices (saturation)")
+    ap.add_argument("--rel-guard-ns", type=float, default=50.0,
+                    help="after-release steps start at least this long after REL")
     return ap.parse_args(argv)
 
 
@@ -57,52 +74,113 @@ def vector(vecs, name, path):
     return vecs[name]
 
 
-def operating_point(a):
-    """Check the start-state operating point; return the bench's timing (s)."""
-    raw = read_figures(data_path(OP_FILE))
-    # Drop ngspice's plot prefixes (op1., const.)
+def figures(name, need):
+    """Named figures of a `print > file` output, ngspice's plot prefixes dropped."""
+    raw = read_figures(data_path(name))
     fig = {k.rsplit(".", 1)[-1]: v for k, v in raw.items()}
-    need = ("tail_op_v", "vtref_op_v", "ct_op_v", "vhalf_op_v", "t_tail", "t_ct", "t_stop")
     missing = [k for k in need if k not in fig]
     if missing:
-        raise MeasureError(f"{OP_FILE}: missing {', '.join(missing)}")
-    # Refuse a start state where a loop is out of its range
+        raise MeasureError(f"{name}: missing {', '.join(missing)}")
+    return fig
+
+
+def timing():
+    """Step and stop times of both oscillating runs (s), checked for order."""
+    fig = figures("loops_timing.txt", ("t_tb", "t_cb", "t_stop_b", "t_ta", "t_ca", "t_stop_a"))
+    if not 0 < fig["t_tb"] < fig["t_cb"] < fig["t_stop_b"]:
+        raise MeasureError("loops_timing.txt: steps before the release out of order")
+    if not 0 < fig["t_ta"] < fig["t_ca"] < fig["t_stop_a"]:
+        raise MeasureError("loops_timing.txt: steps after the release out of order")
+    return {"pre": {"tail": (fig["t_tb"], fig["t_cb"]), "cm": (fig["t_cb"], fig["t_stop_b"])},
+            "post": {"tail": (fig["t_ta"], fig["t_ca"]), "cm": (fig["t_ca"], fig["t_stop_a"])}}
+
+
+def start_state(a, code):
+    """Check the start-state operating point; return each amplifier's headroom (V)."""
+    need = ("tail_op_v", "vtref_op_v", "ct_op_v", "vhalf_op_v", "rel_op_v", "vdd_op_v")
+    need += tuple(n for pair in OP_AMPS.values() for n in pair)
+    fig = figures(f"loops_op_{code}.txt", need)
+    if fig["rel_op_v"] > 0.2 * fig["vdd_op_v"]:
+        raise MeasureError(f"start state ({code}): REL is {fig['rel_op_v']:.3f} V, not held low")
     d_tail = 1e3 * (fig["tail_op_v"] - fig["vtref_op_v"])
     if abs(d_tail) > a.tail_tol_mv:
-        raise MeasureError(f"operating point: TAIL is {d_tail:+.1f} mV from VTREF: loop T out of range")
+        raise MeasureError(f"start state ({code}): TAIL is {d_tail:+.1f} mV from VTREF: "
+                           "loop T out of range")
     d_ct = 1e3 * (fig["ct_op_v"] - fig["vhalf_op_v"])
     if abs(d_ct) > a.ct_tol_mv:
-        raise MeasureError(f"operating point: CT is {d_ct:+.1f} mV from VHALF: loop CM out of range")
-    if not 0 < fig["t_tail"] < fig["t_ct"] < fig["t_stop"]:
-        raise MeasureError(f"{OP_FILE}: step times out of order")
-    return fig["t_tail"], fig["t_ct"], fig["t_stop"]
+        raise MeasureError(f"start state ({code}): CT is {d_ct:+.1f} mV from VHALF: "
+                           "loop CM out of range")
+    rel = figures(f"loops_rel_{code}.txt", ("rel_rel_v",))
+    if rel["rel_rel_v"] < 0.8 * fig["vdd_op_v"]:
+        raise MeasureError(f"released state ({code}): REL is {rel['rel_rel_v']:.3f} V, "
+                           "it does not rise")
+    room = {}
+    for loop, (out, top) in OP_AMPS.items():
+        room[loop] = min(fig[out], fig[top] - fig[out])
+    return room, fig["vdd_op_v"]
 
 
-def ac_margin(loop):
-    """Start-state margin from the two Tian runs: (pm_deg, f_c)."""
-    fv, nv, fi, ni = LOOPS[loop]
-    pv, pi = data_path(fv), data_path(fi)
-    a, b = read_wrdata(pv, min_rows=10), read_wrdata(pi, min_rows=10)
-    f_a, f_b = vector(a, "frequency", pv).real, vector(b, "frequency", pi).real
+def tian(loop, state, code):
+    """Frequency and return ratio of one loop's two Tian runs."""
+    fv, nv, fi, ni = AC[loop]
+    pv, pi = data_path(fv.format(s=state, c=code)), data_path(fi.format(s=state, c=code))
+    va, vb = read_wrdata(pv, min_rows=3), read_wrdata(pi, min_rows=3)
+    f_a, f_b = vector(va, "frequency", pv).real, vector(vb, "frequency", pi).real
     if f_a.shape != f_b.shape or not np.allclose(f_a, f_b, rtol=1e-9):
-        raise MeasureError(f"{fv} and {fi} have different frequencies")
-    t = tian_loop_gain(vector(a, nv, pv), vector(b, ni, pi))
-    try:
-        return phase_margin(f_a, t)
-    except MeasureError as err:
-        raise MeasureError(f"loop {loop} (.ac): {err}") from None
+        raise MeasureError(f"{os.path.basename(pv)} and {os.path.basename(pi)} "
+                           "have different frequencies")
+    return f_a, tian_loop_gain(vector(va, nv, pv), vector(vb, ni, pi))
 
 
-def cycle_means(path, names):
-    """Per-cycle means of the named vectors of one transient record."""
+def gain_at(f, t, f0=F_GAIN):
+    """|T| at f0, interpolated in log f and log |T|."""
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"the .ac run does not reach {f0 / 1e6:g} MHz")
+    return float(np.exp(np.interp(np.log(f0), np.log(f), np.log(np.abs(t)))))
+
+
+def read_run(path):
+    """Time, differential voltage and every vector of one transient record."""
     vecs = read_wrdata(path, min_rows=100)
     t = vector(vecs, "time", path)
     vd = vector(vecs, DIFF[0], path) - vector(vecs, DIFF[1], path)
-    out = {}
-    for n in names:
-        tm, ym = cycle_mean(t, vd, vector(vecs, n, path))
-        out[n] = (tm, ym)
-    return t, vd, out
+    return t, vd, vecs, path
+
+
+def rel_time(run, vdd):
+    """REL's first rising crossing of VDD/2, or None if it never rises."""
+    t, _, vecs, path = run
+    rel = vector(vecs, REL, path)
+    up = np.nonzero((rel[:-1] < 0.5 * vdd) & (rel[1:] >= 0.5 * vdd))[0]
+    if up.size == 0:
+        return None
+    k = up[0]
+    return float(t[k] + (0.5 * vdd - rel[k]) * (t[k + 1] - t[k]) / (rel[k + 1] - rel[k]))
+
+
+def rel_time_all(run, vdd):
+    """Every crossing of VDD/2 by REL, either way (s)."""
+    t, _, vecs, path = run
+    rel = vector(vecs, REL, path) - 0.5 * vdd
+    k = np.nonzero(np.sign(rel[:-1]) != np.sign(rel[1:]))[0]
+    return [float(t[i]) for i in k]
+
+
+def means(run, name):
+    """Per-cycle means of one vector of a record."""
+    t, vd, vecs, path = run
+    return cycle_mean(t, vd, vector(vecs, name, path))
+
+
+def headroom(run, loop, t0, t1):
+    """Least headroom (V) of a loop's amplifier over a window, from cycle means."""
+    out, top = AMPS[loop]
+    tm, yo = means(run, out)
+    _, yt = means(run, top)
+    sel = (tm >= t0 - 2 * NS) & (tm <= t1)
+    if np.sum(sel) < 5:
+        raise MeasureError(f"loop {loop}: too few cycles for the headroom")
+    return float(np.min(np.minimum(yo[sel], yt[sel] - yo[sel])))
 
 
 def step_margin(loop, t0, t1, a, step, ref):
@@ -110,8 +188,7 @@ def step_margin(loop, t0, t1, a, step, ref):
 
     Returns (pm_deg, zeta, node): the least margin over the loop's nodes.
     """
-    t, vd, m = step
-    # Check the record oscillates through the window
+    t, vd = step[0], step[1]
     tp, pk = envelope(t, vd)
     if tp[-1] < t1 - 2 * NS:
         raise MeasureError(f"truncated record: loop {loop} window ends at {t1 / NS:g} ns")
@@ -122,14 +199,13 @@ def step_margin(loop, t0, t1, a, step, ref):
                 f"loop {loop}: amplitude {pk[k]:.3f} V at {when / NS:g} ns: not oscillating")
     worst = None
     for name, kind in OBSERVED[loop]:
-        tm, ym = m[name]
-        tr, yr = ref[2][name]
+        tm, ym = means(step, name)
+        tr, yr = means(ref, name)
         if tm[-1] < t1 - 2 * NS or tr[-1] < t1 - 2 * NS:
             raise MeasureError(f"truncated record: loop {loop} window ends at {t1 / NS:g} ns")
         # Take the response as the difference from the reference, over whole
         # cycles that end by t1: the cycle that runs over t1 holds the next
-        # loop's step (its mean moved TAIL by 0.09 mV at ff_cold, against a
-        # 2.5 mV response), and a cycle's mean spans half a cycle each side
+        # loop's step, and a cycle's mean spans half a cycle each side
         ends = tm + 0.5 * np.gradient(tm)
         sel = (tm > t0 - 2 * NS) & (ends <= t1)
         x, y = tm[sel], ym[sel] - np.interp(tm[sel], tr, yr)
@@ -148,25 +224,83 @@ def step_margin(loop, t0, t1, a, step, ref):
     return worst
 
 
+def measure_code(a, code, windows, out, refusals):
+    """Every margin, headroom and gain of one code end into out."""
+    room, vdd = start_state(a, code)
+    for loop in LOOPS:
+        f, t = tian(loop, "start", code)
+        out[f"gain_{loop}_1mhz_start_{code}"] = gain_at(f, t)
+        out[f"headroom_{loop}_start_{code}_mv"] = 1e3 * room[loop]
+        pm, fc = phase_margin(f, t)
+        out[f"fc_{loop}_start_{code}_mhz"] = fc / 1e6
+        if room[loop] < 1e-3 * a.headroom_mv:
+            refusals.append(f"loop {loop}, start state ({code}): amplifier headroom "
+                            f"{1e3 * room[loop]:.0f} mV, out of saturation")
+        else:
+            out[f"pm_{loop}_start_{code}_deg"] = pm
+        f, t = tian(loop, "rel", code)
+        out[f"gain_{loop}_1mhz_rel_{code}"] = gain_at(f, t)
+
+    runs = {}
+    for state in ("pre", "post"):
+        runs[state] = (read_run(data_path(f"steps_{state}_{code}.dat")),
+                       read_run(data_path(f"steps_ref_{state}_{code}.dat")))
+    # REL: held low through the run before the release, rising once in the one after
+    for run in runs["pre"]:
+        if rel_time_all(run, vdd):
+            raise MeasureError(f"{os.path.basename(run[3])}: REL rose while held low")
+    t_rel = [rel_time(run, vdd) for run in runs["post"]]
+    if None in t_rel:
+        raise MeasureError(f"after-release run ({code}): REL never rises")
+    t_rel = max(t_rel)
+    out[f"t_rel_{code}_ns"] = (t_rel - T_EN) / NS
+    for state in ("pre", "post"):
+        step, ref = runs[state]
+        for loop in LOOPS:
+            t0, t1 = windows[state][loop]
+            what = f"loop {loop}, {state}-release state ({code})"
+            if state == "post" and t0 < t_rel + a.rel_guard_ns * NS:
+                raise MeasureError(f"{what}: step at {t0 / NS:g} ns, less than "
+                                   f"{a.rel_guard_ns:g} ns after REL ({t_rel / NS:.1f} ns)")
+            room = headroom(ref, loop, t0, t1)
+            out[f"headroom_{loop}_{state}_{code}_mv"] = 1e3 * room
+            pm, zeta, node = step_margin(loop, t0, t1, a, step, ref)
+            print(f"loops_post: {what}: {pm:.1f} deg (zeta {zeta:.3f} on {node}), "
+                  f"headroom {1e3 * room:.0f} mV", file=sys.stderr)
+            if room < 1e-3 * a.headroom_mv:
+                refusals.append(f"{what}: amplifier headroom {1e3 * room:.0f} mV, "
+                                "out of saturation")
+            else:
+                out[f"pm_{loop}_{state}_{code}_deg"] = pm
+
+
 def main(argv=None):
     a = parse(argv)
-    t_tail, t_ct, t_stop = operating_point(a)
-    names = sorted({n for obs in OBSERVED.values() for n, _ in obs})
-    step = cycle_means(data_path(STEP_FILE), names)
-    ref = cycle_means(data_path(REF_FILE), names)
-    windows = {"tail": (t_tail, t_ct), "cm": (t_ct, t_stop)}
-    out = {}
-    for loop in ("cm", "tail"):
-        pm_ac, fc = ac_margin(loop)
-        pm_osc, zeta, node = step_margin(loop, *windows[loop], a, step, ref)
-        print(f"loops_post: loop {loop}: start {pm_ac:.1f} deg at {fc / 1e6:.2f} MHz, "
-              f"oscillating {pm_osc:.1f} deg (zeta {zeta:.3f} on {node})", file=sys.stderr)
-        out[f"pm_{loop}_deg"] = min(pm_ac, pm_osc)
-        out[f"pm_{loop}_ac_deg"] = pm_ac
-        out[f"pm_{loop}_osc_deg"] = pm_osc
-        out[f"fc_{loop}_mhz"] = fc / 1e6
-    return out
+    windows = timing()
+    out, refusals = {}, []
+    for code in CODES:
+        measure_code(a, code, windows, out, refusals)
+    for loop in LOOPS:
+        out[f"gain_{loop}_1mhz_rel"] = max(out[f"gain_{loop}_1mhz_rel_{c}"] for c in CODES)
+    out["t_rel_ns"] = max(out[f"t_rel_{c}_ns"] for c in CODES)
+    for loop in LOOPS:
+        keys = [f"pm_{loop}_{s}_{c}_deg" for s in STATES for c in CODES]
+        if all(k in out for k in keys):
+            out[f"pm_{loop}_deg"] = min(out[k] for k in keys)
+    return out, refusals
+
+
+def cli(argv=None):
+    try:
+        out, refusals = main(argv)
+    except MeasureError as err:
+        print(f"loops_post: error: {err}", file=sys.stderr)
+        return 1
+    emit(out)
+    for why in refusals:
+        print(f"loops_post: refused: {why}", file=sys.stderr)
+    return 1 if refusals else 0
 
 
 if __name__ == "__main__":
-    sys.exit(run(main, "loops_post"))
+    sys.exit(cli())

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from loops_cases import AC_CM, AC_TAIL, analytic_pm, kick2, make_loops, step2
+from loops_cases import (AC_CM, AC_TAIL, AC_TAIL_REL, T_REL, analytic_pm, kick2, make_loops,
+                         step2)
 from meas.loops import cycle_mean, pm_from_extrema, pm_from_zeta
 from meas.waveform import MeasureError
 
@@ -38,15 +39,34 @@ def case(tmp_path):
 def test_figures(case):
     rc, fig, err = run(case)
     assert rc == 0, err
-    # Loop T: the start state is the worse
     pm_t = analytic_pm(*AC_TAIL)
-    assert fig["pm_tail_ac_deg"] == pytest.approx(pm_t, abs=0.2)
-    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
-    assert fig["pm_tail_deg"] == fig["pm_tail_ac_deg"]
-    # Loop CM: the oscillating state is the worse
-    assert fig["pm_cm_ac_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
-    assert fig["pm_cm_osc_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
-    assert fig["pm_cm_deg"] == fig["pm_cm_osc_deg"]
+    for code in ("lo", "hi"):
+        # Loop T: the start state is the worse
+        assert fig[f"pm_tail_start_{code}_deg"] == pytest.approx(pm_t, abs=0.2)
+        for state in ("pre", "post"):
+            assert fig[f"pm_tail_{state}_{code}_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+            assert fig[f"pm_cm_{state}_{code}_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
+        assert fig[f"pm_cm_start_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
+        assert fig[f"headroom_cm_pre_{code}_mv"] == pytest.approx(400, abs=15)
+        assert fig[f"headroom_tail_start_{code}_mv"] == pytest.approx(310, abs=1)
+        assert fig[f"t_rel_{code}_ns"] == pytest.approx(135.05, abs=0.1)
+    assert fig["pm_tail_deg"] == pytest.approx(pm_t, abs=0.2)
+    assert fig["pm_cm_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
+    # Gain at 1 MHz of a two-pole loop: T0 over the first pole's magnitude
+    g_rel = AC_TAIL_REL[0] / abs((1 + 1j * 1e6 / AC_TAIL_REL[1]) * (1 + 1j * 1e6 / AC_TAIL_REL[2]))
+    assert fig["gain_tail_1mhz_rel"] == pytest.approx(g_rel, rel=0.01)
+    assert fig["gain_tail_1mhz_start_lo"] == pytest.approx(10 * g_rel, rel=0.01)
+
+
+def test_worst_state_and_code_wins(tmp_path):
+    # A ringing after-release loop CM at one code end sets pm_cm
+    make_loops(str(tmp_path), codes=("lo",), z_ct=0.3)
+    make_loops(str(tmp_path), codes=("hi",), post={"z_ct": 0.22, "f_ring": (60e6, 60e6, 100e6)})
+    rc, fig, err = run(tmp_path)
+    assert rc == 0, err
+    assert fig["pm_cm_post_hi_deg"] == pytest.approx(pm_from_zeta(0.22), abs=1.0)
+    assert fig["pm_cm_deg"] == fig["pm_cm_post_hi_deg"]
+    assert fig["pm_cm_post_lo_deg"] > fig["pm_cm_deg"] + 5
 
 
 def test_lower_node_wins(tmp_path):
@@ -54,39 +74,80 @@ def test_lower_node_wins(tmp_path):
     make_loops(str(tmp_path), z_tail=0.7, z_vbn=0.35)
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
-    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
+    assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
 
 
 @pytest.mark.parametrize("t_shift_ps", [0, 100, 200, 300])
 def test_tail_window_ends_before_ct_step(tmp_path, t_shift_ps):
-    # The CT step also moves TAIL at once; the cycle that runs over T_CT is
-    # not part of loop T's response, wherever the carrier's cycles fall
+    # The CT step also moves TAIL at once; the cycle that runs over the CT step
+    # is not part of loop T's response, wherever the carrier's cycles fall
     make_loops(str(tmp_path), ct_on_tail=1e-3, t_shift=t_shift_ps * 1e-12)
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
-    assert fig["pm_tail_osc_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+    assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+    assert fig["pm_tail_post_hi_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+
+
+def test_out_of_saturation_refused(tmp_path):
+    # OCM 50 mV under CTL in the oscillating records: loop CM has no margin there
+    make_loops(str(tmp_path), ocm=1.35)
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "out of saturation" in err
+    assert "pm_cm_deg" not in fig and "pm_cm_pre_lo_deg" not in fig
+    assert fig["headroom_cm_pre_lo_mv"] == pytest.approx(50, abs=15)
+    assert "pm_tail_deg" in fig
+    # and at the start state's operating point
+    make_loops(str(tmp_path), op={"ocm": 1.36})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "start state (lo): amplifier headroom 40 mV" in err
+    assert "pm_cm_deg" not in fig
+
+
+def test_release_checks(tmp_path):
+    # A step too soon after REL is refused
+    make_loops(str(tmp_path), post={"t_rel": 150 * NS})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "after REL" in err and not fig
+    # REL never rising, or rising while held
+    make_loops(str(tmp_path), post={"t_rel": None})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "REL never rises" in err and not fig
+    make_loops(str(tmp_path), t_rel=(80 * NS, 90 * NS), post={"t_rel": T_REL})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "rose while held low" in err and not fig
+    # REL not held at the start state, or not rising at the released one
+    make_loops(str(tmp_path), op={"rel_op": 1.8})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "not held low" in err and not fig
+    make_loops(str(tmp_path), op={"rel_rel": 0.0})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "does not rise" in err and not fig
 
 
 def test_missing_and_garbled(case):
     rc, fig, err = run(None)
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig
-    os.remove(case / "steps_ref.dat")
+    os.remove(case / "steps_ref_post_hi.dat")
     rc, fig, err = run(case)
     assert rc != 0 and "missing" in err and not fig
     make_loops(str(case))
-    with open(case / "loopt_i.dat", "a") as fh:
+    with open(case / "loopt_i_start_lo.dat", "a") as fh:
         fh.write(" 1.0e10 garbage 0\n")
     rc, fig, err = run(case)
     assert rc != 0 and "non-numeric" in err and not fig
     make_loops(str(case))
-    with open(case / "loops_op.txt", "w") as fh:
+    with open(case / "loops_op_hi.txt", "w") as fh:
         fh.write("op1.tail_op_v = 2.5e-01\n")
+    rc, fig, err = run(case)
+    assert rc != 0 and "missing" in err and not fig
+    make_loops(str(case))
+    os.remove(case / "loops_timing.txt")
     rc, fig, err = run(case)
     assert rc != 0 and "missing" in err and not fig
 
 
 def test_truncated(case):
-    path = case / "steps.dat"
+    path = case / "steps_pre_lo.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
     rc, fig, err = run(case)
@@ -94,14 +155,15 @@ def test_truncated(case):
 
 
 def test_unsettled(tmp_path):
-    make_loops(str(tmp_path), z_ct=0.03)
+    make_loops(str(tmp_path), z_ct=0.02)
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "settled" in err and not fig
 
 
 def test_no_unity_crossing(case):
     from loops_cases import FREQ, two_pole, write_tian
-    write_tian(str(case), "loopcm", "v(CTB)", "i(Vpc)", two_pole(FREQ, 0.5, 1e4, 1e7))
+    write_tian(str(case), "loopcm_v_start_hi", "v(CTB)", "i(Vpc)", two_pole(FREQ, 0.5, 1e4, 1e7),
+               prefix_i="loopcm_i_start_hi")
     rc, fig, err = run(case)
     assert rc != 0 and "never falls through 1" in err and not fig
 
@@ -112,10 +174,9 @@ def test_not_oscillating(tmp_path):
     assert rc != 0 and "not oscillating" in err and not fig
 
 
-def test_loop_out_of_range(case):
-    from loops_cases import write_op
-    write_op(str(case), d_tail=-0.05)
-    rc, fig, err = run(case)
+def test_loop_out_of_range(tmp_path):
+    make_loops(str(tmp_path), op={"d_tail": -0.05})
+    rc, fig, err = run(tmp_path)
     assert rc != 0 and "loop T out of range" in err and not fig
 
 

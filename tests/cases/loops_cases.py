@@ -8,7 +8,9 @@ import numpy as np
 from make_cases import NS, sample_times, write_wrdata
 
 F0 = 2.3e9
-T_TAIL, T_CT, T_STOP = 70 * NS, 150 * NS, 230 * NS
+T_TAIL, T_CT, T_STOP = 50 * NS, 130 * NS, 170 * NS
+T_REL = 137 * NS
+T_TAIL_A, T_CT_A, T_STOP_A = 190 * NS, 270 * NS, 310 * NS
 FREQ = np.logspace(3, 10, 141)
 
 
@@ -24,13 +26,19 @@ def analytic_pm(t0, p1, p2):
     return 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
 
 
-def write_tian(folder, prefix, vname, iname, t):
-    """Tian runs of a loop whose input x is a gate: v_x = -1/(1+T), i = -1."""
+def write_tian(folder, prefix, vname, iname, t, prefix_i=None):
+    """Tian runs of a loop whose input x is a gate: v_x = -1/(1+T), i = -1.
+
+    Files: prefix.dat and prefix_i.dat, or PREFIX_v.dat and PREFIX_i.dat when
+    prefix_i is not given.
+    """
     v = -1 / (1 + t)
     i = -np.ones_like(t)
-    write_wrdata(os.path.join(folder, f"{prefix}_v.dat"), ["frequency", vname, vname],
+    name_v = f"{prefix}.dat" if prefix_i else f"{prefix}_v.dat"
+    name_i = f"{prefix_i}.dat" if prefix_i else f"{prefix}_i.dat"
+    write_wrdata(os.path.join(folder, name_v), ["frequency", vname, vname],
                  [FREQ, v.real, v.imag])
-    write_wrdata(os.path.join(folder, f"{prefix}_i.dat"), ["frequency", iname, iname],
+    write_wrdata(os.path.join(folder, name_i), ["frequency", iname, iname],
                  [FREQ, i.real, i.imag])
 
 
@@ -52,50 +60,96 @@ def kick2(t, zeta, fn):
     return np.where(t > 0, y / np.max(y), 0.0)
 
 
-def write_op(folder, d_tail=-0.005, d_ct=-0.01):
-    """Operating point and timing as the bench prints them."""
+def write_op(folder, code, d_tail=-0.005, d_ct=-0.01, rel_op=0.0, rel_rel=1.8, ocm=1.0):
+    """Start-state and released operating points as the bench prints them."""
     lines = [f"op1.tail_op_v = {0.25 + d_tail:e}", "op1.vtref_op_v = 2.500000e-01",
              f"op1.ct_op_v = {0.9 + d_ct:e}", "op1.vhalf_op_v = 9.000000e-01",
-             f"const.t_tail = {T_TAIL:e}", f"const.t_ct = {T_CT:e}", f"const.t_stop = {T_STOP:e}"]
-    with open(os.path.join(folder, "loops_op.txt"), "w") as fh:
+             f"op1.rel_op_v = {rel_op:e}", "op1.vdd_op_v = 1.800000e+00",
+             "op1.vbn_op_v = 1.140000e+00", "op1.ttail_op_v = 1.450000e+00",
+             f"op1.ocm_op_v = {ocm:e}", "op1.ctl_op_v = 1.400000e+00"]
+    with open(os.path.join(folder, f"loops_op_{code}.txt"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, f"loops_rel_{code}.txt"), "w") as fh:
+        fh.write(f"op2.rel_rel_v = {rel_rel:e}\n")
 
 
-def write_steps(folder, z_tail=0.5, z_vbn=0.6, z_ct=0.3, amp=0.7, f_ring=(30e6, 30e6, 40e6),
-                ct_on_tail=0.0, t_shift=0.0):
+def write_timing(folder):
+    """Step and stop times of both oscillating runs."""
+    times = {"t_tb": T_TAIL, "t_cb": T_CT, "t_stop_b": T_STOP,
+             "t_ta": T_TAIL_A, "t_ca": T_CT_A, "t_stop_a": T_STOP_A}
+    with open(os.path.join(folder, "loops_timing.txt"), "w") as fh:
+        fh.write("* loops bench timing (s)\n")
+        fh.writelines(f"{k} = {v:e}\n" for k, v in times.items())
+
+
+def responses(t, t_tail, t_ct, sign, z_tail=0.5, z_vbn=0.6, z_ct=0.3,
+              f_ring=(60e6, 60e6, 80e6), ct_on_tail=0.0):
+    """Known loop responses to a TAIL step at t_tail and a CT step at t_ct.
+
+    ct_on_tail (V) is a fast edge (0.1 ns) that the CT step also puts on TAIL, as
+    the circuit does: it belongs to loop CM's window, not to loop T's.
+    """
+    x = np.clip(t - t_ct, 0, None)
+    return {"v(TAIL)": sign * (4e-3 * kick2(t - t_tail, z_tail, f_ring[0])
+                               + ct_on_tail * np.where(t > t_ct, 1 - np.exp(-x / (0.1 * NS)), 0.0)),
+            "v(VBN)": sign * -2e-3 * step2(t - t_tail, z_vbn, f_ring[1]),
+            "v(CTC)": sign * 3e-3 * kick2(t - t_ct, z_ct, f_ring[2])}
+
+
+def write_steps(folder, suffix, t_tail, t_ct, t_stop, t_rel=None, amp=0.7, t_shift=0.0,
+                ocm=1.0, **resp):
     """Reference and stepped transient records with known loop responses.
 
     The oscillation carries 2f0 ripple on the bias nodes; the stepped run adds
-    a TAIL kick and a VBN step at T_TAIL, and a CT kick at T_CT. ct_on_tail (V)
-    is a fast edge (0.1 ns) that the CT step also puts on TAIL, as the circuit
-    does: it belongs to loop CM's window, not to loop T's. t_shift (s) moves the
-    carrier's cycles against the steps.
+    steps at t_tail and t_ct with resp's settings. t_shift (s) moves the carrier's
+    cycles against the steps. REL rises at t_rel (None: held low), or pulses high
+    between the two times of a tuple.
     """
-    t = sample_times(T_STOP, dt_min=8e-12, dt_max=12e-12, seed=3)
+    t = sample_times(t_stop, dt_min=8e-12, dt_max=12e-12, seed=3)
     ph = 2 * math.pi * F0 * (t - t_shift)
     vp, vn = 0.9 + amp / 2 * np.sin(ph), 0.9 - amp / 2 * np.sin(ph)
     ripple = 0.02 * np.cos(2 * ph)
+    if t_rel is None:
+        rel = np.zeros_like(t)
+    elif isinstance(t_rel, tuple):
+        rel = 1.8 * ((t > t_rel[0]) & (t < t_rel[1]))
+    else:
+        rel = 1.8 * np.clip((t - t_rel) / (0.1 * NS), 0, 1)
     base = {"v(TAIL)": 0.25 + ripple, "v(VBN)": 1.14 + 0.1 * ripple,
-            "v(CTC)": 0.88 + 0.5 * ripple}
-    resp = {"v(TAIL)": 4e-3 * kick2(t - T_TAIL, z_tail, f_ring[0]),
-            "v(VBN)": -2e-3 * step2(t - T_TAIL, z_vbn, f_ring[1]),
-            "v(CTC)": 3e-3 * kick2(t - T_CT, z_ct, f_ring[2])}
-    resp["v(TAIL)"] += ct_on_tail * np.where(t > T_CT, 1 - np.exp(-(t - T_CT) / (0.1 * NS)), 0.0)
+            "v(CTC)": 0.88 + 0.5 * ripple, "v(xbias.ocm)": ocm + 0.01 * ripple,
+            "v(xbias.ctl)": 1.4 + 0.01 * ripple, "v(xbias.ttail)": 1.45 + 0.01 * ripple,
+            "v(xbias.rel)": rel}
+    step = responses(t, t_tail, t_ct, 1.0, **resp)
+    stepped = {k: base[k] + step.get(k, 0) for k in base}
     names = ["time", "v(TP)", "v(TN)", *base]
-    write_wrdata(os.path.join(folder, "steps_ref.dat"), names, [t, vp, vn, *base.values()])
-    write_wrdata(os.path.join(folder, "steps.dat"), names,
-                 [t, vp, vn, *(base[k] + resp[k] for k in base)])
+    write_wrdata(os.path.join(folder, f"steps_ref_{suffix}.dat"), names,
+                 [t, vp, vn, *base.values()])
+    write_wrdata(os.path.join(folder, f"steps_{suffix}.dat"), names,
+                 [t, vp, vn, *stepped.values()])
 
 
 # Loops of the reference case: loop T's start state is the worse, loop CM's
-# oscillating state is
+# oscillating state is; the released state has less gain at 1 MHz
 AC_TAIL = (1000.0, 1e3, 0.5e6)
 AC_CM = (300.0, 1e4, 2e7)
+AC_TAIL_REL = (100.0, 1e3, 0.5e6)
+AC_CM_REL = (30.0, 1e4, 2e7)
 
 
-def make_loops(folder, **steps):
-    """Write a whole loops bench result with known margins into folder."""
-    write_op(folder)
-    write_tian(folder, "loopt", "v(VBNP)", "i(Vpt)", two_pole(FREQ, *AC_TAIL))
-    write_tian(folder, "loopcm", "v(CTB)", "i(Vpc)", two_pole(FREQ, *AC_CM))
-    write_steps(folder, **steps)
+def make_loops(folder, codes=("lo", "hi"), post=None, op=None, **steps):
+    """Write a whole loops bench result with known margins into folder.
+
+    steps go to every oscillating record; post (a dict) adds to or overrides
+    them in the after-release records, op to the operating points.
+    """
+    write_timing(folder)
+    for code in codes:
+        write_op(folder, code, **(op or {}))
+        for state, tail, cm in (("start", AC_TAIL, AC_CM), ("rel", AC_TAIL_REL, AC_CM_REL)):
+            write_tian(folder, f"loopt_v_{state}_{code}", "v(VBNP)", "i(Vpt)",
+                       two_pole(FREQ, *tail), prefix_i=f"loopt_i_{state}_{code}")
+            write_tian(folder, f"loopcm_v_{state}_{code}", "v(CTB)", "i(Vpc)",
+                       two_pole(FREQ, *cm), prefix_i=f"loopcm_i_{state}_{code}")
+        write_steps(folder, f"pre_{code}", T_TAIL, T_CT, T_STOP, **steps)
+        write_steps(folder, f"post_{code}", T_TAIL_A, T_CT_A, T_STOP_A,
+                    **{"t_rel": T_REL, **steps, **(post or {})})
