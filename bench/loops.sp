@@ -15,7 +15,7 @@ GAMLO loops bench: loop T and loop CM margins in the start state, before and aft
 .param ict = 50u
 .param t_tb = 50n
 .param t_cb = 130n
-.param t_stop_b = 170n
+.param t_stop_b = 190n
 .param t_ta = 210n
 .param t_ca = 290n
 .param t_stop_a = 330n
