@@ -9,16 +9,18 @@ GAMLO loops bench: loop T and loop CM margins in the start state, before and aft
 * centre tap; kstep = 0 runs the reference. Before the release (REL held low through
 * the whole run) the steps come at t_tb and t_cb, once the class-C transition has
 * passed; after it (REL free, about 135-140 ns after EN) at t_ta and t_ca, at least the
-* post's guard (50 ns) after REL. Every time and edge is a whole number of 3.125 ps steps
+* post's guard (50 ns) after REL. Loop T's windows are 140 ns, about four time constants of
+* its slowest state (ss_cold before the release, crossover 4.7 MHz); loop CM's 60 and 40 ns.
+* Every time and edge is a whole number of 3.125 ps steps
 .param kstep = 0
 .param itail = 48u
 .param ict = 50u
 .param t_tb = 50n
-.param t_cb = 130n
-.param t_stop_b = 190n
-.param t_ta = 210n
-.param t_ca = 290n
-.param t_stop_a = 330n
+.param t_cb = 190n
+.param t_stop_b = 250n
+.param t_ta = 200n
+.param t_ca = 340n
+.param t_stop_a = 380n
 .param tseed = 14n
 .param qseed = 1.06f
 .csparam t_tb = {t_tb}
@@ -29,7 +31,7 @@ GAMLO loops bench: loop T and loop CM margins in the start state, before and aft
 .csparam t_stop_a = {t_stop_a}
 * step times of the run in hand, set by the control part
 .param t_ts = 50n
-.param t_cs = 130n
+.param t_cs = 190n
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}

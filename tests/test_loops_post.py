@@ -105,7 +105,7 @@ def test_out_of_saturation_refused(tmp_path):
 
 def test_release_checks(tmp_path):
     # A step too soon after REL is refused
-    make_loops(str(tmp_path), post={"t_rel": 150 * NS})
+    make_loops(str(tmp_path), post={"t_rel": 160 * NS})
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "after REL" in err and not fig
     # REL never rising, or rising while held

@@ -8,9 +8,9 @@ import numpy as np
 from make_cases import NS, sample_times, write_wrdata
 
 F0 = 2.3e9
-T_TAIL, T_CT, T_STOP = 50 * NS, 130 * NS, 190 * NS
+T_TAIL, T_CT, T_STOP = 50 * NS, 190 * NS, 250 * NS
 T_REL = 137 * NS
-T_TAIL_A, T_CT_A, T_STOP_A = 190 * NS, 270 * NS, 310 * NS
+T_TAIL_A, T_CT_A, T_STOP_A = 200 * NS, 340 * NS, 380 * NS
 FREQ = np.logspace(3, 10, 141)
 
 
