@@ -7,33 +7,60 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param bit = {hi*vdd}
 .param cflip = {(1-hi)*vdd}
 
-* seed: injected at a fixed time, tseed = 14 ns, 12 ns after EN's 50 % point (2 ns),
-* the same at every corner and code. Its charge is 0.4 mV times the tank capacitance
-* that the .ac probe below finds at the code; the control part sets qseed by alterparam
-* before each transient (the value here stands only until then). 0.4 mV, not 1 mV: the
-* probe takes the tank with EN low, the pairs off, and the core already has gain when
-* the seed lands, so the record shows more over the meter's 0.5 ns: 0.75 mV showed as
-* 0.96 mV at tt and about 1.3 mV at ff_cold (growth tau 0.6 ns there), 0.5 mV about
-* 1.0 mV at ff_cold on the extracted blocks; tune_post prints the seed that the record
-* shows (seed_mv). tseed is also written out as t_seed_ns below.
+* Every source edge sits on the transient's 3.125 ps grid; each time below is a whole
+* number of steps, given in brackets.
+
+* seed: injected at a fixed time, tseed = 14 ns [4,480], 12 ns after EN's 50 % point
+* (2 ns), the same at every corner and code. Its charge is 0.4 mV times the tank
+* capacitance that the .ac probe below finds at the code; the control part sets qseed by
+* alterparam before each transient (the value here stands only until then). 0.4 mV, not
+* 1 mV: the probe takes the tank with EN low, the pairs off, and the core already has
+* gain when the seed lands, so the record shows more over the meter's 0.5 ns: 0.75 mV
+* showed as 0.96 mV at tt and about 1.3 mV at ff_cold (growth tau 0.6 ns there), 0.5 mV
+* about 1.0 mV at ff_cold on the extracted blocks; tune_post prints the seed that the
+* record shows (seed_mv).
 .param tseed = 14n
 .param qseed = 1.9f
+.csparam tseed = {tseed}
 * seed scale: 1 for the seed, 0.5 for the seed check (make seedcheck)
 .param seedscale = 1
 
-* fine step up and back: CF4 flips at 450 ns and back at 500 ns, 100 ps edges
+* Windows, in one place: the control part writes them into tune_CODE_op.dat for
+* tune_post. The settled window ends at tsettle = 450 ns [144,000] and spans
+* twin = 50 ns: f, the final amplitude (its drift against the 100 ns before), the tank
+* CM, the filter residual and the tail's gm/ID are taken there. The fine step: CF4
+* flips at tflip = 450 ns and back at tback = 500 ns [160,000], 100 ps edges [32]
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at 550 ns. tune_post takes f and the final amplitude over 400-450 ns, and the
-* step from f over 405-450, 455-500 and 505-550 ns (5 ns left to settle after each flip).
-* The final window starts about 175 ns after the tail filter's release at tt.
+* ends at tstop = 550 ns [176,000], and the step is taken from f over 405-450, 455-500
+* and 505-550 ns (tgap = 5 ns left to settle after each flip). The release guard:
+* tune_post refuses a window that starts less than 50 ns after REL's rising 50 %
+* point (--rel-guard-ns in signoff/gamlo.toml); at tt the final window starts about
+* 170 ns after it.
+.param tsettle = 450n
+.param twin = 50n
 .param tflip = 450n
 .param tback = 500n
+.param tstop = 550n
+.param tgap = 5n
+.csparam tsettle = {tsettle}
+.csparam twin = {twin}
+.csparam tflip = {tflip}
+.csparam tback = {tback}
+.csparam tstop = {tstop}
+.csparam tgap = {tgap}
+
+* the kit's mismatch switch (1 in a mismatch sample), read back by the control part:
+* the ss_hot samples (1.71 V, 85 C) feed amp_mc alone, which reads the lowest code,
+* so there the highest code is not simulated (tune_plan.dat says which codes ran)
+Vmc mc_probe 0 0
+Rmc mc_probe 0 {1 + MC_MM_SWITCH}
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
 Rsup vsup VDD 1
 
-* enable, 50 % point at 2 ns, through 1 kohm (dc 0: the .ac probe runs with EN low)
+* enable, 50 % point at 2 ns, through 1 kohm (dc 0: the .ac probe runs with EN low):
+* 1.95 ns [624], 100 ps edges [32]
 Ven en_src 0 dc 0 pulse(0 {vdd} 1.95n 100p 100p 1 2)
 Ren en_src EN 1k
 
@@ -41,7 +68,8 @@ Ren en_src EN 1k
 Ibias VDD IBIAS dc 0 pulse(0 20u 1.95n 100p 100p 1 2)
 Rbias VDD IBIAS 1meg
 
-* static code bits through 1 kohm with 100 ps edges (dc value: the code, for the probe)
+* static code bits through 1 kohm with 100 ps edges (dc value: the code, for the probe):
+* 1 ns [320], 1.1 ns [352]
 Vbit bit_src 0 dc {bit} pwl(0 0 1n 0 1.1n {bit})
 Rcc0 bit_src CC0 1k
 Rcc1 bit_src CC1 1k
@@ -70,9 +98,9 @@ XGLn 0 OUTN 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xdut VDD 0 EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF5
 + OUTP OUTN gamlo_dco
 
-* seed: a differential charge within 100 ps (10 ps edges, 80 ps flat: 90 ps worth),
-* edges on the 2 ps grid
-Iseed xdut.tn xdut.tp pulse(0 {seedscale*qseed/90p} {tseed} 10p 10p 80p 1)
+* seed: a differential charge within 100 ps: edges 9.375 ps [3], flat 81.25 ps [26],
+* 90.625 ps worth
+Iseed xdut.tn xdut.tp pulse(0 {seedscale*qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
 
 * tank probe for the .ac only: 1 A ac between TP and TN (0 in the transient), CT held
 * at VDD/2 through rct (1 kohm in the probe; 1e12 ohm, open, in the transient)
@@ -84,7 +112,7 @@ Rct ct_ref xdut.ct {rct}
 * gm/ID of the tail device at its operating point, for the filter residual. The tail
 * MT (nfet_01v8 W=640 nf=64 L=0.5 in the bias) is copied as a sense device XMS, set
 * after each transient to the record's mean TAIL (drain) and TG (gate) over the final
-* window, 400-450 ns, and solved at TG - 5 mV, TG and TG + 5 mV:
+* window (400-450 ns), and solved at TG - 5 mV, TG and TG + 5 mV:
 * gm/ID = ln(I(TG + 5 mV) / I(TG - 5 mV)) / 10 mV. One device seen at two gate
 * voltages: its own mismatch draw (under the mismatch samples) shifts both points
 * alike and leaves the slope, where a difference of two sense devices would read their
@@ -94,7 +122,7 @@ Vms_g ms_g 0 dc 0.6
 Vms_d ms_d 0 dc 0.25
 XMS ms_d ms_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=640 nf=64 ad=92.8 as=94.0 pd=691 ps=701
 
-.save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail) v(VDD) v(vsup)
+.save v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail) v(VDD) v(vsup) v(xdut.xbias.rel)
 + v(xdut.xbias.tg) v(xdut.xbias.tgr) v(xdut.vbn) v(xdut.xbias.vtref) v(xdut.xpairs.gp1) i(Vms_d)
 .control
 set num_threads=1
@@ -105,12 +133,43 @@ set wr_vecnames
 * part of the impedance through zero), C = 1/(w^2 * 2 nH), the coil's differential
 * inductance (two 0.625 nH halves, k = 0.6, netlist/gamlo_coil.spice); then the seed
 * charge 0.4 mV * C by alterparam, the transient, and the operating figures at the seed
-* (14 ns) and over the final window (400-450 ns) into tune_CODE_op.dat for tune_post
+* and over the final window into tune_CODE_op.dat for tune_post, with the windows.
+* rusage after each analysis traces the cost
+let tw0 = tsettle - twin
+let tseed_ns = tseed * 1e9
+let tsettle_ns = tsettle * 1e9
+let twin_ns = twin * 1e9
+let tflip_ns = tflip * 1e9
+let tback_ns = tback * 1e9
+let tstop_ns = tstop * 1e9
+let tgap_ns = tgap * 1e9
+
+* which codes run: both, but the lowest alone in a mismatch sample at 1.71 V and 85 C
+op
+let mc_on = @Rmc[resistance] - 1
+let vdd_b = @Vsup[dc]
+let temp_b = $temp
+let codes = 2
+if ( mc_on > 0.5 )
+  if ( abs(vdd_b - 1.71) < 1m )
+    if ( abs(temp_b - 85) < 0.01 )
+      let codes = 1
+    end
+  end
+end
+echo "* codes simulated: 2 both ends, 1 the lowest alone (bench/tune.sp)" > tune_plan.dat
+echo "codes = $&codes" >> tune_plan.dat
+set ncodes = "$&codes"
+echo "mismatch = $&mc_on" >> tune_plan.dat
+echo "vdd_v = $&vdd_b" >> tune_plan.dat
+echo "temp_c = $&temp_b" >> tune_plan.dat
 
 * lowest code
 alterparam rct = 1k
 reset
 ac lin 481 1.6g 4.0g
+echo "tune rusage: lowest code, tank .ac, 481 points"
+rusage time
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_lo when zi=0 cross=1
 let ctank_lo = 1 / ((2*pi*fres_lo)^2 * 2n)
@@ -121,21 +180,32 @@ set fv = "$&fres_lo"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 2p 550n 0 2p
-wrdata tune_lo.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail)
+tran 3.125p $&tstop 0 3.125p
+echo "tune rusage: lowest code, transient"
+rusage
+rusage tranpoints accept rejected traniter
+let rel = v(xdut.xbias.rel)
+let vdd_t = v(VDD)
+wrdata tune_lo.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail) rel vdd_t
 let vsg = v(VDD) - v(xdut.xpairs.gp1)
 let vfilt = v(xdut.xbias.tgr) - v(xdut.xbias.tg)
 meas tran m_vdd_lo avg v(vsup) from=0 to=1n
-meas tran m_tg_lo find v(xdut.xbias.tg) at=14n
-meas tran m_vbn_lo find v(xdut.vbn) at=14n
-meas tran m_vtref_lo find v(xdut.xbias.vtref) at=14n
-meas tran m_vsg_lo find vsg at=14n
-meas tran m_filt_lo avg vfilt from=400n to=450n
-meas tran m_tgf_lo avg v(xdut.xbias.tg) from=400n to=450n
-meas tran m_tailf_lo avg v(xdut.tail) from=400n to=450n
-echo "* tune lowest code: operating figures (bench/tune.sp)" > tune_lo_op.dat
+meas tran m_tg_lo find v(xdut.xbias.tg) at=$&tseed
+meas tran m_vbn_lo find v(xdut.vbn) at=$&tseed
+meas tran m_vtref_lo find v(xdut.xbias.vtref) at=$&tseed
+meas tran m_vsg_lo find vsg at=$&tseed
+meas tran m_filt_lo avg vfilt from=$&tw0 to=$&tsettle
+meas tran m_tgf_lo avg v(xdut.xbias.tg) from=$&tw0 to=$&tsettle
+meas tran m_tailf_lo avg v(xdut.tail) from=$&tw0 to=$&tsettle
+echo "* tune lowest code: operating figures and windows (bench/tune.sp)" > tune_lo_op.dat
 echo "vdd_v = $&m_vdd_lo" >> tune_lo_op.dat
-echo "t_seed_ns = 14" >> tune_lo_op.dat
+echo "t_seed_ns = $&tseed_ns" >> tune_lo_op.dat
+echo "t_settle_ns = $&tsettle_ns" >> tune_lo_op.dat
+echo "t_window_ns = $&twin_ns" >> tune_lo_op.dat
+echo "t_flip_ns = $&tflip_ns" >> tune_lo_op.dat
+echo "t_back_ns = $&tback_ns" >> tune_lo_op.dat
+echo "t_end_ns = $&tstop_ns" >> tune_lo_op.dat
+echo "gap_ns = $&tgap_ns" >> tune_lo_op.dat
 echo "fres_hz = $fv" >> tune_lo_op.dat
 echo "ctank_f = $cv" >> tune_lo_op.dat
 echo "qseed_c = $qv" >> tune_lo_op.dat
@@ -158,11 +228,14 @@ let idt = abs(i(Vms_d)[1])
 echo "gmid_tail_per_v = $&gmid" >> tune_lo_op.dat
 echo "id_tail_a = $&idt" >> tune_lo_op.dat
 
-* highest code
+if ( $ncodes > 1.5 )
 alterparam hi = 1
+* highest code
 alterparam rct = 1k
 reset
 ac lin 481 1.6g 4.0g
+echo "tune rusage: highest code, tank .ac, 481 points"
+rusage time
 let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_hi when zi=0 cross=1
 let ctank_hi = 1 / ((2*pi*fres_hi)^2 * 2n)
@@ -173,21 +246,32 @@ set fv = "$&fres_hi"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 2p 550n 0 2p
-wrdata tune_hi.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail)
+tran 3.125p $&tstop 0 3.125p
+echo "tune rusage: highest code, transient"
+rusage
+rusage tranpoints accept rejected traniter
+let rel = v(xdut.xbias.rel)
+let vdd_t = v(VDD)
+wrdata tune_hi.dat v(xdut.tp) v(xdut.tn) v(xdut.ct) v(xdut.tail) rel vdd_t
 let vsg = v(VDD) - v(xdut.xpairs.gp1)
 let vfilt = v(xdut.xbias.tgr) - v(xdut.xbias.tg)
 meas tran m_vdd_hi avg v(vsup) from=0 to=1n
-meas tran m_tg_hi find v(xdut.xbias.tg) at=14n
-meas tran m_vbn_hi find v(xdut.vbn) at=14n
-meas tran m_vtref_hi find v(xdut.xbias.vtref) at=14n
-meas tran m_vsg_hi find vsg at=14n
-meas tran m_filt_hi avg vfilt from=400n to=450n
-meas tran m_tgf_hi avg v(xdut.xbias.tg) from=400n to=450n
-meas tran m_tailf_hi avg v(xdut.tail) from=400n to=450n
-echo "* tune highest code: operating figures (bench/tune.sp)" > tune_hi_op.dat
+meas tran m_tg_hi find v(xdut.xbias.tg) at=$&tseed
+meas tran m_vbn_hi find v(xdut.vbn) at=$&tseed
+meas tran m_vtref_hi find v(xdut.xbias.vtref) at=$&tseed
+meas tran m_vsg_hi find vsg at=$&tseed
+meas tran m_filt_hi avg vfilt from=$&tw0 to=$&tsettle
+meas tran m_tgf_hi avg v(xdut.xbias.tg) from=$&tw0 to=$&tsettle
+meas tran m_tailf_hi avg v(xdut.tail) from=$&tw0 to=$&tsettle
+echo "* tune highest code: operating figures and windows (bench/tune.sp)" > tune_hi_op.dat
 echo "vdd_v = $&m_vdd_hi" >> tune_hi_op.dat
-echo "t_seed_ns = 14" >> tune_hi_op.dat
+echo "t_seed_ns = $&tseed_ns" >> tune_hi_op.dat
+echo "t_settle_ns = $&tsettle_ns" >> tune_hi_op.dat
+echo "t_window_ns = $&twin_ns" >> tune_hi_op.dat
+echo "t_flip_ns = $&tflip_ns" >> tune_hi_op.dat
+echo "t_back_ns = $&tback_ns" >> tune_hi_op.dat
+echo "t_end_ns = $&tstop_ns" >> tune_hi_op.dat
+echo "gap_ns = $&tgap_ns" >> tune_hi_op.dat
 echo "fres_hz = $fv" >> tune_hi_op.dat
 echo "ctank_f = $cv" >> tune_hi_op.dat
 echo "qseed_c = $qv" >> tune_hi_op.dat
@@ -209,5 +293,6 @@ let gmid = ln(abs(i(Vms_d)[2]) / abs(i(Vms_d)[0])) / 10m
 let idt = abs(i(Vms_d)[1])
 echo "gmid_tail_per_v = $&gmid" >> tune_hi_op.dat
 echo "id_tail_a = $&idt" >> tune_hi_op.dat
+end
 .endc
 .end

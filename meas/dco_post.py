@@ -11,42 +11,40 @@ import numpy as np
 if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas.noise import phase_noise_estimate, rp_from_noise, step_fit, tank_from_ac  # noqa: E402
+from meas.noise import (device_noise, phase_noise_estimate, pushing_fit,  # noqa: E402
+                        rp_from_noise, tank_from_ac)
 from meas.post import data_path, run  # noqa: E402
-from meas.readers import columns, read_figures  # noqa: E402
-from meas.waveform import (NS, MeasureError, final_amplitude, frequency,  # noqa: E402
-                           rising_crossings, seed_amplitude, t90)
+from meas.readers import columns, read_figures, read_table, read_wrdata  # noqa: E402
+from meas.waveform import (NS, MeasureError, after_release, final_amplitude,  # noqa: E402
+                           frequency, release_time, rising_crossings, seed_amplitude, t90)
 
 ABOUT = """Read the dco bench's files in $SIGNOFF_DIR and print supply current, output
-and tank amplitude, frequency, start-up and the phase-noise estimate with its
-parts. dco.dat (wrdata: time, v(tp), v(tn), v(outp)-v(outn), i(vsense), then
-one column per pushed node, then the fine code), dco_tank_ac.dat and
-dco_tank_noise.dat (the loaded tank's .ac and .noise), dco_noise.dat (each
-pushed node's .noise at the offset, `vn_NODE` and `f_NODE`)."""
+and tank amplitude, frequency, start-up, REL's time and the phase-noise estimate with
+its parts. dco.dat (wrdata with named vectors: tank nodes, output, supply current,
+each term's gate-side voltage, fine code, bias nodes, REL, VDD), dco_windows.dat (the
+deck's windows), dco_tank_ac.dat and dco_tank_noise.dat (the loaded tank's .ac and
+.noise), dco_noise.dat (each term's .noise at the offset at the gate side and the bias
+node) and dco_noise_NODE.dat (each device's part of a term's gate-side noise)."""
 
 F_TARGET_HZ = 2.44e9
 CODE_MEAN = 31.5
+NODES = ("vbn", "vbp", "tg")
+WINDOWS = ("t_en", "t_seed", "t_main0", "t_main1", "t_push", "t_seg", "n_seg", "t_stop")
+VECTORS = ("time", "v(xdut.tp)", "v(xdut.tn)", "vout", "i(vsense)", "gate_vbn", "gate_vbp",
+           "gate_tg", "code", "node_vbn", "node_vbp", "rel", "vdd_t")
 
 
 def parse(argv=None):
     ap = argparse.ArgumentParser(prog="dco_post", description=ABOUT)
-    ap.add_argument("--t-en-ns", type=float, default=2.0, help="EN 50 %% point")
-    ap.add_argument("--t-seed-ns", type=float, default=14.0, help="seed injection")
-    ap.add_argument("--t-clk-ns", type=float, default=8.0, help="first REFCLK rising 50 %% point")
-    ap.add_argument("--period-ns", type=float, default=31.25, help="REFCLK period")
-    ap.add_argument("--cf-delay-ns", type=float, default=0.5,
-                    help="REFCLK edge to settled fine code; window starts")
-    ap.add_argument("--main-edges", type=int, nargs=2, default=[9, 13],
-                    help="REFCLK edges bounding the settled window (a whole modulator period)")
-    ap.add_argument("--step-edges", type=int, nargs="+", default=[13, 16, 19],
-                    help="REFCLK edge starting each node's pushing pulse, in column order")
-    ap.add_argument("--end-edge", type=int, default=22, help="last REFCLK edge of the record")
-    ap.add_argument("--push-start-edge", type=int, default=11,
-                    help="first REFCLK edge of the pushing fit's baseline")
-    ap.add_argument("--nodes", nargs="+", default=["vbn", "vbp", "tg"], help="pushed nodes")
+    ap.add_argument("--rel-guard-ns", type=float, default=50.0,
+                    help="least time from REL's rising 50 %% point to a window's start")
+    ap.add_argument("--settle-ns", type=float, default=5.0,
+                    help="time left out of the pushing fit after each step of a drive")
+    ap.add_argument("--sample-ns", type=float, default=5.0,
+                    help="pushing fit's sample: the whole cycles inside this span")
     ap.add_argument("--min-step-mv", type=float, default=0.5,
-                    help="smallest node step a pushing figure is taken from")
-    ap.add_argument("--drift-order", type=int, default=1, help="drift polynomial of the fit")
+                    help="smallest node excursion a pushing figure is taken from")
+    ap.add_argument("--drift-order", type=int, default=2, help="drift polynomial of the fit")
     ap.add_argument("--max-resid-khz", type=float, default=500.0,
                     help="largest rms residual of the pushing fit")
     ap.add_argument("--out-min-v", type=float, default=0.05,
@@ -99,54 +97,57 @@ def check_code(t, code, t0, t1):
     return mean
 
 
-def period_frequency(t, v, t0, t1):
-    """Mean frequency from the rising crossings inside [t0, t1], in Hz."""
-    tc = rising_crossings(t, v)
-    tc = tc[(tc >= t0) & (tc <= t1)]
-    if tc.size < 21:
-        raise MeasureError(f"{tc.size} crossings in [{t0 / NS:g}, {t1 / NS:g}] ns: "
-                           "dead oscillator")
-    return (tc.size - 1) / (tc[-1] - tc[0])
+def push_samples(t, v, code, gates, w, a):
+    """Samples of the pushing steps: (times, frequencies, {node: gate voltages}).
 
-
-def pushing(t, v, code, node_v, a):
-    """Frequency pushing in Hz/V of each node from its pulse after the main window.
-
-    One sample a REFCLK period (fine code settled to the next edge); the
-    period in which a pulse starts is skipped while the node settles. Node
-    j is pushed from step edge j to step edge j + 1 (the last to the end).
-    Frequency and every node voltage are fitted to a drift, the code and
-    one height a pulse (step_fit); a node's pushing is its frequency height
-    over its own voltage height. node_v maps each node, in pulse order, to
-    its voltage record. Returns {node: (k_push, k_err, dv)}, k_err
-    being the standard error of k_push from the fit, and the rms residual
-    of the frequency fit (Hz).
+    Each step of the drives is w["t_seg"] long from w["t_push"]; after a
+    settling span the step is cut into spans of about --sample-ns, each
+    giving the frequency over its whole cycles (rising crossings) and each
+    gate's mean over the same cycles, so the carrier's ripple cancels. The
+    fine code must hold one value over the steps (the clock stopped).
     """
-    per, t_clk, dly = a.period_ns * NS, a.t_clk_ns * NS, a.cf_delay_ns * NS
-    edge = lambda k: t_clk + k * per + dly  # noqa: E731
-    starts = [edge(k) for k in a.step_edges]
-    pulses = list(zip(starts, starts[1:] + [math.inf]))
-    ks = [k for k in range(a.push_start_edge, a.end_edge) if k not in set(a.step_edges)]
-    tk, fk, ck, vk = [], [], [], {n: [] for n in node_v}
-    for k in ks:
-        t0, t1 = edge(k), edge(k + 1)
-        tk.append(t0)
-        fk.append(period_frequency(t, v, t0, t1))
-        ck.append(window_mean(t, code, t0, t1))
-        for n, y in node_v.items():
-            vk[n].append(window_mean(t, y, t0, t1))
-    d_f, e_f, resid = step_fit(tk, fk, ck, pulses, a.drift_order)
+    t0, seg, n = w["t_push"], w["t_seg"], int(round(w["n_seg"]))
+    t1 = t0 + n * seg
+    settle, span = a.settle_ns * NS, a.sample_ns * NS
+    # The last clock edge's code lands at the steps' start: judged after the settling
+    sel = (t >= t0 + settle) & (t <= t1)
+    if np.ptp(code[sel]) > 0.5:
+        raise MeasureError("fine code moves during the pushing steps: the clock did not stop")
+    tc = rising_crossings(t, v)
+    count = max(1, int((seg - settle) / span + 1e-9))
+    tk, fk, vk = [], [], {n_: [] for n_ in gates}
+    for s in range(n):
+        for j in range(count):
+            lo = t0 + s * seg + settle + j * span
+            hi = lo + span
+            c = tc[(tc >= lo) & (tc < hi)]
+            if c.size < 4:
+                raise MeasureError(f"{max(c.size - 1, 0)} cycles in the pushing sample at "
+                                   f"{lo / NS:.2f} ns: dead oscillator")
+            tk.append(0.5 * (c[0] + c[-1]))
+            fk.append((c.size - 1) / (c[-1] - c[0]))
+            for name, y in gates.items():
+                vk[name].append(window_mean(t, y, c[0], c[-1]))
+    return np.array(tk), np.array(fk), {k: np.array(x) for k, x in vk.items()}
+
+
+def pushing(t, v, code, gates, w, a):
+    """Pushing of each term in Hz/V of its gate-side voltage, from the steps.
+
+    Returns {node: (k, k_err, excursion)} and the rms residual of the fit (Hz).
+    """
+    tk, fk, vk = push_samples(t, v, code, gates, w, a)
+    k, err, resid, swing = pushing_fit(tk, fk, vk, a.drift_order)
     if resid > a.max_resid_khz * 1e3:
         raise MeasureError(f"pushing fit leaves {resid / 1e3:.1f} kHz rms, over "
                            f"{a.max_resid_khz:g} kHz: frequency not settled")
-    out = {}
-    for j, n in enumerate(node_v):
-        dv = step_fit(tk, vk[n], ck, pulses, a.drift_order)[0][j]
-        if abs(dv) < a.min_step_mv * 1e-3:
-            raise MeasureError(f"pushing pulse moved {n} by {dv * 1e3:.3f} mV, "
+    for n in gates:
+        if swing[n] < a.min_step_mv * 1e-3:
+            raise MeasureError(f"pushing steps moved {n} by {swing[n] * 1e3:.3f} mV, "
                                f"under {a.min_step_mv:g} mV")
-        out[n] = (d_f[j] / dv, e_f[j] / abs(dv), dv)
-    return out, resid
+        if not math.isfinite(err[n]):
+            raise MeasureError(f"pushing of {n}: no standard error (residual correlated)")
+    return {n: (k[n], err[n], swing[n]) for n in gates}, resid
 
 
 def tank(temp, tol):
@@ -166,20 +167,39 @@ def tank(temp, tol):
 
 
 def node_noise(nodes, offset):
-    """Each node's noise density (V/rtHz) at the offset from dco_noise.dat."""
+    """Each term's noise density (V/rtHz) at the offset, gate side and bias node."""
     path = data_path("dco_noise.dat")
     fig = read_figures(path)
     out = {}
     for n in nodes:
-        if f"vn_{n}" not in fig or f"f_{n}" not in fig:
-            raise MeasureError(f"{os.path.basename(path)}: incomplete, no vn_{n} or f_{n}")
+        keys = (f"vn_{n}_gate", f"vn_{n}_node", f"f_{n}")
+        if any(k not in fig for k in keys):
+            raise MeasureError(f"{os.path.basename(path)}: incomplete, no "
+                               f"{' or '.join(k for k in keys if k not in fig)}")
         if abs(fig[f"f_{n}"] / offset - 1) > 1e-6:
             raise MeasureError(f"{os.path.basename(path)}: {n} noise taken at "
                                f"{fig[f'f_{n}']:g} Hz, not {offset:g} Hz")
-        if not (math.isfinite(fig[f"vn_{n}"]) and fig[f"vn_{n}"] > 0):
-            raise MeasureError(f"{os.path.basename(path)}: vn_{n} is not positive")
-        out[n] = fig[f"vn_{n}"]
+        for k in keys[:2]:
+            if not (math.isfinite(fig[k]) and fig[k] > 0):
+                raise MeasureError(f"{os.path.basename(path)}: {k} is not positive")
+        out[n] = (fig[f"vn_{n}_gate"], fig[f"vn_{n}_node"])
     return out
+
+
+def top_devices(node, total, offset, count=3):
+    """The largest device parts of a term's gate-side noise at the offset."""
+    path = data_path(f"dco_noise_{node}.dat")
+    names, rows = read_table(path)
+    f = rows[:, 0]
+    k = int(np.argmin(np.abs(f - offset)))
+    if abs(f[k] / offset - 1) > 1e-6:
+        raise MeasureError(f"{os.path.basename(path)}: no point at {offset:g} Hz")
+    parts = device_noise(names, rows[k])
+    covered = math.sqrt(sum(x * x for x in parts.values()))
+    if abs(covered / total - 1) > 0.02:
+        raise MeasureError(f"{os.path.basename(path)}: the devices sum to "
+                           f"{covered * 1e9:.2f} nV/rtHz against {total * 1e9:.2f}")
+    return list(parts.items())[:count]
 
 
 def temperature(a):
@@ -191,25 +211,48 @@ def temperature(a):
     return float(text) + 273.15
 
 
+def read_windows():
+    path = data_path("dco_windows.dat")
+    w = read_figures(path)
+    missing = [k for k in WINDOWS if k not in w]
+    if missing:
+        raise MeasureError(f"{os.path.basename(path)}: missing {', '.join(missing)}")
+    if not (w["t_en"] < w["t_seed"] < w["t_main0"] < w["t_main1"] <= w["t_push"]
+            and w["t_seg"] > 0 and w["n_seg"] >= 1
+            and w["t_push"] + w["n_seg"] * w["t_seg"] <= w["t_stop"] * (1 + 1e-9)):
+        raise MeasureError(f"{os.path.basename(path)}: windows out of order")
+    return w
+
+
+def read_record():
+    path = data_path("dco.dat")
+    vecs = {k.lower(): x for k, x in read_wrdata(path).items()}
+    missing = [n for n in VECTORS if n not in vecs]
+    if missing:
+        raise MeasureError(f"dco.dat: missing column {', '.join(missing)}")
+    return vecs
+
+
 def main(argv=None):
     a = parse(argv)
-    if len(a.step_edges) != len(a.nodes):
-        raise MeasureError("one step edge a pushed node")
     temp = temperature(a)
-    ncol = 5 + len(a.nodes) + 1
-    t, tp, tn, vout, idd, *rest = columns(data_path("dco.dat"), ncol)
-    code = rest[-1]
-    node_v = dict(zip(a.nodes, rest[:-1]))
-    per, t_clk, dly = a.period_ns * NS, a.t_clk_ns * NS, a.cf_delay_ns * NS
-    t0 = t_clk + a.main_edges[0] * per + dly
-    t1 = t_clk + a.main_edges[1] * per + dly
-    t_en, t_seed = a.t_en_ns * NS, a.t_seed_ns * NS
-    t_end = t_clk + a.end_edge * per + dly
+    w = read_windows()
+    r = read_record()
+    t = r["time"]
+    tp, tn, vout, idd, code = r["v(xdut.tp)"], r["v(xdut.tn)"], r["vout"], r["i(vsense)"], r["code"]
+    gates = {n: r[f"gate_{n}"] for n in NODES}
+    t0, t1, t_en, t_seed = w["t_main0"], w["t_main1"], w["t_en"], w["t_seed"]
+    t_end = w["t_push"] + w["n_seg"] * w["t_seg"]
     v = tp - tn
     try:
         if t[-1] < t_end * (1 - 1e-6):
             raise MeasureError(f"truncated record: ends at {t[-1] / NS:.3f} ns, "
                                f"pushing steps need {t_end / NS:.3f} ns")
+        # REL and the guard: the settled window and the pushing steps start after it
+        t_rel = release_time(t, r["rel"], r["vdd_t"], t_en)
+        guard = a.rel_guard_ns * NS
+        after_release("settled", t0, t_rel, guard)
+        after_release("pushing", w["t_push"], t_rel, guard)
         seed = seed_amplitude(t, v, t_seed)
         # Growth is checked against the seed the bench injected (R8), from the deck's
         # dco_seed.dat; the seed the record shows (seed_mv) also holds any ringing that
@@ -223,36 +266,52 @@ def main(argv=None):
         rise = t90(t, v, t_en, t1, seed=injected)
         out_amp, out_drift = final_amplitude(t, vout, t1, min_amp=a.out_min_v)
         cf_mean = check_code(t, code, t0, t1)
-        push, resid = pushing(t, v, code, node_v, a)
+        push, resid = pushing(t, v, code, gates, w, a)
         figures = {
             "idd_ma": 1e3 * supply_current(t, idd, t0, t1), "out_amp_v": out_amp,
             "f_ghz": f / 1e9, "nom_err_mhz": abs(f - F_TARGET_HZ) / 1e6, "t90_ns": rise,
             "amp_v": amp, "drift_pct": 100 * drift, "out_drift_pct": 100 * out_drift,
             "seed_ns": (t_seed - t_en) / NS, "seed_mv": 1e3 * seed, "cf_mean": cf_mean,
-            "push_resid_khz": resid / 1e3,
+            "t_rel_ns": (t_rel - t_en) / NS, "push_resid_khz": resid / 1e3,
         }
     except MeasureError as err:
         raise MeasureError(f"dco.dat: {err}") from None
     # Add the phase-noise estimate
     rp, c, f_r, rp_n = tank(temp, a.rp_noise_tol)
-    vn = node_noise(a.nodes, a.offset_hz)
-    # Take each pushing as its magnitude plus two standard errors, so that a
-    # pushing the record cannot resolve is not read as none
-    terms = {n: (vn[n], abs(push[n][0]) + 2 * push[n][1]) for n in a.nodes}
+    vn = node_noise(NODES, a.offset_hz)
+    # Each term's noise where it enters the core, its pushing taken as its magnitude
+    # plus two standard errors, so that a pushing the record cannot resolve is not
+    # read as none
+    terms = {n: (vn[n][0], abs(push[n][0]) + 2 * push[n][1]) for n in NODES}
     total, parts = phase_noise_estimate(rp, c, amp, f, a.offset_hz, a.gamma, temp, terms)
     figures.update({"tank_rp_ohm": rp, "tank_rp_noise_ohm": rp_n, "tank_c_pf": c * 1e12,
                     "tank_f_ghz": f_r / 1e9, "pn_1mhz_dbc": total})
     for name, x in parts.items():
         if math.isfinite(x):
             figures[f"pn_{name}_dbc"] = x
-    for n in a.nodes:
-        figures[f"kpush_{n}_mhz_v"] = push[n][0] / 1e6
-        figures[f"kpush_{n}_err_mhz_v"] = push[n][1] / 1e6
-        figures[f"step_{n}_mv"] = push[n][2] * 1e3
-        figures[f"vn_{n}_nv"] = vn[n] * 1e9
+    notes = []
+    for n in NODES:
+        k, err, swing = push[n]
+        figures[f"kpush_{n}_mhz_v"] = k / 1e6
+        figures[f"kpush_{n}_err_mhz_v"] = err / 1e6
+        if k != 0:
+            figures[f"kpush_{n}_err_pct"] = 100 * err / abs(k)
+        figures[f"step_{n}_mv"] = swing * 1e3
+        figures[f"vn_{n}_gate_nv"] = vn[n][0] * 1e9
+        figures[f"vn_{n}_node_nv"] = vn[n][1] * 1e9
+        top = top_devices(n, vn[n][0], a.offset_hz)
+        for j, (_, x) in enumerate(top, 1):
+            figures[f"vn_{n}_dev{j}_nv"] = x * 1e9
+        notes.append(f"dco_post: {n}: gate-side noise {vn[n][0] * 1e9:.2f} nV/rtHz at "
+                     f"{a.offset_hz / 1e6:g} MHz (bias node {vn[n][1] * 1e9:.2f}); largest "
+                     "devices " + ", ".join(f"{d} {x * 1e9:.2f}" for d, x in top)
+                     + f"; pushing {k / 1e6:.1f} +- {err / 1e6:.1f} MHz/V over "
+                     f"+-{swing * 1e3:.2f} mV; term {parts[n]:.1f} dBc/Hz")
+    for line in notes:
+        print(line, file=sys.stderr)
     print("dco_post: pn_1mhz_dbc is a .noise-based estimate (Leeson/Hajimiri tank term "
-          "plus bias pushing terms, each pushing taken as |k| + 2 standard errors), "
-          "not a phase-noise simulation", file=sys.stderr)
+          "plus bias pushing terms, each term's noise at the pair gates and its pushing "
+          "taken as |k| + 2 standard errors), not a phase-noise simulation", file=sys.stderr)
     return figures
 
 

@@ -137,36 +137,95 @@ def rp_from_noise(freq, v_noise, f_r, temp=T_ROOM):
     return vn * vn / (4 * K_BOLTZMANN * temp)
 
 
-def step_fit(t, y, code, pulses, order=2):
-    """Least-squares pulse heights of y over per-period samples.
+def pushing_fit(t, f, volts, order=2):
+    """Frequency pushing (Hz/V) of several nodes from one record of small steps.
 
-    y_k = poly(t_k) + s (code_k - mean) + sum_j D_j [on_j <= t_k < off_j]:
-    a drift polynomial of the given order, the fine code's own effect, and
-    one height for each (on, off) pair of pulses (off may be math.inf, a
-    step). Returns (heights, their standard errors, rms residual). Raises
-    MeasureError when the samples cannot separate the terms.
+    Samples k (window means, time t_k) of the frequency f_k and of each node's
+    voltage v_jk are fitted by least squares to
+
+        f_k = sum_n a_n x_k^n + sum_j K_j (v_jk - mean_j),   x_k = (t_k - mean) / span
+
+    a drift polynomial of the given order and one pushing K_j a node, the
+    node's own measured voltage being its regressor: a node that steps, ramps
+    or settles after each change of its drive counts alike, and a node that
+    moves with another's drive is told apart by its own record. volts maps
+    each node to its samples. Returns ({node: K}, {node: standard error},
+    rms residual in Hz, {node: excursion}), the excursion being half the
+    peak-to-peak of the node's samples about its own drift fit. Raises
+    MeasureError when the terms cannot be separated. The standard errors are
+    widened by sqrt((1 + rho) / (1 - rho)), rho the residual's correlation
+    from one sample to the next: a residual that wanders (a slow state the
+    fit does not hold) is worth fewer samples than it has.
     """
     t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    code = np.asarray(code, dtype=float)
+    f = np.asarray(f, dtype=float)
+    names = list(volts)
+    v = [np.asarray(volts[n], dtype=float) for n in names]
+    if t.ndim != 1 or f.shape != t.shape or any(x.shape != t.shape for x in v):
+        raise MeasureError("pushing fit needs one sample of f and of each node per time")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))
+            and all(np.all(np.isfinite(x)) for x in v)):
+        raise MeasureError("pushing fit: a sample is not finite")
     x = (t - t.mean()) / (np.ptp(t) or 1.0)
-    cols = [x ** n for n in range(order + 1)]
-    if np.ptp(code) > 0:
-        cols.append(code - code.mean())
-    for on, off in pulses:
-        u = ((t >= on) & (t < off)).astype(float)
-        if u.all() or not u.any():
-            raise MeasureError(f"pulse at {on * 1e9:g} ns has no sample on one side")
-        cols.append(u)
-    a = np.column_stack(cols)
-    if t.size < a.shape[1] + 2 or not np.all(np.isfinite(y)):
+    drift = [x ** n for n in range(order + 1)]
+    a = np.column_stack(drift + [xv - xv.mean() for xv in v])
+    if t.size < a.shape[1] + 4:
         raise MeasureError(f"{t.size} samples cannot fit {a.shape[1]} terms")
     if np.linalg.matrix_rank(a) < a.shape[1]:
-        raise MeasureError("pulse fit is singular: pulses, drift and code not separable")
-    coef, *_ = np.linalg.lstsq(a, y, rcond=None)
-    resid = y - a @ coef
-    rms = float(np.sqrt(np.sum(resid ** 2) / (t.size - a.shape[1])))
-    # Standard errors from the residual and the design
-    err = rms * np.sqrt(np.diag(np.linalg.inv(a.T @ a)))
-    n = len(pulses)
-    return coef[-n:], err[-n:], rms
+        raise MeasureError("pushing fit is singular: the nodes' steps and the drift "
+                           "are not separable")
+    coef, *_ = np.linalg.lstsq(a, f, rcond=None)
+    resid = f - a @ coef
+    dof = t.size - a.shape[1]
+    rms = float(np.sqrt(np.sum(resid ** 2) / dof))
+    # Standard errors from the residual and the design, widened by the residual's
+    # correlation from one sample to the next (fewer independent samples)
+    rho = float(np.sum(resid[1:] * resid[:-1]) / np.sum(resid ** 2)) if rms > 0 else 0.0
+    widen = math.sqrt((1 + rho) / (1 - rho)) if 0 < rho < 1 else (1.0 if rho <= 0 else math.inf)
+    err = widen * rms * np.sqrt(np.diag(np.linalg.inv(a.T @ a)))
+    d = np.column_stack(drift)
+    swing = {}
+    for n, xv in zip(names, v):
+        c, *_ = np.linalg.lstsq(d, xv, rcond=None)
+        swing[n] = float(np.ptp(xv - d @ c) / 2)
+    k0 = order + 1
+    return ({n: float(coef[k0 + j]) for j, n in enumerate(names)},
+            {n: float(err[k0 + j]) for j, n in enumerate(names)}, rms, swing)
+
+
+def device_noise(names, values, prefix="onoise"):
+    """Each device's noise density from ngspice's per-device .noise vectors.
+
+    names, values: one point of the spectrum plot (noise with pts_per_summary).
+    ngspice names a device's total PREFIX.m.PATH.MODEL (MOS, components after
+    a '.') or PREFIX_r.PATH.ELEMENT (a resistor element, components after a
+    '_'); a vector whose name begins another's and a separator is a total.
+    Totals are summed as powers per instance path (a kit resistor's body and
+    heads are one device). Returns {instance: V/rtHz}, largest first.
+    """
+    vals = dict(zip(names, values))
+    keys = [n for n in vals if n.startswith(prefix) and n != f"{prefix}_spectrum"]
+    ordered = sorted(keys)
+    totals = []
+    for i, n in enumerate(ordered):
+        # Components sort right after their total
+        nxt = ordered[i + 1] if i + 1 < len(ordered) else ""
+        if nxt.startswith(n + ".") or nxt.startswith(n + "_"):
+            totals.append(n)
+    if not totals:
+        raise MeasureError("no per-device noise vectors: .noise run without a summary?")
+    out = {}
+    for n in totals:
+        # PREFIX.m.PATH.MODEL, PREFIX_r.PATH.ELEMENT or PREFIX_ELEMENT (bench level)
+        parts = n.split(".")
+        if parts[0] == prefix:
+            # a MOS: its instance is the path above the model's device
+            inst = ".".join(parts[2:-1])
+        elif len(parts) > 1:
+            # a resistor element; a kit resistor's body and heads make one device
+            kit = parts[-1] in ("rbody", "rhead") and len(parts) > 2
+            inst = ".".join(parts[1:-1] if kit else parts[1:])
+        else:
+            inst = n[len(prefix) + 1:]
+        out[inst] = out.get(inst, 0.0) + float(vals[n]) ** 2
+    return dict(sorted(((k, math.sqrt(p)) for k, p in out.items()), key=lambda kv: -kv[1]))

@@ -108,3 +108,32 @@ def read_figures(path):
             except ValueError:
                 raise MeasureError(f"{path}:{n}: not `name = number`") from None
     return out
+
+
+def read_table(path, min_rows=1):
+    """Read a wrdata file as its header names and rows, no pairing of names.
+
+    For a plot written whole (`wrdata FILE all`), where vectors of another
+    length or a repeated scale make the names no guide to complex pairs.
+    Returns (names, rows) with rows a 2-D array, one column a name. Raises
+    MeasureError on a missing file, a ragged or non-numeric line, a header
+    whose count differs from the columns, or fewer than min_rows rows.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file: {path}")
+    with open(path, encoding="ascii", errors="replace") as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: {max(len(lines) - 1, 0)} data rows, need {min_rows}")
+    names, rows = lines[0], lines[1:]
+    data = np.empty((len(rows), len(names)))
+    for n, row in enumerate(rows):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{n + 2}: {len(row)} columns, header names {len(names)}")
+        try:
+            data[n] = [float(x) for x in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{n + 2}: non-numeric line") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return names, data

@@ -12,14 +12,18 @@ if not __package__:
 from meas.post import data_path, emit  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.seedcheck import env_min, growth_tau  # noqa: E402
-from meas.waveform import (MIN_AMP_V, NS, MeasureError, checked_record, envelope,  # noqa: E402
-                           final_amplitude, fine_step_updown, frequency, period_mean,
-                           ring_amplitude, t90, window_mean, worst)
+from meas.waveform import (MIN_AMP_V, NS, MeasureError, after_release,  # noqa: E402
+                           checked_record, envelope, final_amplitude, fine_step_updown,
+                           frequency, period_mean, release_time, ring_amplitude, t90,
+                           window_mean, worst)
 
 ABOUT = """Read $SIGNOFF_DIR/tune_lo.dat and tune_hi.dat (wrdata: time, v(xdut.tp),
-v(xdut.tn), v(xdut.ct)) with tune_lo_op.dat and tune_hi_op.dat (the deck's operating
-figures: supply, seed, bias at the seed, filter resistor, tail gm/ID) and print the
-tuning, fine-step, start-up, amplitude, CM and filter figures. A figure that cannot be
+v(xdut.tn), v(xdut.ct), v(xdut.tail), rel, vdd_t) with tune_lo_op.dat and tune_hi_op.dat
+(the deck's operating figures and windows: supply, seed, bias at the seed, filter
+resistor, tail gm/ID) and tune_plan.dat (the codes simulated), and print the tuning,
+fine-step, start-up, amplitude, CM, filter and release figures. Where the plan says the
+lowest code alone ran (the ss_hot mismatch samples), no figure of the highest code and
+no figure over both codes is printed but amp_diff_v, the lowest code's. A figure that cannot be
 measured is refused, never a number: the refusal and its reason go to stderr, the other
 figures are still printed, and a row on the refused figure then has no figure and fails.
 A record that cannot be read, lacks a column or is truncated is an error of the run:
@@ -28,21 +32,19 @@ the exit status is then 1 and signoff takes no figure of it."""
 # Failures of the run itself rather than of the circuit: they make the exit status 1
 RUN_ERRORS = ("truncated record", "empty window", "record starts at")
 
-VECTORS = ("time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.ct)")
+VECTORS = ("time", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.ct)", "rel", "vdd_t")
 OP_NAMES = ("vdd_v", "t_seed_ns", "ctank_f", "qseed_c", "tg_seed_v", "vbn_seed_v",
-            "vtref_seed_v", "vsg_seed_v", "filter_v", "gmid_tail_per_v")
+            "vtref_seed_v", "vsg_seed_v", "filter_v", "gmid_tail_per_v", "t_settle_ns",
+            "t_window_ns", "t_flip_ns", "t_back_ns", "t_end_ns", "gap_ns")
+# Figures taken in the windows after the release: refused when the guard is not met
+WINDOWED = ("f", "before", "mid", "after", "updown", "residual", "amp", "ct_err")
 
 
 def parse(argv=None):
     ap = argparse.ArgumentParser(prog="tune_post", description=ABOUT)
     ap.add_argument("--t-en-ns", type=float, default=2.0, help="EN 50 %% point")
-    ap.add_argument("--t-settle-ns", type=float, default=350.0,
-                    help="end of the settled window (f, final amplitude, CT, filter)")
-    ap.add_argument("--window-ns", type=float, default=50.0, help="frequency window span")
-    ap.add_argument("--t-flip-ns", type=float, default=350.0, help="fine code steps")
-    ap.add_argument("--t-back-ns", type=float, default=400.0, help="fine code steps back")
-    ap.add_argument("--t-end-ns", type=float, default=450.0, help="end of the last window")
-    ap.add_argument("--gap-ns", type=float, default=5.0, help="settling after a fine step")
+    ap.add_argument("--rel-guard-ns", type=float, default=50.0,
+                    help="least time from REL's rising 50 %% point to a window's start")
     ap.add_argument("--codes", type=int, default=16, help="fine codes stepped")
     ap.add_argument("--step-min-khz", type=float, default=20.0)
     ap.add_argument("--step-max-khz", type=float, default=150.0)
@@ -69,6 +71,8 @@ class Side:
     def take(self, key, fn):
         # Keep the value, or the reason there is none
         try:
+            if key in WINDOWED:
+                self.need("release")
             self.fig[key] = fn()
         except MeasureError as err:
             self.err[key] = f"tune_{self.name}: {key}: {err}"
@@ -103,15 +107,30 @@ def measure_side(name, a):
     """Figures of one code end; a missing or unreadable file refuses them all."""
     s = Side(name)
     try:
-        t, vp, vn, ct = read_record(data_path(f"tune_{name}.dat"))
+        t, vp, vn, ct, rel, vdd_t = read_record(data_path(f"tune_{name}.dat"))
         op = read_op(data_path(f"tune_{name}_op.dat"))
     except MeasureError as err:
         s.err["record"] = f"tune_{name}: record: {err}"
         return s
     v = vp - vn
-    t_en, t_end = a.t_en_ns * NS, a.t_settle_ns * NS
+    t_en, t_end = a.t_en_ns * NS, op["t_settle_ns"] * NS
     t_seed = op["t_seed_ns"] * NS
     vdd = op["vdd_v"]
+    win = op["t_window_ns"] * NS
+    # REL's rising 50 % point; a record where it never rises is an error of the run
+    try:
+        s.t_rel = release_time(t, rel, vdd_t, t_en)
+    except MeasureError as err:
+        s.err["record"] = f"tune_{name}: record: {err}"
+        return s
+    # The windows after the release: the settled window (f, final amplitude, CT, filter)
+    # and the fine step's first window start at least the guard after REL. The
+    # amplitude's drift is read against the 100 ns before the final window, a check of
+    # settling that may reach back before the guard
+    s.take("release", lambda: after_release(
+        "final", min(t_end - win, op["t_flip_ns"] * NS - (op["t_back_ns"] - op["t_flip_ns"]
+                                                           - op["gap_ns"]) * NS),
+        s.t_rel, a.rel_guard_ns * NS) or s.t_rel)
     s.take("envelope", lambda: envelope(t, v))
 
     # Seed the record shows, against the one injected. Both it and the ringing in the
@@ -141,9 +160,9 @@ def measure_side(name, a):
     # oscillation); a tank that rang before the seed has refused the start figures above,
     # but its frequency is still the oscillator's
     injected = op["qseed_c"] / op["ctank_f"]
-    s.take("f", lambda: frequency(t, vp, vn, t_end - a.window_ns * NS, t_end,
-                                  seed=injected))
-    flip, back, stop, gap = (x * NS for x in (a.t_flip_ns, a.t_back_ns, a.t_end_ns, a.gap_ns))
+    s.take("f", lambda: frequency(t, vp, vn, t_end - win, t_end, seed=injected))
+    flip, back, stop, gap = (op[k] * NS for k in ("t_flip_ns", "t_back_ns", "t_end_ns",
+                                                   "gap_ns"))
 
     def window(t0, t1):
         return frequency(t, vp, vn, t0, t1, seed=injected, center=True)
@@ -161,7 +180,7 @@ def measure_side(name, a):
         if res > a.residual_max_pct:
             raise MeasureError(f"filter residual {res:.3g} % of the tail current is above "
                                f"{a.residual_max_pct:g} %: the final amplitude is not taken")
-        return final_amplitude(t, v, t_end)
+        return final_amplitude(t, v, t_end, window=win)
     s.take("amp", amplitude)
 
     # Start: envelope after the seed, growth, t90
@@ -169,7 +188,7 @@ def measure_side(name, a):
         # Band edges for the growth fit and the envelope's minimum: the final
         # window's mean, unchecked for settling but alive
         tp, pk = s.need("envelope")[0]
-        sel = (tp >= t_end - 50 * NS) & (tp <= t_end)
+        sel = (tp >= t_end - win) & (tp <= t_end)
         if not sel.any():
             raise MeasureError("no cycles in the final window: dead oscillator")
         final = float(pk[sel].mean())
@@ -198,7 +217,7 @@ def measure_side(name, a):
     s.take("t90", rise)
 
     # Tank CM: final mean and the largest cycle-averaged excursion after EN + 40 ns
-    s.take("ct_err", lambda: abs(window_mean(t, ct, t_end - 50 * NS, t_end) - vdd / 2))
+    s.take("ct_err", lambda: abs(window_mean(t, ct, t_end - win, t_end) - vdd / 2))
 
     def ct_dip():
         period = 1 / s.need("f")[0]
@@ -209,12 +228,37 @@ def measure_side(name, a):
     return s
 
 
+def read_plan():
+    """Codes the deck simulated (tune_plan.dat): ("lo", "hi") or ("lo",).
+
+    The lowest code alone is the deck's choice for a mismatch sample at 1.71 V and
+    85 C (ss_hot), where amp_mc alone reads the bench; where signoff names the
+    corner and sample (SIGNOFF_CORNER, SIGNOFF_SEED) the plan must agree with them.
+    """
+    path = data_path("tune_plan.dat")
+    try:
+        plan = read_figures(path)
+    except MeasureError as err:
+        raise MeasureError(f"record: {err}") from None
+    if plan.get("codes") not in (1.0, 2.0):
+        raise MeasureError(f"record: {os.path.basename(path)}: codes must be 1 or 2")
+    if plan["codes"] == 2:
+        return ("lo", "hi")
+    corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED")
+    if corner is not None and (corner != "ss_hot" or not seed):
+        raise MeasureError(f"record: the deck ran the lowest code alone at {corner}, "
+                           f"sample {seed or 'none'}: only the ss_hot samples may")
+    return ("lo",)
+
+
 def main(argv=None):
     a = parse(argv)
-    sides = {n: measure_side(n, a) for n in ("lo", "hi")}
+    codes = read_plan()
+    sides = {n: measure_side(n, a) for n in codes}
     out, errors = {}, []
     for s in sides.values():
         errors += s.err.values()
+    both = len(sides) == 2
 
     def side(key, scale, fmt, sub=None):
         # Per-code figures under NAME_lo_UNIT / NAME_hi_UNIT
@@ -223,7 +267,10 @@ def main(argv=None):
                 value = s.fig[key] if sub is None else sub(s.fig[key])
                 out[fmt.format(n)] = scale * value
 
-    def worst_of(key, name, scale=1.0, sub=None, **limit):
+    def worst_of(key, name, scale=1.0, sub=None, always=False, **limit):
+        # A figure over both codes is printed only when both ran (amp_diff_v always)
+        if not (both or always):
+            return
         vals = {n: s.fig[key] if sub is None else sub(s.fig[key])
                 for n, s in sides.items() if key in s.fig}
         if len(vals) == len(sides):
@@ -242,7 +289,7 @@ def main(argv=None):
     side("t90", 1.0, "t90_{}_ns")
     worst_of("t90", "t90_ns", upper=150.0)
     side("amp", 1.0, "amp_{}_v", sub=lambda x: x[0])
-    worst_of("amp", "amp_diff_v", sub=lambda x: x[0], lower=0.7)
+    worst_of("amp", "amp_diff_v", sub=lambda x: x[0], lower=0.7, always=True)
     side("amp", 100.0, "drift_{}_pct", sub=lambda x: x[1])
     side("pre_seed", 1e3, "pre_seed_{}_mv")
     side("seed", 1e3, "seed_{}_mv")
@@ -269,6 +316,12 @@ def main(argv=None):
         out[f"vtref_seed_{n}_v"] = op["vtref_seed_v"]
         out[f"vsg_seed_{n}_v"] = op["vsg_seed_v"]
         out[f"gmid_tail_{n}_per_v"] = op["gmid_tail_per_v"]
+    # REL's time from EN, each code and the later of them
+    rels = {n: (s.t_rel - a.t_en_ns * NS) / NS for n, s in sides.items() if hasattr(s, "t_rel")}
+    for n, x in rels.items():
+        out[f"t_rel_{n}_ns"] = x
+    if len(rels) == len(sides):
+        out["t_rel_ns"] = max(rels.values())
     seeds = {s.op["t_seed_ns"] for s in sides.values() if hasattr(s, "op")}
     if len(seeds) == 1:
         out["t_seed_ns"] = seeds.pop()

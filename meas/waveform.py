@@ -342,3 +342,28 @@ def worst(values, lower=None, upper=None):
     # Break ties by key
     k = min(range(len(items)), key=lambda n: (-bad[n], str(items[n][0])))
     return items[k][0], float(vals[k])
+
+
+def release_time(t, rel, vdd, t_en):
+    """Time of REL's first rising 50 % point after t_en, in s.
+
+    rel and vdd are the records of the release node and the supply; the
+    crossing of rel through vdd / 2 is interpolated between samples. A
+    record where REL never rises after EN is an error.
+    """
+    t, rel, vdd = checked_record(t, rel, vdd)
+    x = rel - vdd / 2
+    up = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0) & (t[1:] > t_en))
+    if up.size == 0:
+        raise MeasureError(f"REL never rises after EN (ends at {rel[-1]:.3f} V, "
+                           f"VDD {vdd[-1]:.3f} V): the release is missing from the record")
+    k = up[0]
+    return float(t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k]))
+
+
+def after_release(name, t_start, t_rel, guard):
+    """Refuse a window that starts less than `guard` after REL (all in s)."""
+    if t_start - t_rel < guard:
+        raise MeasureError(f"{name} window starts {(t_start - t_rel) / NS:.1f} ns after REL "
+                           f"({t_rel / NS:.1f} ns), under the {guard / NS:g} ns guard: "
+                           "the release falls too near it")

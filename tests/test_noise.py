@@ -4,7 +4,8 @@ import pytest
 
 import numpy as np
 
-from meas.noise import phase_noise_estimate, rp_from_noise, step_fit, tank_from_ac
+from meas.noise import (device_noise, phase_noise_estimate, pushing_fit, rp_from_noise,
+                        tank_from_ac)
 from meas.waveform import MeasureError
 
 # Hand check: Q = 2 pi 2.44e9 1.6e-12 400 = 9.8118, P = 0.8^2 / 800 = 8e-4 W,
@@ -72,18 +73,70 @@ def test_rp_from_noise():
         rp_from_noise(f, vn, 5e9, temp=300.0)
 
 
-def test_step_fit_known_answer():
-    t = np.arange(12) * 31.25e-9
-    code = np.array([31, 33, 30, 32] * 3, dtype=float)
-    pulses = [(t[4], t[8]), (t[8], np.inf)]
-    y = (2.44e9 + 60e3 * (code - 31.5) + 1e13 * t + 3e19 * t ** 2
-         + 5e5 * ((t >= t[4]) & (t < t[8])) - 3e5 * (t >= t[8]))
-    heights, errors, resid = step_fit(t, y, code, pulses, order=2)
-    assert heights == pytest.approx([5e5, -3e5], abs=1.0)
-    assert resid < 1.0 and np.all(errors < 1.0)
-    # Add a known scatter: the standard errors follow it
-    scatter = np.random.default_rng(1).normal(0, 1e4, t.size)
-    heights, errors, resid = step_fit(t, y + scatter, code, pulses, order=2)
-    assert resid > 5e3 and np.all(errors > 2e3)
-    with pytest.raises(MeasureError, match="one side"):
-        step_fit(t, y, code, [(t[-1] + 1e-9, np.inf)])
+def push_record(k=(-50e6, 80e6, -200e6), cross=0.5, scatter=0.0, seed=1):
+    """Samples of three nodes driven in Walsh patterns (VBN also follows VBP's
+    drive) and a frequency of known pushing on a curved drift."""
+    t = np.arange(64) * 3.125e-9
+    seg = np.minimum((t / 25e-9).astype(int), 7)
+    pats = {"vbn": [1, 1, -1, -1, -1, -1, 1, 1], "vbp": [1, -1, 1, -1, -1, 1, -1, 1],
+            "tg": [1, -1, -1, 1, 1, -1, -1, 1]}
+    v = {n: 1e-3 * np.array(p, dtype=float)[seg] * a
+         for (n, p), a in zip(pats.items(), (10, 5, 3))}
+    # TG integrates its drive: a triangle
+    v["tg"] = np.cumsum(v["tg"]) / 8
+    v["vbn"] = v["vbn"] + cross * v["vbp"] + 1e-4 * t / t[-1]
+    f = 2.44e9 + 2e13 * t - 4e19 * t ** 2 + sum(kk * v[n] for kk, n in zip(k, v))
+    f = f + np.random.default_rng(seed).normal(0, scatter, t.size)
+    return t, f, v
+
+
+def test_pushing_fit_known_answer():
+    t, f, v = push_record()
+    k, err, rms, swing = pushing_fit(t, f, v, order=2)
+    assert k["vbn"] == pytest.approx(-50e6, rel=1e-6)
+    assert k["vbp"] == pytest.approx(80e6, rel=1e-6)
+    assert k["tg"] == pytest.approx(-200e6, rel=1e-6)
+    assert rms < 1.0 and 3e-3 < swing["vbp"] < 8e-3
+    # A known scatter: the errors follow it and the answer stays within them
+    k, err, rms, swing = pushing_fit(*push_record(scatter=20e3), order=2)
+    assert 10e3 < rms < 40e3
+    for n, want in zip(v, (-50e6, 80e6, -200e6)):
+        assert abs(k[n] - want) < 4 * err[n] and err[n] < abs(want) / 4
+    # The sign of each pushing is kept
+    k, *_ = pushing_fit(*push_record(k=(50e6, -80e6, 200e6)), order=2)
+    assert k["vbn"] > 0 and k["vbp"] < 0 and k["tg"] > 0
+
+
+def test_pushing_fit_wandering_residual_widens_errors():
+    t, f, v = push_record(scatter=1e3)
+    _, e_white, *_ = pushing_fit(t, f, v, order=2)
+    # a slow wobble no drift term follows: neighbouring residuals alike
+    _, e_slow, *_ = pushing_fit(t, f + 20e3 * np.sin(2 * np.pi * t / 60e-9), v, order=2)
+    assert e_slow["vbp"] > 5 * e_white["vbp"]
+
+
+def test_pushing_fit_refuses_what_it_cannot_separate():
+    t, f, v = push_record()
+    with pytest.raises(MeasureError, match="singular"):
+        pushing_fit(t, f, {"vbn": v["vbn"], "twin": 2 * v["vbn"]}, order=2)
+    with pytest.raises(MeasureError, match="singular"):
+        pushing_fit(t, f, {"ramp": 1e-3 * t / t[-1]}, order=2)
+    with pytest.raises(MeasureError, match="samples cannot fit"):
+        pushing_fit(t[:6], f[:6], {n: x[:6] for n, x in v.items()}, order=2)
+    with pytest.raises(MeasureError, match="not finite"):
+        pushing_fit(t, np.r_[f[:-1], np.nan], v, order=2)
+
+
+def test_device_noise_groups_and_sums():
+    mos = "msky130_fd_pr__nfet_01v8"
+    names = ["frequency", "onoise.m.xdut.xbias.xma." + mos, "onoise.m.xdut.xbias.xma." + mos + ".id",
+             "onoise_r.xdut.xbias.xrf.rbody", "onoise_r.xdut.xbias.xrf.rbody_thermal",
+             "onoise_r.xdut.xbias.xrf.rhead", "onoise_r.xdut.xbias.xrf.rhead_thermal",
+             "onoise_rbias", "onoise_rbias_thermal", "onoise_spectrum"]
+    vals = [1e6, 3e-9, 3e-9, 3e-9, 3e-9, 4e-9, 4e-9, 1e-9, 1e-9, 6e-9]
+    parts = device_noise(names, vals)
+    assert list(parts) == ["xdut.xbias.xrf", "xdut.xbias.xma", "rbias"]
+    assert parts["xdut.xbias.xrf"] == pytest.approx(5e-9)
+    assert parts["xdut.xbias.xma"] == pytest.approx(3e-9)
+    with pytest.raises(MeasureError, match="no per-device"):
+        device_noise(["frequency", "onoise_spectrum"], [1e6, 1e-9])

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT
 from make_cases import (DCO, DCO_NAMES, NODE_NOISE, NS, dco_record, make_all, startup,
-                        write_dco_seed,
+                        write_dco_seed, write_dco_windows, write_plan,
                         t90_of, tune_record, write_node_noise, write_tank, write_tune,
                         write_wrdata)
 from meas.noise import phase_noise_estimate
@@ -79,7 +79,8 @@ def test_tune_errors(cases, tmp_path):
     rc, fig, err = run("tune_post", None)
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig
     # one code's record missing: its figures and the worst-of ones are refused
-    rc, fig, err = run("tune_post", copy(cases, tmp_path, "tune_lo.dat", "tune_lo_op.dat"))
+    rc, fig, err = run("tune_post", copy(cases, tmp_path, "tune_lo.dat", "tune_lo_op.dat",
+                                         "tune_plan.dat"))
     assert rc != 0 and "missing" in err and "error" in err
     assert "f_lo_ghz" in fig and "f_hi_ghz" not in fig and "t90_ns" not in fig
     t, vp, vn, ct, tail = tune_record(2.6e9, -16e3)
@@ -217,9 +218,10 @@ def test_tune_missing_column_and_op(tmp_path):
     assert rc != 0 and "missing gmid_tail_per_v" in err and "f_hi_ghz" not in fig
 
 
-def dco_folder(tmp_path, record=None, tank=None, noise=None, seed=True):
+def dco_folder(tmp_path, record=None, tank=None, noise=None, seed=True, windows=None):
     """A bench folder with the synthetic dco files, some replaced."""
     write_wrdata(tmp_path / "dco.dat", DCO_NAMES, record or dco_record())
+    write_dco_windows(tmp_path, **(windows or {}))
     write_tank(tmp_path, **(tank or {}))
     write_node_noise(tmp_path, **(noise or {}))
     if seed:
@@ -258,9 +260,17 @@ def test_dco_figures(cases):
     assert fig["t90_ns"] == pytest.approx(12 + t90_of(0.8), abs=0.3)
     assert fig["tank_rp_ohm"] == pytest.approx(300, rel=2e-3)
     assert fig["tank_c_pf"] == pytest.approx(2.1, rel=2e-3)
+    assert fig["t_rel_ns"] == pytest.approx(DCO["t_rel_ns"] - 2, abs=0.01)
     for node in ("vbn", "vbp", "tg"):
+        # VBN also moves with VBP's drive: the fit still tells the two apart
         assert fig[f"kpush_{node}_mhz_v"] == pytest.approx(DCO["k"][node] / 1e6, rel=0.02)
-        assert fig[f"step_{node}_mv"] == pytest.approx(DCO["dv"][node] * 1e3, rel=0.02)
+        assert fig[f"kpush_{node}_err_pct"] < 2
+        assert fig[f"step_{node}_mv"] > 0.5 * DCO["dv"][node] * 1e3
+        assert fig[f"vn_{node}_gate_nv"] == pytest.approx(NODE_NOISE[node] * 1e9)
+        assert fig[f"vn_{node}_node_nv"] == pytest.approx(0.9 * NODE_NOISE[node] * 1e9)
+        assert fig[f"vn_{node}_dev1_nv"] == pytest.approx(NODE_NOISE[node] * 1e9 * 0.6 ** 0.5)
+        assert fig[f"vn_{node}_dev3_nv"] == pytest.approx(NODE_NOISE[node] * 1e9 * 0.1 ** 0.5)
+    assert "largest devices xdut.xbias.xma" in err and "xdut.xbias.xrf" in err
     pushing = {n: (NODE_NOISE[n], DCO["k"][n]) for n in NODE_NOISE}
     want, parts = phase_noise_estimate(300, 2.1e-12, 0.8, 2.45e9, temp=300.15, pushing=pushing)
     assert fig["pn_1mhz_dbc"] == pytest.approx(want, abs=0.05)
@@ -298,7 +308,10 @@ def test_dco_temperature(tmp_path):
     (dict(record=dco_record(stuck=31)), "modulator not running"),
     (dict(record=tuple(c[:-2000] for c in dco_record())), "truncated"),
     (dict(record=dco_record(a_final=2e-3)), "dead"),
-    (dict(record=dco_record(dv={"vbn": 0.0, "vbp": 5e-3, "tg": 3e-3})), "moved vbn"),
+    (dict(record=dco_record(dv={"vbn": 2e-5, "vbp": 5e-3, "tg": 3e-3}, cross=0)), "moved vbn"),
+    (dict(record=dco_record(t_rel_ns=260)), "settled window starts 29.8 ns after REL"),
+    (dict(record=dco_record(t_rel_ns=None)), "REL never rises"),
+    (dict(record=dco_record(stuck=None), windows=dict(n_seg=9, t_stop=640.75)), "truncated"),
     (dict(record=dco_record(wobble=5e6)), "not settled"),
     (dict(tank=dict(noise_scale=0.7)), "without noise"),
     (dict(tank=dict(f_r=4.5e9)), "resonances"),
@@ -311,15 +324,19 @@ def test_dco_errors(tmp_path, change, message):
 
 
 def test_dco_missing_files(cases, tmp_path):
-    for name in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat"):
+    for name in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat",
+                 "dco_windows.dat", "dco_noise_vbp.dat"):
         folder = tmp_path / name.replace(".", "_")
         folder.mkdir()
-        for other in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat"):
+        for other in ("dco.dat", "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat",
+                      "dco_windows.dat", "dco_seed.dat", "dco_noise_vbn.dat",
+                      "dco_noise_vbp.dat", "dco_noise_tg.dat"):
             if other != name:
                 shutil.copy(cases / other, folder / other)
         rc, fig, err = run_dco(folder)
         assert rc != 0 and "missing" in err and not fig, err
-    folder = copy(cases, tmp_path, "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat")
+    folder = copy(cases, tmp_path, "dco_tank_ac.dat", "dco_tank_noise.dat", "dco_noise.dat",
+                  "dco_windows.dat", "dco_seed.dat")
     (folder / "dco.dat").write_text((cases / "dco.dat").read_text().replace("e-", "x-", 1))
     rc, fig, err = run_dco(folder)
     assert rc != 0 and "non-numeric" in err and not fig
@@ -339,3 +356,47 @@ def test_tune_flat_record_refused_cleanly(tmp_path):
     rc, fig, err = run("tune_post", folder)
     assert rc == 0 and "Traceback" not in err and "refused" in err and "dead" in err
     assert "f_lo_ghz" not in fig and "f_hi_ghz" in fig and "ct_err_lo_mv" in fig
+
+
+def test_tune_lowest_code_alone(tmp_path, monkeypatch):
+    # the ss_hot samples: the deck ran the lowest code alone (tune_plan.dat)
+    write_tune(tmp_path, "lo", tune_record(2.30e9, 16 * 30e3, seed=1), plan=1)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    rc, fig, err = run("tune_post", tmp_path)
+    assert rc == 0, err
+    assert fig["amp_diff_v"] == fig["amp_lo_v"] == pytest.approx(0.9, abs=1e-3)
+    assert "f_lo_ghz" in fig and "t_rel_lo_ns" in fig
+    # nothing of the highest code, and no figure over both codes but amp_diff_v
+    assert not [k for k in fig if "_hi_" in k or k.endswith("_hi")]
+    for name in ("t90_ns", "step_khz", "seed_mv", "env_min_mv", "ct_dip_mv"):
+        assert name not in fig
+    # the same plan anywhere else is an error of the run
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    rc, fig, err = run("tune_post", tmp_path)
+    assert rc != 0 and "only the ss_hot samples" in err and not fig
+    (tmp_path / "tune_plan.dat").write_text("codes = 3\n")
+    rc, fig, err = run("tune_post", tmp_path)
+    assert rc != 0 and "codes must be 1 or 2" in err and not fig
+
+
+def test_tune_release(tmp_path):
+    # REL at 150 ns: the final window (300 ns) starts 150 ns after it
+    rc, fig, err = run("tune_post", tune_folder(tmp_path))
+    assert rc == 0 and fig["t_rel_ns"] == pytest.approx(148, abs=0.01)
+    # REL at 280 ns: 20 ns before the final window, under the 50 ns guard
+    folder = tmp_path / "late"
+    folder.mkdir()
+    write_tune(folder, "lo", tune_record(2.30e9, 16 * 30e3, seed=1), rel_ns=280)
+    write_tune(folder, "hi", tune_record(2.60e9, -16 * 140e3, a_final=0.75, seed=2))
+    rc, fig, err = run("tune_post", folder)
+    assert rc == 0 and "under the 50 ns guard" in err, err
+    assert "f_lo_ghz" not in fig and "amp_lo_v" not in fig and "step_lo_khz" not in fig
+    assert "f_hi_ghz" in fig and "t_rel_lo_ns" in fig and "t90_lo_ns" not in fig
+    # a smaller guard takes it
+    rc, fig, err = run("tune_post", folder, "--rel-guard-ns", "10")
+    assert rc == 0 and "f_lo_ghz" in fig
+    # REL never rises: an error of the run
+    write_tune(folder, "lo", tune_record(2.30e9, 16 * 30e3, seed=1), rel_ns=None)
+    rc, fig, err = run("tune_post", folder)
+    assert rc != 0 and "REL never rises" in err
