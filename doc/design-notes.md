@@ -1066,3 +1066,59 @@ no t90 or amp there; ct_dip 103-146 mV, as at the corners. A first attempt of th
 low priority beside CI timed out in the loops bench (10 min); the second ran alone. Not mended
 in this session; the residuals were not re-run at reltol 1e-5, which moved the extracted core's
 residual by 0.3-0.5 % (section above).
+
+## Benches on the 3.125 ps grid, dco's cost and pushing, the release guard (schematic, scratch runs on commit a841897's circuit)
+
+What was run: `signoff sim signoff/gamlo.toml tune|dco --corner tt --samples 0` before
+(2 ps, commit a841897) and after (3.125 ps, this change), and dco, tune and two tune
+mismatch samples at ss_hot after. CPU time is ngspice's own (rusage in the log, one
+thread; the machine was shared).
+
+- **Cost.** tune at tt: 14.4 min before (two 550 ns records at 2 ps, 7.2 min each),
+  8.6 min after (266 and 250 s). dco at tt: 14.3 min before (696 ns at 2 ps), 9.1 min
+  after (615.75 ns at 3.125 ps: 545 s of transient). The dco rusage shows where the time
+  goes: operating point 0.06 s, tank .ac (481 points) 0.33 s, tank .noise (241 points)
+  0.54 s, five bias .noise runs (3 points each, two with every device's part) 2.5 s,
+  transient 545 s, the record's write 1 s. The small-signal point counts cost under 1 %
+  and were left as they are (the tank's C comes from the .ac's slope, Rp's check from the
+  .noise's peak); the record's length and the step are what count.
+- **Figures moved by the step** (tt, after against before): f_lo 2.16314 against
+  2.16334 GHz (−0.009 %), f_hi 2.75809 against 2.75857 GHz (−0.017 %), fine step 68.82
+  against 68.84 kHz, t90 35.28 against 35.27 ns, amp 1.0063 against 1.0061 V, filter
+  residual 0.239 against 0.262 %; dco f 2.43182 against 2.43210 GHz, idd 4.6638 against
+  4.6632 mA, out_amp 1.0563 against 1.0562 V.
+- **Seed on the grid.** 9.375 ps edges and an 81.25 ps flat (3 and 26 steps, 100 ps in
+  all); its current is its charge over 90.625 ps, so the charge stays 0.4 mV times the
+  probed C. seed_mv reads 0.515 against 0.517 mV at tt.
+- **Only what a row reads.** The tune deck reads the kit's mismatch switch
+  (MC_MM_SWITCH, through a resistor's value), VDD (Vsup's dc) and the temperature
+  (`$temp`); in a mismatch sample at 1.71 V and 85 C it runs the lowest code alone and
+  says so in tune_plan.dat. tune_post then prints the lowest code's figures and
+  amp_diff_v and nothing over both codes; the same plan at another corner is an error.
+  A trap met on the way: a vector made by `let` after `op` lives in the op's plot and is
+  gone after the next analysis ("vector codes is not available"); the plan is carried
+  in a `set` variable.
+- **Pushing, attempt 1 (not kept).** After the settled window the reference clock
+  stops (the fine code holds one value, so the modulator's dither leaves the frequency),
+  and the three nodes are driven at once in orthogonal Walsh patterns of eight 25 ns
+  steps; the frequency is fitted to the three gate-side voltages and a drift. With 3 µA
+  into VBN and 40 µA into VBP (VBP on the four-step pattern) the nodes moved ±50 to
+  ±80 mV: VBP integrates its drive (−70 mV over a 100 ns step) and VBN follows it, far
+  from small signal, and the fit left 1.46 MHz rms (K: VBN −42 ± 13, VBP −144 ± 32, TG
+  −614 ± 268 MHz/V). Fix: 1.5 µA and 15 µA, VBP on the fastest pattern.
+- **Pushing, kept.** At tt the fit leaves 220 kHz rms and reads VBN −85.4 ± 8.2, VBP
+  −211.3 ± 15.3 and TG −959 ± 54 MHz/V (errors 9.6, 7.2 and 5.6 % of |K|, widened for the
+  residual's correlation from sample to sample) over ±21.8, ±17.6 and ±4.7 mV; before,
+  −78 ± 31, −245 ± 120 and −537 ± 241. At ss_hot −79.0 ± 7.6, −227 ± 16 and −730 ± 45.
+  The estimate at tt is −98.4 dBc/Hz (.noise-based estimate; −95.1 before, the change
+  being the smaller 2σ): VBN −106.5, VBP −103.3, TG −101.3, tank −129.9.
+- **Noise where it enters the core.** Gate side against the bias node at 1 MHz, tt: VBN
+  65.7 against 64.0 nV/√Hz (largest XMT4 37.1, XMT3 35.8, XMC4 20.1), VBP 40.0 against
+  41.2 (XMC4 20.9, XRF 20.8, XMC3 20.3), TG 11.5 (XRF 10.0, XMR 4.2, XMTD 2.0); the devices
+  sum to the total within 0.01 %.
+- **The release.** REL rises 227.0 ns after EN at tt and 306.8 ns at ss_hot (RC-timed).
+  With the 50 ns guard the dco post refuses ss_hot: its settled window starts 19 ns
+  before REL (R25's case), so main_all and the pn rows have no figure there until REL
+  comes earlier; read past the guard (scratch) the same record gives out_amp 1.042 V,
+  t90 30.7 ns and the estimate −99.6 dBc/Hz. tune's final window starts 91 ns after REL at
+  ss_hot and 171 ns at tt.
