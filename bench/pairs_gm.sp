@@ -1,33 +1,51 @@
 GAMLO core pairs alone: start-state negative conductance at 2.2 GHz
-* The pairs biased at their start point from ideal sources: TAIL at VTREF 0.25 V,
-* VBN 1.095 V and VBP at VDD - 0.99 V, the same values at every corner. Both from DC
-* sweeps of this deck at tt on the schematic under `signoff sim ... --corner tt
-* --schematic --samples 0 --at vbn=... --at vbpd=...` (scratch runs, not committed): the tail
-* is 3.08 / 3.16 / 3.23 mA at VBN 1.092 / 1.094 / 1.096 V, so 3.2 mA at 1.095 V; the
-* pfet pair carries 3.03 / 3.40 mA at VDD - 0.98 / 1.00 V, so the nfet pair's 3.2 mA
-* (CM source under 0.1 mA) at VDD - 0.99 V. The tank common mode at VDD/2, damping
-* switch off (DAMP low, as after the start). A 1 V differential .ac drive across TP/TN;
-* the pairs' admittance Y = I(TP)/V(TP-TN) includes their own output conductance, the
-* gate resistors, the off damping switch and the coupling divider. gneg_ms = -Re(Y).
+* The pairs biased as the bias network biases them, from their own tail current at
+* each corner: a 3.2 mA sink at TAIL, VBN servoed so that TAIL sits at VTREF (VDD/7),
+* and VBP servoed so that the pfet pair carries the same 3.2 mA (the tank CM source
+* then carries none). Both servos are bench probes: an error amplifier (1000 V/V on
+* TAIL, 1 V/uA on the CM source's current) into a 1 ohm, 1 F low-pass and a tanh
+* limit, so they set the operating point only and hold VBN and VBP at AC ground at
+* 2.2 GHz, as the bias network's filter capacitors do. The limit keeps the operating
+* point off a runaway solution (VBP at -2.6 kV) that an unlimited VBP servo found on
+* the extraction. The tank
+* common mode at VDD/2, damping switch off (DAMP low, as after the start). A 1 V
+* differential .ac drive across TP/TN; the pairs' admittance Y = I(TP)/V(TP-TN)
+* includes their own output conductance, the gate resistors, the off damping switch
+* and the coupling divider. gneg_ms = -Re(Y).
 
-.param vbn=1.095 vbpd=0.99
+.param itail=3.2m
 Vsup VDD 0 {vdd}
 Vcm cm 0 {vdd/2}
-Vtail TAIL 0 0.25
-Vbn VBN 0 {vbn}
-Vbp VBP 0 {vdd-vbpd}
+Vref vtref 0 {vdd/7}
+Itail TAIL 0 {itail}
 Vdamp DAMP 0 0
 Vp TP cm dc 0 ac 0.5
 Vn TN cm dc 0 ac 0.5 180
 X1 TP TN VBN VBP TAIL DAMP VDD 0 gamlo_pairs
 
+* VBN servo: TAIL above VTREF lowers VBN; tanh keeps it within 0.6-1.6 V
+Ebn bn_err 0 vtref TAIL 1000
+Rbn bn_err bn_f 1
+Cbn bn_f 0 1
+Bbn VBN 0 V = 1.1 + 0.5*tanh(v(bn_f)/0.5)
+
+* VBP servo: current into the CM source (pfets over the nfets) raises VBP;
+* VDD - VBP within 0.5-1.5 V
+Hbp bp_err 0 Vcm 1e6
+Rbp bp_err bp_f 1
+Cbp bp_f 0 1
+Bbp VBP 0 V = {vdd} - 1.0 + 0.5*tanh(v(bp_f)/0.5)
+
 .control
 set num_threads=1
 op
-let itail_ma = 1e3*i(Vtail)
+let itail_ma = 1e3*@itail[current]
 let ivdd_ma = -1e3*i(Vsup)
-let icm_ma = 1e3*i(Vcm)
-print itail_ma ivdd_ma icm_ma
+let icm_ua = 1e6*i(Vcm)
+let vtail = v(TAIL)
+let vbn = v(VBN)
+let vbpd = v(VDD) - v(VBP)
+print itail_ma ivdd_ma icm_ua vtail vbn vbpd
 ac lin 3 2.1G 2.3G
 let y = -i(Vp)
 let gneg = -1e3*real(y)
