@@ -11,7 +11,7 @@ RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/cross
 CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
 CROSS_BENCHES := loops tune
 
-.PHONY: all setup rtl main test pytest signoff seedcheck crossings layout layout-png clean
+.PHONY: all setup rtl main test pytest signoff seedcheck crossings layout layout-png merged clean
 
 all: main
 
@@ -38,6 +38,14 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/sky130_draw.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+# Merged-finger netlists of the drawn blocks: Magic's extraction (signoff extract) with
+# each device's parallel fingers in one instance, for a cell's extracted key
+merged: layout
+	@set -e; for c in $(LAYOUTS); do \
+	  signoff extract signoff/$$c.toml $$c; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; \
+	done
 
 # Small layout pictures for doc/ (committed)
 layout-png: layout

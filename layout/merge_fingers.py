@@ -1,0 +1,201 @@
+"""Merged-finger netlist from Magic's extraction.
+
+Magic writes every finger of a drawn MOS device as its own instance. Fingers in
+parallel (same model, gate, body and L, the same drain/source pair in either order)
+become one instance here with their widths and junctions (ad as pd ps) summed and nf
+set to the finger count. Capacitors between the same two nets are summed into one.
+Every other line is written as read.
+
+Run: python3 layout/merge_fingers.py build/extracted/CELL.spice build/merged/CELL.spice
+"""
+import argparse
+import os
+import re
+import sys
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?$",
+                    re.IGNORECASE)
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    """A line that the merge cannot read."""
+
+
+def number(text, where):
+    """SPICE number with an optional scale suffix."""
+    m = NUMBER.match(text.strip())
+    if not m:
+        raise NetlistError("%s: not a number: %r" % (where, text))
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def fmt(value):
+    return "%.10g" % value
+
+
+def logical_lines(text):
+    """Join '+' continuations; yield (line number, line)."""
+    out = []
+    for k, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+"):
+            if not out:
+                raise NetlistError("line %d: continuation with nothing before it" % k)
+            out[-1] = (out[-1][0], out[-1][1] + " " + line[1:].strip())
+        else:
+            out.append((k, line))
+    return out
+
+
+def split_params(fields, where):
+    """Positional fields, then key=value parameters (keys in lower case)."""
+    pos, par = [], {}
+    for f in fields:
+        if "=" in f:
+            key, _, val = f.partition("=")
+            if not key or not val:
+                raise NetlistError("%s: bad parameter %r" % (where, f))
+            par[key.lower()] = number(val, where)
+        elif par:
+            raise NetlistError("%s: positional field %r after parameters" % (where, f))
+        else:
+            pos.append(f)
+    return pos, par
+
+
+class Mos:
+    def __init__(self, name, d, g, s, b, model, par):
+        self.name, self.d, self.g, self.s, self.b, self.model = name, d, g, s, b, model
+        mult = par.get("m", 1.0)
+        self.w = par["w"] * mult
+        self.l = par["l"]
+        self.nf = par.get("nf", 1.0) * mult
+        self.j = {k: par.get(k, 0.0) * mult for k in JUNCTION}
+        self.count = 1
+
+    def key(self):
+        return (self.model.lower(), self.g, self.b, frozenset((self.d, self.s)), fmt(self.l))
+
+    def add(self, other):
+        self.w += other.w
+        self.nf += other.nf
+        self.count += 1
+        swap = other.d != self.d
+        for k in JUNCTION:
+            src = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if swap else k
+            self.j[k] += other.j[src]
+
+    def line(self):
+        return "%s %s %s %s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s" % (
+            self.name, self.d, self.g, self.s, self.b, self.model, fmt(self.l), fmt(self.w),
+            round(self.nf), fmt(self.j["ad"]), fmt(self.j["as"]), fmt(self.j["pd"]),
+            fmt(self.j["ps"]))
+
+
+def merge(text):
+    """Return (merged netlist text, counts) for one Magic netlist."""
+    out = []
+    mos, caps = {}, {}
+    counts = {"mos_in": 0, "mos_out": 0, "cap_in": 0, "cap_out": 0, "cap_sum": 0.0,
+              "other": 0}
+    depth = 0
+    seen_subckt = False
+    for k, line in logical_lines(text):
+        where = "line %d" % k
+        f = line.split()
+        if not f or f[0].startswith("*"):
+            out.append(line)
+            continue
+        head = f[0].lower()
+        if head == ".subckt":
+            if depth:
+                raise NetlistError("%s: nested .subckt" % where)
+            depth, seen_subckt = 1, True
+            out.append(line)
+            continue
+        if head == ".ends":
+            if not depth:
+                raise NetlistError("%s: .ends without .subckt" % where)
+            out.extend(m.line() for m in mos.values())
+            for i, ((a, b), c) in enumerate(caps.items()):
+                out.append("Cm%d %s %s %s" % (i, a, b, fmt(c)))
+            counts["mos_out"] += len(mos)
+            counts["cap_out"] += len(caps)
+            mos, caps = {}, {}
+            depth = 0
+            out.append(line)
+            continue
+        if head.startswith("."):
+            out.append(line)
+            continue
+        if not depth:
+            raise NetlistError("%s: element outside a .subckt: %r" % (where, line))
+        if head[0] == "c":
+            pos, par = split_params(f[1:], where)
+            if len(pos) != 3 or par:
+                raise NetlistError("%s: capacitor needs two nets and a value: %r" % (where, line))
+            value = number(pos[2], where)
+            nets = tuple(sorted(pos[:2]))
+            caps[nets] = caps.get(nets, 0.0) + value
+            counts["cap_in"] += 1
+            counts["cap_sum"] += value
+            continue
+        if head[0] == "x":
+            pos, par = split_params(f[1:], where)
+            if not pos:
+                raise NetlistError("%s: instance with no nets: %r" % (where, line))
+            if MOS_MODEL.match(pos[-1]):
+                if len(pos) != 5 or "w" not in par or "l" not in par:
+                    raise NetlistError("%s: MOS needs d g s b, a model, w and l: %r"
+                                       % (where, line))
+                m = Mos(f[0], *pos, par)
+                counts["mos_in"] += 1
+                if m.key() in mos:
+                    mos[m.key()].add(m)
+                else:
+                    mos[m.key()] = m
+                continue
+            counts["other"] += 1
+            out.append(line)
+            continue
+        if head[0] in "rdlv":
+            counts["other"] += 1
+            out.append(line)
+            continue
+        raise NetlistError("%s: unknown element %r" % (where, f[0]))
+    if depth:
+        raise NetlistError("no .ends for the last .subckt")
+    if not seen_subckt:
+        raise NetlistError("no .subckt in the netlist")
+    if counts["mos_in"] == 0:
+        raise NetlistError("no MOS device in the netlist")
+    return "\n".join(out) + "\n", counts
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("source", help="Magic's netlist (signoff extract writes build/extracted/CELL.spice)")
+    ap.add_argument("target", help="merged netlist to write")
+    args = ap.parse_args(argv)
+    with open(args.source) as fh:
+        text = fh.read()
+    try:
+        merged, c = merge(text)
+    except NetlistError as e:
+        print("merge_fingers: %s: %s" % (args.source, e), file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(args.target)), exist_ok=True)
+    with open(args.target, "w") as fh:
+        fh.write(merged)
+    print("merge_fingers: %s -> %s: MOS %d -> %d, capacitors %d -> %d (%.1f fF), "
+          "other instances %d" % (args.source, args.target, c["mos_in"], c["mos_out"],
+                                   c["cap_in"], c["cap_out"], c["cap_sum"] * 1e15, c["other"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
