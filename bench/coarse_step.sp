@@ -1,7 +1,11 @@
-GAMLO coarse bank alone: differential capacitance per LSB and branch Q at 2.44 GHz
+GAMLO coarse bank alone: capacitance per LSB, branch Q and device voltages
 * Three copies of the block at codes 0 (every switch on, the largest C and the
 * lowest Q), 1 (the LSB set) and 15 (every switch off), each driven
 * differentially by .ac at a tank common mode of VDD/2. C = Im(Y)/w, Q = Im/Re.
+* Two more copies, at codes 15 and 0, are driven by a sine of 1.6 V peak
+* differential at 2.7 GHz (the highest code at ff_cold swings 1.55 V, the largest
+* of any corner) at every corner, for the peak voltage between any two terminals
+* of each switch and driver.
 
 Vsup VDD 0 {vdd}
 Vcm cm 0 {vdd/2}
@@ -18,6 +22,15 @@ X1 TP1 TN1 VDD 0 0 0 VDD 0 gamlo_coarse
 Vp15 TP15 cm dc 0 ac 0.5
 Vn15 TN15 cm dc 0 ac 0.5 180
 X15 TP15 TN15 VDD VDD VDD VDD VDD 0 gamlo_coarse
+
+* stress drive: code 15 (every switch off) and code 0 (every switch on)
+.param vsw=0.8 fsw=2.7g
+Vps TPS cm dc 0 sin(0 {vsw} {fsw})
+Vns TNS cm dc 0 sin(0 {-vsw} {fsw})
+XS15 TPS TNS VDD VDD VDD VDD VDD 0 gamlo_coarse
+Vpo TPO cm dc 0 sin(0 {vsw} {fsw})
+Vno TNO cm dc 0 sin(0 {-vsw} {fsw})
+XS0 TPO TNO 0 0 0 0 VDD 0 gamlo_coarse
 
 .control
 set num_threads=1
@@ -47,5 +60,52 @@ print c15_ff
 print q_code0
 print q_code15
 print df_lsb_mhz
+
+* peaks over 3-6 ns, after the drive's first cycles
+tran 1p 6n 3n
+let vdd_v = v(VDD)
+let vpk_off = 0
+let vmin_off = 10
+let vpk_on = 0
+let vpk_drv = 0
+foreach bit 0 1 2 3
+  let va = v(xs15.a$bit)
+  let vb = v(xs15.b$bit)
+  let vg = v(xs15.gn$bit)
+  let pk = vecmax(abs(va - vg))
+  let pk = max(pk, vecmax(abs(vb - vg)))
+  let pk = max(pk, vecmax(abs(va - vb)))
+  let pk = max(pk, vecmax(abs(va)))
+  let pk = max(pk, vecmax(abs(vb)))
+  let pk = max(pk, vecmax(abs(vg)))
+  let vpk_off$bit = pk
+  let vpk_off = max(vpk_off, pk)
+  let vmin_off = min(vmin_off, min(vecmin(va), vecmin(vb)))
+  let va = v(xs0.a$bit)
+  let vb = v(xs0.b$bit)
+  let vg = v(xs0.gn$bit)
+  let pk = vecmax(abs(va - vg))
+  let pk = max(pk, vecmax(abs(vb - vg)))
+  let pk = max(pk, vecmax(abs(va - vb)))
+  let pk = max(pk, vecmax(abs(va)))
+  let pk = max(pk, vecmax(abs(vb)))
+  let pk = max(pk, vecmax(abs(vg)))
+  let vpk_on = max(vpk_on, pk)
+  let vg = v(xs15.gn$bit)
+  let vq = v(xs15.pn$bit)
+  let pk = max(vecmax(abs(vg - vq)), vecmax(abs(vdd_v - vq)))
+  let pk = max(pk, max(vecmax(abs(vq)), vecmax(abs(vdd_v - vg))))
+  let vpk_drv = max(vpk_drv, pk)
+  let vg = v(xs0.gn$bit)
+  let vq = v(xs0.pn$bit)
+  let pk = max(vecmax(abs(vg - vq)), vecmax(abs(vdd_v - vq)))
+  let pk = max(pk, max(vecmax(abs(vq)), vecmax(abs(vdd_v - vg))))
+  let vpk_drv = max(vpk_drv, pk)
+end
+print vpk_off0 vpk_off1 vpk_off2 vpk_off3
+print vpk_off
+print vmin_off
+print vpk_on
+print vpk_drv
 .endc
 .end

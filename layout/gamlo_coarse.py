@@ -110,6 +110,8 @@ def build(out):
             yd = yr + 1.7
             m = d.mos(-((nf_sw + 1) * 0.29 + nf_sw * l_sw) / 2, yd, "n", w_sw, l_sw, nf_sw,
                       gate="below")
+            dx1, dy1, dx2, dy2 = m["diff"]
+            d.rect("lvtn", dx1 - 0.3, dy1 - 0.3, dx2 + 0.3, dy2 + 0.3)   # low-Vt switch
             wf = w_sw / nf_sw
             cols = m["cols"]
             a_par = r % 2

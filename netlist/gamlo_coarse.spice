@@ -14,8 +14,9 @@ XJ0P pn0 gn0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * 8.4 um square MIM: 146 fF per plate, 64 fF differential step
 XC0P TP a0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=1
 XC0N TN b0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=1
-* W=40: branch Q about 50 at 2.44 GHz, off C about 8 fF
-XS0 a0 gn0 b0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=1
+* Low-Vt W=40: 0.15-0.2 V more overdrive than the standard nfet at the same off
+* capacitance, for branch Q at ss_hot (29.3 there on the standard device)
+XS0 a0 gn0 b0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=1
 * Bias plates: 0 V when on, VDD when off
 * 55 kohm keeps the off-state loss low
 * Hazard: off plates peak near 2.25 V against a 0 V gate
@@ -30,7 +31,7 @@ XJ1P pn1 gn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * Switch bit 1
 XC1P TP a1 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=2
 XC1N TN b1 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=2
-XS1 a1 gn1 b1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=2
+XS1 a1 gn1 b1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=2
 * Bias plates
 XR1A a1 pn1 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XR1B b1 pn1 VSS sky130_fd_pr__res_high_po W=0.35 L=60
@@ -43,7 +44,7 @@ XJ2P pn2 gn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * Switch bit 2
 XC2P TP a2 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=4
 XC2N TN b2 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=4
-XS2 a2 gn2 b2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=4
+XS2 a2 gn2 b2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=4
 * Bias plates
 XR2A a2 pn2 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XR2B b2 pn2 VSS sky130_fd_pr__res_high_po W=0.35 L=60
@@ -56,7 +57,7 @@ XJ3P pn3 gn3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * Switch bit 3
 XC3P TP a3 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=8
 XC3N TN b3 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=8
-XS3 a3 gn3 b3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=8
+XS3 a3 gn3 b3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=8
 * Bias plates
 XR3A a3 pn3 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XR3B b3 pn3 VSS sky130_fd_pr__res_high_po W=0.35 L=60
