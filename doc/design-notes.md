@@ -1066,3 +1066,86 @@ no t90 or amp there; ct_dip 103-146 mV, as at the corners. A first attempt of th
 low priority beside CI timed out in the loops bench (10 min); the second ran alone. Not mended
 in this session; the residuals were not re-run at reltol 1e-5, which moved the extracted core's
 residual by 0.3-0.5 % (section above).
+
+## Drawn blocks' own benches, coarse switch voltage and merged-finger extraction
+
+**Pairs bench biased from its own tail.** bench/pairs_gm.sp held VBN and VBP at their tt values,
+so at ss_cold the tail fell to 1.27 mA and pairs_gneg read 6.24 mS. The bench now sinks 3.2 mA
+from TAIL, servos VBN so that TAIL sits at VDD/7 (1000 V/V) and VBP so that the tank CM source
+carries no current (1 V/µA), each through a 1 Ω, 1 F low-pass, so VBN and VBP are AC ground at
+2.2 GHz. An unlimited VBP servo found a false operating point on the extraction (VBP at −2.6 kV,
+6.9-8.0 mS), so both outputs pass through a tanh limit (VBN 0.6-1.6 V, VDD − VBP 0.5-1.5 V).
+Figures from `signoff run signoff/gamlo_pairs.toml` on commit 035352e (extracted) and
+`signoff sim ... --schematic` (schematic):
+
+| Corner | −G, mS extracted (schematic) | VBN, V | VDD − VBP, V | TAIL, V | C across TP/TN, fF |
+|---|---|---|---|---|---|
+| tt | 11.10 (11.28) | 1.104 | 0.989 | 0.257 | 287 |
+| ss_hot | 10.49 (10.65) | 1.110 | 0.974 | 0.244 | 298 |
+| ss_cold | 12.28 (12.46) | 1.151 | 1.148 | 0.244 | 297 |
+| ff_cold | 11.72 (11.94) | 1.078 | 0.973 | 0.270 | 272 |
+
+**Coarse switch Q.** The switches are now nfet_01v8_lvt (same W=40 nf=8 L=0.15 and layout, with
+lvtn drawn over each). Extracted on commit 7664390 (`signoff run signoff/gamlo_coarse.toml`):
+Q at code 0 is 47.4 / 30.8 / 42.7 / 69.7 and the step 61.8 / 71.2 / 71.3 / 53.1 fF (tt / ss_hot /
+ss_cold / ff_cold), against 45.1 / 29.9 / 39.8 / 78.5 and 61.2 / 70.5 / 70.6 / 52.6 fF before.
+The margin at ss_hot is 2.5 %. Code 15 reads 228 fF at tt (237 before). Tune at ss_cold on the
+schematic (scratch run on the same netlists): f_hi 2.639 GHz (2.630 before), f_lo 2.061 GHz,
+t90 28.7 ns, amp 0.931 V, fine step 27.3 kHz. Tune at ff_cold was run only with the off-plate
+bias below, where f_lo read 2.295 GHz.
+
+**Off-switch voltage (open).** bench/coarse_step.sp now drives a code-15 and a code-0 copy with a
+1.6 V peak differential sine at 2.7 GHz (the highest code at ff_cold swings 1.55 V) and prints the
+peak between any two terminals of each switch (vpk_off, row coarse_vpeak, at most 1.89 V), the
+on switches (vpk_on) and the drivers (vpk_drv). Extracted on commit 7664390:
+
+| Corner | vpk_off, V | lowest off plate, V | vpk_on, V | vpk_drv, V |
+|---|---|---|---|---|
+| tt | 2.457 | 1.154 | 1.820 | 1.808 |
+| ss_hot | 2.379 | 1.053 | 1.740 | 1.719 |
+| ss_cold | 2.380 | 1.053 | 1.732 | 1.719 |
+| ff_cold | 2.534 | 1.257 | 1.903 | 1.898 |
+
+The row misses at every corner. An on switch sees VDD plus its own drop (1.903 V at ff_cold).
+
+Attempt 1 at the off-plate bias, not adopted: the J inverters' pfet sources moved to a node VM
+from a low-Vt diode stack (pfet W=2 and nfet W=0.5, L=2; VM at 0.47-0.51 VDD unloaded) with a
+7 pF MOS capacitor beside bit 3 (drawn, DRC clean after widening the met3 vias, LVS clean). On the
+block bench (schematic) vpk_off read 1.52-1.62 V, the lowest off plate 0.09-0.22 V and Q at ss_hot
+33.7. In tune (ff_cold and ss_cold, schematic) the highest-code amplitude drifted +10.4 % in the
+settled window at both corners, so t90 and amp were refused, the fine step at ff_cold read 11.4 kHz
+(limit 20) and f_hi at ss_cold 2.593 GHz (2.630 before). A scratch transient at ff_cold's highest
+code showed why: pn3 sat at −0.36 V, the bit-3 plates at −0.03 to −0.62 V and VM at 0.79 V. The J
+pfet, source at VM and body at VDD (about 1 V of back bias), has too little overdrive to pull the
+plates back up after the tank's common mode moves at EN, and the plates at 0 V turn the off
+switches on at the negative peaks. A fix needs a pull-up with full overdrive (a pfet in its own
+VM-tied well, or a low-Vt nfet gated by CC) and a VM source that recharges the plates within the
+settle window; neither was drawn in this session. The bank went back to plates at VDD.
+
+Other thin-oxide devices at ff_cold's highest code (scratch transient of tune's circuit, schematic,
+200-300 ns, 1.54 V peak differential): the pairs at most 1.785 V (XMN1 drain to body, XDMP2 source
+to body); the medium and fine banks' inverters 1.890-1.896 V; the buffer's XMEN and XMBS 1.920 V;
+the bias network's XQI2 1.924-1.927 V, XSSB, XSPRE, XSCB and XIE 1.92 V; the coarse drivers
+1.913-1.931 V (their outputs move with the switches' gate coupling); the coarse switches
+2.62-2.65 V. 54 of 172 MOS devices exceed 1.89 V, most by under 40 mV; VDD itself stays
+at 1.882-1.888 V there.
+
+**Merged-finger extraction.** layout/merge_fingers.py (`make merged`) reads Magic's netlist from
+`signoff extract` and writes build/merged/CELL.spice: parallel fingers (same model, gate, body and
+L, the same drain/source pair in either order) become one instance with summed W and junctions and
+nf the finger count; capacitors between the same two nets are summed. MOS instances: pairs 132 → 8,
+coarse 136 → 20, bias 321 → 97 (capacitors 55, 151 and 844 kept whole: 542.9, 565.0 and
+1749.4 fF). At tt, Magic's netlist against the merged one (`signoff sim`, the merged netlist through
+`extracted` in scratch copies of the configurations):
+
+| Bench | Figure | Magic | merged | CPU time |
+|---|---|---|---|---|
+| pairs | −G, mS | 11.096 | 11.091 (−0.05 %) | 3.6 s / 2.8 s |
+| pairs | C across, fF | 287.3 | 287.0 (−0.10 %) | |
+| coarse | step, fF | 61.792 | 61.795 (+0.01 %) | 43.9 s / 7.9 s |
+| coarse | Q at code 0 | 47.39 | 47.86 (+1.0 %) | |
+| coarse | Q at code 15 | 163.3 | 113.6 (−30 %) | |
+| coarse | vpk_off, V | 2.4572 | 2.4573 | |
+
+The off-state Q (no row) differs, so the two netlists are not yet equal there; the cause was not
+traced. The tune bench on the merged netlists was not run.
