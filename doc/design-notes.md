@@ -1091,8 +1091,8 @@ Q at code 0 is 47.4 / 30.8 / 42.7 / 69.7 and the step 61.8 / 71.2 / 71.3 / 53.1 
 ss_cold / ff_cold), against 45.1 / 29.9 / 39.8 / 78.5 and 61.2 / 70.5 / 70.6 / 52.6 fF before.
 The margin at ss_hot is 2.5 %. Code 15 reads 228 fF at tt (237 before). Tune at ss_cold on the
 schematic (scratch run on the same netlists): f_hi 2.639 GHz (2.630 before), f_lo 2.061 GHz,
-t90 28.7 ns, amp 0.931 V, fine step 27.3 kHz. Tune at ff_cold was run only with the off-plate
-bias below, where f_lo read 2.295 GHz.
+t90 28.7 ns, amp 0.931 V, fine step 27.3 kHz. Tune at ff_cold (schematic, scratch run): f_lo
+2.295 GHz, f_hi 2.905 GHz, t90 30.0 ns, amp 1.166 V, fine step 74.2 kHz.
 
 **Off-switch voltage (open).** bench/coarse_step.sp now drives a code-15 and a code-0 copy with a
 1.6 V peak differential sine at 2.7 GHz (the highest code at ff_cold swings 1.55 V) and prints the
@@ -1148,4 +1148,7 @@ coarse 136 → 20, bias 321 → 97 (capacitors 55, 151 and 844 kept whole: 542.9
 | coarse | vpk_off, V | 2.4572 | 2.4573 | |
 
 The off-state Q (no row) differs, so the two netlists are not yet equal there; the cause was not
-traced. The tune bench on the merged netlists was not run.
+traced. Tune at tt on the merged pairs and coarse bank (other blocks schematic, scratch copy of
+signoff/gamlo.toml, commit 7664390) took 12.0 CPU-min and read f_lo 2.105 GHz, f_hi 2.617 GHz, t90
+39.6 ns, amp 0.956 V and fine step 61.2 kHz; the same run on Magic's netlists was not made, so the
+tune figures are not yet compared.
