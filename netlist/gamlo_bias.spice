@@ -17,14 +17,6 @@
 XIE_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIE_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay EN for the filter release, first stage: 100 kohm and 0.45 pF, about 30 ns
-XRD EN END VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XCD END VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-XID1_n ENDB END VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID1_p ENDB END VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID2_n ENDLY ENDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID2_p ENDLY ENDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * delay EN for the preset pulse: a ramp, 160 uA from PD (1:5 of the PD diode)
 * into a pfet MOS capacitor (about 1.2 pF, inverted over the whole ramp: VSG
 * 1.8 V down to 0.9 V), reset while EN is low; the inverter trips about 8.4 ns
@@ -78,19 +70,18 @@ XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58
 XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.7 ad=0.2 as=0.2 pd=2.0 ps=2.0
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* delay the filter's release from ENDLY: 620 kohm and 0.45 pF, about 195 ns
-* to the trip point (release about 225 ns after EN at tt, once loop T and the
-* tank CM have settled: TAIL still moving after a release at 155 ns reached
-* the isolated gate through MT's Cgd, 0.6-1.3 % of the tail current at the
-* record's end), so the tail gate is tied to
-* TGR until TAIL has reached VTREF and MT is saturated; MT leaving triode
-* with its gate isolated moved TG by 40 mV
-XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=620
-XCD2 END2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-XID3_n END2B END2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID3_p END2B END2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID4_n REL END2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID4_p REL END2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* release REL: a third ramp, 20 uA from PD (1:10 of the PD diode) into an
+* nfet MOS capacitor (gate at VDD, inverted over the whole ramp: VGS 1.8 V
+* down to 0.9 V; a pfet one left inversion near the trip at ss_cold and came
+* 10 % early), reset while EN is low; REL rises 133-138 ns after EN,
+* after the class-C transition (40-60 ns) and the loops' settling
+XMRR ENR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRRR ENR ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDR ENR VDD ENR VSS sky130_fd_pr__nfet_01v8 L=4 W=88 nf=8 ad=6.04 as=7.44 pd=51.2 ps=62.7
+XIR1_n ENRB ENR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIR1_p ENRB ENR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIR2_n REL ENRB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIR2_p REL ENRB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass phase BY = EN and not REL (a NOR of ENB and REL), BYB its inverse
 XBN1 BY ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
