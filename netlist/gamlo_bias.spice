@@ -9,7 +9,9 @@
 * from the seed (12 ns after EN in the benches). Both pulses end when a ramp,
 * a mirror current from IBIAS into a MOS capacitor, crosses an inverter's
 * threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
-* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns).
+* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
+* the same kind join the tail filter's capacitor CX to TG (CN, near 70 ns)
+* and release the filter (REL, 133-138 ns after EN at the four corners).
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
@@ -114,19 +116,52 @@ XSPCB TGR PSTB TGB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 
 XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4 pd=189 ps=198
 XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 
-* tail filter: 400 kohm on 0.97 pF of its own plus the 1.9 pF tail gate,
-* tau near 1.1 us; the lag behind a drifting TGR scales with it.
+* tail filter: 1.2 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
+* 13 pF of CX, tau near 19 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* TAIL still settles after REL (12-14 mV down in tune's lowest-code record) and
+* reaches TG through MT's Cgd: with 6.6 pF of CX that left 0.47 % at ff_cold
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=373
+XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* bypass the filter resistor until the release; W=4 (about 700 ohm on 2.8 pF)
-XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.16 ps=8.32
+* bypass the filter resistor until the release; W=32 (about 100 ohm on 16 pF;
+* W=8 and W=16 were slow at ss_cold, where TG near 0.79 V leaves little VGS). A pfet
+* beside it was nearly off (VSG 0.75 V) and did not cancel its charge
+XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.9
 * half-size dummy on the TG side, driven by BYB, takes that charge back
-XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 * bypass TG to TGR strongly during the preset (80 ohm on 2.8 pF); it opens
 * while XSBY still holds TG, so its charge goes to the TGR diode
 XSBYP TGR PST TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPDTG TG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CX, the tail filter's main capacitor: kept off TG for the preset (TG at
+* 16 pF would arrive late) and charged meanwhile from TGC, a 3x copy of the
+* tail gate source (MPC and MTD three times, 300 uA until REL), to TGR's own
+* voltage. When the ENC ramp trips (near 70 ns, CN) one switch lets CX go from
+* the copy and the next joins it to TG, which the bypass still holds on TGR:
+* only the copy's mismatch, a few mV on 13 pF, is left to the bypass, settled
+* before REL. Switching the copy's source and diode apart moved CX by 5-15 mV
+XMRC ENC PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRRC ENC ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDC ENC VDD ENC VSS sky130_fd_pr__nfet_01v8 L=4 W=44 nf=4 ad=3.02 as=3.72 pd=25.6 ps=31.4
+XIC1_n CNB ENC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIC1_p CNB ENC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIC2_n CN CNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIC2_p CN CNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCX1 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XMPCX2 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XMPCX3 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XSCX TGC BYB TGCS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMTDX1 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
+XMTDX2 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
+XMTDX3 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
+* W=32: at ss_cold (TG near 0.79 V, VDD 1.71 V) W=8 left CX 16 mV short at CN
+XSCC TGX CNB TGC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.9
+* nfet MOS capacitor, gate on TGX, inverted at TG (0.7-0.8 V); XSCN is W=16
+* because its channel noise into CX showed at TG (2.0 nV/rtHz at W=4)
+XCX VSS TGX VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=200 nf=20 ad=11.6 as=12.2 pd=115.6 ps=121.4
+XSCN TG CN TGX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XPDX TGX ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail MT, 160 units for 3.2 mA: the lowest-code amplitude is Rp-limited (the
 * coil alone is 4.8 mS at ss_hot) and the start margin needs 1.6 mA a device
@@ -175,8 +210,10 @@ XMTT TTS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps
 XSTT TTAIL PST TTS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TD1 VTREF TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMT2 VBN TAIL TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
-XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the nfet loads are L=4 for their flicker noise, which led VBN's noise at
+* L=1 (33 nV/rtHz each at 1 MHz), at the same W/L so TD1 keeps its headroom
+XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 * loop T compensation, 1 pF on VBN
 XCCT VBN VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * park VBN at VDD in sleep (no path draws current: TG is low), so that at EN
