@@ -14,21 +14,25 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   n row     (e) SSB SCB | (d) loop CM mirror MC3 MC4, MCM MRN (side by side), SOCn PDCM,
             boost switches | (c) MT3 MT4, VBN preset MNG SGN, CT clamp CKN | (b) MTD MTDB
             (tail-gate diode and its boost, side by side) STDB, bypass switches SBY SBYD
-            SBYP PDTG
+            SBYP PDTG, the tail gate's copy for CX (MTDX1-2 SCC SCN PDX)
   p row     (e) SREF | (d) loop CM amplifier MC1 MC2 (input pair side by side) MCT SOCp,
             replica MRP MRPB PUBP | (c) loop T amplifier MTT STT MT1 MT2 (side by side)
-            PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB
+            PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB,
+            the copy's sources MPCX1-2 SCX
   res row   (d) XRZC (its OCM end first), XRRN XRRNB | (e) loop CM's dividers, RC and RS
             interleaved, then RR (VTREF) | (c) XRG
   n row     (a) sequencer nfets      } the n and p device of each gate in one column (the
-  p row     (a) sequencer pfets      } preset and damping ramps: reset nfet under source pfet)
-  p row     (a) the ramps' MOS capacitors XCDP XCDD
-  res row   (a) XRD XRD2 (620 um, folded) | (b) XRF (folded)
-  MIM row   (a) XCD XCD2 | (d) XCCC
+  p row     (a) sequencer pfets      } preset, damping, CN and REL ramps: reset nfet under
+                                       source pfet)
+  p row     (a) the preset and damping ramps' MOS capacitors XCDP XCDD
+  n row     (a) the CN and REL ramps' MOS capacitors XCDC XCDR | (b) CX, the tail filter's
+            main capacitor
+  res row   (b) XRF (1120 um, folded)
+  MIM row   (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
 costs loop CM phase margin); loop T is in the middle, the tail-gate source at the right, the
-sequencer with its ramps and RC delays next to their capacitors at the top.
+sequencer with its ramps next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -50,7 +54,7 @@ from sky130_draw import Drawer, g  # noqa: E402
 # name: kind (n/p MOS, r res_high_po, c MIM), W, L, nf, terminals (MOS: d g s, bulk is
 # VSS for n and VDD for p; r and c: first, second; a MIM's first terminal is its top plate)
 DEVICES = [
-    # (a) start sequencer: enable inverter, the preset and damping ramps, RC delays, their inverters, NOR gates, drivers
+    # (a) start sequencer: enable inverter, the preset, damping, CN and REL ramps, their inverters, NOR gates, drivers
     ("IE_n", "n", 1.0, 0.15, 1, ("ENB", "EN", "VSS")),
     ("IE_p", "p", 2.0, 0.15, 1, ("ENB", "EN", "VDD")),
     ("MRPP", "p", 16.0, 0.5, 4, ("ENP", "PD", "VDD")),
@@ -118,18 +122,16 @@ DEVICES = [
     ("RF", "r", 0.35, 1120.0, 0, ("TGR", "TG")),
     ("MPCX1", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
     ("MPCX2", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
-    ("MPCX3", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
     ("SCX", "p", 8.0, 0.15, 2, ("TGC", "BYB", "TGCS")),
     ("MTDX1", "n", 20.0, 0.5, 5, ("TGC", "TGC", "VSS")),
     ("MTDX2", "n", 20.0, 0.5, 5, ("TGC", "TGC", "VSS")),
-    ("MTDX3", "n", 20.0, 0.5, 5, ("TGC", "TGC", "VSS")),
-    ("SCC", "n", 32.0, 0.15, 8, ("TGX", "CNB", "TGC")),
-    ("CX", "n", 200.0, 8.0, 20, ("VSS", "TGX", "VSS")),
+    ("SCC", "n", 8.0, 0.15, 2, ("TGX", "CNB", "TGC")),
+    ("CX", "n", 100.0, 8.0, 10, ("VSS", "TGX", "VSS")),
     ("SCN", "n", 16.0, 0.15, 4, ("TG", "CN", "TGX")),
     ("PDX", "n", 1.0, 0.15, 1, ("TGX", "ENB", "VSS")),
     ("CF", "c", 22.0, 22.0, 0, ("TG", "VSS")),
-    ("SBY", "n", 32.0, 0.15, 8, ("TGR", "BY", "TG")),
-    ("SBYD", "n", 16.0, 0.15, 4, ("TG", "BYB", "TG")),
+    ("SBY", "n", 16.0, 0.15, 4, ("TGR", "BY", "TG")),
+    ("SBYD", "n", 8.0, 0.15, 2, ("TG", "BYB", "TG")),
     ("SBYP", "n", 20.0, 0.15, 4, ("TGR", "PST", "TG")),
     ("PDTG", "n", 1.0, 0.15, 1, ("TG", "ENB", "VSS")),
     ("MT", "n", 640.0, 0.5, 64, ("TAIL", "TG", "VSS")),
@@ -231,10 +233,10 @@ ROWS = [
     ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SRNB", "SRPB",
            "MT3", "MT4", "MNG", "SGN", "CKN",
            "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG",
-           "MTDX1", "MTDX2", "MTDX3", "SCC", "SCN", "PDX"], {}),
+           "MTDX1", "MTDX2", "SCC", "SCN", "PDX"], {}),
     ("p", ["SREF", "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC2", "MC1",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
-           "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB", "MPCX1", "MPCX2", "MPCX3", "SCX"], {}),
+           "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB", "MPCX1", "MPCX2", "SCX"], {}),
     ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
     ("n", SEQ_N, {}),
     ("p", SEQ_P, {}),

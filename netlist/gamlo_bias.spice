@@ -117,29 +117,30 @@ XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4
 XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 
 * tail filter: 1.2 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
-* 13 pF of CX, tau near 19 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* 6.6 pF of CX, tau near 11 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
 * TAIL still settles after REL (12-14 mV down in tune's lowest-code record) and
-* reaches TG through MT's Cgd: with 6.6 pF of CX that left 0.47 % at ff_cold
+* reaches TG through MT's Cgd: 0.30-0.37 mV at the record's end. 13 pF of CX
+* with W=32 switches read no better and made the release's step larger
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
 XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* bypass the filter resistor until the release; W=32 (about 100 ohm on 16 pF;
-* W=8 and W=16 were slow at ss_cold, where TG near 0.79 V leaves little VGS). A pfet
+* bypass the filter resistor until the release; W=16 (about 200 ohm on 9.5 pF;
+* W=8 was slow at ss_cold, where TG near 0.79 V leaves it little VGS). A pfet
 * beside it was nearly off (VSG 0.75 V) and did not cancel its charge
-XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.9
+XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 * half-size dummy on the TG side, driven by BYB, takes that charge back
-XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 * bypass TG to TGR strongly during the preset (80 ohm on 2.8 pF); it opens
 * while XSBY still holds TG, so its charge goes to the TGR diode
 XSBYP TGR PST TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPDTG TG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CX, the tail filter's main capacitor: kept off TG for the preset (TG at
-* 16 pF would arrive late) and charged meanwhile from TGC, a 3x copy of the
-* tail gate source (MPC and MTD three times, 300 uA until REL), to TGR's own
+* 9.5 pF would arrive late) and charged meanwhile from TGC, a 2x copy of the
+* tail gate source (MPC and MTD twice, 200 uA until REL), to TGR's own
 * voltage. When the ENC ramp trips (near 70 ns, CN) one switch lets CX go from
 * the copy and the next joins it to TG, which the bypass still holds on TGR:
-* only the copy's mismatch, a few mV on 13 pF, is left to the bypass, settled
+* only the copy's mismatch, a few mV on 6.6 pF, is left to the bypass, settled
 * before REL. Switching the copy's source and diode apart moved CX by 5-15 mV
 XMRC ENC PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRRC ENC ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -150,16 +151,13 @@ XIC2_n CN CNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58
 XIC2_p CN CNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPCX1 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMPCX2 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
-XMPCX3 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XSCX TGC BYB TGCS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMTDX1 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
 XMTDX2 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
-XMTDX3 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
-* W=32: at ss_cold (TG near 0.79 V, VDD 1.71 V) W=8 left CX 16 mV short at CN
-XSCC TGX CNB TGC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.22 pd=37.2 ps=41.9
+XSCC TGX CNB TGC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 * nfet MOS capacitor, gate on TGX, inverted at TG (0.7-0.8 V); XSCN is W=16
 * because its channel noise into CX showed at TG (2.0 nV/rtHz at W=4)
-XCX VSS TGX VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=200 nf=20 ad=11.6 as=12.2 pd=115.6 ps=121.4
+XCX VSS TGX VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=100 nf=10 ad=5.8 as=6.96 pd=57.8 ps=69.6
 XSCN TG CN TGX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XPDX TGX ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1066,3 +1066,62 @@ no t90 or amp there; ct_dip 103-146 mV, as at the corners. A first attempt of th
 low priority beside CI timed out in the loops bench (10 min); the second ran alone. Not mended
 in this session; the residuals were not re-run at reltol 1e-5, which moved the extracted core's
 residual by 0.3-0.5 % (section above).
+
+## Bias noise after the start, first cut: the release from a ramp and the tail filter (schematic)
+
+Scratch decks under build/ (not committed): a copy of bench/bias_settle.sp that prints REL's time
+and writes TG, TGR, TGX and the ramps; a copy of the dco bench's small-signal part that takes each
+bias node's .noise at 1 MHz at the operating point with EN high (REL high) and prints ngspice's
+per-device contributions; copies of bench/tune.sp and bench/dco.sp at `tran 3.125p` with the seed's
+edges at 9.375 ps, which print t_rel (REL's 0.9 V crossing, from 0 s; EN's 50 % point is at 2 ns).
+Every figure below is on the schematic; no mismatch sample was run.
+
+- **REL from a ramp.** The two RC delays (100 kohm and 620 kohm on MIMs, REL 166-308 ns) are gone.
+  REL is a third ramp like PST's and DAMP's: 20 uA from PD (W=2 L=0.5, 1:10 of the PD diode) into
+  a MOS capacitor, reset while EN is low. A first cut with a W=4 L=2 source (10 uA) and a pfet
+  MOS capacitor read 98-126 ns (ss_cold early): L=2 against PD's L=0.5 does not track over the
+  corners. With the W=2 L=0.5 source the pfet capacitor still read 86-98 ns: its channel sits at
+  VDD and its gate at the ramp, so near the trip (0.8-0.9 V) VSG falls toward the pfet's threshold
+  and the capacitance drops, most at ss_cold. An nfet capacitor with its gate at VDD and its
+  channel on the ramp (VGS from 1.8 V down to 0.9 V, inverted throughout) gives 133.1-138.1 ns
+  after EN at tt, ss_hot, ss_cold and ff_cold (bias_settle copy), 140.7/141.2/139.9 ns from 0 s
+  in the tune copies (tt/ss_hot/ff_cold). The ramp's spread under mismatch was not run.
+- **Released at 137 ns, the tail filter read 0.68 % at tt (attempt 1 at the release time).** With
+  only the ramp changed (400 kohm on 2.9 pF) tune's lowest-code record refused its amplitude at tt:
+  after the release TAIL still falls 12-14 mV (loop T and the tank CM settle slowly in class C)
+  and MT's Cgd carries that onto the isolated gate, 0.55 mV on TG at 400-450 ns. The gate needs
+  more capacitance, which its noise needs too.
+- **CX, precharged by a copy.** 20 pF on TG would make the preset late (TG already takes 4 ns of
+  the 8.4 ns preset at tt with 2.9 pF), and charging CX from TGR during the start would pull the
+  tail current down (about 30 uA for 100 ns from a 100 uA diode). CX (nfet MOS capacitor, W=200
+  L=8, about 13 pF) is charged instead by a 3x copy of the tail gate source (MPC and MTD as three
+  separate instances, 300 uA, off at REL) and joined to TG by a fourth ramp (ENC, CN near 71 ns),
+  while the bypass still ties TG to TGR; the bypass then settles the copy's mismatch before REL.
+  Attempts on the way (bias_settle copy): the copy diode's gate on the far side of its switch
+  put the switch's drop into the copy (TGX 80 mV high at tt, 470 mV at ss_cold); a source and
+  diode switched apart (one inverter between them) pushed CX by 5-15 mV at CN, because for that
+  inverter's delay one of them acted alone on CX (fix: one switch, XSCC, between the running copy
+  and CX); a 2x copy of MPC and MTD drawn as one W=20 nf=4 and one W=40 nf=10 device read 4.5 mV
+  low at tt (separate instances of the same sizes match); a W=8 XSCC and a W=8 or W=16 bypass were
+  too slow at ss_cold, where TG near 0.79 V and VDD 1.71 V leave little VGS (CX 16 mV short at CN,
+  TG still 1.1 mV off TGR at REL): both are W=32 now. A pfet beside the bypass nfet was nearly off
+  (VSG 0.75 V) and did not cancel its channel charge; the half-size dummy stays.
+- **Tail filter 1.2 Mohm.** XRF is 1120 um (1.2 Mohm) on about 16 pF: its own noise at TG is
+  sqrt(4kT/R)/(2 pi f C). TG read 11.5 nV/rtHz at 1 MHz, 6.25 at 1.2 Mohm on 2.9 pF, 3.05 with a
+  6.6 pF CX (of which 2.0 from the W=4 join switch's channel, now W=16), 2.52 (tt), 2.89 (ss_hot),
+  2.36 (ff_cold) in the dco copy with 6.6 pF; the 13 pF CX was not re-read by the dco copy.
+- **Loop amplifiers' loads.** ngspice's contributions at VBN (tt, 64 nV/rtHz) led with loop T's
+  nfet loads XMT3/XMT4 (W=2 L=1: 37 and 36 nV/rtHz, flicker 33-34 of that) and loop CM's XMC3/XMC4
+  (17 each); at VBP (41 nV/rtHz) with XMC3/XMC4 (22 and 21) and the tail filter resistor through
+  TAIL (21). Flicker current noise at a fixed current and W/L falls as 1/L: XMT3/XMT4 are W=8 L=4
+  now (VBN 64 to 38 nV/rtHz with the loads of loop CM at L=2; pm_tail 72.3 deg at tt against
+  72.0, loops bench). XMC3/XMC4 at W=16 L=2 took VBP from 41 to 30 nV/rtHz but pm_cm from 59.8 to
+  48.2 deg at tt (the larger mirror node under a 55-61 MHz crossover), and at W=8 L=1 to 55.3 deg:
+  not adopted, they stay W=4 L=0.5 (attempt at VBP's noise by the loads, not kept).
+- **What the estimate reads (dco copy at 3.125 ps, netlist with a 6.6 pF CX, schematic).** tt
+  -97.7 dBc/Hz (tank -129.9, VBP -98.4, TG -109.9, VBN -108.4), ss_hot -98.7, ff_cold -95.2,
+  against -95.1 at tt before; the pushing of TG (-500 +- 643 MHz/V from a 2.2 mV step) is now
+  resolved worse than before, since the same 20 fC moves 16 pF less. VBN and VBP reach the core
+  unfiltered after REL, through loops with gain at 1 MHz: VBP 33.1 nV/rtHz at tt (gate mean
+  32.0), VBN 42.7 (gate mean 45.1). Their filters, and loop T and loop CM compensated for the
+  after-release state, are not built in this cut.
