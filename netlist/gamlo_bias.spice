@@ -11,7 +11,7 @@
 * threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
 * 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
 * the same kind join the tail filter's capacitor CX to TG (CN, near 70 ns)
-* and release the filter (REL, 133-138 ns after EN at the four corners).
+* and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
@@ -75,11 +75,12 @@ XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.
 * release REL: a third ramp, 20 uA from PD (1:10 of the PD diode) into an
 * nfet MOS capacitor (gate at VDD, inverted over the whole ramp: VGS 1.8 V
 * down to 0.9 V; a pfet one left inversion near the trip at ss_cold and came
-* 10 % early), reset while EN is low; REL rises 133-138 ns after EN,
-* after the class-C transition (40-60 ns) and the loops' settling
+* 10 % early), reset while EN is low; REL rises 216-224 ns after EN. At
+* 133-138 ns TAIL was still settling (31 mV at ss_cold) and reached the
+* isolated gate through MT's Cgd: 0.88 % at ss_cold at the record's end
 XMRR ENR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRRR ENR ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDR ENR VDD ENR VSS sky130_fd_pr__nfet_01v8 L=4 W=88 nf=8 ad=6.04 as=7.44 pd=51.2 ps=62.7
+XCDR ENR VDD ENR VSS sky130_fd_pr__nfet_01v8 L=4 W=144 nf=16 ad=9.88 as=11.2 pd=83.8 ps=97.0
 XIR1_n ENRB ENR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIR1_p ENRB ENR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIR2_n REL ENRB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,8 +120,9 @@ XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd
 * tail filter: 1.2 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
 * 6.6 pF of CX, tau near 11 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
 * TAIL still settles after REL (12-14 mV down in tune's lowest-code record) and
-* reaches TG through MT's Cgd: 0.30-0.37 mV at the record's end. 13 pF of CX
-* with W=32 switches read no better and made the release's step larger
+* reaches TG through MT's Cgd (0.30-0.65 mV at the record's end with REL at
+* 137 ns). 13 pF of CX with W=32 switches read no better and made the
+* release's step larger
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
 XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22

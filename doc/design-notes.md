@@ -1093,9 +1093,9 @@ Every figure below is on the schematic; no mismatch sample was run.
   more capacitance, which its noise needs too.
 - **CX, precharged by a copy.** 20 pF on TG would make the preset late (TG already takes 4 ns of
   the 8.4 ns preset at tt with 2.9 pF), and charging CX from TGR during the start would pull the
-  tail current down (about 30 uA for 100 ns from a 100 uA diode). CX (nfet MOS capacitor, W=200
-  L=8, about 13 pF) is charged instead by a 3x copy of the tail gate source (MPC and MTD as three
-  separate instances, 300 uA, off at REL) and joined to TG by a fourth ramp (ENC, CN near 71 ns),
+  tail current down (about 30 uA for 100 ns from a 100 uA diode). CX (nfet MOS capacitor, W=100
+  L=8, about 6.6 pF) is charged instead by a 2x copy of the tail gate source (MPC and MTD as two
+  separate instances, 200 uA, off at REL) and joined to TG by a fourth ramp (ENC, CN near 71 ns),
   while the bypass still ties TG to TGR; the bypass then settles the copy's mismatch before REL.
   Attempts on the way (bias_settle copy): the copy diode's gate on the far side of its switch
   put the switch's drop into the copy (TGX 80 mV high at tt, 470 mV at ss_cold); a source and
@@ -1103,13 +1103,20 @@ Every figure below is on the schematic; no mismatch sample was run.
   inverter's delay one of them acted alone on CX (fix: one switch, XSCC, between the running copy
   and CX); a 2x copy of MPC and MTD drawn as one W=20 nf=4 and one W=40 nf=10 device read 4.5 mV
   low at tt (separate instances of the same sizes match); a W=8 XSCC and a W=8 or W=16 bypass were
-  too slow at ss_cold, where TG near 0.79 V and VDD 1.71 V leave little VGS (CX 16 mV short at CN,
-  TG still 1.1 mV off TGR at REL): both are W=32 now. A pfet beside the bypass nfet was nearly off
-  (VSG 0.75 V) and did not cancel its channel charge; the half-size dummy stays.
-- **Tail filter 1.2 Mohm.** XRF is 1120 um (1.2 Mohm) on about 16 pF: its own noise at TG is
+  slow at ss_cold, where TG near 0.79 V and VDD 1.71 V leave little VGS; the bypass is W=16. A pfet
+  beside the bypass nfet was nearly off (VSG 0.75 V) and did not cancel its channel charge; the
+  half-size dummy stays.
+- **13 pF of CX, not kept (attempt 2 at the residual).** A 13 pF CX with a 3x copy, a W=32 copy
+  switch and a W=32 bypass (W=16 dummy) held ss_cold's copy within 7 mV at CN in the bias_settle
+  copy, but in tune (3.125 ps copy) the residual read 0.377 / 0.396 / 0.515 % (tt / ss_hot /
+  ff_cold) against 0.401 / 0.325 / 0.469 % with 6.6 pF: the larger bypass's step at REL (up to
+  1 mV on TG at ss_hot) outweighed the capacitance, ff_cold's amplitude was refused, and its
+  highest-code record also read env_min 0.229 mV with too few cycles in the growth band. The
+  6.6 pF cut is kept.
+- **Tail filter 1.2 Mohm.** XRF is 1120 um (1.2 Mohm) on about 9.5 pF: its own noise at TG is
   sqrt(4kT/R)/(2 pi f C). TG read 11.5 nV/rtHz at 1 MHz, 6.25 at 1.2 Mohm on 2.9 pF, 3.05 with a
   6.6 pF CX (of which 2.0 from the W=4 join switch's channel, now W=16), 2.52 (tt), 2.89 (ss_hot),
-  2.36 (ff_cold) in the dco copy with 6.6 pF; the 13 pF CX was not re-read by the dco copy.
+  2.36 (ff_cold) in the dco copy.
 - **Loop amplifiers' loads.** ngspice's contributions at VBN (tt, 64 nV/rtHz) led with loop T's
   nfet loads XMT3/XMT4 (W=2 L=1: 37 and 36 nV/rtHz, flicker 33-34 of that) and loop CM's XMC3/XMC4
   (17 each); at VBP (41 nV/rtHz) with XMC3/XMC4 (22 and 21) and the tail filter resistor through
@@ -1118,10 +1125,26 @@ Every figure below is on the schematic; no mismatch sample was run.
   72.0, loops bench). XMC3/XMC4 at W=16 L=2 took VBP from 41 to 30 nV/rtHz but pm_cm from 59.8 to
   48.2 deg at tt (the larger mirror node under a 55-61 MHz crossover), and at W=8 L=1 to 55.3 deg:
   not adopted, they stay W=4 L=0.5 (attempt at VBP's noise by the loads, not kept).
-- **What the estimate reads (dco copy at 3.125 ps, netlist with a 6.6 pF CX, schematic).** tt
-  -97.7 dBc/Hz (tank -129.9, VBP -98.4, TG -109.9, VBN -108.4), ss_hot -98.7, ff_cold -95.2,
+- **What the estimate reads (dco copy at 3.125 ps, the final netlist, schematic).** tt
+  -97.7 dBc/Hz (tank -129.9, VBP -98.4, TG -109.9, VBN -108.4), ss_hot -98.7, ff_cold -95.2
+  (ff_cold's VBP term -95.8 at 41.9 nV/rtHz and -221 +- 163 MHz/V),
   against -95.1 at tt before; the pushing of TG (-500 +- 643 MHz/V from a 2.2 mV step) is now
-  resolved worse than before, since the same 20 fC moves 16 pF less. VBN and VBP reach the core
+  resolved worse than before, since the same 20 fC moves 9.5 pF less than 2.9 pF. VBN and VBP reach the core
   unfiltered after REL, through loops with gain at 1 MHz: VBP 33.1 nV/rtHz at tt (gate mean
   32.0), VBN 42.7 (gate mean 45.1). Their filters, and loop T and loop CM compensated for the
   after-release state, are not built in this cut.
+- **Released at 137 ns, ss_cold refused (attempt 3 at the release time); REL now near 220 ns.**
+  With the cut above, tune's lowest-code record at ss_cold read a residual of 0.881 % (refused):
+  TAIL falls 31 mV after a release at 136 ns there. The REL ramp's capacitor is now W=144 (from
+  88): REL 224.3 / 216.1 / 223.2 ns after EN (tt / ss_cold / ff_cold, tune copy), and the
+  residual reads 0.182 / 0.246 / 0.204 % (0.39 % worst before). Same tune runs: t90 35.7 / 22.9
+  / 28.7 ns, env_min 0.378 / 0.322 / 0.399 mV, ct_err 21.2 / 22.0 / 15.9 mV, ct_dip 129.8 / 128.3
+  / 100.0 mV. ss_hot was not run with this REL (139 ns: t90 26.9 ns, residual 0.325 %); dco and
+  loops were not re-run with it (their figures above are from REL at 137-139 ns; loops at tt:
+  pm_cm 58.7 deg, pm_tail 72.3 deg, the start-state .ac with REL high as the bench has it).
+- **Drawn (layout/gamlo_bias.py).** The new devices are in the script's rows (the CN and REL
+  ramps' capacitors and CX in a new n row under the tail filter's resistor, 1120 um folded);
+  `signoff run signoff/gamlo_bias.toml` passed DRC, LVS and extraction with REL at 137 ns
+  (37693 um2); bias_settle on the extraction read 77.9 / 80.4 / 81.3 / 75.9 ns (tt / ss_hot /
+  ss_cold / ff_cold, limit 12, pending), set by CX joining TG at CN near 71 ns (a 1-5 % step in the
+  tail current that the bypass settles in 15-40 ns), not by the start.
