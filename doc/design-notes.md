@@ -1144,7 +1144,7 @@ Every figure below is on the schematic; no mismatch sample was run.
   pm_cm 58.7 deg, pm_tail 72.3 deg, the start-state .ac with REL high as the bench has it).
 - **Drawn (layout/gamlo_bias.py).** The new devices are in the script's rows (the CN and REL
   ramps' capacitors and CX in a new n row under the tail filter's resistor, 1120 um folded);
-  `signoff run signoff/gamlo_bias.toml` passed DRC, LVS and extraction with REL at 137 ns
-  (37693 um2); bias_settle on the extraction read 77.9 / 80.4 / 81.3 / 75.9 ns (tt / ss_hot /
-  ss_cold / ff_cold, limit 12, pending), set by CX joining TG at CN near 71 ns (a 1-5 % step in the
-  tail current that the bypass settles in 15-40 ns), not by the start.
+  `signoff run signoff/gamlo_bias.toml` passed DRC, LVS and extraction on commit 4c736cf's
+  netlist (REL near 220 ns; 46624 um2); bias_settle on the extraction read 77.9 / 80.3 / 81.1 /
+  75.7 ns (tt / ss_hot / ss_cold / ff_cold, limit 12, pending), set by CX joining TG at CN near
+  71 ns (a 1-5 % step in the tail current that the bypass settles in 15-40 ns), not by the start.
