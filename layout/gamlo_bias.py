@@ -14,21 +14,25 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   n row     (e) SSB SCB | (d) loop CM mirror MC3 MC4, MCM MRN (side by side), SOCn PDCM,
             boost switches | (c) MT3 MT4, VBN preset MNG SGN, CT clamp CKN | (b) MTD MTDB
             (tail-gate diode and its boost, side by side) STDB, bypass switches SBY SBYD
-            SBYP PDTG
+            SBYP PDTG, the tail gate's copy for CX (MTDX1-2 SCC SCN PDX)
   p row     (e) SREF | (d) loop CM amplifier MC1 MC2 (input pair side by side) MCT SOCp,
             replica MRP MRPB PUBP | (c) loop T amplifier MTT STT MT1 MT2 (side by side)
-            PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB
+            PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB,
+            the copy's sources MPCX1-2 SCX
   res row   (d) XRZC (its OCM end first), XRRN XRRNB | (e) loop CM's dividers, RC and RS
             interleaved, then RR (VTREF) | (c) XRG
   n row     (a) sequencer nfets      } the n and p device of each gate in one column (the
-  p row     (a) sequencer pfets      } preset and damping ramps: reset nfet under source pfet)
-  p row     (a) the ramps' MOS capacitors XCDP XCDD
-  res row   (a) XRD XRD2 (620 um, folded) | (b) XRF (folded)
-  MIM row   (a) XCD XCD2 | (d) XCCC
+  p row     (a) sequencer pfets      } preset, damping, CN and REL ramps: reset nfet under
+                                       source pfet)
+  p row     (a) the preset and damping ramps' MOS capacitors XCDP XCDD
+  n row     (a) the CN and REL ramps' MOS capacitors XCDC XCDR | (b) CX, the tail filter's
+            main capacitor
+  res row   (b) XRF (1120 um, folded)
+  MIM row   (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
 costs loop CM phase margin); loop T is in the middle, the tail-gate source at the right, the
-sequencer with its ramps and RC delays next to their capacitors at the top.
+sequencer with its ramps next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -50,15 +54,9 @@ from sky130_draw import Drawer, g  # noqa: E402
 # name: kind (n/p MOS, r res_high_po, c MIM), W, L, nf, terminals (MOS: d g s, bulk is
 # VSS for n and VDD for p; r and c: first, second; a MIM's first terminal is its top plate)
 DEVICES = [
-    # (a) start sequencer: enable inverter, the preset and damping ramps, RC delays, their inverters, NOR gates, drivers
+    # (a) start sequencer: enable inverter, the preset, damping, CN and REL ramps, their inverters, NOR gates, drivers
     ("IE_n", "n", 1.0, 0.15, 1, ("ENB", "EN", "VSS")),
     ("IE_p", "p", 2.0, 0.15, 1, ("ENB", "EN", "VDD")),
-    ("RD", "r", 0.35, 100.0, 0, ("EN", "END")),
-    ("CD", "c", 15.0, 15.0, 0, ("END", "VSS")),
-    ("ID1_n", "n", 1.0, 0.15, 1, ("ENDB", "END", "VSS")),
-    ("ID1_p", "p", 2.0, 0.15, 1, ("ENDB", "END", "VDD")),
-    ("ID2_n", "n", 1.0, 0.15, 1, ("ENDLY", "ENDB", "VSS")),
-    ("ID2_p", "p", 2.0, 0.15, 1, ("ENDLY", "ENDB", "VDD")),
     ("MRPP", "p", 16.0, 0.5, 4, ("ENP", "PD", "VDD")),
     ("RPR", "n", 1.0, 0.15, 1, ("ENP", "ENB", "VSS")),
     ("CDP", "p", 37.6, 4.0, 8, ("VDD", "ENP", "VDD")),
@@ -89,12 +87,20 @@ DEVICES = [
     ("QI1_p", "p", 2.0, 0.15, 1, ("DQB", "DQ", "VDD")),
     ("QI2_n", "n", 0.7, 1.0, 1, ("DAMP", "DQB", "VSS")),
     ("QI2_p", "p", 4.0, 0.15, 1, ("DAMP", "DQB", "VDD")),
-    ("RD2", "r", 0.35, 620.0, 0, ("ENDLY", "END2")),
-    ("CD2", "c", 15.0, 15.0, 0, ("END2", "VSS")),
-    ("ID3_n", "n", 1.0, 0.15, 1, ("END2B", "END2", "VSS")),
-    ("ID3_p", "p", 2.0, 0.15, 1, ("END2B", "END2", "VDD")),
-    ("ID4_n", "n", 1.0, 0.15, 1, ("REL", "END2B", "VSS")),
-    ("ID4_p", "p", 2.0, 0.15, 1, ("REL", "END2B", "VDD")),
+    ("MRR", "p", 2.0, 0.5, 1, ("ENR", "PD", "VDD")),
+    ("RRR", "n", 1.0, 0.15, 1, ("ENR", "ENB", "VSS")),
+    ("CDR", "n", 144.0, 4.0, 16, ("ENR", "VDD", "ENR")),
+    ("IR1_n", "n", 1.0, 0.15, 1, ("ENRB", "ENR", "VSS")),
+    ("IR1_p", "p", 2.0, 0.15, 1, ("ENRB", "ENR", "VDD")),
+    ("IR2_n", "n", 1.0, 0.15, 1, ("REL", "ENRB", "VSS")),
+    ("IR2_p", "p", 2.0, 0.15, 1, ("REL", "ENRB", "VDD")),
+    ("MRC", "p", 2.0, 0.5, 1, ("ENC", "PD", "VDD")),
+    ("RRC", "n", 1.0, 0.15, 1, ("ENC", "ENB", "VSS")),
+    ("CDC", "n", 44.0, 4.0, 4, ("ENC", "VDD", "ENC")),
+    ("IC1_n", "n", 1.0, 0.15, 1, ("CNB", "ENC", "VSS")),
+    ("IC1_p", "p", 2.0, 0.15, 1, ("CNB", "ENC", "VDD")),
+    ("IC2_n", "n", 1.0, 0.15, 1, ("CN", "CNB", "VSS")),
+    ("IC2_p", "p", 2.0, 0.15, 1, ("CN", "CNB", "VDD")),
     ("BN1", "n", 1.0, 0.15, 1, ("BY", "ENB", "VSS")),
     ("BN2", "n", 1.0, 0.15, 1, ("BY", "REL", "VSS")),
     ("BP1", "p", 4.0, 0.15, 1, ("BMID", "ENB", "VDD")),
@@ -113,10 +119,19 @@ DEVICES = [
     ("SPCB", "p", 20.0, 0.15, 4, ("TGR", "PSTB", "TGB1")),
     ("MTDB", "n", 160.0, 0.5, 40, ("TGB2", "TGR", "VSS")),
     ("STDB", "n", 20.0, 0.15, 4, ("TGR", "PS", "TGB2")),
-    ("RF", "r", 0.35, 373.0, 0, ("TGR", "TG")),
+    ("RF", "r", 0.35, 1120.0, 0, ("TGR", "TG")),
+    ("MPCX1", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
+    ("MPCX2", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
+    ("SCX", "p", 8.0, 0.15, 2, ("TGC", "BYB", "TGCS")),
+    ("MTDX1", "n", 20.0, 0.5, 5, ("TGC", "TGC", "VSS")),
+    ("MTDX2", "n", 20.0, 0.5, 5, ("TGC", "TGC", "VSS")),
+    ("SCC", "n", 8.0, 0.15, 2, ("TGX", "CNB", "TGC")),
+    ("CX", "n", 100.0, 8.0, 10, ("VSS", "TGX", "VSS")),
+    ("SCN", "n", 16.0, 0.15, 4, ("TG", "CN", "TGX")),
+    ("PDX", "n", 1.0, 0.15, 1, ("TGX", "ENB", "VSS")),
     ("CF", "c", 22.0, 22.0, 0, ("TG", "VSS")),
-    ("SBY", "n", 4.0, 0.15, 2, ("TGR", "BY", "TG")),
-    ("SBYD", "n", 2.0, 0.15, 1, ("TG", "BYB", "TG")),
+    ("SBY", "n", 16.0, 0.15, 4, ("TGR", "BY", "TG")),
+    ("SBYD", "n", 8.0, 0.15, 2, ("TG", "BYB", "TG")),
     ("SBYP", "n", 20.0, 0.15, 4, ("TGR", "PST", "TG")),
     ("PDTG", "n", 1.0, 0.15, 1, ("TG", "ENB", "VSS")),
     ("MT", "n", 640.0, 0.5, 64, ("TAIL", "TG", "VSS")),
@@ -153,8 +168,8 @@ DEVICES = [
     ("STT", "p", 2.0, 0.15, 1, ("TTAIL", "PST", "TTS")),
     ("MT1", "p", 10.0, 0.5, 2, ("TD1", "VTREF", "TTAIL")),
     ("MT2", "p", 10.0, 0.5, 2, ("VBN", "TAIL", "TTAIL")),
-    ("MT3", "n", 2.0, 1.0, 1, ("TD1", "TD1", "VSS")),
-    ("MT4", "n", 2.0, 1.0, 1, ("VBN", "TD1", "VSS")),
+    ("MT3", "n", 8.0, 4.0, 2, ("TD1", "TD1", "VSS")),
+    ("MT4", "n", 8.0, 4.0, 2, ("VBN", "TD1", "VSS")),
     ("CCT", "c", 22.0, 22.0, 0, ("VBN", "VSS")),
     ("PUBN", "p", 1.0, 0.15, 1, ("VBN", "EN", "VDD")),
     ("CKP", "p", 24.0, 0.15, 6, ("CT", "PSTB", "VDD")),
@@ -190,11 +205,13 @@ DEVICES = [
 
 # the sequencer in signal order, its n devices and the p device of the same gate in the
 # same position (an added gate: its n and p devices at one position in both lists)
-SEQ_N = ["IE_n", "ID1_n", "ID2_n", "RPR", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
-         "RQR", "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "ID3_n", "ID4_n", "BN1", "BN2",
+SEQ_N = ["IE_n", "RPR", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
+         "RQR", "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "RRC", "IC1_n", "IC2_n", "RRR", "IR1_n", "IR2_n",
+         "BN1", "BN2",
          "BI_n"]
-SEQ_P = ["IE_p", "ID1_p", "ID2_p", "MRPP", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
-         "MRQ", "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "ID3_p", "ID4_p", "BP1", "BP2",
+SEQ_P = ["IE_p", "MRPP", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
+         "MRQ", "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "MRC", "IC1_p", "IC2_p", "MRR", "IR1_p", "IR2_p",
+         "BP1", "BP2",
          "BI_p"]
 # the sequencer's n and p devices stand in the same columns (slot = the wider of the two),
 # so each gate's output and inputs are short vertical runs between the two rows
@@ -215,16 +232,18 @@ ROWS = [
     ("n", ["MT", "MRNB", "SPRE", "MPRE", "MR", "MNB"], {}),
     ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SRNB", "SRPB",
            "MT3", "MT4", "MNG", "SGN", "CKN",
-           "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG"], {}),
+           "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG",
+           "MTDX1", "MTDX2", "SCC", "SCN", "PDX"], {}),
     ("p", ["SREF", "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC2", "MC1",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
-           "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB"], {}),
+           "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB", "MPCX1", "MPCX2", "SCX"], {}),
     ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
     ("n", SEQ_N, {}),
     ("p", SEQ_P, {}),
     ("p", ["CDP", "CDD"], {}),
-    ("res", ["RD", "RD2", "RF"], {"lmax": 40.0}),
-    ("mimdn", ["CD", "CD2", "CCC"], {}),
+    ("n", ["CDC", "CDR", "CX"], {}),
+    ("res", ["RF"], {"lmax": 40.0}),
+    ("mimdn", ["CCC"], {}),
 ]
 
 # resistors drawn from their second terminal: XRZC's OCM end next to the loop CM amplifier

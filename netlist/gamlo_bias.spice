@@ -9,21 +9,15 @@
 * from the seed (12 ns after EN in the benches). Both pulses end when a ramp,
 * a mirror current from IBIAS into a MOS capacitor, crosses an inverter's
 * threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
-* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns).
+* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
+* the same kind join the tail filter's capacitor CX to TG (CN, near 70 ns)
+* and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
 * enable inverter
 XIE_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIE_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* delay EN for the filter release, first stage: 100 kohm and 0.45 pF, about 30 ns
-XRD EN END VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XCD END VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-XID1_n ENDB END VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID1_p ENDB END VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID2_n ENDLY ENDB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID2_p ENDLY ENDB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay EN for the preset pulse: a ramp, 160 uA from PD (1:5 of the PD diode)
 * into a pfet MOS capacitor (about 1.2 pF, inverted over the whole ramp: VSG
@@ -78,19 +72,19 @@ XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58
 XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.7 ad=0.2 as=0.2 pd=2.0 ps=2.0
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* delay the filter's release from ENDLY: 620 kohm and 0.45 pF, about 195 ns
-* to the trip point (release about 225 ns after EN at tt, once loop T and the
-* tank CM have settled: TAIL still moving after a release at 155 ns reached
-* the isolated gate through MT's Cgd, 0.6-1.3 % of the tail current at the
-* record's end), so the tail gate is tied to
-* TGR until TAIL has reached VTREF and MT is saturated; MT leaving triode
-* with its gate isolated moved TG by 40 mV
-XRD2 ENDLY END2 VSS sky130_fd_pr__res_high_po W=0.35 L=620
-XCD2 END2 VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15
-XID3_n END2B END2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID3_p END2B END2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XID4_n REL END2B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XID4_p REL END2B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* release REL: a third ramp, 20 uA from PD (1:10 of the PD diode) into an
+* nfet MOS capacitor (gate at VDD, inverted over the whole ramp: VGS 1.8 V
+* down to 0.9 V; a pfet one left inversion near the trip at ss_cold and came
+* 10 % early), reset while EN is low; REL rises 216-224 ns after EN. At
+* 133-138 ns TAIL was still settling (31 mV at ss_cold) and reached the
+* isolated gate through MT's Cgd: 0.88 % at ss_cold at the record's end
+XMRR ENR PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRRR ENR ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDR ENR VDD ENR VSS sky130_fd_pr__nfet_01v8 L=4 W=144 nf=16 ad=9.88 as=11.2 pd=83.8 ps=97.0
+XIR1_n ENRB ENR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIR1_p ENRB ENR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIR2_n REL ENRB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIR2_p REL ENRB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass phase BY = EN and not REL (a NOR of ENB and REL), BYB its inverse
 XBN1 BY ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,19 +117,51 @@ XSPCB TGR PSTB TGB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 
 XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4 pd=189 ps=198
 XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 
-* tail filter: 400 kohm on 0.97 pF of its own plus the 1.9 pF tail gate,
-* tau near 1.1 us; the lag behind a drifting TGR scales with it.
+* tail filter: 1.2 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
+* 6.6 pF of CX, tau near 11 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* TAIL still settles after REL (12-14 mV down in tune's lowest-code record) and
+* reaches TG through MT's Cgd (0.30-0.65 mV at the record's end with REL at
+* 137 ns). 13 pF of CX with W=32 switches read no better and made the
+* release's step larger
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=373
+XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* bypass the filter resistor until the release; W=4 (about 700 ohm on 2.8 pF)
-XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=5.16 ps=8.32
+* bypass the filter resistor until the release; W=16 (about 200 ohm on 9.5 pF;
+* W=8 was slow at ss_cold, where TG near 0.79 V leaves it little VGS). A pfet
+* beside it was nearly off (VSG 0.75 V) and did not cancel its charge
+XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 * half-size dummy on the TG side, driven by BYB, takes that charge back
-XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 * bypass TG to TGR strongly during the preset (80 ohm on 2.8 pF); it opens
 * while XSBY still holds TG, so its charge goes to the TGR diode
 XSBYP TGR PST TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XPDTG TG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CX, the tail filter's main capacitor: kept off TG for the preset (TG at
+* 9.5 pF would arrive late) and charged meanwhile from TGC, a 2x copy of the
+* tail gate source (MPC and MTD twice, 200 uA until REL), to TGR's own
+* voltage. When the ENC ramp trips (near 70 ns, CN) one switch lets CX go from
+* the copy and the next joins it to TG, which the bypass still holds on TGR:
+* only the copy's mismatch, a few mV on 6.6 pF, is left to the bypass, settled
+* before REL. Switching the copy's source and diode apart moved CX by 5-15 mV
+XMRC ENC PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRRC ENC ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDC ENC VDD ENC VSS sky130_fd_pr__nfet_01v8 L=4 W=44 nf=4 ad=3.02 as=3.72 pd=25.6 ps=31.4
+XIC1_n CNB ENC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIC1_p CNB ENC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIC2_n CN CNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIC2_p CN CNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCX1 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XMPCX2 TGCS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XSCX TGC BYB TGCS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMTDX1 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
+XMTDX2 TGC TGC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=5 ad=2.9 as=3.48 pd=24.9 ps=29.2
+XSCC TGX CNB TGC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+* nfet MOS capacitor, gate on TGX, inverted at TG (0.7-0.8 V); XSCN is W=16
+* because its channel noise into CX showed at TG (2.0 nV/rtHz at W=4)
+XCX VSS TGX VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=100 nf=10 ad=5.8 as=6.96 pd=57.8 ps=69.6
+XSCN TG CN TGX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XPDX TGX ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail MT, 160 units for 3.2 mA: the lowest-code amplitude is Rp-limited (the
 * coil alone is 4.8 mS at ss_hot) and the start margin needs 1.6 mA a device
@@ -184,8 +210,10 @@ XMTT TTS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps
 XSTT TTAIL PST TTS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TD1 VTREF TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XMT2 VBN TAIL TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
-XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the nfet loads are L=4 for their flicker noise, which led VBN's noise at
+* L=1 (33 nV/rtHz each at 1 MHz), at the same W/L so TD1 keeps its headroom
+XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 * loop T compensation, 1 pF on VBN
 XCCT VBN VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * park VBN at VDD in sleep (no path draws current: TG is low), so that at EN
