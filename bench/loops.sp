@@ -8,7 +8,7 @@ GAMLO loops bench: loop T and loop CM margins in the start state, before and aft
 * disturbances: 2 % of the tail current into TAIL, then a CM current into the coil's
 * centre tap; kstep = 0 runs the reference. Before the release (REL held low through
 * the whole run) the steps come at t_tb and t_cb, once the class-C transition has
-* passed; after it (REL free, about 135-140 ns after EN) at t_ta and t_ca, at least the
+* passed; after it (REL free, 216-224 ns after EN) at t_ta and t_ca, at least the
 * post's guard (50 ns) after REL. Loop T's windows are 140 ns, about four time constants of
 * its slowest state (ss_cold before the release, crossover 4.7 MHz); loop CM's 60 and 40 ns.
 * Every time and edge is a whole number of 3.125 ps steps
@@ -18,9 +18,9 @@ GAMLO loops bench: loop T and loop CM margins in the start state, before and aft
 .param t_tb = 50n
 .param t_cb = 190n
 .param t_stop_b = 250n
-.param t_ta = 200n
-.param t_ca = 340n
-.param t_stop_a = 380n
+.param t_ta = 300n
+.param t_ca = 440n
+.param t_stop_a = 480n
 .param tseed = 14n
 .param qseed = 1.06f
 .csparam t_tb = {t_tb}

@@ -266,16 +266,23 @@ def main(argv=None):
         rise = t90(t, v, t_en, t1, seed=injected)
         out_amp, out_drift = final_amplitude(t, vout, t1, min_amp=a.out_min_v)
         cf_mean = check_code(t, code, t0, t1)
-        push, resid = pushing(t, v, code, gates, w, a)
         figures = {
             "idd_ma": 1e3 * supply_current(t, idd, t0, t1), "out_amp_v": out_amp,
             "f_ghz": f / 1e9, "nom_err_mhz": abs(f - F_TARGET_HZ) / 1e6, "t90_ns": rise,
             "amp_v": amp, "drift_pct": 100 * drift, "out_drift_pct": 100 * out_drift,
             "seed_ns": (t_seed - t_en) / NS, "seed_mv": 1e3 * seed, "cf_mean": cf_mean,
-            "t_rel_ns": (t_rel - t_en) / NS, "push_resid_khz": resid / 1e3,
+            "t_rel_ns": (t_rel - t_en) / NS,
         }
     except MeasureError as err:
         raise MeasureError(f"dco.dat: {err}") from None
+    # A pushing fit that fails leaves the estimate out, not the other figures
+    try:
+        push, resid = pushing(t, v, code, gates, w, a)
+    except MeasureError as err:
+        print(f"dco_post: refused: pushing: {err}; no phase-noise estimate printed",
+              file=sys.stderr)
+        return figures
+    figures["push_resid_khz"] = resid / 1e3
     # Add the phase-noise estimate
     rp, c, f_r, rp_n = tank(temp, a.rp_noise_tol)
     vn = node_noise(NODES, a.offset_hz)

@@ -308,11 +308,9 @@ def test_dco_temperature(tmp_path):
     (dict(record=dco_record(stuck=31)), "modulator not running"),
     (dict(record=tuple(c[:-2000] for c in dco_record())), "truncated"),
     (dict(record=dco_record(a_final=2e-3)), "dead"),
-    (dict(record=dco_record(dv={"vbn": 2e-5, "vbp": 5e-3, "tg": 3e-3}, cross=0)), "moved vbn"),
     (dict(record=dco_record(t_rel_ns=260)), "settled window starts 29.8 ns after REL"),
     (dict(record=dco_record(t_rel_ns=None)), "REL never rises"),
     (dict(record=dco_record(stuck=None), windows=dict(n_seg=9, t_stop=640.75)), "truncated"),
-    (dict(record=dco_record(wobble=5e6)), "not settled"),
     (dict(tank=dict(noise_scale=0.7)), "without noise"),
     (dict(tank=dict(f_r=4.5e9)), "resonances"),
     (dict(noise=dict(freq=1.61e9)), "not 1e+06 Hz"),
@@ -321,6 +319,19 @@ def test_dco_temperature(tmp_path):
 def test_dco_errors(tmp_path, change, message):
     rc, fig, err = run_dco(dco_folder(tmp_path, **change))
     assert rc != 0 and message in err and not fig, err
+
+
+@pytest.mark.parametrize("record, message", [
+    (dict(dv={"vbn": 2e-5, "vbp": 5e-3, "tg": 3e-3}, cross=0), "moved vbn"),
+    (dict(wobble=5e6), "not settled"),
+])
+def test_dco_pushing_refusal_keeps_other_figures(tmp_path, record, message):
+    # A pushing fit that fails (a node not moved, a frequency that wanders): no
+    # estimate, the rest printed
+    rc, fig, err = run_dco(dco_folder(tmp_path, record=dco_record(**record)))
+    assert rc == 0 and "refused: pushing" in err and message in err, err
+    assert "pn_1mhz_dbc" not in fig and "kpush_vbn_mhz_v" not in fig
+    assert fig["idd_ma"] > 0 and fig["out_amp_v"] > 0
 
 
 def test_dco_missing_files(cases, tmp_path):
