@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of GAMLO was reviewed before any circuit existed (R1–R11), the first circuit was reviewed
-on its simulated records (R12–R17), and the revised start state was reviewed by hand calculation
-(R18–R21). Each row gives the failing case, its severity, the fix, and the test or run that covers
-it in this project now. Where no test covers a finding yet, the row says so.
+on its simulated records (R12–R17), the revised start state was reviewed by hand calculation
+(R18–R21), and the circuit with its corners closed on the schematic was reviewed on a clean clone's
+CI run and on the revised plan for bias noise and simulation cost (R22–R29). Each row gives the
+failing case, its severity, the fix, and the test or run that covers it in this project now. Where
+no test covers a finding yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,78 @@ it in this project now. Where no test covers a finding yet, the row says so.
        at ss_hot, the lower corner.
      - start (new bench) prints start_margin by .ac with the cross-coupling broken, at every
        corner (own row start_margin, at least 2); tune prints tau_growth_ns.
+
+   * - R22
+     - The fast bias passes its own noise to the core: the three bias nodes reach the core
+       unfiltered at 1 MHz, and the .noise-based estimate reads −95.1 dBc/Hz at tt against −108.
+     - high
+     - After the release each node that reaches the core is filtered for its own term (at most
+       −120 dBc/Hz at tt), the start unchanged. Done for the tail gate (1.2 MΩ on about 9.5 pF,
+       2.5 nV/√Hz); VBN and VBP not yet filtered.
+     - dco prints each term with its gate-node and bias-node noise, its pushing and its three
+       largest devices at every corner and sample (rows pn, pn_mc, pn_stretch); pn and pn_mc
+       missed (signoff/pending).
+   * - R23
+     - A filter inside a loop leaves that loop's own noise at 1 MHz: loop T has a gain near 5.5
+       there, so VTREF's divider and the amplifier reach VBN whatever capacitor sits on it.
+     - high
+     - Loop T's nfet loads at L = 4 (flicker); references and loop gains after the release not
+       yet changed.
+     - loops prints each loop's gain at 1 MHz at the start state and at the released operating
+       point (gain_tail_1mhz_rel, gain_cm_1mhz_rel); dco prints the largest device parts of each
+       node's noise (ngspice's per-device noise).
+   * - R24
+     - The pfet gate resistors' noise lies behind any VBP filter, and the bench read VBP at the
+       far end of those resistors.
+     - medium
+     - Each term's noise is taken at the pair gates (the mean of GP1 and GP2, of GN1 and GN2);
+       the pushing is resolved to 6–10 % of its size by Walsh-pattern current steps with the
+       reference clock stopped, so |K| + 2σ no longer doubles it.
+     - dco prints vn_*_gate_nv beside vn_*_node_nv and kpush_*_err_pct; pytest
+       test_pushing_fit_known_answer and the dco cases of tests/test_post.py.
+   * - R25
+     - The release was an RC delay (166–308 ns over the corners) and fell inside dco's settled
+       window at ss_hot.
+     - high
+     - REL is a ramp (20 µA into an nfet MOS capacitor), 216–224 ns after EN at tt, ss_cold and
+       ff_cold; the tail filter's capacitor is precharged by a copy of its source, so its join
+       and the release move TG by no step beyond the residual.
+     - tune and dco print t_rel_ns and refuse a window that starts less than 50 ns after REL
+       or a record where REL never rises (pytest cases in tests/test_post.py); tune prints
+       filter_residual_pct (row filter_residual).
+   * - R26
+     - The loops bench could not show the states it named: its operating point had REL high,
+       and at the lowest code in class C it might measure a loop without gain.
+     - high
+     - Three states at both code ends: the start state by .ac with REL held low, oscillating
+       from EN with REL held low, and oscillating after the product's REL; a margin with an
+       amplifier output device under 100 mV is refused.
+     - loops prints pm and headroom for each loop, state and code, and t_rel_ns; rows pm_cm and
+       pm_tail are the lowest of the six; pytest tests/test_loops_post.py.
+   * - R27
+     - CI ran 74 min at a fixed 2 ps step, and the extraction's per-finger instances would
+       multiply it.
+     - high
+     - Every transient at 3.125 ps with every edge on its grid; the ss_hot samples run the
+       lowest code alone; dco's record cut to 615.75 ns; a merged-finger netlist
+       (layout/merge_fingers.py, `make merged`). The merged netlist is not yet shown equal to
+       Magic's (code-15 Q), so signoff/gamlo.toml stays on the schematics.
+     - `.ci/run` prints its time; the README states it; pytest tests/test_merge_fingers.py;
+       key layout in signoff/pending.
+   * - R28
+     - The pairs' own bench held the typical bias at every corner (6.24 mS at ss_cold for a
+       bias the oscillator never has).
+     - medium
+     - The bench sinks 3.2 mA from TAIL and servos VBN and VBP at each corner.
+     - gamlo_pairs row pairs_gneg at every corner (10.49–12.28 mS, met).
+   * - R29
+     - The off coarse switches see about 2.4–2.6 V between terminals, on 1.8 V devices.
+     - high
+     - Not fixed: a bias near VDD/2 for the off plates failed in the oscillator (plates pumped
+       below ground through a weak pull-up) and was reverted; the devices over 1.89 V are
+       listed in doc/design-notes.md.
+     - bench/coarse_step.sp prints the peak across each switch at 1.6 V peak differential; own
+       row coarse_vpeak in signoff/gamlo_coarse.toml, missed (signoff/pending).
 
 Second review of the plan
 -------------------------
