@@ -291,6 +291,7 @@ def main(argv=None):
 
 
 def cli(argv=None):
+    """Print every figure taken and each refusal; exit 1 only for an error of the run."""
     try:
         out, refusals = main(argv)
     except MeasureError as err:
@@ -299,7 +300,7 @@ def cli(argv=None):
     emit(out)
     for why in refusals:
         print(f"loops_post: refused: {why}", file=sys.stderr)
-    return 1 if refusals else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -92,14 +92,14 @@ def test_out_of_saturation_refused(tmp_path):
     # OCM 50 mV under CTL in the oscillating records: loop CM has no margin there
     make_loops(str(tmp_path), ocm=1.35)
     rc, fig, err = run(tmp_path)
-    assert rc != 0 and "out of saturation" in err
+    assert rc == 0 and "refused" in err and "out of saturation" in err
     assert "pm_cm_deg" not in fig and "pm_cm_pre_lo_deg" not in fig
     assert fig["headroom_cm_pre_lo_mv"] == pytest.approx(50, abs=15)
     assert "pm_tail_deg" in fig
     # and at the start state's operating point
     make_loops(str(tmp_path), op={"ocm": 1.36})
     rc, fig, err = run(tmp_path)
-    assert rc != 0 and "start state (lo): amplifier headroom 40 mV" in err
+    assert rc == 0 and "start state (lo): amplifier headroom 40 mV" in err
     assert "pm_cm_deg" not in fig
 
 
