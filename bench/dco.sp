@@ -10,14 +10,16 @@ GAMLO dco bench: NOM with the modulator running, then pushing steps, tank .ac an
 * Every source edge sits on the transient's 3.125 ps grid (10,000 steps a REFCLK period);
 * each time below is a whole number of steps, given in brackets.
 * Windows, in one place: dco_windows.dat carries them to dco_post. The settled window
-* runs from REFCLK edge 9 to edge 13, each plus 0.5 ns for the fine code (289.75 ns
-* [92,720] to 414.75 ns [132,720]); the pushing steps follow it. The release guard:
+* runs from REFCLK edge 10 to edge 14, each plus 0.5 ns for the fine code (321.0 ns
+* [102,720] to 446.0 ns [142,720]); the pushing steps follow it. The release guard:
 * dco_post refuses a window that starts less than 50 ns after REL's rising 50 % point
-* (--rel-guard-ns in signoff/gamlo.toml).
+* (--rel-guard-ns in signoff/gamlo.toml). REL rises 205-242 ns after EN over the corners
+* and the five samples (CI on commit a89e833), so edge 9 (289.75 ns) left one sample
+* 48.5 ns after it.
 .param tclk = 7.95n
 .param tper = 31.25n
-.param edge_main0 = 9
-.param edge_main1 = 13
+.param edge_main0 = 10
+.param edge_main1 = 14
 .param tmain0 = {tclk + 50p + edge_main0*tper + 0.5n}
 .param tmain1 = {tclk + 50p + edge_main1*tper + 0.5n}
 .csparam tmain0 = {tmain0}
@@ -31,9 +33,9 @@ GAMLO dco bench: NOM with the modulator running, then pushing steps, tank .ac an
 .param qseed = {0.4m*2.13p}
 .csparam tseed = {tseed}
 
-* Pushing: after edge 13 the reference clock stops (14 pulses, edges 0 to 13), so the
+* Pushing: after edge 14 the reference clock stops (15 pulses, edges 0 to 14), so the
 * fine code holds one value and the modulator's dither leaves the frequency. Then eight
-* steps of 25 ns [8,000] from 414.75 ns, 1 ns ramps [320], end 614.75 ns [196,720].
+* steps of 25 ns [8,000] from 446.0 ns, 1 ns ramps [320], end 647.0 ns [207,040].
 * Each node takes a current of both signs in its own pattern, orthogonal to the
 * others' and to a constant and a linear drift (Walsh rows); the node with the
 * largest integrated response, VBP, takes the fastest:
