@@ -1,10 +1,12 @@
 """Merged-finger netlist from Magic's extraction.
 
-Magic writes every finger of a drawn MOS device as its own instance. Fingers in
-parallel (same model, gate, body and L, the same drain/source pair in either order)
-become one instance here with their widths and junctions (ad as pd ps) summed and nf
-set to the finger count. Capacitors between the same two nets are summed into one.
-Every other line is written as read.
+Magic writes every finger of a drawn MOS device as its own instance. Equal fingers in
+parallel (same model, the same drain, gate, source and body in that order, the same L,
+W and nf, the same ad as pd ps) become one instance of m copies. Summing them into one
+device of nf fingers is not the same circuit on the kit's models: each instance has one
+body network of fixed resistors (rbodymod = 1), and the charge model is not symmetric
+in drain and source. Capacitors between the same two nets are summed into one. Every
+other line is written as read.
 
 Run: python3 layout/merge_fingers.py build/extracted/CELL.spice build/merged/CELL.spice
 """
@@ -68,32 +70,32 @@ def split_params(fields, where):
 
 
 class Mos:
-    def __init__(self, name, d, g, s, b, model, par):
+    """One finger as read, or equal fingers in parallel as m copies of one."""
+
+    def __init__(self, name, d, g, s, b, model, par, where):
         self.name, self.d, self.g, self.s, self.b, self.model = name, d, g, s, b, model
-        mult = par.get("m", 1.0)
-        self.w = par["w"] * mult
-        self.l = par["l"]
-        self.nf = par.get("nf", 1.0) * mult
-        self.j = {k: par.get(k, 0.0) * mult for k in JUNCTION}
-        self.count = 1
+        self.m = par.get("m", 1.0)
+        if self.m < 1 or self.m != round(self.m):
+            raise NetlistError("%s: m must be a whole number: %r" % (where, self.m))
+        self.w, self.l, self.nf = par["w"], par["l"], par.get("nf", 1.0)
+        self.j = {k: par.get(k, 0.0) for k in JUNCTION}
 
     def key(self):
-        return (self.model.lower(), self.g, self.b, frozenset((self.d, self.s)), fmt(self.l))
+        # Equal: the same nets in the same order, size and junctions. Each copy keeps
+        # its own body network, and BSIM4's charge model is not symmetric in drain and
+        # source, so neither unequal junctions nor a swapped finger may join.
+        return (self.model.lower(), self.d, self.g, self.s, self.b, fmt(self.l),
+                fmt(self.w), fmt(self.nf)) + tuple(fmt(self.j[k]) for k in JUNCTION)
 
     def add(self, other):
-        self.w += other.w
-        self.nf += other.nf
-        self.count += 1
-        swap = other.d != self.d
-        for k in JUNCTION:
-            src = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if swap else k
-            self.j[k] += other.j[src]
+        self.m += other.m
 
     def line(self):
-        return "%s %s %s %s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s" % (
+        # m copies each with its own 50 ohm body network (rbdb, rbsb, rbpb), as Magic's fingers
+        return "%s %s %s %s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s m=%d" % (
             self.name, self.d, self.g, self.s, self.b, self.model, fmt(self.l), fmt(self.w),
             round(self.nf), fmt(self.j["ad"]), fmt(self.j["as"]), fmt(self.j["pd"]),
-            fmt(self.j["ps"]))
+            fmt(self.j["ps"]), round(self.m))
 
 
 def merge(text):
@@ -152,7 +154,7 @@ def merge(text):
                 if len(pos) != 5 or "w" not in par or "l" not in par:
                     raise NetlistError("%s: MOS needs d g s b, a model, w and l: %r"
                                        % (where, line))
-                m = Mos(f[0], *pos, par)
+                m = Mos(f[0], *pos, par, where)
                 counts["mos_in"] += 1
                 if m.key() in mos:
                     mos[m.key()].add(m)

@@ -1,12 +1,14 @@
 """Merged-finger netlist tests."""
 
 import os
+from collections import defaultdict
 
 import pytest
 
 from layout.merge_fingers import NetlistError, main, merge
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+SCALE = {"f": 1e-15}
 
 
 def case():
@@ -14,9 +16,19 @@ def case():
         return fh.read()
 
 
+def lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
 def devices(text):
     out = {}
-    for line in text.splitlines():
+    for line in lines(text):
         f = line.split()
         if f and f[0][0] in "XC":
             out[f[0]] = f
@@ -24,50 +36,94 @@ def devices(text):
 
 
 def params(fields):
-    return {k: float(v) for k, _, v in (f.partition("=") for f in fields if "=" in f)}
+    return {k.lower(): float(v) for k, _, v in (f.partition("=") for f in fields if "=" in f)}
 
 
-def test_parallel_fingers_merge():
+def mos(text):
+    """Per instance: (d, g, s, b, model), its parameters; m defaults to 1."""
+    out = {}
+    for name, f in devices(text).items():
+        if name.startswith("X") and "fet" in f[5]:
+            p = params(f)
+            p.setdefault("m", 1.0)
+            p.setdefault("nf", 1.0)
+            out[name] = (tuple(f[1:6]), p)
+    return out
+
+
+def copies(text):
+    """Copies of each device as drawn: nets in order, size and junctions."""
+    out = defaultdict(float)
+    for nets, p in mos(text).values():
+        out[nets + tuple(p[k] for k in ("l", "w", "nf", "ad", "as", "pd", "ps"))] += p["m"]
+    return dict(out)
+
+
+def totals(text):
+    """Per net: W, ad+as and pd+ps over every copy."""
+    out = defaultdict(float)
+    for (d, g, s, b, model), p in mos(text).values():
+        out[(model, g, "w")] += p["m"] * p["w"]
+        out[(d, "a")] += p["m"] * p["ad"]
+        out[(s, "a")] += p["m"] * p["as"]
+        out[(d, "p")] += p["m"] * p["pd"]
+        out[(s, "p")] += p["m"] * p["ps"]
+    return dict(out)
+
+
+def test_fingers_keep_their_body_networks():
+    # The kit's models give each instance one fixed body network (rbodymod = 1): summed
+    # into one instance of nf = 6 the off switch had one network for six fingers.
+    # Copies (m) keep one a finger, with drain and source as read.
     text, counts = merge(case())
-    d = devices(text)
-    assert counts["mos_in"] == 5 and counts["mos_out"] == 3
-    # X0, X1 (drain and source swapped) and X2 are one device; X3 (other L) and X4 stay
-    x0 = params(d["X0"])
-    assert d["X0"][1:6] == ["A", "G", "B", "VSS", "sky130_fd_pr__nfet_01v8"]
-    assert x0["W"] == pytest.approx(10.0)
-    assert x0["nf"] == 3
-    # X1's drain is on B, so its ad joins the merged source side
-    assert x0["ad"] == pytest.approx(0.58 + 0.58 + 0.58)
-    assert x0["as"] == pytest.approx(1.16 + 0.58 + 0.58)
-    assert x0["pd"] == pytest.approx(4.29 * 3)
-    assert x0["ps"] == pytest.approx(8.58 + 4.29 + 4.29)
-    assert params(d["X3"])["W"] == pytest.approx(4.0)
-    assert params(d["X3"])["L"] == pytest.approx(0.3)
-    assert "X1" not in d and "X2" not in d
+    assert copies(text) == copies(case())
+    assert totals(text) == pytest.approx(totals(case()))
+
+
+def test_equal_fingers_join_and_others_stay_apart():
+    text, counts = merge(case())
+    d = mos(text)
+    assert counts["mos_in"] == 12 and counts["mos_out"] == 10
+    # X4 and X6 (a to b) join, X3 and X5 (b to a) join; the end fingers X2 and X7,
+    # with their larger outer junction, and the two dummies stay as read
+    assert d["X4"][1]["m"] == 2 and d["X3"][1]["m"] == 2
+    assert d["X4"][0] == ("a", "gn", "b", "VSS", "sky130_fd_pr__nfet_01v8_lvt")
+    assert d["X3"][0] == ("b", "gn", "a", "VSS", "sky130_fd_pr__nfet_01v8_lvt")
+    assert d["X2"][1]["as"] == pytest.approx(1.45) and d["X2"][1]["m"] == 1
+    assert d["X7"][1]["ad"] == pytest.approx(1.45) and d["X7"][1]["m"] == 1
+    assert d["X15"][1]["ps"] == 0 and d["X14"][1]["ps"] == pytest.approx(68.64)
+    assert "X5" not in d and "X6" not in d
 
 
 def test_capacitors_summed_and_others_kept():
     text, counts = merge(case())
     caps = [f for f in devices(text).values() if f[0].startswith("C")]
     values = {tuple(sorted(f[1:3])): float(f[3]) for f in caps}
-    assert values[("A", "B")] == pytest.approx(2.0e-15)
-    assert values[("A", "VSS")] == pytest.approx(2.0e-16)
-    assert counts["cap_in"] == 3 and counts["cap_out"] == 2
-    assert counts["cap_sum"] == pytest.approx(2.2e-15)
-    assert "X5 A B sky130_fd_pr__cap_mim_m3_1 l=8.4 w=8.4" in text
-    assert "X6 G VDD VSS sky130_fd_pr__res_high_po_0p35 l=60" in text
-    assert text.splitlines()[-1] == ".ends two_fingers"
+    assert values[("VSS", "a")] == pytest.approx(1.5e-15)
+    assert values[("a", "b")] == pytest.approx(1.0e-16)
+    assert counts["cap_in"] == 4 and counts["cap_out"] == 3
+    assert counts["cap_sum"] == pytest.approx(4.1e-15)
+    assert "X0 TP a sky130_fd_pr__cap_mim_m3_1 l=8.4 w=8.4" in text
+    assert "X13 b pn VSS sky130_fd_pr__res_high_po_0p35 l=60" in text
+    assert text.splitlines()[-1] == ".ends off_switch"
+
+
+def test_copies_read_as_copies():
+    extra = "X16 a gn b VSS sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15 m=3"
+    text, _ = merge(case().replace(".ends off_switch", extra + "\n.ends off_switch"))
+    assert mos(text)["X4"][1]["m"] == 5
 
 
 @pytest.mark.parametrize("bad", [
-    "X7 A G B sky130_fd_pr__nfet_01v8 w=4 l=0.15",             # three nets
-    "X7 A G B VSS sky130_fd_pr__nfet_01v8 w=4",                 # no l
-    "X7 A G B VSS sky130_fd_pr__nfet_01v8 w=4q l=0.15",         # garbled number
-    "Cw9 A B",                                                  # no value
-    "Q1 A B C npn",                                             # unknown element
+    "X16 a gn b sky130_fd_pr__nfet_01v8 w=4 l=0.15",            # three nets
+    "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4",                # no l
+    "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4q l=0.15",        # garbled number
+    "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1.5",   # part of a copy
+    "Cw9 a b",                                                   # no value
+    "Q1 a b c npn",                                              # unknown element
 ])
 def test_garbled_line_fails(bad):
-    text = case().replace(".ends two_fingers", bad + "\n.ends two_fingers")
+    text = case().replace(".ends off_switch", bad + "\n.ends off_switch")
     with pytest.raises(NetlistError):
         merge(text)
 
@@ -83,6 +139,6 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_command_writes_netlist(tmp_path):
-    out = tmp_path / "merged" / "two_fingers.spice"
+    out = tmp_path / "merged" / "off_switch.spice"
     assert main([os.path.join(CASES, "magic_fingers.spice"), str(out)]) == 0
     assert out.read_text() == merge(case())[0]
