@@ -315,7 +315,7 @@ and the code-0 Q hardly moved. Two smaller faults hid behind it: fingers with dr
 swapped were joined in one orientation, and BSIM4's charge model is not symmetric in drain and
 source (code-0 Q +1.0 %); and a first fix with m copies of averaged junctions read low loss,
 because Magic gives the end fingers twice the outer junction and each copy's junction loses into
-its own network (code-0 Q +0.98 %, code-15 Q +0.15 %). A scratch deck of eight W = 5 low-Vt
+its own network (code-0 Q +0.98 %, code-15 Q +0.15 %). A scratch deck at tt of eight W = 5 low-Vt
 fingers at 2.44 GHz (off: gate 0 V, drain and source at 1.8 V) read a differential conductance of
 71.45 nS as eight instances or as m = 8, and 198.5 nS as one instance of nf = 8. Fix: only equal
 fingers join (the same drain, gate, source and body in that order, the same L, W, nf, ad, as, pd
