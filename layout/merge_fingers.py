@@ -21,6 +21,7 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf
                     re.IGNORECASE)
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_", re.IGNORECASE)
 JUNCTION = ("ad", "as", "pd", "ps")
+MOS_PARAMS = {"w", "l", "nf", "m"} | set(JUNCTION)
 
 
 class NetlistError(ValueError):
@@ -74,6 +75,10 @@ class Mos:
 
     def __init__(self, name, d, g, s, b, model, par, where):
         self.name, self.d, self.g, self.s, self.b, self.model = name, d, g, s, b, model
+        other = sorted(set(par) - MOS_PARAMS)
+        if other:
+            raise NetlistError("%s: MOS parameter the merge does not carry: %s"
+                               % (where, ", ".join(other)))
         self.m = par.get("m", 1.0)
         if self.m < 1 or self.m != round(self.m):
             raise NetlistError("%s: m must be a whole number: %r" % (where, self.m))

@@ -119,6 +119,7 @@ def test_copies_read_as_copies():
     "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4",                # no l
     "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4q l=0.15",        # garbled number
     "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1.5",   # part of a copy
+    "X16 a gn b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nrd=0.1", # would be dropped
     "Cw9 a b",                                                   # no value
     "Q1 a b c npn",                                              # unknown element
 ])
