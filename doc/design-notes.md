@@ -336,5 +336,8 @@ netlist's.
 | ngspice CPU s (pairs, coarse, bias) | 1.6, 36.7, 20.6 | 0.3, 5.2, 8.1 | 0.5, 10.1, 12.4 |
 
 Every other figure the coarse and pairs benches print agrees between Magic's netlist and the m
-copies to five digits or better. The tune figures of the old merge (the note above) were taken on
-the faulty netlist.
+copies to five digits or better. A tune at tt on the extracted pairs and coarse bank (the other
+blocks schematic, scratch configuration, commit aac1531) read the same on both: f_lo 2.1051 GHz,
+f_hi 2.6161 GHz, t90 34.67 ns, fine step 61.33 kHz, ct_dip 119.0 mV; of its 54 figures all agree
+within 0.07 % but the near-zero drifts (khz_per_100ns_lo 4.699 against 4.709), in 10.0 against
+18.2 CPU-min. The tune figures of the old merge (the note above) were taken on the faulty netlist.
