@@ -285,15 +285,21 @@ zero's slow tail at the highest code. The first cut also started the transients 
 operating point (the sources' dc values), which was not a start from EN; the transients now start
 with EN low.
 
-**Merged-finger extraction (open).** Magic's netlists give every finger its own instance (pairs
-132, coarse 136, bias 321 MOS instances), and a tune run on the extracted pairs, coarse bank and
-bias took 58.7 min at 3.125 ps. layout/merge_fingers.py (`make merged`) merges parallel fingers into
-one instance with summed W and junctions (pairs 8, coarse 20, bias 97) and sums the capacitors
-between the same two nets. At tt it reads the same −G (−0.05 %), step (+0.01 %) and code-0 Q (+1.0 %)
-as Magic's netlist at 6–18 % of the CPU time, but the code-15 Q (no row) reads 113.6 against 163.3,
-cause not traced, so it is not yet shown equal and signoff/gamlo.toml stays on the schematics. A
-tune at tt on the merged pairs and coarse bank took 12.0 CPU-min (f_lo 2.105 GHz, f_hi 2.617 GHz,
-t90 39.6 ns; commit 7664390).
+**Merged-finger extraction.** Magic's netlists give every finger its own instance (pairs 132,
+coarse 136, bias 383 MOS instances), and a tune run on the extracted pairs, coarse bank and bias
+took 58.7 min at 3.125 ps. layout/merge_fingers.py (`make merged`) joins the equal fingers of a
+device (the same drain, gate, source and body in that order, the same sizes and junctions) into one
+instance with m the finger count, and sums the capacitors between the same two nets: pairs 27,
+coarse 38, bias 206 instances. A first cut summed the fingers into one wide device (nf the count).
+The kit's models give each instance its own 50 Ω body-resistor network (rbodymod = 1), which nf
+does not divide, so an off switch's junctions reached VSS through one network instead of 64: the
+code-15 Q read 113.6 against 163.3 on Magic's netlist, while the step and the code-0 Q (switch on,
+junctions shorted) hid it. Joining fingers of either orientation also put the code-0 Q 1.0 % high.
+Now, at tt, every figure of the coarse, pairs and bias benches equals Magic's (code-15 Q 163.256
+against 163.290, which netlist order alone moves by as much), and tune on the merged pairs and
+coarse bank equals tune on Magic's within 0.07 % (f_lo 2.1051 GHz, f_hi 2.6161 GHz, t90 34.67 ns)
+at 10.0 against 18.2 CPU-min (scratch copies of the configurations with `extracted` set, commit
+aac1531). Only tt was compared.
 
 ## Crossings
 
@@ -302,42 +308,3 @@ x_ff_rc_high (ff, 1.89 V, −20 C, passives high), and the tail filter's residua
 x_ss_rc_low and 0.55 % at x_ss_cold_rc_typ, where the RC-timed release came earlier than at the
 corners. The ramp-timed release and the rebuilt filter are the fix; the re-run is in
 doc/crossings.md.
-
-## Merged-finger netlists
-
-**Code-15 Q on the merged coarse bank: one body network for 64 fingers.** layout/merge_fingers.py
-summed each switch's fingers into one instance (bit 3: W = 320, nf = 64). The kit's MOS models
-have rbodymod = 1: each instance carries one body network of fixed 50 Ω resistors (rbdb, rbsb,
-rbpb, rbpd, rbps), which nf does not divide. The off switch's junctions (plates at VDD) reached
-VSS through one network instead of 64 in parallel, so the off branch lost more: code-15 Q 113.6
-against 163.3 on Magic's netlist. With the switch on, the channel shorts the junctions, so the step
-and the code-0 Q hardly moved. Two smaller faults hid behind it: fingers with drain and source
-swapped were joined in one orientation, and BSIM4's charge model is not symmetric in drain and
-source (code-0 Q +1.0 %); and a first fix with m copies of averaged junctions read low loss,
-because Magic gives the end fingers twice the outer junction and each copy's junction loses into
-its own network (code-0 Q +0.98 %, code-15 Q +0.15 %). A scratch deck at tt of eight W = 5 low-Vt
-fingers at 2.44 GHz (off: gate 0 V, drain and source at 1.8 V) read a differential conductance of
-71.45 nS as eight instances or as m = 8, and 198.5 nS as one instance of nf = 8. Fix: only equal
-fingers join (the same drain, gate, source and body in that order, the same L, W, nf, ad, as, pd
-and ps), as one instance of m copies; m copies the body network. Magic's netlist with its lines in
-reverse order reads code-15 Q 163.26, so that figure's fourth digit is the solver's, not the
-netlist's.
-
-| Figure (signoff sim at tt, extracted, commit 20d2849's script) | Magic | Old merge | m copies |
-|---|---|---|---|
-| coarse: c_step_ff | 61.7915 | 61.7949 | 61.7916 |
-| coarse: c0_ff / c15_ff | 1155.02 / 228.150 | 1155.06 / 228.137 | 1155.02 / 228.149 |
-| coarse: q_code0 | 47.3941 | 47.8565 | 47.3941 |
-| coarse: q_code15 | 163.290 | 113.566 | 163.256 |
-| coarse: vpk_off / vpk_drv (V) | 2.45722 / 1.80841 | 2.45727 / 1.80861 | 2.45722 / 1.80841 |
-| pairs: gneg_ms / cpair_ff | 11.0959 / 287.254 | 11.0907 / 286.960 | 11.0959 / 287.254 |
-| bias: t_settle_ns / itail12_pct | 77.894 / 10.147 | 77.831 / 10.227 | 77.894 / 10.147 |
-| MOS instances (pairs, coarse, bias) | 132, 136, 383 | 8, 20, 110 | 27, 38, 206 |
-| ngspice CPU s (pairs, coarse, bias) | 1.6, 36.7, 20.6 | 0.3, 5.2, 8.1 | 0.5, 10.1, 12.4 |
-
-Every other figure the coarse and pairs benches print agrees between Magic's netlist and the m
-copies to five digits or better. A tune at tt on the extracted pairs and coarse bank (the other
-blocks schematic, scratch configuration, commit aac1531) read the same on both: f_lo 2.1051 GHz,
-f_hi 2.6161 GHz, t90 34.67 ns, fine step 61.33 kHz, ct_dip 119.0 mV; of its 54 figures all agree
-within 0.07 % but the near-zero drifts (khz_per_100ns_lo 4.699 against 4.709), in 10.0 against
-18.2 CPU-min. The tune figures of the old merge (the note above) were taken on the faulty netlist.
