@@ -121,6 +121,11 @@ Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
 Istt 0 TAIL pulse(0 {kstep*itail} {t_ts} 200p 200p 1 2)
 Istc 0 CTC pulse(0 {kstep*ict} {t_cs} 200p 200p 1 2)
 
+* the vectors every analysis keeps: a transient that saves every node of the circuit
+* grew ngspice to 5.8 GB over the eight records and was killed for memory
+.save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VDD) v(VBNP) v(CTB) i(Vpt) i(Vpc) i(vocmh)
++ v(xbias.vtref) v(xbias.rel) v(xbias.ttail) v(xbias.ocm) v(xbias.ctl)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -147,7 +152,6 @@ foreach code 0 1
   reset
 
   * start state: EN high, REL held low, no oscillation
-  save all
   op
   let tail_op_v = v(TAIL)
   let vtref_op_v = v(xbias.vtref)
@@ -226,8 +230,7 @@ foreach code 0 1
   alter @ipc[acmag] = 0
 
   * oscillating from EN with REL held low: reference run, then the two steps
-  delete all
-  save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  destroy all
   alterparam rrel = 1e-3
   alterparam en_dc = 0
   alterparam t_ts = $&t_tb
@@ -236,11 +239,13 @@ foreach code 0 1
   tran 3.125p $&t_stop_b 0 3.125p
   wrdata steps_ref_pre_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
   rusage trantime tranpoints
+  destroy all
   alterparam kstep = 1
   reset
   tran 3.125p $&t_stop_b 0 3.125p
   wrdata steps_pre_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
   rusage trantime tranpoints
+  destroy all
 
   * oscillating from EN with REL free: reference run, then the steps once settled
   alterparam rrel = 1e12
@@ -251,12 +256,13 @@ foreach code 0 1
   tran 3.125p $&t_stop_a 0 3.125p
   wrdata steps_ref_post_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
   rusage trantime tranpoints
+  destroy all
   alterparam kstep = 1
   reset
   tran 3.125p $&t_stop_a 0 3.125p
   wrdata steps_post_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
   rusage trantime tranpoints
-  delete all
+  destroy all
 end
 .endc
 .end
