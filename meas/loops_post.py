@@ -39,11 +39,16 @@ AC = {
 # minus output) must both keep the headroom
 AMPS = {"tail": ("v(VBN)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
 OP_AMPS = {"tail": ("vbn_op_v", "ttail_op_v"), "cm": ("ocm_op_v", "ctl_op_v")}
-# Oscillating state: nodes read after each loop's step, and how
+# Oscillating states: nodes read after each loop's step, and how. Before the release
+# loop T is read on TAIL, the node it regulates, alone: there VBN also carries loop CM's
+# slow recovery from the class-C transition through the replica, and after a TAIL step
+# it still drifted 0.3 mV per 50 ns at the window's end at the lowest code at every
+# corner (CI on commit a9f2873), where TAIL had settled
 OBSERVED = {
     "tail": (("v(TAIL)", "disturbance"), ("v(VBN)", "step")),
     "cm": (("v(CTC)", "disturbance"),),
 }
+OBSERVED_PRE = {"tail": (("v(TAIL)", "disturbance"),), "cm": OBSERVED["cm"]}
 DIFF = ("v(TP)", "v(TN)")
 REL = "v(xbias.rel)"
 T_EN = 2 * NS     # EN's 50 % point in the bench
@@ -183,7 +188,7 @@ def headroom(run, loop, t0, t1):
     return float(np.min(np.minimum(yo[sel], yt[sel] - yo[sel])))
 
 
-def step_margin(loop, t0, t1, a, step, ref):
+def step_margin(loop, t0, t1, a, step, ref, observed=OBSERVED):
     """Oscillating-state margin from the stepped minus the reference run.
 
     Returns (pm_deg, zeta, node): the least margin over the loop's nodes.
@@ -198,7 +203,7 @@ def step_margin(loop, t0, t1, a, step, ref):
             raise MeasureError(
                 f"loop {loop}: amplitude {pk[k]:.3f} V at {when / NS:g} ns: not oscillating")
     worst = None
-    for name, kind in OBSERVED[loop]:
+    for name, kind in observed[loop]:
         tm, ym = means(step, name)
         tr, yr = means(ref, name)
         if tm[-1] < t1 - 2 * NS or tr[-1] < t1 - 2 * NS:
@@ -264,7 +269,8 @@ def measure_code(a, code, windows, out, refusals):
                                    f"{a.rel_guard_ns:g} ns after REL ({t_rel / NS:.1f} ns)")
             room = headroom(ref, loop, t0, t1)
             out[f"headroom_{loop}_{state}_{code}_mv"] = 1e3 * room
-            pm, zeta, node = step_margin(loop, t0, t1, a, step, ref)
+            observed = OBSERVED_PRE if state == "pre" else OBSERVED
+            pm, zeta, node = step_margin(loop, t0, t1, a, step, ref, observed)
             print(f"loops_post: {what}: {pm:.1f} deg (zeta {zeta:.3f} on {node}), "
                   f"headroom {1e3 * room:.0f} mV", file=sys.stderr)
             if room < 1e-3 * a.headroom_mv:

@@ -70,11 +70,13 @@ def test_worst_state_and_code_wins(tmp_path):
 
 
 def test_lower_node_wins(tmp_path):
-    # A ringing VBN step beats a damped TAIL kick
+    # After the release a ringing VBN step beats a damped TAIL kick; before it loop T
+    # is read on TAIL alone
     make_loops(str(tmp_path), z_tail=0.7, z_vbn=0.35)
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
-    assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
+    assert fig["pm_tail_post_lo_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
+    assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.7), abs=1.0)
 
 
 @pytest.mark.parametrize("t_shift_ps", [0, 100, 200, 300])

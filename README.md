@@ -98,21 +98,19 @@ The core's pairs, coarse bank and bias network are drawn by klayout.db scripts (
 the GDS is written to build/gds/ and never committed). All three pass DRC in the kit's KLayout
 deck and in Magic's full rules, match their schematics in LVS, and are extracted with capacitance
 (`signoff run signoff/gamlo_pairs.toml`, `signoff/gamlo_coarse.toml` and
-`signoff/gamlo_bias.toml`, each with one row on the block alone). signoff/gamlo.toml runs on
-the schematics: with every bench on the extracted pairs and coarse bank (CI on commit dda6a94)
-the final amplitude under mismatch at ss_hot was refused for the tail filter's residual, which
-the schematic does not show. Scratch runs traced that residual to the solver (reltol 1e-4 on the
-400 kΩ filter node; 0.19-0.22 % and the amplitude met at reltol 1e-5, design notes), but that
-setting with the extraction has not been timed through CI, so the layout keys are not in yet. The bias network's
-extraction is not used there either: on it one tune record took 15.5 min against 5.7 min on the schematic, beyond CI's
-time, and loop CM's margin on it read 40.6° at tt in a trial (limit 45°; design notes, "Bias
-network drawn"). Both stand in signoff/pending (key layout).
+`signoff/gamlo_bias.toml`, each with its own rows on the block alone). `make merged` turns Magic's
+per-finger netlists into merged-finger ones (layout/merge_fingers.py: equal fingers joined with m,
+which keeps each finger's body-resistor network); at tt they give the same figures as Magic's on
+every block bench and on tune, at 28–60 % of the CPU time (design notes, merged-finger extraction).
+signoff/gamlo.toml still runs on the schematics: the whole circuit on the drawn blocks needs NOM
+re-centred for their wiring and loop CM re-checked on the drawn bias (40.6° at tt on an earlier
+drawing), and that has not been run through CI. It stands in signoff/pending (key layout).
 
 | Block | Area | Wiring capacitance | Picture |
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, low-Vt damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 543 fF | doc/gamlo_pairs.png |
-| gamlo_coarse (binary MIM units, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its ramps, their MOS capacitors, RC resistors and MIMs at the top) | 87.40 × 238.36 µm = 20833 µm² | 1749 fF | doc/gamlo_bias.png |
+| gamlo_coarse (binary MIM units with low-Vt switches, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 1.2 MΩ resistor, MIMs at the top) | 179.17 × 260.22 µm = 46624 µm² | 2395 fF | doc/gamlo_bias.png |
 
 ## Using it
 

@@ -281,7 +281,10 @@ product's REL, each step against an unstepped run. It refuses a margin where the
 has under 100 mV across an output device, and a step less than 50 ns after REL. Loop T's windows
 needed 140 ns: at ss_cold before the release its response decays with about 35 ns (80 ns windows
 were refused as unsettled), and loop CM's window before the release 60 ns, for the compensation
-zero's slow tail at the highest code. The first cut also started the transients from the EN-high
+zero's slow tail at the highest code. Before the release loop T is read on TAIL alone: at the
+lowest code VBN still drifted about 0.3 mV per 50 ns at the end of a 140 ns window at every
+corner (CI on commit a9f2873), loop CM's slow recovery reaching it through the replica, while
+TAIL had settled (71.2–73.3°). The first cut also started the transients from the EN-high
 operating point (the sources' dc values), which was not a start from EN; the transients now start
 with EN low.
 
