@@ -309,5 +309,15 @@ aac1531). Only tt was compared.
 **Crossings on the schematic of commit bcbcc01 (make crossings).** pm_tail read 41.1° at
 x_ff_rc_high (ff, 1.89 V, −20 C, passives high), and the tail filter's residual 0.60 % at
 x_ss_rc_low and 0.55 % at x_ss_cold_rc_typ, where the RC-timed release came earlier than at the
-corners. The ramp-timed release and the rebuilt filter are the fix; the re-run is in
-doc/crossings.md.
+corners; the tank rang before the seed at x_ff_hot_lowv. doc/crossings.md holds that run.
+
+**Crossings on commit a9f2873 (tune only).** `signoff sim signoff/crossings.toml loops tune` at
+the four crossings ran beside CI at low priority and was stopped when CI needed the machine; the
+tune runs had finished, the loops runs had not. Tune (schematic, worse code): f_lo at most
+2.280 GHz, f_hi at least 2.664 GHz, fine step 30.95–90.71 kHz, t90 20.8–46.7 ns (x_ff_rc_high the
+slowest), amplitude 0.969–1.017 V, envelope minimum at least 0.288 mV, seed 0.37–0.54 mV, ct_err
+at most 24.5 mV, filter residual 0.15–0.30 %, REL 216.0–224.8 ns after EN: every tune row met
+there but ct_dip (105–151 mV, as at the corners). The ramp-timed release mended the residual at
+x_ss_rc_low and x_ss_cold_rc_typ and the ringing at x_ff_hot_lowv. Loop margins at the crossings
+were not taken on this circuit, and doc/crossings.md was not re-generated (its generator reads the
+whole run's log).
