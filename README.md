@@ -44,53 +44,61 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 0e462d0 (33 min on 8 cores),
-which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics (the pairs,
-coarse bank and bias network are drawn, and their own configurations run on their extraction).
-Figures of the whole circuit on the extracted pairs and coarse bank are in doc/design-notes.md
-(runs on commits 951eb9f and dda6a94, and the scratch runs at reltol 1e-5); the layout keys wait
-in signoff/pending (key layout). The phase-noise figures are .noise-based estimates.
-signoff/pending gives the reason for every miss.
+Every figure of signoff/gamlo.toml below is from `.ci/run` on a clean clone of commit 4226b7a
+(CIMIN), which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics,
+and the drawn pairs, coarse bank and bias network in their own configurations on their extraction
+(the figures of those rows are from the runs named in doc/design-notes.md). Every transient runs
+at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates. signoff/pending gives
+the reason for every miss.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Frequency at the lowest code | ≤ 2.36 GHz | 2.295 GHz | ff_cold (every corner) | schematic | met |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.630 GHz | ss_cold (every corner) | schematic | met |
-| Lowest / highest code, mismatch | ≤ 2.36 / ≥ 2.52 GHz | 2.169 / 2.741 GHz | tt, 5 samples | schematic | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 35.3 ns | tt (every corner) | schematic | met |
-| t90, mismatch | ≤ 150 ns | 36.3 ns | tt, 5 samples | schematic | met |
-| Final amplitude, lowest code | ≥ 0.7 V | 0.828 V | ss_hot | schematic | met |
-| Final amplitude, mismatch | ≥ 0.7 V | 0.807 V | ss_hot, 5 samples | schematic | met (on the extraction: met at reltol 1e-5 in scratch runs, refused at 1e-4; pending, key layout) |
-| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.663 mA | tt | schematic | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.846 mA | tt, 5 samples | schematic | met |
-| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.056 V | tt | schematic | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.008 V | ff_cold (every corner) | schematic | met |
-| Fine step, 16 codes up and back | 20–150 kHz | 27.5 kHz | ss_cold (every corner) | schematic | met |
-| Fine step, mismatch | 20–150 kHz | 64.2 kHz | tt, 5 samples | schematic | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −95.1 dBc/Hz | tt | schematic | pending |
-| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −87.5 dBc/Hz | tt, 5 samples | schematic | pending |
-| Loop CM phase margin | ≥ 45° | 58.1° | ff_cold (every corner) | schematic | met |
-| Loop T phase margin | ≥ 45° | 71.7° | ff_cold (every corner) | schematic | met |
-| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 7.9 MHz | tt | schematic | met |
-| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.339 mV | ss_cold (every corner) | schematic | met |
-| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.342 mV | tt, 5 samples | schematic | met |
-| Seed the record shows (own) | ≤ 1 mV | 0.612 mV | ff_cold (every corner) | schematic | met |
-| Start margin, lowest code (own) | ≥ 2 | 1.84 | ss_hot | schematic | pending |
-| Final tank CM from VDD/2 (own) | ≤ 30 mV | 28.8 mV | ss_hot (every corner) | schematic | met |
-| Final tank CM, mismatch (own) | ≤ 30 mV | 48.6 mV | tt, 5 samples | schematic | pending |
-| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 143.0 mV | ss_hot (every corner) | schematic | pending |
-| Tank CM excursion, mismatch (own) | ≤ 60 mV | 148.2 mV | tt, 5 samples | schematic | pending |
-| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.5 µA/V | ss_cold (every corner) | schematic | met |
-| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.39 % | ss_cold (every corner) | schematic | met |
-| Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 6.24 mS | ss_cold | extracted pairs | pending |
-| Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.6–70.6 fF | every corner | extracted bank | met |
-| Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 29.9 | ss_hot | extracted bank | pending |
-| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 64.0 ns | ss_cold | extracted bias | pending |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.639 GHz | ss_cold (every corner) | schematic | met |
+| Lowest code, mismatch | ≤ 2.36 GHz | 2.167 GHz | tt, 5 samples | schematic | met |
+| Highest code, mismatch | ≥ 2.52 GHz | 2.764 GHz | tt, 5 samples | schematic | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 40.86 ns | tt (every corner) | schematic | met |
+| t90, mismatch | ≤ 150 ns | 41.75 ns | tt, 5 samples | schematic | met |
+| Final amplitude, lowest code | ≥ 0.7 V | 0.8286 V | ss_hot | schematic | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.7724 V | ss_hot, 5 samples | schematic | met |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.661 mA | tt | schematic | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.748 mA | tt, 5 samples | schematic | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.057 V | tt | schematic | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.009 V | ff_cold (every corner) | schematic | met |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.26 kHz | ss_cold (every corner) | schematic | met |
+| Fine step, mismatch | 20–150 kHz | 67.37 kHz | tt, 5 samples | schematic | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −104.6 dBc/Hz | tt | schematic | pending |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −101.4 dBc/Hz | tt, 5 samples | schematic | pending |
+| Loop CM phase margin, lowest of three states and both codes | ≥ 45° | 53.32° | ss_cold (every corner) | schematic | met |
+| Loop T phase margin, lowest of three states and both codes | ≥ 45° | 69.60° | ss_hot (every corner) | schematic | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 4.944 MHz | tt | schematic | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3025 mV | ss_cold (every corner) | schematic | met |
+| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.3053 mV | tt, 5 samples | schematic | met |
+| Seed the record shows (own) | ≤ 1 mV | 0.515 mV | tt (every corner) | schematic | met |
+| Start margin, lowest code (own) | ≥ 2 | 1.844 | ss_hot | schematic | pending |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 28.63 mV | ss_hot (every corner) | schematic | met |
+| Final tank CM, mismatch (own) | ≤ 30 mV | 12.68 mV | tt, 5 samples | schematic | met |
+| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 147.4 mV | ss_hot (every corner) | schematic | pending |
+| Tank CM excursion, mismatch (own) | ≤ 60 mV | 119.8 mV | tt, 5 samples | schematic | pending |
+| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.47 µA/V | ss_cold (every corner) | schematic | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.245 % | ss_cold (every corner) | schematic | met |
+| Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 10.49 mS | ss_hot | extracted pairs | met |
+| Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 53.1–71.3 fF | every corner | extracted bank | met |
+| Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 30.8 | ss_hot | extracted bank | met |
+| Coarse bank peak across an off switch (gamlo_coarse.toml) | ≤ 1.89 V | 2.534 V | ff_cold | extracted bank | pending |
+| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 81.1 ns | ss_cold | extracted bias | pending |
+
+Each loop's margin is the lowest of the start state (.ac with the release held low), the oscillating
+state before the release and the oscillating state after it, at both code ends. The release comes
+216–225 ns after EN at the corners (205–242 ns over the mismatch samples). The phase-noise
+estimate's parts at tt: tank −129.9 dBc/Hz, VBP −106.3 (32.0 nV/√Hz at the pfet gates), VBN −111.2
+(45.1), tail gate −114.8 (2.5), each bias term from its noise at the pair gates and its pushing
+taken as |K| + 2σ (K resolved to 2.8–3.9 % of its size at tt).
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges are in doc/crossings.md (`make crossings` on
-commit bcbcc01, schematic): loop T's margin (41.1° at x_ff_rc_high) and the tail filter's
-residual at two crossings are missed and stand in signoff/pending (key crossings).
+`signoff/pending`. The crossings of the specification's ranges: doc/crossings.md holds the run on
+commit bcbcc01; on this circuit only the tune runs at the crossings finished (design notes,
+crossings), so the crossings stand in signoff/pending.
 
 ## Layout
 
@@ -134,17 +142,17 @@ signoff/):
 
 Both commands make a Python virtual environment in build/venv (numpy, scipy, pytest) and compile
 the controller for d_cosim (a Verilator library) first. While designing, run one bench at one corner with
-`signoff sim signoff/gamlo.toml tune --corner tt --samples 0`. `make seedcheck` runs the tune bench
+`signoff sim signoff/gamlo.toml tune --corner tt --samples 0`, with build/venv/bin first on PATH so
+that the post scripts find scipy. `make seedcheck` runs the tune bench
 with the full seed and with half of it, at tt or at the corner given (`make seedcheck
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-CI on commit 0e462d0 (every bench on the schematics) took 33 min on 8 cores, with `make crossings`
-running beside it at low priority. On the extracted
-pairs and coarse bank a tune run takes about 25 min where it took about 12 (the tune and dco
-benches' limits are now 60 min): the signoff run on 951eb9f had spent 52 min and finished the
-tune runs and two dco runs when it was stopped, so CI now needs more than the 45 minutes the
-project aims at. `.ci/run` prints its own time at its end. `make test` adds the virtual environment, the controller's build, the layouts and
-pytest, about 3 min on a fresh clone. A whole-circuit transient costs about 0.35 CPU-s per
-simulated ns. `make crossings` runs the loops and tune benches at the four crossings of
-signoff/crossings.toml, outside CI, and writes doc/crossings.md.
+`.ci/run` on a clean clone of commit 4226b7a with an empty HOME took CIMIN on 8 cores
+(CICPU CPU-min), every bench on the schematics; it prints its own time at its end. The longest
+single run is the loops bench (two code ends, eight records, about 25 CPU-min a corner), which
+is listed first so that it starts first. A whole-circuit transient at 3.125 ps costs about 0.5
+CPU-s per simulated ns; tune takes about 9 CPU-min at tt and dco about 9. On Magic's extracted
+pairs and coarse bank a tune run took 18.2 CPU-min at tt, on the merged-finger netlists 10.0
+(`make merged`, design notes). `make crossings` runs the loops and tune benches at the four
+crossings of signoff/crossings.toml, outside CI, and writes doc/crossings.md.
