@@ -150,8 +150,8 @@ doc/design-notes.md.
 
 `.ci/run` on a clean clone of commit 4226b7a with an empty HOME took CIMIN on 8 cores
 (CICPU CPU-min), every bench on the schematics; it prints its own time at its end. The longest
-single run is the loops bench (two code ends, eight records, about 25 CPU-min a corner), which
-is listed first so that it starts first. A whole-circuit transient at 3.125 ps costs about 0.5
+single run is the loops bench (two code ends, eight records, about 25 CPU-min a corner); signoff
+starts it after the tune and dco runs, so its four runs end CI. A whole-circuit transient at 3.125 ps costs about 0.5
 CPU-s per simulated ns; tune takes about 9 CPU-min at tt and dco about 9. On Magic's extracted
 pairs and coarse bank a tune run took 18.2 CPU-min at tt, on the merged-finger netlists 10.0
 (`make merged`, design notes). `make crossings` runs the loops and tune benches at the four
