@@ -45,7 +45,7 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 ## Results
 
 Every figure of signoff/gamlo.toml below is from `.ci/run` on a clean clone of commit 4226b7a
-(CIMIN), which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics,
+(40 min on 8 cores, 230 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction
 (the figures of those rows are from the runs named in doc/design-notes.md). Every transient runs
 at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates. signoff/pending gives
@@ -148,8 +148,8 @@ with the full seed and with half of it, at tt or at the corner given (`make seed
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-`.ci/run` on a clean clone of commit 4226b7a with an empty HOME took CIMIN on 8 cores
-(CICPU CPU-min), every bench on the schematics; it prints its own time at its end. The longest
+`.ci/run` on a clean clone of commit 4226b7a with an empty HOME took 40 min on 8 cores
+(230 CPU-min), every bench on the schematics; it prints its own time at its end. The longest
 single run is the loops bench (two code ends, eight records, about 25 CPU-min a corner); signoff
 starts it after the tune and dco runs, so its four runs end CI. A whole-circuit transient at 3.125 ps costs about 0.5
 CPU-s per simulated ns; tune takes about 9 CPU-min at tt and dco about 9. On Magic's extracted
