@@ -288,6 +288,16 @@ TAIL had settled (71.2–73.3°). The first cut also started the transients from
 operating point (the sources' dc values), which was not a start from EN; the transients now start
 with EN low.
 
+**The loops bench ran out of memory.** In CI on commit a89e833 each loops run grew to 5.8 GB and
+was killed: after `reset` its transients saved every node of the circuit. Fix: one deck-level
+.save of the vectors the post reads, and each record's plot destroyed once written (165 MB in a
+short check at tt).
+
+**The release fell under dco's guard in one sample.** In the same CI run REL rose 241.3 ns after EN
+in mismatch sample 2 at tt, 48.5 ns before the settled window at REFCLK edge 9, under the 50 ns
+guard, so idd_mc and pn_mc had no value. Fix: the window moved to edges 10–14 (321.0–446.0 ns);
+CI on commit 4226b7a read every sample.
+
 **Merged-finger extraction.** Magic's netlists give every finger its own instance (pairs 132,
 coarse 136, bias 383 MOS instances), and a tune run on the extracted pairs, coarse bank and bias
 took 58.7 min at 3.125 ps. layout/merge_fingers.py (`make merged`) joins the equal fingers of a
