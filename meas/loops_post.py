@@ -13,7 +13,7 @@ if not __package__:
 from meas.loops import cycle_mean, phase_margin, pm_from_extrema, tian_loop_gain  # noqa: E402
 from meas.post import data_path, emit  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
-from meas.waveform import NS, MeasureError, envelope  # noqa: E402
+from meas.waveform import NS, MeasureError, after_release, envelope, release_time  # noqa: E402
 
 ABOUT = """Read the loops bench's files in $SIGNOFF_DIR and print the phase margin of
 loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of three states at
@@ -152,17 +152,6 @@ def read_run(path):
     return t, vd, vecs, path
 
 
-def rel_time(run, vdd):
-    """REL's first rising crossing of VDD/2, or None if it never rises."""
-    t, _, vecs, path = run
-    rel = vector(vecs, REL, path)
-    up = np.nonzero((rel[:-1] < 0.5 * vdd) & (rel[1:] >= 0.5 * vdd))[0]
-    if up.size == 0:
-        return None
-    k = up[0]
-    return float(t[k] + (0.5 * vdd - rel[k]) * (t[k + 1] - t[k]) / (rel[k + 1] - rel[k]))
-
-
 def rel_time_all(run, vdd):
     """Every crossing of VDD/2 by REL, either way (s)."""
     t, _, vecs, path = run
@@ -254,19 +243,19 @@ def measure_code(a, code, windows, out, refusals):
     for run in runs["pre"]:
         if rel_time_all(run, vdd):
             raise MeasureError(f"{os.path.basename(run[3])}: REL rose while held low")
-    t_rel = [rel_time(run, vdd) for run in runs["post"]]
-    if None in t_rel:
-        raise MeasureError(f"after-release run ({code}): REL never rises")
-    t_rel = max(t_rel)
+    try:
+        t_rel = max(release_time(t, vector(vecs, REL, path), np.full_like(t, vdd), T_EN)
+                    for t, _, vecs, path in runs["post"])
+    except MeasureError as err:
+        raise MeasureError(f"after-release run ({code}): {err}") from None
     out[f"t_rel_{code}_ns"] = (t_rel - T_EN) / NS
     for state in ("pre", "post"):
         step, ref = runs[state]
         for loop in LOOPS:
             t0, t1 = windows[state][loop]
             what = f"loop {loop}, {state}-release state ({code})"
-            if state == "post" and t0 < t_rel + a.rel_guard_ns * NS:
-                raise MeasureError(f"{what}: step at {t0 / NS:g} ns, less than "
-                                   f"{a.rel_guard_ns:g} ns after REL ({t_rel / NS:.1f} ns)")
+            if state == "post":
+                after_release(what, t0, t_rel, a.rel_guard_ns * NS)
             room = headroom(ref, loop, t0, t1)
             out[f"headroom_{loop}_{state}_{code}_mv"] = 1e3 * room
             observed = OBSERVED_PRE if state == "pre" else OBSERVED
