@@ -40,11 +40,17 @@ build/gds/%.gds: layout/%.py layout/sky130_draw.py
 	$(PYTHON_EXE) layout/$*.py $@
 
 # Merged-finger netlists of the drawn blocks: Magic's extraction (signoff extract) with
-# each device's parallel fingers in one instance, for a cell's extracted key
+# each device's parallel fingers in one instance, for a cell's extracted key. The pairs
+# and the bias network pool fingers of either orientation (--pool: equal to Magic's
+# netlist on their own benches at tt); the coarse bank keeps its fingers' orientation,
+# since pooled its switches' Q at code 0 read 1 % high
+POOLED := gamlo_pairs gamlo_bias
 merged: layout
 	@set -e; for c in $(LAYOUTS); do \
 	  signoff extract signoff/$$c.toml $$c; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; \
+	  $(PYTHON) layout/merge_fingers.py \
+	    $$(case " $(POOLED) " in *" $$c "*) echo --pool;; esac) \
+	    build/extracted/$$c.spice build/merged/$$c.spice; \
 	done
 
 # Small layout pictures for doc/ (committed)
@@ -52,16 +58,25 @@ layout-png: layout
 	for c in $(LAYOUTS); do $(PYTHON_EXE) layout/render_png.py build/gds/$$c.gds doc/$$c.png; done
 
 # Main job: the whole oscillator at tt
-main: setup
+main: setup merged
 	signoff sim signoff/gamlo.toml dco --corner tt --samples 0
 
-# Tests: measurement code, then every sign-off configuration
-test: pytest signoff
+# Tests: the measurement code's pytest cases beside every sign-off configuration (the
+# cases take about 2 minutes on one core, the sign-off runs most of CI's time); either
+# failing fails the test
+test: setup merged
+	@rc=0; prc=0; \
+	$(VBIN)/python -m pytest -q tests > build/pytest.log 2>&1 & p=$$!; \
+	$(MAKE) --no-print-directory signoff || rc=$$?; \
+	wait $$p || prc=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	if [ $$prc -ne 0 ]; then echo "pytest failed" >&2; fi; \
+	[ $$rc -eq 0 ] && [ $$prc -eq 0 ]
 
 pytest: setup
 	$(VBIN)/python -m pytest -q tests
 
-signoff: setup layout
+signoff: setup merged
 	@set -e; for cfg in $(RUNCFGS); do \
 	  echo "== signoff run $$cfg"; \
 	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \
@@ -71,11 +86,11 @@ signoff: setup layout
 # Seed check at one corner (make seedcheck CORNER=ss_cold; tt unless given): the full
 # seed against half of it, in build/seedcheck/CORNER
 CORNER ?= tt
-seedcheck: setup
+seedcheck: setup merged
 	$(VBIN)/python meas/seedcheck.py --corner $(CORNER)
 
 # The crossings of the specification's ranges, once, outside CI: writes doc/crossings.md
-crossings: setup
+crossings: setup merged
 	signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  2>&1 | tee build/crossings.log
 	$(VBIN)/python meas/crossings_doc.py build/crossings.log \

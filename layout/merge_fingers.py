@@ -8,7 +8,14 @@ body network of fixed resistors (rbodymod = 1), and the charge model is not symm
 in drain and source. Capacitors between the same two nets are summed into one. Every
 other line is written as read.
 
-Run: python3 layout/merge_fingers.py build/extracted/CELL.spice build/merged/CELL.spice
+With --pool, fingers of one device join whatever their junctions and orientation (the
+same model, gate, body, L, W and nf between the same two nets): the copies' junction
+areas and perimeters are summed on each net and shared equally, so every net keeps its
+junction capacitance at any voltage. Only the body networks' and the charge model's
+finger-to-finger detail is lost, which matters in an RF switch's off-state loss, not in
+a bias network (the project pools the bias network alone).
+
+Run: python3 layout/merge_fingers.py [--pool] build/extracted/CELL.spice build/merged/CELL.spice
 """
 import argparse
 import os
@@ -92,8 +99,27 @@ class Mos:
         return (self.model.lower(), self.d, self.g, self.s, self.b, fmt(self.l),
                 fmt(self.w), fmt(self.nf)) + tuple(fmt(self.j[k]) for k in JUNCTION)
 
+    def pool_key(self):
+        # the same device between the same two nets, either way round
+        return (self.model.lower(), self.g, self.b, fmt(self.l), fmt(self.w), fmt(self.nf),
+                tuple(sorted((self.d, self.s))))
+
     def add(self, other):
         self.m += other.m
+
+    def pool(self, other):
+        """Join another finger of either orientation: junctions summed on each net."""
+        if other.d == self.d and other.s == self.s:
+            jd, js = (other.j["ad"], other.j["pd"]), (other.j["as"], other.j["ps"])
+        elif other.d == self.s and other.s == self.d:
+            jd, js = (other.j["as"], other.j["ps"]), (other.j["ad"], other.j["pd"])
+        else:
+            raise NetlistError("%s and %s: not between the same two nets" % (self.name, other.name))
+        total = self.m + other.m
+        for key, mine, theirs in (("ad", self.j["ad"], jd[0]), ("pd", self.j["pd"], jd[1]),
+                                  ("as", self.j["as"], js[0]), ("ps", self.j["ps"], js[1])):
+            self.j[key] = (self.m * mine + other.m * theirs) / total
+        self.m = total
 
     def line(self):
         # m copies each with its own 50 ohm body network (rbdb, rbsb, rbpb), as Magic's fingers
@@ -103,7 +129,7 @@ class Mos:
             fmt(self.j["ps"]), round(self.m))
 
 
-def merge(text):
+def merge(text, pool=False):
     """Return (merged netlist text, counts) for one Magic netlist."""
     out = []
     mos, caps = {}, {}
@@ -161,10 +187,13 @@ def merge(text):
                                        % (where, line))
                 m = Mos(f[0], *pos, par, where)
                 counts["mos_in"] += 1
-                if m.key() in mos:
-                    mos[m.key()].add(m)
+                key = m.pool_key() if pool else m.key()
+                if key not in mos:
+                    mos[key] = m
+                elif pool:
+                    mos[key].pool(m)
                 else:
-                    mos[m.key()] = m
+                    mos[key].add(m)
                 continue
             counts["other"] += 1
             out.append(line)
@@ -187,11 +216,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("source", help="Magic's netlist (signoff extract writes build/extracted/CELL.spice)")
     ap.add_argument("target", help="merged netlist to write")
+    ap.add_argument("--pool", action="store_true",
+                    help="join fingers of either orientation, junctions summed on each net")
     args = ap.parse_args(argv)
     with open(args.source) as fh:
         text = fh.read()
     try:
-        merged, c = merge(text)
+        merged, c = merge(text, pool=args.pool)
     except NetlistError as e:
         print("merge_fingers: %s: %s" % (args.source, e), file=sys.stderr)
         return 1

@@ -143,3 +143,34 @@ def test_command_writes_netlist(tmp_path):
     out = tmp_path / "merged" / "off_switch.spice"
     assert main([os.path.join(CASES, "magic_fingers.spice"), str(out)]) == 0
     assert out.read_text() == merge(case())[0]
+
+
+def test_pool_joins_either_orientation_and_keeps_each_nets_junctions():
+    # X2..X7 are one switch of six fingers, both ways round and with larger end
+    # junctions; pooled they are one instance of m = 6 whose junctions, summed on
+    # each net, equal the fingers' (a: 4 x 0.725 + 1.45 + ... as read)
+    text, counts = merge(case(), pool=True)
+    d = mos(text)
+    assert counts["mos_in"] == 12 and counts["mos_out"] == 6
+    switch = [p for nets, p in d.values() if nets[4] == "sky130_fd_pr__nfet_01v8_lvt"]
+    assert len(switch) == 1 and switch[0]["m"] == 6
+    assert totals(text) == pytest.approx(totals(case()))
+    # the two dummies (drain, source and body all VSS) pool too, junctions kept
+    dummy = [p for nets, p in d.values() if nets == ("VSS",) * 4 + ("sky130_fd_pr__nfet_01v8",)]
+    assert len(dummy) == 1 and dummy[0]["m"] == 2
+    assert dummy[0]["ps"] == pytest.approx(68.64 / 2) and dummy[0]["pd"] == pytest.approx(8.58)
+
+
+def test_pool_keeps_different_devices_apart():
+    # another gate, body, size or pair of nets is another device
+    extra = ("X16 a gn2 b VSS sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15\n"
+             "X17 a gn b VSS sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+             "X18 a gn TP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.15\n")
+    text, counts = merge(case().replace(".ends off_switch", extra + ".ends off_switch"), pool=True)
+    assert counts["mos_out"] == 9
+
+
+def test_pool_command(tmp_path):
+    out = tmp_path / "pooled.spice"
+    assert main(["--pool", os.path.join(CASES, "magic_fingers.spice"), str(out)]) == 0
+    assert out.read_text() == merge(case(), pool=True)[0]
