@@ -17,10 +17,14 @@ from meas.waveform import NS, MeasureError, after_release, envelope, release_tim
 
 ABOUT = """Read the loops bench's files in $SIGNOFF_DIR and print the phase margin of
 loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of three states at
-both code ends: the start state (Tian probe, .ac at the operating point with REL
+the code ends the bench ran (--codes: lo, hi, or both): the start state (Tian probe, .ac at the operating point with REL
 held low), oscillating from EN with REL held low, and oscillating after the
 release (a current step into TAIL, then into CT, against a run without steps;
 the first overshoot gives the damping of the equivalent second-order loop).
+One record a code end holds both oscillating states: the bench holds REL low
+until the windows before the release end, then lets it go, and the currents
+step back once the guard after REL has passed. The project runs each code end
+as its own bench, so that the two run in parallel.
 A margin is refused where the loop's amplifier is out of saturation (an output
 device with less than the headroom), and an after-release step that comes less
 than the guard after REL is refused too. Each loop's gain at 1 MHz is printed
@@ -55,8 +59,18 @@ T_EN = 2 * NS     # EN's 50 % point in the bench
 F_GAIN = 1e6
 
 
+def codes(text):
+    """Code ends from a comma list (lo, hi)."""
+    out = tuple(c.strip() for c in text.split(",") if c.strip())
+    if not out or any(c not in CODES for c in out) or len(set(out)) != len(out):
+        raise argparse.ArgumentTypeError(f"codes must be lo, hi or lo,hi, not {text!r}")
+    return out
+
+
 def parse(argv=None):
     ap = argparse.ArgumentParser(prog="loops_post", description=ABOUT)
+    ap.add_argument("--codes", type=codes, default=CODES,
+                    help="code ends this bench ran (lo, hi or lo,hi)")
     ap.add_argument("--tail-tol-mv", type=float, default=30.0,
                     help="TAIL within this of VTREF at the start state")
     ap.add_argument("--ct-tol-mv", type=float, default=60.0,
@@ -96,6 +110,8 @@ def timing():
         raise MeasureError("loops_timing.txt: steps before the release out of order")
     if not 0 < fig["t_ta"] < fig["t_ca"] < fig["t_stop_a"]:
         raise MeasureError("loops_timing.txt: steps after the release out of order")
+    if not fig["t_stop_b"] < fig["t_ta"]:
+        raise MeasureError("loops_timing.txt: the bench lets REL go after the steps that follow it")
     return {"pre": {"tail": (fig["t_tb"], fig["t_cb"]), "cm": (fig["t_cb"], fig["t_stop_b"])},
             "post": {"tail": (fig["t_ta"], fig["t_ca"]), "cm": (fig["t_ca"], fig["t_stop_a"])}}
 
@@ -235,22 +251,23 @@ def measure_code(a, code, windows, out, refusals):
         f, t = tian(loop, "rel", code)
         out[f"gain_{loop}_1mhz_rel_{code}"] = gain_at(f, t)
 
-    runs = {}
-    for state in ("pre", "post"):
-        runs[state] = (read_run(data_path(f"steps_{state}_{code}.dat")),
-                       read_run(data_path(f"steps_ref_{state}_{code}.dat")))
-    # REL: held low through the run before the release, rising once in the one after
-    for run in runs["pre"]:
-        if rel_time_all(run, vdd):
-            raise MeasureError(f"{os.path.basename(run[3])}: REL rose while held low")
+    runs = (read_run(data_path(f"steps_{code}.dat")),
+            read_run(data_path(f"steps_ref_{code}.dat")))
+    # REL: held low by the bench through the windows before the release, then free
+    t_hold = windows["pre"]["cm"][1]
+    for run in runs:
+        early = [t for t in rel_time_all(run, vdd) if t < t_hold]
+        if early:
+            raise MeasureError(f"{os.path.basename(run[3])}: REL crossed at "
+                               f"{early[0] / NS:.1f} ns, while the bench held it low")
     try:
         t_rel = max(release_time(t, vector(vecs, REL, path), np.full_like(t, vdd), T_EN)
-                    for t, _, vecs, path in runs["post"])
+                    for t, _, vecs, path in runs)
     except MeasureError as err:
-        raise MeasureError(f"after-release run ({code}): {err}") from None
+        raise MeasureError(f"record ({code}): {err}") from None
     out[f"t_rel_{code}_ns"] = (t_rel - T_EN) / NS
+    step, ref = runs
     for state in ("pre", "post"):
-        step, ref = runs[state]
         for loop in LOOPS:
             t0, t1 = windows[state][loop]
             what = f"loop {loop}, {state}-release state ({code})"
@@ -273,13 +290,13 @@ def main(argv=None):
     a = parse(argv)
     windows = timing()
     out, refusals = {}, []
-    for code in CODES:
+    for code in a.codes:
         measure_code(a, code, windows, out, refusals)
     for loop in LOOPS:
-        out[f"gain_{loop}_1mhz_rel"] = max(out[f"gain_{loop}_1mhz_rel_{c}"] for c in CODES)
-    out["t_rel_ns"] = max(out[f"t_rel_{c}_ns"] for c in CODES)
+        out[f"gain_{loop}_1mhz_rel"] = max(out[f"gain_{loop}_1mhz_rel_{c}"] for c in a.codes)
+    out["t_rel_ns"] = max(out[f"t_rel_{c}_ns"] for c in a.codes)
     for loop in LOOPS:
-        keys = [f"pm_{loop}_{s}_{c}_deg" for s in STATES for c in CODES]
+        keys = [f"pm_{loop}_{s}_{c}_deg" for s in STATES for c in a.codes]
         if all(k in out for k in keys):
             out[f"pm_{loop}_deg"] = min(out[k] for k in keys)
     return out, refusals

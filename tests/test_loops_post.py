@@ -49,7 +49,7 @@ def test_figures(case):
         assert fig[f"pm_cm_start_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
         assert fig[f"headroom_cm_pre_{code}_mv"] == pytest.approx(400, abs=15)
         assert fig[f"headroom_tail_start_{code}_mv"] == pytest.approx(310, abs=1)
-        assert fig[f"t_rel_{code}_ns"] == pytest.approx(135.05, abs=0.1)
+        assert fig[f"t_rel_{code}_ns"] == pytest.approx(249.05, abs=0.1)
     assert fig["pm_tail_deg"] == pytest.approx(pm_t, abs=0.2)
     assert fig["pm_cm_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
     # Gain at 1 MHz of a two-pole loop: T0 over the first pole's magnitude
@@ -107,16 +107,19 @@ def test_out_of_saturation_refused(tmp_path):
 
 def test_release_checks(tmp_path):
     # A step too soon after REL is refused
-    make_loops(str(tmp_path), post={"t_rel": 160 * NS})
+    make_loops(str(tmp_path), post={"t_rel": 265 * NS})
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "after REL" in err and not fig
     # REL never rising, or rising while held
     make_loops(str(tmp_path), post={"t_rel": None})
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "REL never rises" in err and not fig
-    make_loops(str(tmp_path), t_rel=(80 * NS, 90 * NS), post={"t_rel": T_REL})
+    make_loops(str(tmp_path), t_rel=(80 * NS, 90 * NS))
     rc, fig, err = run(tmp_path)
-    assert rc != 0 and "rose while held low" in err and not fig
+    assert rc != 0 and "while the bench held it low" in err and not fig
+    make_loops(str(tmp_path), t_rel=200 * NS)
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "REL crossed at 200.0 ns" in err and not fig
     # REL not held at the start state, or not rising at the released one
     make_loops(str(tmp_path), op={"rel_op": 1.8})
     rc, fig, err = run(tmp_path)
@@ -129,7 +132,7 @@ def test_release_checks(tmp_path):
 def test_missing_and_garbled(case):
     rc, fig, err = run(None)
     assert rc != 0 and "SIGNOFF_DIR" in err and not fig
-    os.remove(case / "steps_ref_post_hi.dat")
+    os.remove(case / "steps_ref_hi.dat")
     rc, fig, err = run(case)
     assert rc != 0 and "missing" in err and not fig
     make_loops(str(case))
@@ -149,7 +152,7 @@ def test_missing_and_garbled(case):
 
 
 def test_truncated(case):
-    path = case / "steps_pre_lo.dat"
+    path = case / "steps_lo.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
     rc, fig, err = run(case)
@@ -210,3 +213,23 @@ def test_extrema_overdamped_and_errors():
     # A lead zero's kick is not a second-order step
     with pytest.raises(MeasureError, match="second-order"):
         pm_from_extrema(t, 1 + 2.5 * np.exp(-t / (5 * NS)) * (t > 2 * NS) - np.exp(-t / NS))
+
+
+@pytest.mark.parametrize("code", ["lo", "hi"])
+def test_one_code_end(tmp_path, code):
+    # Each code end is its own bench: its figures alone, the other's files not read
+    make_loops(str(tmp_path), codes=(code,), z_ct=0.3)
+    rc, fig, err = run(tmp_path, "--codes", code)
+    assert rc == 0, err
+    other = "hi" if code == "lo" else "lo"
+    assert fig["pm_cm_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
+    assert f"pm_cm_post_{code}_deg" in fig and f"pm_cm_post_{other}_deg" not in fig
+    # both ends asked for, one missing: an error, not a margin of one end
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "missing" in err and not fig
+
+
+@pytest.mark.parametrize("bad", ["", "mid", "lo,lo"])
+def test_bad_codes(case, bad):
+    rc, fig, err = run(case, "--codes", bad)
+    assert rc != 0 and not fig

@@ -9,8 +9,8 @@ from make_cases import NS, sample_times, write_wrdata
 
 F0 = 2.3e9
 T_TAIL, T_CT, T_STOP = 50 * NS, 190 * NS, 250 * NS
-T_REL = 137 * NS
-T_TAIL_A, T_CT_A, T_STOP_A = 200 * NS, 340 * NS, 380 * NS
+T_REL = 251 * NS
+T_TAIL_A, T_CT_A, T_STOP_A = 310 * NS, 450 * NS, 490 * NS
 FREQ = np.logspace(3, 10, 141)
 
 
@@ -96,16 +96,17 @@ def responses(t, t_tail, t_ct, sign, z_tail=0.5, z_vbn=0.6, z_ct=0.3,
             "v(CTC)": sign * 3e-3 * kick2(t - t_ct, z_ct, f_ring[2])}
 
 
-def write_steps(folder, suffix, t_tail, t_ct, t_stop, t_rel=None, amp=0.7, t_shift=0.0,
-                ocm=1.0, **resp):
-    """Reference and stepped transient records with known loop responses.
+def write_steps(folder, code, t_rel=T_REL, amp=0.7, t_shift=0.0, ocm=1.0, post=None, **resp):
+    """Reference and stepped transient records of one code end, with known responses.
 
-    The oscillation carries 2f0 ripple on the bias nodes; the stepped run adds
-    steps at t_tail and t_ct with resp's settings. t_shift (s) moves the carrier's
-    cycles against the steps. REL rises at t_rel (None: held low), or pulses high
-    between the two times of a tuple.
+    One record holds both oscillating states, as the bench runs them: steps at
+    T_TAIL and T_CT before the release, the same currents stepping back at T_TAIL_A
+    and T_CT_A after it (post's settings override resp's there). The oscillation
+    carries 2f0 ripple on the bias nodes; t_shift (s) moves the carrier's cycles
+    against the steps. REL rises at t_rel (None: held low throughout), or pulses
+    high between the two times of a tuple.
     """
-    t = sample_times(t_stop, dt_min=8e-12, dt_max=12e-12, seed=3)
+    t = sample_times(T_STOP_A, dt_min=8e-12, dt_max=12e-12, seed=3)
     ph = 2 * math.pi * F0 * (t - t_shift)
     vp, vn = 0.9 + amp / 2 * np.sin(ph), 0.9 - amp / 2 * np.sin(ph)
     ripple = 0.02 * np.cos(2 * ph)
@@ -119,12 +120,13 @@ def write_steps(folder, suffix, t_tail, t_ct, t_stop, t_rel=None, amp=0.7, t_shi
             "v(CTC)": 0.88 + 0.5 * ripple, "v(xbias.ocm)": ocm + 0.01 * ripple,
             "v(xbias.ctl)": 1.4 + 0.01 * ripple, "v(xbias.ttail)": 1.45 + 0.01 * ripple,
             "v(xbias.rel)": rel}
-    step = responses(t, t_tail, t_ct, 1.0, **resp)
-    stepped = {k: base[k] + step.get(k, 0) for k in base}
+    before = responses(t, T_TAIL, T_CT, 1.0, **resp)
+    after = responses(t, T_TAIL_A, T_CT_A, -1.0, **{**resp, **(post or {})})
+    stepped = {k: base[k] + before.get(k, 0) + after.get(k, 0) for k in base}
     names = ["time", "v(TP)", "v(TN)", *base]
-    write_wrdata(os.path.join(folder, f"steps_ref_{suffix}.dat"), names,
+    write_wrdata(os.path.join(folder, f"steps_ref_{code}.dat"), names,
                  [t, vp, vn, *base.values()])
-    write_wrdata(os.path.join(folder, f"steps_{suffix}.dat"), names,
+    write_wrdata(os.path.join(folder, f"steps_{code}.dat"), names,
                  [t, vp, vn, *stepped.values()])
 
 
@@ -139,8 +141,8 @@ AC_CM_REL = (30.0, 1e4, 2e7)
 def make_loops(folder, codes=("lo", "hi"), post=None, op=None, **steps):
     """Write a whole loops bench result with known margins into folder.
 
-    steps go to every oscillating record; post (a dict) adds to or overrides
-    them in the after-release records, op to the operating points.
+    steps go to both oscillating states; post (a dict) adds to or overrides them
+    in the after-release state (t_rel too), op to the operating points.
     """
     write_timing(folder)
     for code in codes:
@@ -150,6 +152,7 @@ def make_loops(folder, codes=("lo", "hi"), post=None, op=None, **steps):
                        two_pole(FREQ, *tail), prefix_i=f"loopt_i_{state}_{code}")
             write_tian(folder, f"loopcm_v_{state}_{code}", "v(CTB)", "i(Vpc)",
                        two_pole(FREQ, *cm), prefix_i=f"loopcm_i_{state}_{code}")
-        write_steps(folder, f"pre_{code}", T_TAIL, T_CT, T_STOP, **steps)
-        write_steps(folder, f"post_{code}", T_TAIL_A, T_CT_A, T_STOP_A,
-                    **{"t_rel": T_REL, **steps, **(post or {})})
+        post_resp = dict(post or {})
+        rest = dict(steps)
+        t_rel = post_resp.pop("t_rel", rest.pop("t_rel", T_REL))
+        write_steps(folder, code, t_rel=t_rel, post=post_resp, **rest)
