@@ -21,7 +21,7 @@ Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 * commit 487170c). On the drawn pairs and coarse bank, whose wiring adds about
 * 0.15 pF across the tank at NOM, 22.4 um put NOM 15.0 MHz under 2.44 GHz (CI on
 * commit dda6a94): that is the size once the benches run on the extraction
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=24.2 L=24.2
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * estimated wire loads of the top level, not drawn yet (the blocks' own wiring is in
 * their extraction): tank rails 40 fF a side, outputs 10 fF
