@@ -9,7 +9,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 # crossings.toml is run by `make crossings`, outside CI
 RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/crossings.toml,$(CONFIGS))
 CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
-CROSS_BENCHES := loops tune
+CROSS_BENCHES := loops loops_hi tune
 
 .PHONY: all setup rtl main test pytest signoff seedcheck crossings layout layout-png merged clean
 
@@ -41,16 +41,23 @@ build/gds/%.gds: layout/%.py layout/sky130_draw.py
 
 # Merged-finger netlists of the drawn blocks: Magic's extraction (signoff extract) with
 # each device's parallel fingers in one instance, for a cell's extracted key. The pairs
-# and the bias network pool fingers of either orientation (--pool: equal to Magic's
-# netlist on their own benches at tt); the coarse bank keeps its fingers' orientation,
-# since pooled its switches' Q at code 0 read 1 % high
-POOLED := gamlo_pairs gamlo_bias
+# and the bias network pool fingers of either orientation (--pool), and the bias network's
+# couplings under 1 fF go to VSS from each side (--couple-min): each equal to Magic's
+# netlist on its own bench at tt (design notes). The coarse bank keeps its fingers'
+# orientation, since pooled its switches' Q at code 0 read 1 % high
+MERGE_gamlo_pairs := --pool
+MERGE_gamlo_coarse :=
+MERGE_gamlo_bias := --pool --couple-min 1f
 merged: layout
 	@set -e; for c in $(LAYOUTS); do \
 	  signoff extract signoff/$$c.toml $$c; \
-	  $(PYTHON) layout/merge_fingers.py \
-	    $$(case " $(POOLED) " in *" $$c "*) echo --pool;; esac) \
-	    build/extracted/$$c.spice build/merged/$$c.spice; \
+	  case $$c in \
+	    gamlo_pairs) opt="$(MERGE_gamlo_pairs)";; \
+	    gamlo_coarse) opt="$(MERGE_gamlo_coarse)";; \
+	    gamlo_bias) opt="$(MERGE_gamlo_bias)";; \
+	    *) echo "no merge options for $$c" >&2; exit 1;; \
+	  esac; \
+	  $(PYTHON) layout/merge_fingers.py $$opt build/extracted/$$c.spice build/merged/$$c.spice; \
 	done
 
 # Small layout pictures for doc/ (committed)

@@ -15,7 +15,14 @@ junction capacitance at any voltage. Only the body networks' and the charge mode
 finger-to-finger detail is lost, which matters in an RF switch's off-state loss, not in
 a bias network (the project pools the bias network alone).
 
-Run: python3 layout/merge_fingers.py [--pool] build/extracted/CELL.spice build/merged/CELL.spice
+With --couple-min C, a coupling capacitor under C between two nets that are not rails
+(--rails, VDD and VSS unless given) is written as a capacitor of the same value from each
+of its nets to the ground net (--ground, VSS unless given): each net keeps its load, and the
+circuit matrix loses its many small off-diagonal terms (the bias network's 800 wiring
+capacitors, most under 1 fF, cost a fifth of a whole-circuit transient).
+
+Run: python3 layout/merge_fingers.py [--pool] [--couple-min 1f] build/extracted/CELL.spice
+     build/merged/CELL.spice
 """
 import argparse
 import os
@@ -129,12 +136,14 @@ class Mos:
             fmt(self.j["ps"]), round(self.m))
 
 
-def merge(text, pool=False):
+def merge(text, pool=False, couple_min=0.0, ground="VSS", rails=("VDD", "VSS")):
     """Return (merged netlist text, counts) for one Magic netlist."""
+    if couple_min and ground not in rails:
+        raise NetlistError("the ground net %r must be one of the rails" % ground)
     out = []
     mos, caps = {}, {}
     counts = {"mos_in": 0, "mos_out": 0, "cap_in": 0, "cap_out": 0, "cap_sum": 0.0,
-              "other": 0}
+              "cap_grounded": 0, "other": 0}
     depth = 0
     seen_subckt = False
     for k, line in logical_lines(text):
@@ -172,10 +181,17 @@ def merge(text, pool=False):
             if len(pos) != 3 or par:
                 raise NetlistError("%s: capacitor needs two nets and a value: %r" % (where, line))
             value = number(pos[2], where)
-            nets = tuple(sorted(pos[:2]))
-            caps[nets] = caps.get(nets, 0.0) + value
             counts["cap_in"] += 1
             counts["cap_sum"] += value
+            if value < couple_min and not set(pos[:2]) & set(rails) and pos[0] != pos[1]:
+                # a small coupling: grounded at each end
+                counts["cap_grounded"] += 1
+                for net in pos[:2]:
+                    nets = tuple(sorted((net, ground)))
+                    caps[nets] = caps.get(nets, 0.0) + value
+                continue
+            nets = tuple(sorted(pos[:2]))
+            caps[nets] = caps.get(nets, 0.0) + value
             continue
         if head[0] == "x":
             pos, par = split_params(f[1:], where)
@@ -218,20 +234,28 @@ def main(argv=None):
     ap.add_argument("target", help="merged netlist to write")
     ap.add_argument("--pool", action="store_true",
                     help="join fingers of either orientation, junctions summed on each net")
+    ap.add_argument("--couple-min", default="0",
+                    help="ground coupling capacitors under this value (SPICE number, e.g. 1f)")
+    ap.add_argument("--ground", default="VSS", help="net that small couplings go to")
+    ap.add_argument("--rails", default="VDD,VSS",
+                    help="comma list of nets whose capacitors are kept as read")
     args = ap.parse_args(argv)
     with open(args.source) as fh:
         text = fh.read()
     try:
-        merged, c = merge(text, pool=args.pool)
+        merged, c = merge(text, pool=args.pool, couple_min=number(args.couple_min, "--couple-min"),
+                          ground=args.ground,
+                          rails=tuple(r for r in args.rails.split(",") if r))
     except NetlistError as e:
         print("merge_fingers: %s: %s" % (args.source, e), file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(os.path.abspath(args.target)), exist_ok=True)
     with open(args.target, "w") as fh:
         fh.write(merged)
-    print("merge_fingers: %s -> %s: MOS %d -> %d, capacitors %d -> %d (%.1f fF), "
-          "other instances %d" % (args.source, args.target, c["mos_in"], c["mos_out"],
-                                   c["cap_in"], c["cap_out"], c["cap_sum"] * 1e15, c["other"]))
+    print("merge_fingers: %s -> %s: MOS %d -> %d, capacitors %d -> %d (%.1f fF; %d couplings "
+          "grounded), other instances %d" % (args.source, args.target, c["mos_in"], c["mos_out"],
+                                             c["cap_in"], c["cap_out"], c["cap_sum"] * 1e15,
+                                             c["cap_grounded"], c["other"]))
     return 0
 
 

@@ -174,3 +174,27 @@ def test_pool_command(tmp_path):
     out = tmp_path / "pooled.spice"
     assert main(["--pool", os.path.join(CASES, "magic_fingers.spice"), str(out)]) == 0
     assert out.read_text() == merge(case(), pool=True)[0]
+
+
+def test_small_couplings_grounded():
+    # Cw2 (0.1 fF between a and b) goes to VSS from each side; capacitors to a rail and
+    # couplings at or above the bound stay as read
+    text, counts = merge(case(), couple_min=1e-15)
+    caps = [f for f in devices(text).values() if f[0].startswith("C")]
+    values = {tuple(sorted(f[1:3])): float(f[3]) for f in caps}
+    assert ("a", "b") not in values
+    assert values[("VSS", "a")] == pytest.approx(1.6e-15)
+    assert values[("VSS", "b")] == pytest.approx(1.0e-16)
+    assert values[("VSS", "gn")] == pytest.approx(2.5e-15)
+    assert counts["cap_grounded"] == 1
+    kept, _ = merge(case(), couple_min=1e-16)
+    assert "a b 1e-16" in kept.replace("b a", "a b")
+
+
+def test_couplings_ground_must_be_a_rail(tmp_path):
+    with pytest.raises(NetlistError):
+        merge(case(), couple_min=1e-15, ground="a")
+    out = tmp_path / "out.spice"
+    src = os.path.join(CASES, "magic_fingers.spice")
+    assert main(["--couple-min", "1q", src, str(out)]) == 1
+    assert main(["--couple-min", "1f", src, str(out)]) == 0

@@ -66,6 +66,16 @@ for 0.5 mV injected). Fix: the DAMP pull-down at W = 0.7 µm; the seed then show
 The seed was cut to 0.4 mV on the probed tank, because with gain at the seed's time the record shows
 it grown (0.99 mV shown for 0.5 mV at ff_cold, scratch).
 
+**The seed swallowed on the drawn bias.** With the drawn bias network (merged extraction) the tune
+run at tt refused the highest code's seed: 0.063 mV seen for 0.4 mV injected (scratch run on
+commit d8c4fe2 with gamlo.toml's layout keys). DAMP fell through 1.5 V at 15.15 ns against
+13.26 ns on the schematic, 1.9 ns later: the preset and damping ramps charge 9–10 % slower (the
+ramp mirror gives 162 against 174 µA, PD 15 mV higher, and the ramp node has 2.2 % more
+capacitance), they start 0.7 ns later (the minimum-size enable inverter drives ENB's 64 fF of
+wiring) and the inverter chains after them add 0.5 ns. Fix: the seed 14 ns after EN's 50 % point
+(16 ns in the benches, within the specification's 15 ns), so it again comes about 0.3 ns after
+DAMP passes 1.2 V, as on the schematic.
+
 **A static offset is not ringing.** Under mismatch the pairs' imbalance leaves 0.02–0.16 mV of DC
 across the tank, which the meter first took as ringing before the seed. The meter now takes half the
 peak-to-peak (tests/test_post.py has the offset alone and the offset over a growing ring).
@@ -94,6 +104,14 @@ its 12 MHz crossover: 14° with a bare 0.5 pF on OCM. Fix: 130 kΩ in series, a 
 **CM correction one-sided.** The first correction could only strengthen the pfets and ran out of
 range at ss_cold, where CT sat at 0.62 V. Fix: a correction device beside the replica nfet, moving
 the replica current both ways around OCM = VBN, OCM preset to VBN.
+
+**Loop CM on the drawn bias.** The start state's .ac read 41.3° at tt at the lowest code on the
+drawn network against 57.2° on the schematic (scratch .ac, commit 68f5028's parent). With the
+wiring capacitors of the extraction removed it read 57.5°; with only OCM's (20 fF over ten
+neighbours) removed, 48.3°. Above the compensation zero OCM's pole is the 130 kΩ zero resistor
+on OCM's own capacitance, and the wiring brought it down to the 50 MHz crossover. Fix: the zero
+resistor at 65 kΩ (the 0.5 pF MIM kept, zero near 5 MHz): 65.8° at the lowest code and 66.5° at
+the highest (crossover 39 MHz, gain at 1 MHz 38.8 against 37.3), 83.6° on the schematic.
 
 **Tank CM through the class-C transition (open).** CT leaves ±60 mV after 40 ns at every corner
 (97–143 mV, CI on commit 0e462d0) and ct_err reads 48.6 mV in one mismatch sample. Causes: the
@@ -313,6 +331,30 @@ against 163.290, which netlist order alone moves by as much), and tune on the me
 coarse bank equals tune on Magic's within 0.07 % (f_lo 2.1051 GHz, f_hi 2.6161 GHz, t90 34.67 ns)
 at 10.0 against 18.2 CPU-min (scratch copies of the configurations with `extracted` set, commit
 aac1531). Only tt was compared.
+
+**The drawn bias network's cost.** With gamlo.toml on the merged extraction a loops record of
+250 ns took 284 s against 110 s on the schematics. The bias network was the cause: its merged
+netlist still held 206 MOS instances (112 in the schematic), because Magic gives the fingers of
+one device unequal junctions (shared diffusion goes to one of them) and both orientations. A 40 ns
+start at tt cost 1.96× the schematic's with it, 1.17× with the schematic bias and the drawn pairs
+and coarse bank, and no less with the bias network's wiring capacitors dropped (1.3×), so the
+instances, not the 860 capacitors, set it. `merge_fingers.py --pool` joins a device's fingers of
+either orientation and sums each net's junction areas and perimeters, shared equally over the m
+copies, so each net keeps its junction capacitance at every voltage: bias 110 instances, pairs 8.
+At tt the bias bench reads t_settle 77.85 against 77.89 ns and itail12 10.16 against 10.15 % on
+Magic's netlist, the pairs bench equal to four digits (gneg 11.096 mS), and the coarse bank pooled
+read its code-0 Q 1.0 % high (47.86 against 47.39), so the coarse bank keeps its fingers'
+orientation. A 120 ns start then costs 1.41× the schematic's.
+
+**The loops bench's four records a code end.** Each code end ran four records: a reference and a
+stepped run with REL held low (250 ns), and the same after the release (480 ns). The first 250 ns of
+both pairs is the same circuit, so one pair now does it: a bench switch holds REL low until 250 ns,
+after the windows before the release, then lets the product's REL rise (its ramp has crossed by
+then), and the same currents step back at 310 and 450 ns, at least 50 ns after REL, so the state
+after the release is the reference's. 2 × 490 ns a code end against 2 × (250 + 480): 33 % less.
+Each code end is its own bench (loops, loops_hi), so that the two run in parallel: the loops runs
+started after every tune and dco run and so ended CI. The locked rows pm_tail and pm_cm read the
+lowest code; pm_tail_hi and pm_cm_hi hold the same limits at the highest.
 
 ## Crossings
 
