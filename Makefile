@@ -11,7 +11,7 @@ RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/cross
 CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
 CROSS_BENCHES := loops loops_hi tune
 
-.PHONY: all setup rtl main test pytest signoff seedcheck crossings layout layout-png merged clean
+.PHONY: all setup rtl main test pytest signoff signoff-runs seedcheck crossings layout layout-png merged clean
 
 all: main
 
@@ -74,7 +74,7 @@ main: setup merged
 test: setup merged
 	@rc=0; prc=0; \
 	$(VBIN)/python -m pytest -q tests > build/pytest.log 2>&1 & p=$$!; \
-	$(MAKE) --no-print-directory signoff || rc=$$?; \
+	$(MAKE) --no-print-directory signoff-runs || rc=$$?; \
 	wait $$p || prc=$$?; \
 	echo "== pytest"; cat build/pytest.log; \
 	if [ $$prc -ne 0 ]; then echo "pytest failed" >&2; fi; \
@@ -84,6 +84,10 @@ pytest: setup
 	$(VBIN)/python -m pytest -q tests
 
 signoff: setup merged
+	@$(MAKE) --no-print-directory signoff-runs
+
+# every configuration, with the venv, the controller and the merged netlists already made
+signoff-runs:
 	@set -e; for cfg in $(RUNCFGS); do \
 	  echo "== signoff run $$cfg"; \
 	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \
