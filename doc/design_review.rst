@@ -195,20 +195,24 @@ no test covers a finding yet, the row says so.
        and at the lowest code in class C it might measure a loop without gain.
      - high
      - Three states at both code ends: the start state by .ac with REL held low, oscillating
-       from EN with REL held low, and oscillating after the product's REL; a margin with an
-       amplifier output device under 100 mV is refused.
-     - loops prints pm and headroom for each loop, state and code, and t_rel_ns; rows pm_cm and
-       pm_tail are the lowest of the six; pytest tests/test_loops_post.py.
+       from EN with REL held low by a bench switch until 250 ns, and oscillating after the
+       product's REL has risen; a margin with an amplifier output device under 100 mV is
+       refused. On the drawn bias network loop CM's start state read 41.3° at tt (OCM's wiring
+       on the 130 kΩ zero resistor); the resistor is 65 kΩ.
+     - loops (lowest code) and loops_hi (highest code) print pm and headroom for each loop and
+       state, and t_rel_ns; rows pm_cm and pm_tail (lowest code) and pm_cm_hi and pm_tail_hi
+       are each the lowest of the three states; pytest tests/test_loops_post.py.
    * - R27
      - CI ran 74 min at a fixed 2 ps step, and the extraction's per-finger instances would
        multiply it.
      - high
      - Every transient at 3.125 ps with every edge on its grid; the ss_hot samples run the
-       lowest code alone; dco's record cut to 615.75 ns; a merged-finger netlist
-       (layout/merge_fingers.py, `make merged`). The merged netlist is not yet shown equal to
-       Magic's (code-15 Q), so signoff/gamlo.toml stays on the schematics.
-     - `.ci/run` prints its time; the README states it; pytest tests/test_merge_fingers.py;
-       key layout in signoff/pending.
+       lowest code alone; dco's record cut to 615.75 ns; the loops bench's records cut by a
+       third and its code ends run in parallel. The extraction: merged-finger netlists
+       (layout/merge_fingers.py, `make merged`; the pairs' and bias network's fingers pooled,
+       the bias network's couplings under 1 fF grounded), each equal to Magic's on its own
+       bench at tt, named by the cells' extracted keys in signoff/gamlo.toml.
+     - `.ci/run` prints its time; the README states it; pytest tests/test_merge_fingers.py.
    * - R28
      - The pairs' own bench held the typical bias at every corner (6.24 mS at ss_cold for a
        bias the oscillator never has).

@@ -344,7 +344,14 @@ copies, so each net keeps its junction capacitance at every voltage: bias 110 in
 At tt the bias bench reads t_settle 77.85 against 77.89 ns and itail12 10.16 against 10.15 % on
 Magic's netlist, the pairs bench equal to four digits (gneg 11.096 mS), and the coarse bank pooled
 read its code-0 Q 1.0 % high (47.86 against 47.39), so the coarse bank keeps its fingers'
-orientation. A 120 ns start then costs 1.41× the schematic's.
+orientation. A 120 ns start then cost 1.41× the schematic's. Of the rest, the bias network's 838
+wiring capacitors cost a fifth: grounding the 563 couplings under 1 fF between two signal nets
+(each becomes a capacitor of the same value from each of its nets to VSS, `--couple-min 1f`, so
+each net keeps its load) brought the 120 ns start to 1.16× (50.2 against 43.1 s; all wiring
+capacitors dropped: 49.5 s). Against Magic's netlist at tt the bias bench then reads itail 3.082
+against 3.084 mA, t_settle 77.85 against 77.89 ns, itail12 10.11 against 9.73 % and t_vtref 51.90
+against 52.39 ns (VTREF's couplings to the sequencer's nets move its settling by 1 %), and loop
+CM's start-state .ac 67.2° against 66.9° on the pooled netlist with every coupling.
 
 **The loops bench's four records a code end.** Each code end ran four records: a reference and a
 stepped run with REL held low (250 ns), and the same after the release (480 ns). The first 250 ns of
