@@ -24,7 +24,7 @@
 .param t_ta = 310n
 .param t_ca = 450n
 .param t_stop_a = 490n
-.param tseed = 16n
+.param tseed = 14n
 .param qseed = 1.06f
 .csparam t_tb = {t_tb}
 .csparam t_cb = {t_cb}
@@ -120,7 +120,7 @@ Vocmh ocmh 0 dc 0.6
 Rocmh ocmh xbias.ocm 1e12
 
 * a start from EN as in the tune bench: the seed is a differential charge within
-* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 16 ns, about 0.4 mV on
+* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 14 ns, about 0.4 mV on
 * the lowest code's tank; the loops' windows come long after the start
 Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
 Istt 0 TAIL pwl(0 0 {t_tb} 0 {t_tb + 200p} {kstep*itail} {t_ta} {kstep*itail} {t_ta + 200p} 0)

@@ -129,11 +129,14 @@ class Mos:
         self.m = total
 
     def line(self):
-        # m copies each with its own 50 ohm body network (rbdb, rbsb, rbpb), as Magic's fingers
-        return "%s %s %s %s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s m=%d" % (
+        # m copies each with its own 50 ohm body network (rbdb, rbsb, rbpb), as Magic's
+        # fingers. The copies share one mismatch draw, so mult = m tells the kit's model to
+        # scale it as for m fingers drawn apart (sigma / sqrt(l w mult)): without it the
+        # merged device had sqrt(m) times the mismatch of the fingers it stands for
+        return "%s %s %s %s %s %s L=%s W=%s nf=%d ad=%s as=%s pd=%s ps=%s m=%d mult=%d" % (
             self.name, self.d, self.g, self.s, self.b, self.model, fmt(self.l), fmt(self.w),
             round(self.nf), fmt(self.j["ad"]), fmt(self.j["as"]), fmt(self.j["pd"]),
-            fmt(self.j["ps"]), round(self.m))
+            fmt(self.j["ps"]), round(self.m), round(self.m))
 
 
 def merge(text, pool=False, couple_min=0.0, ground="VSS", rails=("VDD", "VSS")):

@@ -198,3 +198,11 @@ def test_couplings_ground_must_be_a_rail(tmp_path):
     src = os.path.join(CASES, "magic_fingers.spice")
     assert main(["--couple-min", "1q", src, str(out)]) == 1
     assert main(["--couple-min", "1f", src, str(out)]) == 0
+
+
+def test_copies_carry_their_mismatch_scale():
+    # the kit scales a device's mismatch by 1 / sqrt(l w mult): m copies sharing one draw
+    # need mult = m to stand for m fingers with draws of their own
+    for pool in (False, True):
+        for nets, p in mos(merge(case(), pool=pool)[0]).values():
+            assert p["mult"] == p["m"]
