@@ -72,9 +72,12 @@ commit d8c4fe2 with gamlo.toml's layout keys). DAMP fell through 1.5 V at 15.15 
 13.26 ns on the schematic, 1.9 ns later: the preset and damping ramps charge 9–10 % slower (the
 ramp mirror gives 162 against 174 µA, PD 15 mV higher, and the ramp node has 2.2 % more
 capacitance), they start 0.7 ns later (the minimum-size enable inverter drives ENB's 64 fF of
-wiring) and the inverter chains after them add 0.5 ns. Fix: the seed 14 ns after EN's 50 % point
-(16 ns in the benches, within the specification's 15 ns), so it again comes about 0.3 ns after
-DAMP passes 1.2 V, as on the schematic.
+wiring) and the inverter chains after them add 0.5 ns. With the seed 14 ns after EN's 50 % point
+(16 ns in the benches, within the specification's 15 ns) it again came about 0.3 ns after DAMP
+passes 1.2 V, and tune at tt read the seed as injected (commit 68f5028). The bias network runs
+from its schematic in gamlo.toml for now (the drawn bias network in the whole circuit, below),
+so the seed is back at 12 ns; the drawn network needs either that later seed or its ramps
+trimmed.
 
 **A static offset is not ringing.** Under mismatch the pairs' imbalance leaves 0.02–0.16 mV of DC
 across the tank, which the meter first took as ringing before the seed. The meter now takes half the
@@ -111,7 +114,10 @@ wiring capacitors of the extraction removed it read 57.5°; with only OCM's (20 
 neighbours) removed, 48.3°. Above the compensation zero OCM's pole is the 130 kΩ zero resistor
 on OCM's own capacitance, and the wiring brought it down to the 50 MHz crossover. Fix: the zero
 resistor at 65 kΩ (the 0.5 pF MIM kept, zero near 5 MHz): 65.8° at the lowest code and 66.5° at
-the highest (crossover 39 MHz, gain at 1 MHz 38.8 against 37.3), 83.6° on the schematic.
+the highest (crossover 39 MHz, gain at 1 MHz 38.8 against 37.3), 83.6° on the schematic; the
+loops benches at tt then read pm_cm 66.9° and pm_cm_hi 67.5° (commit 68f5028), but ct_dip rose
+from 134 to 156 mV at tt. With the bias network back on its schematic in gamlo.toml the resistor
+is 130 kΩ again; the drawn network will need the lower value.
 
 **Tank CM through the class-C transition (open).** CT leaves ±60 mV after 40 ns at every corner
 (97–143 mV, CI on commit 0e462d0) and ct_err reads 48.6 mV in one mismatch sample. Causes: the
@@ -352,6 +358,20 @@ capacitors dropped: 49.5 s). Against Magic's netlist at tt the bias bench then r
 against 3.084 mA, t_settle 77.85 against 77.89 ns, itail12 10.11 against 9.73 % and t_vtref 51.90
 against 52.39 ns (VTREF's couplings to the sequencer's nets move its settling by 1 %), and loop
 CM's start-state .ac 67.2° against 66.9° on the pooled netlist with every coupling.
+
+**The drawn bias network in the whole circuit (open).** signoff/gamlo.toml with all three drawn
+blocks (commit f180de7, `make test` on a clean clone, stopped after the tune runs) read at tt every
+tune row as before but ct_dip (155 mV), while at ss_cold and ss_hot the tail filter's residual
+read 0.615 and 0.528 % (0.245 and 0.213 % on the schematic bias, CI on commit 4226b7a), so the
+meter refused the final amplitude and t90 there; at tt 0.438 % (0.375 % with every coupling kept).
+The drawn network's release leaves about 2.5 times the schematic's step across the filter
+resistor; the cause is not found yet. The bias network runs from its schematic in gamlo.toml
+until then (signoff/pending, key layout). In the same run mismatch sample 2 read ct_err 80.2 mV
+and sample 3 rang before the seed: the merged devices' m copies shared one mismatch draw with the
+sigma of one finger, sqrt(m) times too much (the kit scales it by 1/sqrt(l·w·mult)); merged
+devices now carry mult = m. The schematics of the buffer, medium and fine banks still give kit
+devices m copies without mult, so their mismatch is pessimistic by sqrt(m) (the buffer's tail
+XMT has m = 52).
 
 **The loops bench's four records a code end.** Each code end ran four records: a reference and a
 stepped run with REL held low (250 ns), and the same after the release (480 ns). The first 250 ns of
