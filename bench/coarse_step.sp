@@ -3,7 +3,7 @@ GAMLO coarse bank alone: capacitance per LSB, branch Q and device voltages
 * lowest Q), 1 (the LSB set) and 15 (every switch off), each driven
 * differentially by .ac at a tank common mode of VDD/2. C = Im(Y)/w, Q = Im/Re.
 * Two more copies, at codes 15 and 0, are driven by a sine of 1.6 V peak
-* differential at 2.7 GHz (the highest code at ff_cold swings 1.55 V, the largest
+* differential (0.8 V a side about VDD/2) at 2.7 GHz (the highest code at ff_cold swings 1.55 V, the largest
 * of any corner) at every corner, for the peak voltage between any two terminals
 * of each switch and driver.
 
@@ -61,7 +61,10 @@ print q_code0
 print q_code15
 print df_lsb_mhz
 
-* peaks over 3-6 ns, after the drive's first cycles
+* peaks over 3-6 ns, after the drive's first cycles. vpk_off: the largest peak
+* between two terminals (drain, gate, source, body) of any off switch; vpk_on the
+* same for the on switches; vpk_drv for the inverters, the pull-downs and the rail
+* ties of both copies; vmin_off the off plates' lowest voltage
 tran 1p 6n 3n
 let vdd_v = v(VDD)
 let vpk_off = 0
@@ -91,15 +94,43 @@ foreach bit 0 1 2 3
   let pk = max(pk, vecmax(abs(vb)))
   let pk = max(pk, vecmax(abs(vg)))
   let vpk_on = max(vpk_on, pk)
+end
+* drivers and ties: I (CC, gn, VDD, VSS), J (gn, hn, VDD, VSS), D (pa or pb, gn,
+* VSS) and T (pa or pb, hn, TP or TN, VSS), every pair of terminals
+foreach bit 0 1 2 3
+  let vc = vdd_v
   let vg = v(xs15.gn$bit)
-  let vq = v(xs15.pn$bit)
-  let pk = max(vecmax(abs(vg - vq)), vecmax(abs(vdd_v - vq)))
-  let pk = max(pk, max(vecmax(abs(vq)), vecmax(abs(vdd_v - vg))))
+  let vh = v(xs15.hn$bit)
+  let vpa = v(xs15.pa$bit)
+  let vpb = v(xs15.pb$bit)
+  let pk = max(vecmax(abs(vc - vg)), vecmax(abs(vdd_v - vg)))
+  let pk = max(pk, max(vecmax(abs(vg)), vecmax(abs(vdd_v - vc))))
+  let pk = max(pk, max(vecmax(abs(vg - vh)), vecmax(abs(vdd_v - vh))))
+  let pk = max(pk, vecmax(abs(vh)))
+  let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
+  let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
+  let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
+  let pk = max(pk, max(vecmax(abs(v(TPS) - vh)), vecmax(abs(v(TNS) - vh))))
+  let pk = max(pk, max(vecmax(abs(v(TPS) - vpa)), vecmax(abs(v(TNS) - vpb))))
+  let pk = max(pk, max(vecmax(abs(v(TPS))), vecmax(abs(v(TNS)))))
   let vpk_drv = max(vpk_drv, pk)
+end
+foreach bit 0 1 2 3
+  let vc = 0*vdd_v
   let vg = v(xs0.gn$bit)
-  let vq = v(xs0.pn$bit)
-  let pk = max(vecmax(abs(vg - vq)), vecmax(abs(vdd_v - vq)))
-  let pk = max(pk, max(vecmax(abs(vq)), vecmax(abs(vdd_v - vg))))
+  let vh = v(xs0.hn$bit)
+  let vpa = v(xs0.pa$bit)
+  let vpb = v(xs0.pb$bit)
+  let pk = max(vecmax(abs(vc - vg)), vecmax(abs(vdd_v - vg)))
+  let pk = max(pk, max(vecmax(abs(vg)), vecmax(abs(vdd_v - vc))))
+  let pk = max(pk, max(vecmax(abs(vg - vh)), vecmax(abs(vdd_v - vh))))
+  let pk = max(pk, vecmax(abs(vh)))
+  let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
+  let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
+  let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
+  let pk = max(pk, max(vecmax(abs(v(TPO) - vh)), vecmax(abs(v(TNO) - vh))))
+  let pk = max(pk, max(vecmax(abs(v(TPO) - vpa)), vecmax(abs(v(TNO) - vpb))))
+  let pk = max(pk, max(vecmax(abs(v(TPO))), vecmax(abs(v(TNO)))))
   let vpk_drv = max(vpk_drv, pk)
 end
 print vpk_off0 vpk_off1 vpk_off2 vpk_off3

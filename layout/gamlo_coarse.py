@@ -7,7 +7,10 @@ Floorplan (x = 0 is the tank's axis of symmetry; TP side left, TN side right):
           nfet switch unit | TN MIM unit; a bit's MIMs share one met3 bottom plate per side.
           TP and TN are met4 columns over the MIM top plates.
   sides   bias resistors RA (left) and RB (right), mirrored, beside the bank.
-  bottom  the 8 inverters, the pn lines under them, CC inputs on met3 at the bottom edge.
+  bottom  the 8 inverters, each bit's pull-downs D (pa, pb to VSS) under its I inverter,
+          the pa|pb and hn lines (met2), the rail ties T (pa to TP under the TP column,
+          pb to TN under TN, via stacks up to the met4 columns brought down), a p-tap
+          strip, the hn capacitors K, CC inputs on met3 at the bottom edge.
 """
 import os
 import sys
@@ -23,6 +26,7 @@ SIZES = {
     "sw": (40.0, 0.15, 8),           # switch W, L, nf per unit
     "inv_n": (0.5, 0.15), "inv_p": (1.0, 0.15),
     "r_bias": 60.0,                  # res_high_po_0p35 body length
+    "pd": (0.5, 0.15), "tie": (1.0, 0.15), "kcap": (4.0, 3.0),
 }
 NBITS = 4
 
@@ -34,7 +38,17 @@ CAPM_IN = 4.6              # inner edge of capm
 G_X = [-1.2, -0.4, 0.4, 1.2]          # gn met3 lines (>= 1.2 from the plates)
 R_X = [15.3 + 2.4 * i for i in range(NBITS)]  # bias resistor columns and a/b met2 lines
 Y_BANK = 16.0             # plates 1.4 above the gn jogs (capm.2b_a: 1.2)
-Y_PN = [2.0 + 0.8 * i for i in range(NBITS)]
+Y_TRK = [3.8 - 0.6 * i for i in range(2 * NBITS)]   # met2 lines, 0.4 wide
+Y_PN = [Y_TRK[2 * b] for b in range(NBITS)]          # pa (left half) | pb (right half)
+Y_HN = [Y_TRK[2 * b + 1] for b in range(NBITS)]      # hn, full width
+YD = 4.6                   # pull-downs, under the inverters
+YT = -2.6                  # rail ties
+Y_STRIP = (-3.8, -3.39)    # p-tap strip (VSS)
+YK = -8.4                  # hn capacitors
+Y_BOT = -9.2               # bottom edge (CC labels)
+T_LEFT = [-12.55, -11.05, -9.55, -7.1]   # tie x0 by bit under TP, source pads clear of CC0
+T_RIGHT = [7.6, 9.1, 10.6, 12.1]         # under TN
+K_X = [-8.0, -3.9, 0.2, 4.3]
 R_Y0 = 14.0                # resistor bodies, beside the bank, from here up
 YN = 7.0                   # inverter nfets
 INV_X = [-7.0, -3.0, 1.0, 5.0]  # I inverter of each bit; J at +2
@@ -150,7 +164,7 @@ def build(out):
         d.rect("m1", xa, Y_BANK - 0.2, xb, Y_BANK + 0.6)
         d.cuts("mcon", min(xa, xb), Y_BANK - 0.2, max(xa, xb), Y_BANK + 0.6, 0.17, 0.19, 0.06)
         xm = s * (TAP_X + 0.205)
-        d.rect("m1", xm - 0.15, YN - 1.0, xm + 0.15, Y_BANK + 0.6)
+        d.rect("m1", xm - 0.15, Y_STRIP[0], xm + 0.15, Y_BANK + 0.6)
         x_rail = (INV_X[0] - 1.6) if s < 0 else INV_X[-1] + 3.0
         d.rect("m1", x_rail - s * 0.4, YN - 1.0, xm, YN - 0.59)
         if s > 0:  # the left end already has the VSS label's contacts
@@ -162,7 +176,7 @@ def build(out):
     # TP / TN met4 columns over the top plates
     for s, name in ((-1, "TP"), (1, "TN")):
         xa, xb = s * (CAPM_IN + 0.195), s * (CAPM_IN + u - 0.195)
-        d.rect("m4", xa, Y_BANK + 0.195, xb, y_top - 0.195)
+        d.rect("m4", xa, YT - 0.3, xb, y_top - 0.195)  # down over the drivers to the ties
         d.label("m4", name, (xa + xb) / 2, Y_BANK + 4.2)
 
     # ---------------------------------------------------------------- drivers
@@ -175,7 +189,9 @@ def build(out):
             d.rect("m2", xr - 0.2, t_top[3] - 1.2, xr + 0.2, R_Y0 + lb + 1.0)
             d.rect("m1", xr - 0.125, Y_PN[b] - 0.2, xr + 0.125, t_bot[3])
             d.via12(xr - 0.2, Y_PN[b] - 0.2, xr + 0.2, Y_PN[b] + 0.2)
-        d.rect("m2", -R_X[b] - 0.2, Y_PN[b] - 0.2, R_X[b] + 0.2, Y_PN[b] + 0.2)
+        xsplit = INV_X[b] + 0.715   # between the two pull-downs' drains
+        d.rect("m2", -R_X[b] - 0.2, Y_PN[b] - 0.2, xsplit - 0.13, Y_PN[b] + 0.2)
+        d.rect("m2", xsplit + 0.13, Y_PN[b] - 0.2, R_X[b] + 0.2, Y_PN[b] + 0.2)
     # inverter row
     x_lo, x_hi = INV_X[0] - 1.6, INV_X[-1] + 2.0 + 1.0
     y_vss = (YN - 1.0, YN - 0.59)
@@ -204,16 +220,80 @@ def build(out):
         d.via13(xv - 0.2, ym - 0.2, xv + 0.2, ym + 0.2)
         d.rect("m3", xv - 0.2, ym - 0.2, xv + 0.2, JOG_Y[b] + 0.2)
         d.rect("m3", min(xv, G_X[b]) - 0.2, JOG_Y[b] - 0.2, max(xv, G_X[b]) + 0.2, JOG_Y[b] + 0.2)
-        # pn: J drain down to the bit's pn line
+        # hn: J drain down to the bit's hn line
         xd = jj["drn"]
-        d.rect("m1", xd - 0.115, Y_PN[b] - 0.2, xd + 0.115, YN + 0.3)
-        d.via12(xd - 0.2, Y_PN[b] - 0.2, xd + 0.2, Y_PN[b] + 0.2)
+        d.rect("m1", xd - 0.115, Y_HN[b] - 0.2, xd + 0.115, YN + 0.3)
+        d.via12(xd - 0.2, Y_HN[b] - 0.2, xd + 0.2, Y_HN[b] + 0.2)
+        hn_x = [xd]
+        # pull-downs D: a (left) and b (right) under I, gates joined on met1 to I's drain
+        wd, ld = SIZES["pd"]
+        da = d.mos(xi - 0.2, YD, "n", wd, ld, 1, gate="above")
+        db_ = d.mos(xi + 0.9, YD, "n", wd, ld, 1, gate="above")
+        d.rect("nsdm", xi - 0.325, YD - 0.125, xi + 1.755, YD + wd + 0.125)
+        d.rect("m1", da["gbar"][0], da["gbar"][1], db_["gbar"][2], da["gbar"][3])
+        d.rect("m1", ii["drn"] - 0.115, da["gbar"][1], ii["drn"] + 0.115, YN + 0.3)
+        m1a, m1b = da["m1"]
+        # sources: jog outward, up to the VSS rail (joins the inverters' source stubs)
+        xsa, xda = da["cols"]
+        xdb, xsb = db_["cols"]
+        d.rect("m1", xi - 0.55, m1a, xsa + 0.115, m1b)
+        d.rect("m1", xi - 0.55, m1a, xi - 0.32, y_vss[1])
+        d.rect("m1", xsb - 0.115, m1a, xi + 1.93, m1b)
+        d.rect("m1", xi + 1.70, m1a, xi + 1.93, y_vss[1])
+        # drains down to pa (left half) and pb (right half)
+        for xc in (xda, xdb):
+            d.rect("m1", xc - 0.115, Y_PN[b] - 0.2, xc + 0.115, m1b)
+            d.via12(xc - 0.2, Y_PN[b] - 0.2, xc + 0.2, Y_PN[b] + 0.2)
+        # rail ties T: pa to TP (left), pb to TN (right)
+        wt, lt = SIZES["tie"]
+        for x0 in (T_LEFT[b], T_RIGHT[b]):
+            t = d.mos(x0, YT, "n", wt, lt, 1, gate="above")
+            xs_t, xd_t = t["cols"]
+            ta, tb = t["m1"]
+            # source pad 0.5 square (met3 area), its right edge on the source column
+            d.via14(xs_t - 0.385, YT + wt / 2 - 0.25, xs_t + 0.115, YT + wt / 2 + 0.25)
+            # drain: jog right, up to the pa/pb line
+            xr_t = x0 + 0.965
+            d.rect("m1", xd_t - 0.115, ta, xr_t + 0.115, ta + 0.3)
+            d.rect("m1", xr_t - 0.115, ta, xr_t + 0.115, Y_PN[b] + 0.2)
+            d.via12(xr_t - 0.2, Y_PN[b] - 0.2, xr_t + 0.2, Y_PN[b] + 0.2)
+            # gate: up to the hn line
+            xg_t = x0 + 0.365
+            d.rect("m1", xg_t - 0.115, t["gbar"][1], xg_t + 0.115, Y_HN[b] + 0.2)
+            d.via12(xg_t - 0.2, Y_HN[b] - 0.2, xg_t + 0.2, Y_HN[b] + 0.2)
+            hn_x.append(xg_t)
+        # hn capacitor K: gate bar below, met3 up to the hn line; source and drain to VSS
+        wk, lk = SIZES["kcap"]
+        k = d.mos(K_X[b], YK, "n", wk, lk, 1, gate="below")
+        for xc in k["cols"]:
+            d.rect("m1", xc - 0.115, k["m1"][0], xc + 0.115, Y_STRIP[1])
+        xk = K_X[b] + 1.8
+        gb = k["gbar"]
+        d.via13(xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, (gb[1] + gb[3]) / 2 + 0.2)
+        d.rect("m3", xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, Y_HN[b] + 0.2)
+        d.via23(xk - 0.2, Y_HN[b] - 0.2, xk + 0.2, Y_HN[b] + 0.2)
+        hn_x.append(xk)
+        d.rect("m2", min(hn_x) - 0.2, Y_HN[b] - 0.2, max(hn_x) + 0.2, Y_HN[b] + 0.2)
         # CC input: I gate pad to a met3 line down to the bottom edge
         gx1, gy1, gx2, gy2 = ii["gate"]
         d.rect("m1", xi - 1.05, gy1, gx2, gy2)
         d.via13(xi - 1.05, ym - 0.2, xi - 0.65, ym + 0.2)
-        d.rect("m3", xi - 1.05, 0.0, xi - 0.65, ym + 0.2)
-        d.label("m3", "CC%d" % b, xi - 0.85, 0.3)
+        d.rect("m3", xi - 1.05, Y_BOT, xi - 0.65, ym + 0.2)
+        d.label("m3", "CC%d" % b, xi - 0.85, Y_BOT + 0.3)
+    # p-tap strip under the ties, over the hn capacitors (VSS through the bank's tap
+    # columns); one lvtn and one nsdm over the ties of a side, one nsdm over the K row
+    d.rect("tap", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
+    d.rect("psdm", -TAP_X - 0.535, Y_STRIP[0] - 0.125, TAP_X + 0.535, Y_STRIP[1] + 0.125)
+    d.rect("li", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
+    d.cuts("licon", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1], 0.17, 0.17, 0.12)
+    d.rect("m1", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
+    d.cuts("mcon", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1], 0.17, 0.19, 0.06)
+    wt = SIZES["tie"][0]
+    for xs in (T_LEFT, T_RIGHT):
+        d.rect("lvtn", xs[0] - 0.3, YT - 0.3, xs[-1] + 0.73 + 0.3, YT + wt + 0.3)
+        d.rect("nsdm", xs[0] - 0.125, YT - 0.125, xs[-1] + 0.73 + 0.125, YT + wt + 0.125)
+    wk, lk = SIZES["kcap"]
+    d.rect("nsdm", K_X[0] - 0.125, YK - 0.125, K_X[-1] + 2 * 0.29 + lk + 0.125, YK + wk + 0.125)
     d.label("m1", "VSS", x_lo + 0.3, sum(y_vss) / 2)
     d.rect("m1", x_lo, y_vss[0], x_lo + 0.6, y_vss[1])
     d.cuts("mcon", x_lo, y_vss[0], x_lo + 0.6, y_vss[1], 0.17, 0.19, 0.06)
