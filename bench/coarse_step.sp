@@ -96,7 +96,8 @@ foreach bit 0 1 2 3
   let vpk_on = max(vpk_on, pk)
 end
 * drivers and ties: I (CC, gn, VDD, VSS), J (gn, hn, VDD, VSS), D (pa or pb, gn,
-* VSS) and T (pa or pb, hn, TP or TN, VSS), every pair of terminals
+* VSS), T (pa or pb, hn, TP or TN, VSS) and U (pa or pb, gn, TP or TN, VDD), every
+* pair of terminals
 foreach bit 0 1 2 3
   let vc = vdd_v
   let vg = v(xs15.gn$bit)
@@ -109,10 +110,13 @@ foreach bit 0 1 2 3
   let pk = max(pk, vecmax(abs(vh)))
   let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
   let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
+  let pk = max(pk, max(vecmax(abs(vdd_v - vpa)), vecmax(abs(vdd_v - vpb))))
   let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPS) - vh)), vecmax(abs(v(TNS) - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPS) - vpa)), vecmax(abs(v(TNS) - vpb))))
   let pk = max(pk, max(vecmax(abs(v(TPS))), vecmax(abs(v(TNS)))))
+  let pk = max(pk, max(vecmax(abs(v(TPS) - vg)), vecmax(abs(v(TNS) - vg))))
+  let pk = max(pk, max(vecmax(abs(vdd_v - v(TPS))), vecmax(abs(vdd_v - v(TNS)))))
   let vpk_drv = max(vpk_drv, pk)
 end
 foreach bit 0 1 2 3
@@ -127,10 +131,13 @@ foreach bit 0 1 2 3
   let pk = max(pk, vecmax(abs(vh)))
   let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
   let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
+  let pk = max(pk, max(vecmax(abs(vdd_v - vpa)), vecmax(abs(vdd_v - vpb))))
   let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPO) - vh)), vecmax(abs(v(TNO) - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPO) - vpa)), vecmax(abs(v(TNO) - vpb))))
   let pk = max(pk, max(vecmax(abs(v(TPO))), vecmax(abs(v(TNO)))))
+  let pk = max(pk, max(vecmax(abs(v(TPO) - vg)), vecmax(abs(v(TNO) - vg))))
+  let pk = max(pk, max(vecmax(abs(vdd_v - v(TPO))), vecmax(abs(vdd_v - v(TNO)))))
   let vpk_drv = max(vpk_drv, pk)
 end
 print vpk_off0 vpk_off1 vpk_off2 vpk_off3

@@ -25,8 +25,9 @@ SIZES = {
     "mim_unit": 8.4,                 # um square, every bit: 1, 2, 4, 8 units a side
     "sw": (40.0, 0.15, 8),           # switch W, L, nf per unit
     "inv_n": (0.5, 0.15), "inv_p": (1.0, 0.15),
-    "r_bias": 60.0,                  # res_high_po_0p35 body length
-    "pd": (0.5, 0.15), "tie": (1.0, 0.15), "kcap": (4.0, 3.0),
+    "r_bias": 60.0,                  # res_high_po_0p35 column: the longest body (bit 0)
+    "r_bits": [60.0, 30.0, 30.0, 30.0],  # body length by bit
+    "pd": (0.5, 0.15), "tie": (1.0, 0.15), "ptie": (1.0, 0.35), "kcap": (4.0, 3.0),
 }
 NBITS = 4
 
@@ -38,17 +39,21 @@ CAPM_IN = 4.6              # inner edge of capm
 G_X = [-1.2, -0.4, 0.4, 1.2]          # gn met3 lines (>= 1.2 from the plates)
 R_X = [15.3 + 2.4 * i for i in range(NBITS)]  # bias resistor columns and a/b met2 lines
 Y_BANK = 16.0             # plates 1.4 above the gn jogs (capm.2b_a: 1.2)
-Y_TRK = [3.8 - 0.6 * i for i in range(2 * NBITS)]   # met2 lines, 0.4 wide
-Y_PN = [Y_TRK[2 * b] for b in range(NBITS)]          # pa (left half) | pb (right half)
-Y_HN = [Y_TRK[2 * b + 1] for b in range(NBITS)]      # hn, full width
+Y_TRK = [3.8 - 0.6 * i for i in range(3 * NBITS)]   # met2 lines, 0.4 wide
+Y_PN = [Y_TRK[3 * b] for b in range(NBITS)]          # pa (left half) | pb (right half)
+Y_HN = [Y_TRK[3 * b + 1] for b in range(NBITS)]      # hn, full width
+Y_GN = [Y_TRK[3 * b + 2] for b in range(NBITS)]      # gn, full width
 YD = 4.6                   # pull-downs, under the inverters
-YT = -2.6                  # rail ties
-Y_STRIP = (-3.8, -3.39)    # p-tap strip (VSS)
-YK = -8.4                  # hn capacitors
-Y_BOT = -9.2               # bottom edge (CC labels)
+YT = -4.8                  # nfet rail ties
+YU = -6.4                  # pfet rail ties, in an n-well on TP (left) or TN (right)
+Y_NTAP = (-7.7, -7.4)      # the n-wells' taps
+Y_STRIP = (-8.8, -8.39)    # p-tap strip (VSS)
+YK = -13.3                 # hn capacitors
+Y_BOT = -14.1              # bottom edge (CC labels)
 T_LEFT = [-12.55, -11.05, -9.55, -7.1]   # tie x0 by bit under TP, source pads clear of CC0
 T_RIGHT = [7.6, 9.1, 10.6, 12.1]         # under TN
 K_X = [-8.0, -3.9, 0.2, 4.3]
+K_R = 2.5                  # K's met3 riser, from its x0
 R_Y0 = 14.0                # resistor bodies, beside the bank, from here up
 YN = 7.0                   # inverter nfets
 INV_X = [-7.0, -3.0, 1.0, 5.0]  # I inverter of each bit; J at +2
@@ -176,7 +181,7 @@ def build(out):
     # TP / TN met4 columns over the top plates
     for s, name in ((-1, "TP"), (1, "TN")):
         xa, xb = s * (CAPM_IN + 0.195), s * (CAPM_IN + u - 0.195)
-        d.rect("m4", xa, YT - 0.3, xb, y_top - 0.195)  # down over the drivers to the ties
+        d.rect("m4", xa, Y_NTAP[0] - 0.3, xb, y_top - 0.195)  # down over the drivers to the ties
         d.label("m4", name, (xa + xb) / 2, Y_BANK + 4.2)
 
     # ---------------------------------------------------------------- drivers
@@ -184,12 +189,12 @@ def build(out):
     for b in range(NBITS):
         for s in (-1, 1):
             xr = s * R_X[b]
-            t_bot, t_top = d.res_hpo(xr, R_Y0, lb)
+            t_bot, t_top = d.res_hpo(xr, R_Y0, SIZES["r_bits"][b])
             d.via12(xr - 0.2, t_top[3] - 1.2, xr + 0.2, t_top[3])  # to the a/b line
             d.rect("m2", xr - 0.2, t_top[3] - 1.2, xr + 0.2, R_Y0 + lb + 1.0)
             d.rect("m1", xr - 0.125, Y_PN[b] - 0.2, xr + 0.125, t_bot[3])
             d.via12(xr - 0.2, Y_PN[b] - 0.2, xr + 0.2, Y_PN[b] + 0.2)
-        xsplit = INV_X[b] + 0.715   # between the two pull-downs' drains
+        xsplit = INV_X[b] + 0.715   # between the two pull-downs' drains (gn crosses here)
         d.rect("m2", -R_X[b] - 0.2, Y_PN[b] - 0.2, xsplit - 0.13, Y_PN[b] + 0.2)
         d.rect("m2", xsplit + 0.13, Y_PN[b] - 0.2, R_X[b] + 0.2, Y_PN[b] + 0.2)
     # inverter row
@@ -227,19 +232,24 @@ def build(out):
         hn_x = [xd]
         # pull-downs D: a (left) and b (right) under I, gates joined on met1 to I's drain
         wd, ld = SIZES["pd"]
-        da = d.mos(xi - 0.2, YD, "n", wd, ld, 1, gate="above")
-        db_ = d.mos(xi + 0.9, YD, "n", wd, ld, 1, gate="above")
-        d.rect("nsdm", xi - 0.325, YD - 0.125, xi + 1.755, YD + wd + 0.125)
+        da = d.mos(xi - 0.4, YD, "n", wd, ld, 1, gate="above")
+        db_ = d.mos(xi + 1.05, YD, "n", wd, ld, 1, gate="above")
+        d.rect("nsdm", xi - 0.525, YD - 0.125, xi + 1.955, YD + wd + 0.125)
         d.rect("m1", da["gbar"][0], da["gbar"][1], db_["gbar"][2], da["gbar"][3])
         d.rect("m1", ii["drn"] - 0.115, da["gbar"][1], ii["drn"] + 0.115, YN + 0.3)
+        # gn down between the pull-downs to the bit's gn line
+        xgn = INV_X[b] + 0.715
+        d.rect("m1", xgn - 0.115, Y_GN[b] - 0.2, xgn + 0.115, da["gbar"][3])
+        d.via12(xgn - 0.2, Y_GN[b] - 0.2, xgn + 0.2, Y_GN[b] + 0.2)
+        gn_x = [xgn]
         m1a, m1b = da["m1"]
         # sources: jog outward, up to the VSS rail (joins the inverters' source stubs)
         xsa, xda = da["cols"]
         xdb, xsb = db_["cols"]
         d.rect("m1", xi - 0.55, m1a, xsa + 0.115, m1b)
         d.rect("m1", xi - 0.55, m1a, xi - 0.32, y_vss[1])
-        d.rect("m1", xsb - 0.115, m1a, xi + 1.93, m1b)
-        d.rect("m1", xi + 1.70, m1a, xi + 1.93, y_vss[1])
+        d.rect("m1", xsb - 0.115, m1a, xi + 1.94, m1b)
+        d.rect("m1", xi + 1.71, m1a, xi + 1.94, y_vss[1])
         # drains down to pa (left half) and pb (right half)
         for xc in (xda, xdb):
             d.rect("m1", xc - 0.115, Y_PN[b] - 0.2, xc + 0.115, m1b)
@@ -262,18 +272,38 @@ def build(out):
             d.rect("m1", xg_t - 0.115, t["gbar"][1], xg_t + 0.115, Y_HN[b] + 0.2)
             d.via12(xg_t - 0.2, Y_HN[b] - 0.2, xg_t + 0.2, Y_HN[b] + 0.2)
             hn_x.append(xg_t)
+            # pfet tie U under it: source pad to TP/TN, drain to T's drain riser, gate bar
+            # below, met3 up to the gn line
+            wu, lu = SIZES["ptie"]
+            u = d.mos(x0, YU, "p", wu, lu, 1, gate="below", nwell=False)
+            xs_u, xd_u = u["cols"]
+            ua, ub = u["m1"]
+            d.via14(xs_u - 0.385, YU + wu / 2 - 0.25, xs_u + 0.115, YU + wu / 2 + 0.25)
+            d.rect("m1", xd_u - 0.115, ua, xr_t + 0.115, ua + 0.3)
+            d.rect("m1", xr_t - 0.115, ua, xr_t + 0.115, ta + 0.3)
+            gu = u["gbar"]
+            yg = (gu[1] + gu[3]) / 2
+            d.rect("m1", gu[0], gu[1], x0 + 0.96, gu[3])
+            # met3 0.3 from this and the next column's source pads
+            d.via13(x0 + 0.56, yg - 0.2, x0 + 0.96, yg + 0.2)
+            d.rect("m3", x0 + 0.56, yg - 0.2, x0 + 0.96, Y_GN[b] + 0.2)
+            d.via23(x0 + 0.56, Y_GN[b] - 0.2, x0 + 0.96, Y_GN[b] + 0.2)
+            gn_x.append(x0 + 0.76)
+            # n-well tap to TP/TN
+            d.via14(xs_u - 0.25, Y_NTAP[0] - 0.1, xs_u + 0.25, Y_NTAP[1] + 0.1)
         # hn capacitor K: gate bar below, met3 up to the hn line; source and drain to VSS
         wk, lk = SIZES["kcap"]
         k = d.mos(K_X[b], YK, "n", wk, lk, 1, gate="below")
         for xc in k["cols"]:
             d.rect("m1", xc - 0.115, k["m1"][0], xc + 0.115, Y_STRIP[1])
-        xk = K_X[b] + 1.8
+        xk = K_X[b] + K_R
         gb = k["gbar"]
         d.via13(xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, (gb[1] + gb[3]) / 2 + 0.2)
         d.rect("m3", xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, Y_HN[b] + 0.2)
         d.via23(xk - 0.2, Y_HN[b] - 0.2, xk + 0.2, Y_HN[b] + 0.2)
         hn_x.append(xk)
         d.rect("m2", min(hn_x) - 0.2, Y_HN[b] - 0.2, max(hn_x) + 0.2, Y_HN[b] + 0.2)
+        d.rect("m2", min(gn_x) - 0.2, Y_GN[b] - 0.2, max(gn_x) + 0.2, Y_GN[b] + 0.2)
         # CC input: I gate pad to a met3 line down to the bottom edge
         gx1, gy1, gx2, gy2 = ii["gate"]
         d.rect("m1", xi - 1.05, gy1, gx2, gy2)
@@ -289,9 +319,21 @@ def build(out):
     d.rect("m1", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
     d.cuts("mcon", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1], 0.17, 0.19, 0.06)
     wt = SIZES["tie"][0]
+    wu, lu = SIZES["ptie"]
+    xu = 2 * 0.29 + lu
     for xs in (T_LEFT, T_RIGHT):
         d.rect("lvtn", xs[0] - 0.3, YT - 0.3, xs[-1] + 0.73 + 0.3, YT + wt + 0.3)
         d.rect("nsdm", xs[0] - 0.125, YT - 0.125, xs[-1] + 0.73 + 0.125, YT + wt + 0.125)
+        # pfet ties: one n-well a side (the rail), low-Vt, tap strip under the gate bars
+        d.rect("lvtn", xs[0] - 0.3, YU - 0.3, xs[-1] + xu + 0.3, YU + wu + 0.3)
+        d.rect("psdm", xs[0] - 0.125, YU - 0.125, xs[-1] + xu + 0.125, YU + wu + 0.125)
+        d.rect("tap", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.rect("nsdm", xs[0] - 0.425, Y_NTAP[0] - 0.125, xs[-1] + xu + 0.425, Y_NTAP[1] + 0.125)
+        d.rect("li", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.cuts("licon", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1], 0.17, 0.17, 0.065)
+        d.rect("m1", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.cuts("mcon", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1], 0.17, 0.19, 0.06)
+        d.rect("nwell", xs[0] - 0.5, Y_NTAP[0] - 0.2, xs[-1] + xu + 0.5, YU + wu + 0.2)
     wk, lk = SIZES["kcap"]
     d.rect("nsdm", K_X[0] - 0.125, YK - 0.125, K_X[-1] + 2 * 0.29 + lk + 0.125, YK + wk + 0.125)
     d.label("m1", "VSS", x_lo + 0.3, sum(y_vss) / 2)
