@@ -96,8 +96,8 @@ foreach bit 0 1 2 3
   let vpk_on = max(vpk_on, pk)
 end
 * drivers and ties: I (CC, gn, VDD, VSS), J (gn, hn, VDD, VSS), D (pa or pb, gn,
-* VSS), T (pa or pb, hn, TP or TN, VSS) and U (pa or pb, gn, TP or TN, VDD), every
-* pair of terminals
+* VSS), T (a or b, hn, TP or TN, VSS) and U (a or b, gn, TP or TN, its n-well on
+* TP or TN), every pair of terminals
 foreach bit 0 1 2 3
   let vc = vdd_v
   let vg = v(xs15.gn$bit)
@@ -110,10 +110,12 @@ foreach bit 0 1 2 3
   let pk = max(pk, vecmax(abs(vh)))
   let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
   let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
-  let pk = max(pk, max(vecmax(abs(vdd_v - vpa)), vecmax(abs(vdd_v - vpb))))
-  let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPS) - vh)), vecmax(abs(v(TNS) - vh))))
-  let pk = max(pk, max(vecmax(abs(v(TPS) - vpa)), vecmax(abs(v(TNS) - vpb))))
+  let va = v(xs15.a$bit)
+  let vb = v(xs15.b$bit)
+  let pk = max(pk, max(vecmax(abs(v(TPS) - va)), vecmax(abs(v(TNS) - vb))))
+  let pk = max(pk, max(vecmax(abs(va - vh)), vecmax(abs(vb - vh))))
+  let pk = max(pk, max(vecmax(abs(va - vg)), vecmax(abs(vb - vg))))
   let pk = max(pk, max(vecmax(abs(v(TPS))), vecmax(abs(v(TNS)))))
   let pk = max(pk, max(vecmax(abs(v(TPS) - vg)), vecmax(abs(v(TNS) - vg))))
   let pk = max(pk, max(vecmax(abs(vdd_v - v(TPS))), vecmax(abs(vdd_v - v(TNS)))))
@@ -131,10 +133,12 @@ foreach bit 0 1 2 3
   let pk = max(pk, vecmax(abs(vh)))
   let pk = max(pk, max(vecmax(abs(vpa - vg)), vecmax(abs(vpb - vg))))
   let pk = max(pk, max(vecmax(abs(vpa)), vecmax(abs(vpb))))
-  let pk = max(pk, max(vecmax(abs(vdd_v - vpa)), vecmax(abs(vdd_v - vpb))))
-  let pk = max(pk, max(vecmax(abs(vpa - vh)), vecmax(abs(vpb - vh))))
   let pk = max(pk, max(vecmax(abs(v(TPO) - vh)), vecmax(abs(v(TNO) - vh))))
-  let pk = max(pk, max(vecmax(abs(v(TPO) - vpa)), vecmax(abs(v(TNO) - vpb))))
+  let va = v(xs0.a$bit)
+  let vb = v(xs0.b$bit)
+  let pk = max(pk, max(vecmax(abs(v(TPO) - va)), vecmax(abs(v(TNO) - vb))))
+  let pk = max(pk, max(vecmax(abs(va - vh)), vecmax(abs(vb - vh))))
+  let pk = max(pk, max(vecmax(abs(va - vg)), vecmax(abs(vb - vg))))
   let pk = max(pk, max(vecmax(abs(v(TPO))), vecmax(abs(v(TNO)))))
   let pk = max(pk, max(vecmax(abs(v(TPO) - vg)), vecmax(abs(v(TNO) - vg))))
   let pk = max(pk, max(vecmax(abs(vdd_v - v(TPO))), vecmax(abs(vdd_v - v(TNO)))))

@@ -25,8 +25,7 @@ SIZES = {
     "mim_unit": 8.4,                 # um square, every bit: 1, 2, 4, 8 units a side
     "sw": (40.0, 0.15, 8),           # switch W, L, nf per unit
     "inv_n": (0.5, 0.15), "inv_p": (1.0, 0.15),
-    "r_bias": 60.0,                  # res_high_po_0p35 column: the longest body (bit 0)
-    "r_bits": [60.0, 30.0, 30.0, 30.0],  # body length by bit
+    "r_bias": 60.0,                  # res_high_po_0p35 body length
     "pd": (0.5, 0.15), "tie": (1.0, 0.15), "ptie": (1.0, 0.35), "kcap": (4.0, 3.0),
 }
 NBITS = 4
@@ -50,8 +49,9 @@ Y_NTAP = (-7.7, -7.4)      # the n-wells' taps
 Y_STRIP = (-8.8, -8.39)    # p-tap strip (VSS)
 YK = -13.3                 # hn capacitors
 Y_BOT = -14.1              # bottom edge (CC labels)
-T_LEFT = [-12.55, -11.05, -9.55, -7.1]   # tie x0 by bit under TP, source pads clear of CC0
-T_RIGHT = [7.6, 9.1, 10.6, 12.1]         # under TN
+# rail ties under each bit's resistor column: the drain's via at x = -R_X (left), +R_X
+T_LEFT = [-x - 0.88 for x in R_X]
+T_RIGHT = [x - 0.88 for x in R_X]
 K_X = [-8.0, -3.9, 0.2, 4.3]
 K_R = 2.5                  # K's met3 riser, from its x0
 R_Y0 = 14.0                # resistor bodies, beside the bank, from here up
@@ -156,6 +156,8 @@ def build(out):
             d.rect("m3", xo, y_lo - 0.2, xl + s * 0.3, y_lo + 1.0)
             d.via23(xl - 0.3, y_lo - 0.2 + 0.3, xl + 0.3, y_lo + 0.9)
             d.rect("m2", xl - 0.2, R_Y0 + SIZES["r_bias"] + 1.0, xl + 0.2, y_lo + 0.9)
+            # plate down to its rail tie (met3 over the resistor column)
+            d.rect("m3", xl - 0.2, YT + 0.05, xl + 0.2, y_lo + 0.5)
         groups.append((y_lo, y_hi))
         y = y_hi + 0.4 + GROUP_GAP
     y_top = groups[-1][1]
@@ -189,7 +191,7 @@ def build(out):
     for b in range(NBITS):
         for s in (-1, 1):
             xr = s * R_X[b]
-            t_bot, t_top = d.res_hpo(xr, R_Y0, SIZES["r_bits"][b])
+            t_bot, t_top = d.res_hpo(xr, R_Y0, lb)
             d.via12(xr - 0.2, t_top[3] - 1.2, xr + 0.2, t_top[3])  # to the a/b line
             d.rect("m2", xr - 0.2, t_top[3] - 1.2, xr + 0.2, R_Y0 + lb + 1.0)
             d.rect("m1", xr - 0.125, Y_PN[b] - 0.2, xr + 0.125, t_bot[3])
@@ -254,7 +256,7 @@ def build(out):
         for xc in (xda, xdb):
             d.rect("m1", xc - 0.115, Y_PN[b] - 0.2, xc + 0.115, m1b)
             d.via12(xc - 0.2, Y_PN[b] - 0.2, xc + 0.2, Y_PN[b] + 0.2)
-        # rail ties T: pa to TP (left), pb to TN (right)
+        # rail ties T: plate a to TP (left), b to TN (right)
         wt, lt = SIZES["tie"]
         for x0 in (T_LEFT[b], T_RIGHT[b]):
             t = d.mos(x0, YT, "n", wt, lt, 1, gate="above")
@@ -262,18 +264,17 @@ def build(out):
             ta, tb = t["m1"]
             # source pad 0.5 square (met3 area), its right edge on the source column
             d.via14(xs_t - 0.385, YT + wt / 2 - 0.25, xs_t + 0.115, YT + wt / 2 + 0.25)
-            # drain: jog right, up to the pa/pb line
+            # drain: jog right, up to the plate's met3 line
             xr_t = x0 + 0.965
             d.rect("m1", xd_t - 0.115, ta, xr_t + 0.115, ta + 0.3)
-            d.rect("m1", xr_t - 0.115, ta, xr_t + 0.115, Y_PN[b] + 0.2)
-            d.via12(xr_t - 0.2, Y_PN[b] - 0.2, xr_t + 0.2, Y_PN[b] + 0.2)
+            d.via13(x0 + 0.68, ta - 0.05, x0 + 1.08, ta + 0.35)
             # gate: up to the hn line
             xg_t = x0 + 0.365
             d.rect("m1", xg_t - 0.115, t["gbar"][1], xg_t + 0.115, Y_HN[b] + 0.2)
             d.via12(xg_t - 0.2, Y_HN[b] - 0.2, xg_t + 0.2, Y_HN[b] + 0.2)
             hn_x.append(xg_t)
-            # pfet tie U under it: source pad to TP/TN, drain to T's drain riser, gate bar
-            # below, met3 up to the gn line
+            # pfet tie U under it: source pad to TP/TN, drain to T's drain, gate bar
+            # below, out right and up on met1 to the gn line
             wu, lu = SIZES["ptie"]
             u = d.mos(x0, YU, "p", wu, lu, 1, gate="below", nwell=False)
             xs_u, xd_u = u["cols"]
@@ -283,12 +284,10 @@ def build(out):
             d.rect("m1", xr_t - 0.115, ua, xr_t + 0.115, ta + 0.3)
             gu = u["gbar"]
             yg = (gu[1] + gu[3]) / 2
-            d.rect("m1", gu[0], gu[1], x0 + 0.96, gu[3])
-            # met3 0.3 from this and the next column's source pads
-            d.via13(x0 + 0.56, yg - 0.2, x0 + 0.96, yg + 0.2)
-            d.rect("m3", x0 + 0.56, yg - 0.2, x0 + 0.96, Y_GN[b] + 0.2)
-            d.via23(x0 + 0.56, Y_GN[b] - 0.2, x0 + 0.96, Y_GN[b] + 0.2)
-            gn_x.append(x0 + 0.76)
+            d.rect("m1", gu[0], gu[1], x0 + 1.58, gu[3])
+            d.rect("m1", x0 + 1.35, gu[1], x0 + 1.58, Y_GN[b] + 0.2)
+            d.via12(x0 + 1.265, Y_GN[b] - 0.2, x0 + 1.665, Y_GN[b] + 0.2)
+            gn_x.append(x0 + 1.465)
             # n-well tap to TP/TN
             d.via14(xs_u - 0.25, Y_NTAP[0] - 0.1, xs_u + 0.25, Y_NTAP[1] + 0.1)
         # hn capacitor K: gate bar below, met3 up to the hn line; source and drain to VSS
@@ -312,16 +311,21 @@ def build(out):
         d.label("m3", "CC%d" % b, xi - 0.85, Y_BOT + 0.3)
     # p-tap strip under the ties, over the hn capacitors (VSS through the bank's tap
     # columns); one lvtn and one nsdm over the ties of a side, one nsdm over the K row
-    d.rect("tap", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
-    d.rect("psdm", -TAP_X - 0.535, Y_STRIP[0] - 0.125, TAP_X + 0.535, Y_STRIP[1] + 0.125)
-    d.rect("li", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
-    d.cuts("licon", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1], 0.17, 0.17, 0.12)
-    d.rect("m1", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1])
-    d.cuts("mcon", -TAP_X - 0.41, Y_STRIP[0], TAP_X + 0.41, Y_STRIP[1], 0.17, 0.19, 0.06)
+    xst = R_X[-1] + 1.5
+    d.rect("tap", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.rect("psdm", -xst - 0.125, Y_STRIP[0] - 0.125, xst + 0.125, Y_STRIP[1] + 0.125)
+    d.rect("li", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.cuts("licon", -xst, Y_STRIP[0], xst, Y_STRIP[1], 0.17, 0.17, 0.12)
+    d.rect("m1", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.cuts("mcon", -xst, Y_STRIP[0], xst, Y_STRIP[1], 0.17, 0.19, 0.06)
     wt = SIZES["tie"][0]
     wu, lu = SIZES["ptie"]
     xu = 2 * 0.29 + lu
-    for xs in (T_LEFT, T_RIGHT):
+    for xs, sgn in ((sorted(T_LEFT), -1), (sorted(T_RIGHT), 1)):
+        # the rail's met4 over the ties' source and well-tap pads
+        xm4 = (-CAPM_IN - 0.195) if sgn < 0 else (CAPM_IN + 0.195)
+        d.rect("m4", xm4, Y_NTAP[0] - 0.3, xs[0] - 0.5 if sgn < 0 else xs[-1] + xu + 0.5,
+               YT + wt + 0.3)
         d.rect("lvtn", xs[0] - 0.3, YT - 0.3, xs[-1] + 0.73 + 0.3, YT + wt + 0.3)
         d.rect("nsdm", xs[0] - 0.125, YT - 0.125, xs[-1] + 0.73 + 0.125, YT + wt + 0.125)
         # pfet ties: one n-well a side (the rail), low-Vt, tap strip under the gate bars

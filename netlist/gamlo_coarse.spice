@@ -2,12 +2,12 @@
 
 * Switch MIM pairs across the tank, weights 1,2,4,8
 * Take capacitance out with a set bit: the switch opens
-* Off plates: each plate is tied to its own tank rail (a to TP, b to TN) through
-* its 55 kohm resistor and a low-Vt nfet, so it sits at the tank CM (VDD/2, held
-* by loop CM) with the swing coupled on top: 0.2-1.7 V at 1.6 V peak
-* differential, under 1.89 V to the 0 V gate, junctions reverse-biased. The
-* plates follow any move of the tank CM (EN, a code change) within the MIM's
-* divider, so nothing pumps them below 0 V, and the bias draws no current.
+* Off plates: each plate is tied straight to its own tank rail (a to TP, b to TN)
+* by a transmission gate, so it sits at the tank CM (VDD/2, held by loop CM) with
+* the swing coupled on top: 0.2-1.7 V at 1.6 V peak differential, under 1.89 V to
+* the 0 V gate, junctions reverse-biased. The tie carries only the MIM's small
+* share of the swing, the plates follow the tank CM within tens of ns, and the
+* bias draws no current. On plates go to 0 V through 55 kohm and a pull-down.
 .subckt gamlo_coarse TP TN CC0 CC1 CC2 CC3 VDD VSS
 
 * Buffer bit 0
@@ -23,26 +23,23 @@ XC0N TN b0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=1
 * Low-Vt W=40: 0.15-0.2 V more overdrive than the standard nfet at the same off
 * capacitance, for branch Q at ss_hot (29.3 there on the standard device)
 XS0 a0 gn0 b0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=1
-* Bias plates: 0 V when on, the tank CM when off
-* 55 kohm for bit 0, 27.5 kohm for bits 1-3: bit 3's plates (1.3 pF) settle
-* with about 40 ns at ss_cold (94 ns at 55 kohm left them 20 mV low at 425 ns,
-* f drifting 446 kHz/100 ns). Less resistance also ties the plate closer to its
-* rail: code-15 Q 61 at ss_cold (49 at 55 kohm). 13.8 kohm cost code-0 Q 1 %
+* Bias plates: 0 V when on (55 kohm keeps the on-state loss low)
 XR0A a0 pa0 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XR0B b0 pb0 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 * On: pa, pb to VSS
 XD0A pa0 gn0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD0B pb0 gn0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Off: pa to TP, pb to TN through a transmission gate. The tank swings 0.2-1.6 V
+* Off: a to TP, b to TN through a transmission gate. The tank swings 0.2-1.6 V
 * there: the low-Vt nfet conducts in the valleys, the low-Vt pfet (gate gn) at the
 * peaks. The pfet's n-well is its source (TP or TN): no body effect at mid-supply,
 * where at ss_cold both devices with their bodies on the rails are near off. An
-* nfet alone rectified the swing: plates 0.15 V under the tank CM, settling about
-* 170 ns at ss_cold (f drift 485 kHz/100 ns in tune)
-XT0A pa0 hn0 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0B pb0 hn0 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU0A pa0 gn0 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU0B pb0 gn0 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfet alone rectified the swing (plates 0.15 V under the tank CM). On the plate,
+* not behind the resistor: a tie into the small pa node (8 fF drawn) cost code-15
+* Q 108 -> 34 at ss_hot, extracted
+XT0A a0 hn0 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0B b0 hn0 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0A a0 gn0 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU0B b0 gn0 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hn holds: the ties' gates couple the tank swing onto hn, 57 mV peak-to-peak
 * and 29 mV over VDD at ff_cold without it; 105 fF of gate cuts it to a few mV
 XK0 VSS hn0 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,14 +54,14 @@ XC1P TP a1 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=2
 XC1N TN b1 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=2
 XS1 a1 gn1 b1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=2
 * Bias plates
-XR1A a1 pa1 VSS sky130_fd_pr__res_high_po W=0.35 L=30
-XR1B b1 pb1 VSS sky130_fd_pr__res_high_po W=0.35 L=30
+XR1A a1 pa1 VSS sky130_fd_pr__res_high_po W=0.35 L=60
+XR1B b1 pb1 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XD1A pa1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD1B pb1 gn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT1A pa1 hn1 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1B pb1 hn1 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1A pa1 gn1 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU1B pb1 gn1 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1A a1 hn1 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1B b1 hn1 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1A a1 gn1 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU1B b1 gn1 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK1 VSS hn1 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Buffer bit 2
@@ -77,14 +74,14 @@ XC2P TP a2 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=4
 XC2N TN b2 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=4
 XS2 a2 gn2 b2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=4
 * Bias plates
-XR2A a2 pa2 VSS sky130_fd_pr__res_high_po W=0.35 L=30
-XR2B b2 pb2 VSS sky130_fd_pr__res_high_po W=0.35 L=30
+XR2A a2 pa2 VSS sky130_fd_pr__res_high_po W=0.35 L=60
+XR2B b2 pb2 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XD2A pa2 gn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD2B pb2 gn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT2A pa2 hn2 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2B pb2 hn2 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2A pa2 gn2 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU2B pb2 gn2 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2A a2 hn2 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2B b2 hn2 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2A a2 gn2 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2B b2 gn2 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK2 VSS hn2 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Buffer bit 3
@@ -97,14 +94,14 @@ XC3P TP a3 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=8
 XC3N TN b3 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 m=8
 XS3 a3 gn3 b3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=8
 * Bias plates
-XR3A a3 pa3 VSS sky130_fd_pr__res_high_po W=0.35 L=30
-XR3B b3 pb3 VSS sky130_fd_pr__res_high_po W=0.35 L=30
+XR3A a3 pa3 VSS sky130_fd_pr__res_high_po W=0.35 L=60
+XR3B b3 pb3 VSS sky130_fd_pr__res_high_po W=0.35 L=60
 XD3A pa3 gn3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD3B pb3 gn3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT3A pa3 hn3 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT3B pb3 hn3 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3A pa3 gn3 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XU3B pb3 gn3 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3A a3 hn3 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3B b3 hn3 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3A a3 gn3 TP TP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU3B b3 gn3 TN TN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK3 VSS hn3 VSS VSS sky130_fd_pr__nfet_01v8 L=3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends gamlo_coarse
