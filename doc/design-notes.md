@@ -193,7 +193,7 @@ of signoff/gamlo_pairs.toml, commit 035352e, extracted).
 switch's on-resistance at ss and 85 C. Fix: low-Vt switches of the same size: Q 30.8 at ss_hot,
 the step 53.1–71.3 fF (signoff run of signoff/gamlo_coarse.toml, commit 7664390, extracted).
 
-**Off coarse switches over 1.89 V (open, one attempt).** An off switch has its gate at 0 V and its
+**Off coarse switches over 1.89 V (closed since: coarse bank off-plate bias, below).** An off switch has its gate at 0 V and its
 plates at VDD with the tank swing on top. The coarse bench drives a code-15 and a code-0 copy with
 1.6 V peak differential at 2.7 GHz (above the 1.55 V of the highest code at ff_cold) and reads
 2.38–2.53 V between two terminals of an off switch (extracted, commit 7664390). Attempt 1: the off
@@ -331,3 +331,51 @@ there but ct_dip (105–151 mV, as at the corners). The ramp-timed release mende
 x_ss_rc_low and x_ss_cold_rc_typ and the ringing at x_ff_hot_lowv. Loop margins at the crossings
 were not taken on this circuit, and doc/crossings.md was not re-generated (its generator reads the
 whole run's log).
+
+## Coarse bank off-plate bias
+
+**What is built.** An off plate is tied straight to its own tank rail (a to TP, b to TN) by a
+transmission gate (low-Vt nfet W = 1, gate hn; low-Vt pfet W = 1, L = 0.35, gate gn, its n-well
+on the rail it ties to), so it sits at the tank CM that loop CM holds at VDD/2, with the MIM's
+share of the swing on top, and draws no bias current. An on plate goes to 0 V through the 55 kΩ
+resistor and a pull-down nfet, as before. hn, the ties' gate, carries a 105 fF gate capacitor:
+the ties couple the swing onto it (57 mV peak to peak and 29 mV over VDD at ff_cold without it).
+On the schematic the bank's bench (1.6 V peak differential at 2.7 GHz) reads vpk_off 1.54–1.61 V,
+the off plates' lowest 0.10 V, code-15 Q 52–85 (plates at VDD before: 52–70), code-0 Q 33.80 at
+ss_hot (33.72 before), step 55.5–74.1 fF (scratch run of commit 36739b4's netlist).
+
+**Attempt 2: an nfet tie from pa to the rail (behind the resistor).** The bank's bench met
+(1.57–1.65 V), but in tune at ss_cold the nfet, its source at mid-supply and its body at VSS, was
+near off at the operating point and conducted only in the swing's valleys: the bit-3 plates sat
+0.15 V under the tank CM and were still rising at 450 ns, and code-15 Q fell to 61.5 at ss_cold
+(schematic run build/sim-tune-s1, not committed as a result).
+
+**Attempt 3: transmission gate behind the resistor.** A standard pfet (body at VDD) beside the
+nfet: code-15 Q 32.4 at ss_cold, as both devices are near off at mid-supply and the small node
+between tie and resistor charged through a tie resistance near its own reactance. With the pfet's
+n-well on its rail: 48.7; with 27.5 kΩ on bits 1–3 (bit 3's plates settling in about 40 ns at
+ss_cold against 94 ns): 61. Tune met every row at ss_cold and ff_cold on the schematic, but on
+Magic's extraction of that layout code-15 Q read 33.5–60 (signoff run of
+signoff/gamlo_coarse.toml, commit 5aee425): the drawn pa node (6–10 fF of wiring) put the ties
+in their lossy range; with the ties removed from that netlist it read 158 at ss_cold. Hence the
+ties now sit on the plates, whose 1.2 pF leaves no such node, and pa hangs from the plate
+through 55 kΩ as before.
+
+**Tank frequency drift at the highest code is not the bank's.** khz_per_100ns at the highest code
+read 478.5 kHz/100 ns at ss_cold with the bank as it was (plates at VDD; scratch tune run of the
+previous netlist, schematic) and 382–446 with each new bias (402.5 now), 0.5–14 at ff_cold.
+
+**Start transient below 0 V (both before and now).** The tune bench sets the code 1 ns before
+EN, with CT at 1.15 V before EN; as the bits open and CT then dips to about 0.44 V at 10–20 ns,
+the plates follow through the MIMs: bit 3's off plates reach −0.42 V (ss_cold) and −0.57 V
+(ff_cold), on the schematic of commit 36739b4, for about 50 ns, against −0.72 V with the plates at
+VDD. The on plates at the lowest code do the same (−0.61 V), so the on switches see 2.19–2.33 V
+from gate to drain there for about 10 ns, as before the change. Settled (after 400 ns), the off
+plates stay within 0.26–1.63 V and the off switches within 1.58 V of any terminal.
+
+**Devices still over 1.89 V at ff_cold (settled, tune, 1.89 V supply).** In the off state the
+switch gate gn ripples 30–46 mV below 0 V with the tank CM, so the I inverter and the J inverter's
+gate-to-drain read 1.92 V; in the on state gn rides 4–7 mV over VDD and the plates dip 13 mV below
+0 V, so the on switch reads 1.894–1.897 V. Both were there with the plates at VDD (drivers
+1.913–1.931 V); holding gn would take a capacitor several times the switch's overlap on every gn.
+
