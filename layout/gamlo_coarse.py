@@ -6,11 +6,13 @@ Floorplan (x = 0 is the tank's axis of symmetry; TP side left, TN side right):
   top     bit 3 (8 rows), bit 2 (4), bit 1 (2), bit 0 (1): one row = TP MIM unit |
           nfet switch unit | TN MIM unit; a bit's MIMs share one met3 bottom plate per side.
           TP and TN are met4 columns over the MIM top plates.
-  sides   bias resistors RA (left) and RB (right), mirrored, beside the bank.
+  sides   bias resistors RA (left) and RB (right), mirrored, beside the bank; beside each,
+          a met3 line from the bit's plate tab down to its rail tie.
   bottom  the 8 inverters, each bit's pull-downs D (pa, pb to VSS) under its I inverter,
-          the pa|pb and hn lines (met2), the rail ties T (pa to TP under the TP column,
-          pb to TN under TN, via stacks up to the met4 columns brought down), a p-tap
-          strip, the hn capacitors K, CC inputs on met3 at the bottom edge.
+          the pa|pb, hn and gn lines (met2), the rail ties under the resistor columns (nfet
+          T over pfet U in an n-well on the rail; a to TP left, b to TN right, the rails'
+          met4 brought down over them), a p-tap strip, the hn capacitors K, CC inputs on
+          met3 at the bottom edge.
 """
 import os
 import sys
