@@ -342,7 +342,17 @@ resistor and a pull-down nfet, as before. hn, the ties' gate, carries a 105 fF g
 the ties couple the swing onto it (57 mV peak to peak and 29 mV over VDD at ff_cold without it).
 On the schematic the bank's bench (1.6 V peak differential at 2.7 GHz) reads vpk_off 1.54–1.61 V,
 the off plates' lowest 0.10 V, code-15 Q 52–85 (plates at VDD before: 52–70), code-0 Q 33.80 at
-ss_hot (33.72 before), step 55.5–74.1 fF (scratch run of commit 36739b4's netlist).
+ss_hot (33.72 before), step 55.5–74.1 fF (scratch run of commit 36739b4's netlist). On Magic's
+extraction (signoff run of signoff/gamlo_coarse.toml, commit 36739b4): step 52.14–70.20 fF (53.1
+before, worst ff_cold), code-0 Q 30.98 at ss_hot (30.8 before), vpk_off 1.47–1.51 V, off plates'
+lowest 0.13 V, code-15 Q 44 (ff_cold) to 146 (ss_cold); 48.25 × 175.50 µm (46.27 × 161.40 before).
+Tune, schematic, commit 36739b4 (scratch copy of the bench saving the plates): every row met at
+the four corners but ct_dip (pending, 99–140 mV as before): f_lo 2.2921 GHz at ff_cold (2.295
+before), f_hi 2.6228 GHz at ss_cold (2.6386 with the plates at VDD in the same scratch run: the
+off junctions at VDD/2 hold more capacitance), t90 at most 26.9 ns, amp 0.8270 V at ss_hot, fine
+step 27.19–72.76 kHz, filter residual at most 0.311 % (0.245 before, ss_cold), seed at most 0.661
+mV (tt, highest code). With the merged extraction of the bank alone (pairs and bias on the
+schematic): f_hi 2.541 GHz at ss_cold, f_lo 2.2606 GHz at ff_cold, every other row as above.
 
 **Attempt 2: an nfet tie from pa to the rail (behind the resistor).** The bank's bench met
 (1.57–1.65 V), but in tune at ss_cold the nfet, its source at mid-supply and its body at VSS, was
