@@ -351,7 +351,9 @@ the four corners but ct_dip (pending, 99–140 mV as before): f_lo 2.2921 GHz at
 before), f_hi 2.6228 GHz at ss_cold (2.6386 with the plates at VDD in the same scratch run: the
 off junctions at VDD/2 hold more capacitance), t90 at most 26.9 ns, amp 0.8270 V at ss_hot, fine
 step 27.19–72.76 kHz, filter residual at most 0.311 % (0.245 before, ss_cold), seed at most 0.661
-mV (tt, highest code). With the merged extraction of the bank alone (pairs and bias on the
+mV (tt, highest code). At tt the highest code starts faster: t90 16.52 ns against 40.86 with the
+plates at VDD (scratch run of the previous netlist), so the seed shows larger there (0.661 against
+0.407 mV); f_hi 2.7494 against 2.7667 GHz. With the merged extraction of the bank alone (pairs and bias on the
 schematic): f_hi 2.541 GHz at ss_cold, f_lo 2.2606 GHz at ff_cold, every other row as above.
 
 **Attempt 2: an nfet tie from pa to the rail (behind the resistor).** The bank's bench met
