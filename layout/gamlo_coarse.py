@@ -6,8 +6,13 @@ Floorplan (x = 0 is the tank's axis of symmetry; TP side left, TN side right):
   top     bit 3 (8 rows), bit 2 (4), bit 1 (2), bit 0 (1): one row = TP MIM unit |
           nfet switch unit | TN MIM unit; a bit's MIMs share one met3 bottom plate per side.
           TP and TN are met4 columns over the MIM top plates.
-  sides   bias resistors RA (left) and RB (right), mirrored, beside the bank.
-  bottom  the 8 inverters, the pn lines under them, CC inputs on met3 at the bottom edge.
+  sides   bias resistors RA (left) and RB (right), mirrored, beside the bank; beside each,
+          a met3 line from the bit's plate tab down to its rail tie.
+  bottom  the 8 inverters, each bit's pull-downs D (pa, pb to VSS) under its I inverter,
+          the pa|pb, hn and gn lines (met2), the rail ties under the resistor columns (nfet
+          T over pfet U in an n-well on the rail; a to TP left, b to TN right, the rails'
+          met4 brought down over them), a p-tap strip, the hn capacitors K, CC inputs on
+          met3 at the bottom edge.
 """
 import os
 import sys
@@ -23,6 +28,7 @@ SIZES = {
     "sw": (40.0, 0.15, 8),           # switch W, L, nf per unit
     "inv_n": (0.5, 0.15), "inv_p": (1.0, 0.15),
     "r_bias": 60.0,                  # res_high_po_0p35 body length
+    "pd": (0.5, 0.15), "tie": (1.0, 0.15), "ptie": (1.0, 0.35), "kcap": (4.0, 3.0),
 }
 NBITS = 4
 
@@ -34,7 +40,22 @@ CAPM_IN = 4.6              # inner edge of capm
 G_X = [-1.2, -0.4, 0.4, 1.2]          # gn met3 lines (>= 1.2 from the plates)
 R_X = [15.3 + 2.4 * i for i in range(NBITS)]  # bias resistor columns and a/b met2 lines
 Y_BANK = 16.0             # plates 1.4 above the gn jogs (capm.2b_a: 1.2)
-Y_PN = [2.0 + 0.8 * i for i in range(NBITS)]
+Y_TRK = [3.8 - 0.6 * i for i in range(3 * NBITS)]   # met2 lines, 0.4 wide
+Y_PN = [Y_TRK[3 * b] for b in range(NBITS)]          # pa (left half) | pb (right half)
+Y_HN = [Y_TRK[3 * b + 1] for b in range(NBITS)]      # hn, full width
+Y_GN = [Y_TRK[3 * b + 2] for b in range(NBITS)]      # gn, full width
+YD = 4.6                   # pull-downs, under the inverters
+YT = -4.8                  # nfet rail ties
+YU = -6.4                  # pfet rail ties, in an n-well on TP (left) or TN (right)
+Y_NTAP = (-7.7, -7.4)      # the n-wells' taps
+Y_STRIP = (-8.8, -8.39)    # p-tap strip (VSS)
+YK = -13.3                 # hn capacitors
+Y_BOT = -14.1              # bottom edge (CC labels)
+# rail ties under each bit's resistor column: the drain's via at x = -R_X (left), +R_X
+T_LEFT = [-x - 0.88 for x in R_X]
+T_RIGHT = [x - 0.88 for x in R_X]
+K_X = [-8.0, -3.9, 0.2, 4.3]
+K_R = 2.5                  # K's met3 riser, from its x0
 R_Y0 = 14.0                # resistor bodies, beside the bank, from here up
 YN = 7.0                   # inverter nfets
 INV_X = [-7.0, -3.0, 1.0, 5.0]  # I inverter of each bit; J at +2
@@ -137,6 +158,8 @@ def build(out):
             d.rect("m3", xo, y_lo - 0.2, xl + s * 0.3, y_lo + 1.0)
             d.via23(xl - 0.3, y_lo - 0.2 + 0.3, xl + 0.3, y_lo + 0.9)
             d.rect("m2", xl - 0.2, R_Y0 + SIZES["r_bias"] + 1.0, xl + 0.2, y_lo + 0.9)
+            # plate down to its rail tie (met3 over the resistor column)
+            d.rect("m3", xl - 0.2, YT + 0.05, xl + 0.2, y_lo + 0.5)
         groups.append((y_lo, y_hi))
         y = y_hi + 0.4 + GROUP_GAP
     y_top = groups[-1][1]
@@ -150,7 +173,7 @@ def build(out):
         d.rect("m1", xa, Y_BANK - 0.2, xb, Y_BANK + 0.6)
         d.cuts("mcon", min(xa, xb), Y_BANK - 0.2, max(xa, xb), Y_BANK + 0.6, 0.17, 0.19, 0.06)
         xm = s * (TAP_X + 0.205)
-        d.rect("m1", xm - 0.15, YN - 1.0, xm + 0.15, Y_BANK + 0.6)
+        d.rect("m1", xm - 0.15, Y_STRIP[0], xm + 0.15, Y_BANK + 0.6)
         x_rail = (INV_X[0] - 1.6) if s < 0 else INV_X[-1] + 3.0
         d.rect("m1", x_rail - s * 0.4, YN - 1.0, xm, YN - 0.59)
         if s > 0:  # the left end already has the VSS label's contacts
@@ -162,7 +185,7 @@ def build(out):
     # TP / TN met4 columns over the top plates
     for s, name in ((-1, "TP"), (1, "TN")):
         xa, xb = s * (CAPM_IN + 0.195), s * (CAPM_IN + u - 0.195)
-        d.rect("m4", xa, Y_BANK + 0.195, xb, y_top - 0.195)
+        d.rect("m4", xa, Y_NTAP[0] - 0.3, xb, y_top - 0.195)  # down over the drivers to the ties
         d.label("m4", name, (xa + xb) / 2, Y_BANK + 4.2)
 
     # ---------------------------------------------------------------- drivers
@@ -175,7 +198,9 @@ def build(out):
             d.rect("m2", xr - 0.2, t_top[3] - 1.2, xr + 0.2, R_Y0 + lb + 1.0)
             d.rect("m1", xr - 0.125, Y_PN[b] - 0.2, xr + 0.125, t_bot[3])
             d.via12(xr - 0.2, Y_PN[b] - 0.2, xr + 0.2, Y_PN[b] + 0.2)
-        d.rect("m2", -R_X[b] - 0.2, Y_PN[b] - 0.2, R_X[b] + 0.2, Y_PN[b] + 0.2)
+        xsplit = INV_X[b] + 0.715   # between the two pull-downs' drains (gn crosses here)
+        d.rect("m2", -R_X[b] - 0.2, Y_PN[b] - 0.2, xsplit - 0.13, Y_PN[b] + 0.2)
+        d.rect("m2", xsplit + 0.13, Y_PN[b] - 0.2, R_X[b] + 0.2, Y_PN[b] + 0.2)
     # inverter row
     x_lo, x_hi = INV_X[0] - 1.6, INV_X[-1] + 2.0 + 1.0
     y_vss = (YN - 1.0, YN - 0.59)
@@ -204,16 +229,119 @@ def build(out):
         d.via13(xv - 0.2, ym - 0.2, xv + 0.2, ym + 0.2)
         d.rect("m3", xv - 0.2, ym - 0.2, xv + 0.2, JOG_Y[b] + 0.2)
         d.rect("m3", min(xv, G_X[b]) - 0.2, JOG_Y[b] - 0.2, max(xv, G_X[b]) + 0.2, JOG_Y[b] + 0.2)
-        # pn: J drain down to the bit's pn line
+        # hn: J drain down to the bit's hn line
         xd = jj["drn"]
-        d.rect("m1", xd - 0.115, Y_PN[b] - 0.2, xd + 0.115, YN + 0.3)
-        d.via12(xd - 0.2, Y_PN[b] - 0.2, xd + 0.2, Y_PN[b] + 0.2)
+        d.rect("m1", xd - 0.115, Y_HN[b] - 0.2, xd + 0.115, YN + 0.3)
+        d.via12(xd - 0.2, Y_HN[b] - 0.2, xd + 0.2, Y_HN[b] + 0.2)
+        hn_x = [xd]
+        # pull-downs D: a (left) and b (right) under I, gates joined on met1 to I's drain
+        wd, ld = SIZES["pd"]
+        da = d.mos(xi - 0.4, YD, "n", wd, ld, 1, gate="above")
+        db_ = d.mos(xi + 1.05, YD, "n", wd, ld, 1, gate="above")
+        d.rect("nsdm", xi - 0.525, YD - 0.125, xi + 1.955, YD + wd + 0.125)
+        d.rect("m1", da["gbar"][0], da["gbar"][1], db_["gbar"][2], da["gbar"][3])
+        d.rect("m1", ii["drn"] - 0.115, da["gbar"][1], ii["drn"] + 0.115, YN + 0.3)
+        # gn down between the pull-downs to the bit's gn line
+        xgn = INV_X[b] + 0.715
+        d.rect("m1", xgn - 0.115, Y_GN[b] - 0.2, xgn + 0.115, da["gbar"][3])
+        d.via12(xgn - 0.2, Y_GN[b] - 0.2, xgn + 0.2, Y_GN[b] + 0.2)
+        gn_x = [xgn]
+        m1a, m1b = da["m1"]
+        # sources: jog outward, up to the VSS rail (joins the inverters' source stubs)
+        xsa, xda = da["cols"]
+        xdb, xsb = db_["cols"]
+        d.rect("m1", xi - 0.55, m1a, xsa + 0.115, m1b)
+        d.rect("m1", xi - 0.55, m1a, xi - 0.32, y_vss[1])
+        d.rect("m1", xsb - 0.115, m1a, xi + 1.94, m1b)
+        d.rect("m1", xi + 1.71, m1a, xi + 1.94, y_vss[1])
+        # drains down to pa (left half) and pb (right half)
+        for xc in (xda, xdb):
+            d.rect("m1", xc - 0.115, Y_PN[b] - 0.2, xc + 0.115, m1b)
+            d.via12(xc - 0.2, Y_PN[b] - 0.2, xc + 0.2, Y_PN[b] + 0.2)
+        # rail ties T: plate a to TP (left), b to TN (right)
+        wt, lt = SIZES["tie"]
+        for x0 in (T_LEFT[b], T_RIGHT[b]):
+            t = d.mos(x0, YT, "n", wt, lt, 1, gate="above")
+            xs_t, xd_t = t["cols"]
+            ta, tb = t["m1"]
+            # source pad 0.5 square (met3 area), its right edge on the source column
+            d.via14(xs_t - 0.385, YT + wt / 2 - 0.25, xs_t + 0.115, YT + wt / 2 + 0.25)
+            # drain: jog right, up to the plate's met3 line
+            xr_t = x0 + 0.965
+            d.rect("m1", xd_t - 0.115, ta, xr_t + 0.115, ta + 0.3)
+            d.via13(x0 + 0.68, ta - 0.05, x0 + 1.08, ta + 0.35)
+            # gate: up to the hn line
+            xg_t = x0 + 0.365
+            d.rect("m1", xg_t - 0.115, t["gbar"][1], xg_t + 0.115, Y_HN[b] + 0.2)
+            d.via12(xg_t - 0.2, Y_HN[b] - 0.2, xg_t + 0.2, Y_HN[b] + 0.2)
+            hn_x.append(xg_t)
+            # pfet tie U under it: source pad to TP/TN, drain to T's drain, gate bar
+            # below, out right and up on met1 to the gn line
+            wu, lu = SIZES["ptie"]
+            u = d.mos(x0, YU, "p", wu, lu, 1, gate="below", nwell=False)
+            xs_u, xd_u = u["cols"]
+            ua, ub = u["m1"]
+            d.via14(xs_u - 0.385, YU + wu / 2 - 0.25, xs_u + 0.115, YU + wu / 2 + 0.25)
+            d.rect("m1", xd_u - 0.115, ua, xr_t + 0.115, ua + 0.3)
+            d.rect("m1", xr_t - 0.115, ua, xr_t + 0.115, ta + 0.3)
+            gu = u["gbar"]
+            yg = (gu[1] + gu[3]) / 2
+            d.rect("m1", gu[0], gu[1], x0 + 1.58, gu[3])
+            d.rect("m1", x0 + 1.35, gu[1], x0 + 1.58, Y_GN[b] + 0.2)
+            d.via12(x0 + 1.265, Y_GN[b] - 0.2, x0 + 1.665, Y_GN[b] + 0.2)
+            gn_x.append(x0 + 1.465)
+            # n-well tap to TP/TN
+            d.via14(xs_u - 0.25, Y_NTAP[0] - 0.1, xs_u + 0.25, Y_NTAP[1] + 0.1)
+        # hn capacitor K: gate bar below, met3 up to the hn line; source and drain to VSS
+        wk, lk = SIZES["kcap"]
+        k = d.mos(K_X[b], YK, "n", wk, lk, 1, gate="below")
+        for xc in k["cols"]:
+            d.rect("m1", xc - 0.115, k["m1"][0], xc + 0.115, Y_STRIP[1])
+        xk = K_X[b] + K_R
+        gb = k["gbar"]
+        d.via13(xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, (gb[1] + gb[3]) / 2 + 0.2)
+        d.rect("m3", xk - 0.2, (gb[1] + gb[3]) / 2 - 0.2, xk + 0.2, Y_HN[b] + 0.2)
+        d.via23(xk - 0.2, Y_HN[b] - 0.2, xk + 0.2, Y_HN[b] + 0.2)
+        hn_x.append(xk)
+        d.rect("m2", min(hn_x) - 0.2, Y_HN[b] - 0.2, max(hn_x) + 0.2, Y_HN[b] + 0.2)
+        d.rect("m2", min(gn_x) - 0.2, Y_GN[b] - 0.2, max(gn_x) + 0.2, Y_GN[b] + 0.2)
         # CC input: I gate pad to a met3 line down to the bottom edge
         gx1, gy1, gx2, gy2 = ii["gate"]
         d.rect("m1", xi - 1.05, gy1, gx2, gy2)
         d.via13(xi - 1.05, ym - 0.2, xi - 0.65, ym + 0.2)
-        d.rect("m3", xi - 1.05, 0.0, xi - 0.65, ym + 0.2)
-        d.label("m3", "CC%d" % b, xi - 0.85, 0.3)
+        d.rect("m3", xi - 1.05, Y_BOT, xi - 0.65, ym + 0.2)
+        d.label("m3", "CC%d" % b, xi - 0.85, Y_BOT + 0.3)
+    # p-tap strip under the ties, over the hn capacitors (VSS through the bank's tap
+    # columns); one lvtn and one nsdm over the ties of a side, one nsdm over the K row
+    xst = R_X[-1] + 1.5
+    d.rect("tap", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.rect("psdm", -xst - 0.125, Y_STRIP[0] - 0.125, xst + 0.125, Y_STRIP[1] + 0.125)
+    d.rect("li", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.cuts("licon", -xst, Y_STRIP[0], xst, Y_STRIP[1], 0.17, 0.17, 0.12)
+    d.rect("m1", -xst, Y_STRIP[0], xst, Y_STRIP[1])
+    d.cuts("mcon", -xst, Y_STRIP[0], xst, Y_STRIP[1], 0.17, 0.19, 0.06)
+    wt = SIZES["tie"][0]
+    wu, lu = SIZES["ptie"]
+    xu = 2 * 0.29 + lu
+    for xs, sgn in ((sorted(T_LEFT), -1), (sorted(T_RIGHT), 1)):
+        # the rail's met4 over the ties' source and well-tap pads
+        xm4 = (-CAPM_IN - 0.195) if sgn < 0 else (CAPM_IN + 0.195)
+        d.rect("m4", xm4, Y_NTAP[0] - 0.3, xs[0] - 0.5 if sgn < 0 else xs[-1] + xu + 0.5,
+               YT + wt + 0.3)
+        d.rect("lvtn", xs[0] - 0.3, YT - 0.3, xs[-1] + 0.73 + 0.3, YT + wt + 0.3)
+        d.rect("nsdm", xs[0] - 0.125, YT - 0.125, xs[-1] + 0.73 + 0.125, YT + wt + 0.125)
+        # pfet ties: one n-well a side (the rail), low-Vt, tap strip under the gate bars
+        d.rect("lvtn", xs[0] - 0.3, YU - 0.3, xs[-1] + xu + 0.3, YU + wu + 0.3)
+        d.rect("psdm", xs[0] - 0.125, YU - 0.125, xs[-1] + xu + 0.125, YU + wu + 0.125)
+        d.rect("tap", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.rect("nsdm", xs[0] - 0.425, Y_NTAP[0] - 0.125, xs[-1] + xu + 0.425, Y_NTAP[1] + 0.125)
+        d.rect("li", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.cuts("licon", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1], 0.17, 0.17, 0.065)
+        d.rect("m1", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1])
+        d.cuts("mcon", xs[0] - 0.3, Y_NTAP[0], xs[-1] + xu + 0.3, Y_NTAP[1], 0.17, 0.19, 0.06)
+        d.rect("nwell", xs[0] - 0.5, Y_NTAP[0] - 0.2, xs[-1] + xu + 0.5, YU + wu + 0.2)
+    wk, lk = SIZES["kcap"]
+    d.rect("nsdm", K_X[0] - 0.125, YK - 0.125, K_X[-1] + 2 * 0.29 + lk + 0.125, YK + wk + 0.125)
     d.label("m1", "VSS", x_lo + 0.3, sum(y_vss) / 2)
     d.rect("m1", x_lo, y_vss[0], x_lo + 0.6, y_vss[1])
     d.cuts("mcon", x_lo, y_vss[0], x_lo + 0.6, y_vss[1], 0.17, 0.19, 0.06)
