@@ -373,6 +373,19 @@ devices now carry mult = m. The schematics of the buffer, medium and fine banks 
 devices m copies without mult, so their mismatch is pessimistic by sqrt(m) (the buffer's tail
 XMT has m = 52).
 
+**The drawn pairs in the whole circuit (open).** With the pairs and coarse bank drawn and the bias
+network on its schematic (commit 91829aa, `make test` on a clean clone, stopped after the tune
+runs) every corner met every tune row but ct_dip, with the filter residual at most 0.293 %
+(ss_cold). Under mismatch, sample 3 at tt swallowed the highest code's seed (0.092 mV seen for 0.4
+mV: the tank was still damped at 14 ns and grew from 15.5 ns), and samples 3 and 4 read ct_err
+30.3 and 31.5 mV (limit 30); CT sits 11–27 mV under VDD/2 at the corners, and the samples spread
+it by about ±20 mV. The kit draws each instance's mismatch in netlist order, pairs first, so the
+drawn pairs' eight instances (six in the schematic) give the pairs and the bias network other
+draws than the schematic's, under which CI on commit 4226b7a met these rows. Both margins are
+thin by design: the seed comes 0.3–0.6 ns after the damping switch opens, and ct_err's
+systematic part takes most of its 30 mV at ss_hot. The pairs run from their schematic in
+gamlo.toml until the damping's end and CT's centring have margin.
+
 **The loops bench's four records a code end.** Each code end ran four records: a reference and a
 stepped run with REL held low (250 ns), and the same after the release (480 ns). The first 250 ns of
 both pairs is the same circuit, so one pair now does it: a bench switch holds REL low until 250 ns,
