@@ -23,11 +23,17 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
             interleaved, then RR (VTREF) | (c) XRG
   n row     (a) sequencer nfets      } the n and p device of each gate in one column (the
   p row     (a) sequencer pfets      } preset, damping, CN and REL ramps: reset nfet under
-                                       source pfet)
+                                       source pfet; then RELB, PCH and TRK for (f))
   p row     (a) the preset and damping ramps' MOS capacitors XCDP XCDD
   n row     (a) the CN and REL ramps' MOS capacitors XCDC XCDR | (b) CX, the tail filter's
             main capacitor
-  res row   (b) XRF (1120 um, folded)
+  res row   (b) XRF (4480 um, folded)
+  res row   (f) the filters' RFN (2240 um) and RFP (3740 um), RTP
+  n row     (f) followers' bias, VBN's follower and switches, OCM's follower and join
+  p row     (f) their pfets, in the same order
+  n row     (f) VBP's follower, switches and tracking switch
+  p row     (f) their pfets
+  n rows    (f) the filter capacitors CFN1 CFN2 CFO CFP1 CFP2, one a row (150 um, L=8)
   MIM row   (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
@@ -119,7 +125,7 @@ DEVICES = [
     ("SPCB", "p", 20.0, 0.15, 4, ("TGR", "PSTB", "TGB1")),
     ("MTDB", "n", 160.0, 0.5, 40, ("TGB2", "TGR", "VSS")),
     ("STDB", "n", 20.0, 0.15, 4, ("TGR", "PS", "TGB2")),
-    ("RF", "r", 0.35, 1120.0, 0, ("TGR", "TG")),
+    ("RF", "r", 0.35, 4480.0, 0, ("TGR", "TG")),
     ("MPCX1", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
     ("MPCX2", "p", 10.0, 0.5, 2, ("TGCS", "PD", "VDD")),
     ("SCX", "p", 8.0, 0.15, 2, ("TGC", "BYB", "TGCS")),
@@ -153,7 +159,7 @@ DEVICES = [
     ("RC4", "r", 0.35, 10.0, 0, ("C3", "C4")),
     ("RC5", "r", 0.35, 10.0, 0, ("C4", "C5")),
     ("RC6", "r", 0.35, 10.0, 0, ("C5", "VCMR")),
-    ("RC7", "r", 0.35, 10.0, 0, ("VCMR", "CBOT")),
+    ("RC7", "r", 0.35, 10.4, 0, ("VCMR", "CBOT")),
     ("SCB", "n", 8.0, 0.15, 2, ("CBOT", "EN", "VSS")),
     ("RS1", "r", 0.35, 10.0, 0, ("CT", "S1")),
     ("RS2", "r", 0.35, 10.0, 0, ("S1", "S2")),
@@ -167,11 +173,11 @@ DEVICES = [
     ("MTT", "p", 4.0, 0.5, 1, ("TTS", "PD", "VDD")),
     ("STT", "p", 2.0, 0.15, 1, ("TTAIL", "PST", "TTS")),
     ("MT1", "p", 10.0, 0.5, 2, ("TD1", "VTREF", "TTAIL")),
-    ("MT2", "p", 10.0, 0.5, 2, ("VBN", "TAIL", "TTAIL")),
+    ("MT2", "p", 10.0, 0.5, 2, ("VBNI", "TAIL", "TTAIL")),
     ("MT3", "n", 8.0, 4.0, 2, ("TD1", "TD1", "VSS")),
-    ("MT4", "n", 8.0, 4.0, 2, ("VBN", "TD1", "VSS")),
-    ("CCT", "c", 22.0, 22.0, 0, ("VBN", "VSS")),
-    ("PUBN", "p", 1.0, 0.15, 1, ("VBN", "EN", "VDD")),
+    ("MT4", "n", 8.0, 4.0, 2, ("VBNI", "TD1", "VSS")),
+    ("CCT", "c", 22.0, 22.0, 0, ("VBNI", "VSS")),
+    ("PUBN", "p", 1.0, 0.15, 1, ("VBNI", "EN", "VDD")),
     ("CKP", "p", 24.0, 0.15, 6, ("CT", "PSTB", "VDD")),
     ("CKN", "n", 6.0, 0.15, 1, ("CT", "PST", "VSS")),
     ("MPG", "p", 40.0, 0.5, 8, ("VGS1", "PD", "VDD")),
@@ -182,14 +188,14 @@ DEVICES = [
     ("SGP", "p", 40.0, 0.15, 8, ("VBN", "PSTB", "VBNG")),
     # (d) VBP replica and loop CM
     ("MRN", "n", 1.0, 0.15, 1, ("RND", "VBN", "TAIL")),
-    ("RRN", "r", 0.35, 1.0, 0, ("RND", "VBP")),
-    ("MRP", "p", 4.0, 0.15, 1, ("VBP", "VBP", "VDD")),
+    ("RRN", "r", 0.35, 1.0, 0, ("RND", "VBPI")),
+    ("MRP", "p", 4.0, 0.15, 1, ("VBPI", "VBPI", "VDD")),
     ("MRNB", "n", 80.0, 0.5, 8, ("RNBD", "TG", "VSS")),
     ("SRNB", "n", 20.0, 0.15, 4, ("RNBD", "PST", "RNS")),
     ("RRNB", "r", 1.41, 2.4, 0, ("RNS", "VBP")),
     ("MRPB", "p", 24.0, 0.15, 6, ("RPD", "VBP", "VDD")),
     ("SRPB", "n", 20.0, 0.15, 4, ("RPD", "PST", "VBP")),
-    ("PUBP", "p", 1.0, 0.15, 1, ("VBP", "EN", "VDD")),
+    ("PUBP", "p", 1.0, 0.15, 1, ("VBPI", "EN", "VDD")),
     ("MCM", "n", 4.0, 0.15, 1, ("RND", "OCM", "TAIL")),
     ("SOCn", "n", 2.0, 0.15, 1, ("OCM", "PST", "VBN")),
     ("SOCp", "p", 4.0, 0.15, 1, ("OCM", "PSTB", "VBN")),
@@ -201,6 +207,69 @@ DEVICES = [
     ("RZC", "r", 0.35, 120.0, 0, ("OCM", "OCZ")),
     ("CCC", "c", 15.5, 15.5, 0, ("OCZ", "VSS")),
     ("PDCM", "n", 1.0, 0.15, 1, ("OCM", "ENB", "VSS")),
+    # (f) the filters after REL: RELB, the phases, the followers' bias, VBN's, VBP's and OCM's
+    ("LI_n", "n", 1.0, 0.15, 1, ("RELB", "REL", "VSS")),
+    ("LI_p", "p", 2.0, 0.15, 1, ("RELB", "REL", "VDD")),
+    ("HN1", "n", 1.0, 0.15, 1, ("PCH", "ENB", "VSS")),
+    ("HN2", "n", 1.0, 0.15, 1, ("PCH", "CN", "VSS")),
+    ("HP1", "p", 4.0, 0.15, 1, ("HMID", "ENB", "VDD")),
+    ("HP2", "p", 4.0, 0.15, 1, ("PCH", "CN", "HMID")),
+    ("HI_n", "n", 1.0, 0.15, 1, ("PCHB", "PCH", "VSS")),
+    ("HI_p", "p", 2.0, 0.15, 1, ("PCHB", "PCH", "VDD")),
+    ("TN1", "n", 1.0, 0.15, 1, ("TRK", "CNB", "VSS")),
+    ("TN2", "n", 1.0, 0.15, 1, ("TRK", "REL", "VSS")),
+    ("TP1", "p", 4.0, 0.15, 1, ("TMID", "CNB", "VDD")),
+    ("TP2", "p", 4.0, 0.15, 1, ("TRK", "REL", "TMID")),
+    ("TI_n", "n", 1.0, 0.15, 1, ("TRKB", "TRK", "VSS")),
+    ("TI_p", "p", 2.0, 0.15, 1, ("TRKB", "TRK", "VDD")),
+    ("STPn", "n", 4.0, 0.15, 1, ("VBPI", "TRK", "VPR")),
+    ("STPp", "p", 8.0, 0.15, 2, ("VBPI", "TRKB", "VPR")),
+    ("RTP", "r", 1.41, 4.2, 0, ("VPR", "VBPF")),
+    ("MFB", "p", 4.0, 0.5, 1, ("FBS", "PD", "VDD")),
+    ("SFB", "p", 2.0, 0.15, 1, ("FBD", "BYB", "FBS")),
+    ("MFD", "n", 4.0, 0.5, 1, ("FBD", "FBD", "VSS")),
+    ("PDFB", "n", 1.0, 0.15, 1, ("FBD", "BYB", "VSS")),
+    ("RFN", "r", 0.35, 2240.0, 0, ("VBNI", "VBN")),
+    ("SBNn", "n", 20.0, 0.15, 4, ("VBNI", "BY", "VBN")),
+    ("SBNp", "p", 40.0, 0.15, 8, ("VBNI", "BYB", "VBN")),
+    ("CFN1", "n", 150.0, 8.0, 15, ("VSS", "VBNF", "VSS")),
+    ("CFN2", "n", 150.0, 8.0, 15, ("VSS", "VBNF", "VSS")),
+    ("SJNn", "n", 20.0, 0.15, 4, ("VBN", "REL", "VBNF")),
+    ("SJNp", "p", 40.0, 0.15, 8, ("VBN", "RELB", "VBNF")),
+    ("PUNF", "p", 1.0, 0.15, 1, ("VBNF", "EN", "VDD")),
+    ("FNT", "n", 40.0, 0.5, 8, ("FNS", "FBD", "VSS")),
+    ("FN1", "n", 80.0, 0.5, 16, ("FND", "VBNI", "FNS")),
+    ("FN2", "n", 80.0, 0.5, 16, ("FNO", "VBNF", "FNS")),
+    ("FN3", "p", 80.0, 0.5, 16, ("FND", "FND", "VDD")),
+    ("FN4", "p", 80.0, 0.5, 16, ("FNO", "FND", "VDD")),
+    ("SFNn", "n", 8.0, 0.15, 2, ("FNO", "BY", "VBNF")),
+    ("SFNp", "p", 16.0, 0.15, 4, ("FNO", "BYB", "VBNF")),
+    ("RFP", "r", 0.35, 3740.0, 0, ("VBPI", "VBP")),
+    ("SBPn", "n", 20.0, 0.15, 4, ("VBPI", "BY", "VBP")),
+    ("SBPp", "p", 40.0, 0.15, 8, ("VBPI", "BYB", "VBP")),
+    ("CFP1", "n", 150.0, 8.0, 15, ("VSS", "VBPF", "VSS")),
+    ("CFP2", "n", 150.0, 8.0, 15, ("VSS", "VBPF", "VSS")),
+    ("SJPn", "n", 20.0, 0.15, 4, ("VBP", "REL", "VBPF")),
+    ("SJPp", "p", 40.0, 0.15, 8, ("VBP", "RELB", "VBPF")),
+    ("PUPF", "p", 1.0, 0.15, 1, ("VBPF", "EN", "VDD")),
+    ("FPT", "n", 40.0, 0.5, 8, ("FPS", "FBD", "VSS")),
+    ("FP1", "n", 80.0, 0.5, 16, ("FPD", "VBPI", "FPS")),
+    ("FP2", "n", 80.0, 0.5, 16, ("FPO", "VBPF", "FPS")),
+    ("FP3", "p", 80.0, 0.5, 16, ("FPD", "FPD", "VDD")),
+    ("FP4", "p", 80.0, 0.5, 16, ("FPO", "FPD", "VDD")),
+    ("SFPn", "n", 8.0, 0.15, 2, ("FPO", "PCH", "VBPF")),
+    ("SFPp", "p", 16.0, 0.15, 4, ("FPO", "PCHB", "VBPF")),
+    ("CFO", "n", 150.0, 8.0, 15, ("VSS", "OCMF", "VSS")),
+    ("SJOn", "n", 2.0, 0.15, 1, ("OCM", "REL", "OCMF")),
+    ("SJOp", "p", 4.0, 0.15, 1, ("OCM", "RELB", "OCMF")),
+    ("PUOF", "p", 1.0, 0.15, 1, ("OCMF", "EN", "VDD")),
+    ("FOT", "n", 10.0, 0.5, 2, ("FOS", "FBD", "VSS")),
+    ("FO1", "n", 4.0, 0.5, 1, ("FOD", "OCM", "FOS")),
+    ("FO2", "n", 4.0, 0.5, 1, ("FOO", "OCMF", "FOS")),
+    ("FO3", "p", 40.0, 0.5, 4, ("FOD", "FOD", "VDD")),
+    ("FO4", "p", 40.0, 0.5, 4, ("FOO", "FOD", "VDD")),
+    ("SFOn", "n", 4.0, 0.15, 1, ("FOO", "BY", "OCMF")),
+    ("SFOp", "p", 8.0, 0.15, 2, ("FOO", "BYB", "OCMF")),
 ]
 
 # the sequencer in signal order, its n devices and the p device of the same gate in the
@@ -208,11 +277,11 @@ DEVICES = [
 SEQ_N = ["IE_n", "RPR", "IP1_n", "IP2_n", "PN1", "PN2", "PI1_n", "PI2_n",
          "RQR", "IQ1_n", "IQ2_n", "QN1", "QN2", "QI1_n", "QI2_n", "RRC", "IC1_n", "IC2_n", "RRR", "IR1_n", "IR2_n",
          "BN1", "BN2",
-         "BI_n"]
+         "BI_n", "LI_n", "HN1", "HN2", "HI_n", "TN1", "TN2", "TI_n"]
 SEQ_P = ["IE_p", "MRPP", "IP1_p", "IP2_p", "PP1", "PP2", "PI1_p", "PI2_p",
          "MRQ", "IQ1_p", "IQ2_p", "QP1", "QP2", "QI1_p", "QI2_p", "MRC", "IC1_p", "IC2_p", "MRR", "IR1_p", "IR2_p",
          "BP1", "BP2",
-         "BI_p"]
+         "BI_p", "LI_p", "HP1", "HP2", "HI_p", "TP1", "TP2", "TI_p"]
 # the sequencer's n and p devices stand in the same columns (slot = the wider of the two),
 # so each gate's output and inputs are short vertical runs between the two rows
 SEQ_SLOT = {}
@@ -242,7 +311,19 @@ ROWS = [
     ("p", SEQ_P, {}),
     ("p", ["CDP", "CDD"], {}),
     ("n", ["CDC", "CDR", "CX"], {}),
-    ("res", ["RF"], {"lmax": 40.0}),
+    ("res", ["RF"], {"lmax": 80.0}),
+    ("res", ["RFN", "RFP", "RTP"], {"lmax": 80.0}),
+    ("n", ["PDFB", "MFD", "FNT", "FN1", "FN2", "SFNn", "SBNn", "SJNn",
+           "FOT", "FO1", "FO2", "SFOn", "SJOn"], {}),
+    ("p", ["SFB", "MFB", "PUNF", "FN3", "FN4", "SFNp", "SBNp", "SJNp",
+           "PUOF", "FO3", "FO4", "SFOp", "SJOp"], {}),
+    ("n", ["FPT", "FP1", "FP2", "SFPn", "SBPn", "SJPn", "STPn"], {}),
+    ("p", ["PUPF", "FP3", "FP4", "SFPp", "SBPp", "SJPp", "STPp"], {}),
+    ("n", ["CFN1"], {}),
+    ("n", ["CFN2"], {}),
+    ("n", ["CFO"], {}),
+    ("n", ["CFP1"], {}),
+    ("n", ["CFP2"], {}),
     ("mimdn", ["CCC"], {}),
 ]
 

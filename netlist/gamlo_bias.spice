@@ -12,6 +12,9 @@
 * 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
 * the same kind join the tail filter's capacitor CX to TG (CN, near 70 ns)
 * and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
+* At REL VBN and VBP also pass to their own RC filters and OCM takes a hold
+* capacitor (the end of the file): loop T's output is then VBNI, the replica's
+* VBPI, and the ports VBN and VBP are the filtered nodes.
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
@@ -117,14 +120,17 @@ XSPCB TGR PSTB TGB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 
 XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4 pd=189 ps=198
 XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 
-* tail filter: 1.2 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
-* 6.6 pF of CX, tau near 11 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* tail filter: 4.8 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
+* 6.6 pF of CX, tau near 45 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* 1.2 Mohm left TG the largest term once VBN and VBP were filtered (2.0 of its
+* 2.3 nV/rtHz, -112.9 dBc/Hz, at -1146 +- 116 MHz/V), and its noise reached
+* VBP's port through the tail current and CT (1.8 nV/rtHz)
 * TAIL still settles after REL (12-14 mV down in tune's lowest-code record) and
 * reaches TG through MT's Cgd (0.30-0.65 mV at the record's end with REL at
 * 137 ns). 13 pF of CX with W=32 switches read no better and made the
 * release's step larger
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
+XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=4480
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * bypass the filter resistor until the release; W=16 (about 200 ohm on 9.5 pF;
 * W=8 was slow at ss_cold, where TG near 0.79 V leaves it little VGS). A pfet
@@ -193,7 +199,11 @@ XRC3 C2 C3 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC4 C3 C4 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC5 C4 C5 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC6 C5 VCMR VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XRC7 VCMR CBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10
+* the bottom unit 4 % long: it takes out loop CM's own offset, which left CT
+* 27 mV under VDD/2 at the start state and 18-21 mV under it in the settled
+* window (the pfet pair's mirror sits 0.3 V below OCM); with the loop slowed
+* after REL that error stood at 30-35 mV
+XRC7 VCMR CBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10.4
 XSCB CBOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XRS1 CT S1 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRS2 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L=10
@@ -209,16 +219,17 @@ XMTT TTS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps
 * loop T is off during the preset, so it does not pull VBN from its preset
 XSTT TTAIL PST TTS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TD1 VTREF TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
-XMT2 VBN TAIL TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XMT2 VBNI TAIL TTAIL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 * the nfet loads are L=4 for their flicker noise, which led VBN's noise at
 * L=1 (33 nV/rtHz each at 1 MHz), at the same W/L so TD1 keeps its headroom
 XMT3 TD1 TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-XMT4 VBN TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-* loop T compensation, 1 pF on VBN
-XCCT VBN VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* park VBN at VDD in sleep (no path draws current: TG is low), so that at EN
-* the generator diode pulls it down to its start value, the direction it is strong
-XPUBN VBN EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 VBNI TD1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+* loop T compensation, 1 pF on its output VBNI
+XCCT VBNI VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* park VBNI at VDD in sleep (no path draws current: TG is low), so that at EN
+* the generator diode pulls VBN down to its start value, the direction it is
+* strong (the preset acts on the port; VBNI follows through the bypass)
+XPUBN VBNI EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tank CM clamp for the preset: CT to VDD/2 through about 100 ohm a side
 * (9 mA for the preset only), so the tank CM, which sleeps near VDD, has
@@ -241,12 +252,13 @@ XSGP VBN PSTB VBNG VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 p
 
 * VBP replica: 1/96 of an nfet from VBN plus the CM correction device (3/96
 * from OCM) into 1/24 of a pfet, sources at TAIL; at OCM = VBN the replica is
-* 1/24 of a pair nfet
+* 1/24 of a pair nfet. MRN's gate is the filtered port VBN, which keeps loop
+* T's output noise off the replica after REL
 XMRN RND VBN TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 kohm only: the first cut's 4 kohm lift put the replica in triode at ss_cold
 * (VBP near 0.58 V), which capped the CM correction and left CT at 0.62 V
-XRRN RND VBP VSS sky130_fd_pr__res_high_po W=0.35 L=1
-XMRP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRN RND VBPI VSS sky130_fd_pr__res_high_po W=0.35 L=1
+XMRP VBPI VBPI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * boost the replica during the preset (1/4 of a pair pfet) so VBP moves at
 * 400 uA: the boost nfet is 1/8 of MT on TG, so the pfets' preset follows the
 * tail current that has actually arrived. Switches sit in the drains, where
@@ -257,7 +269,7 @@ XSRNB RNBD PST RNS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 p
 XRRNB RNS VBP VSS sky130_fd_pr__res_high_po W=1.41 L=2.4
 XMRPB RPD VBP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.06 pd=27.48 ps=32.06
 XSRPB RPD PST VBP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
-XPUBP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUBP VBPI EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CM correction device, 4/96 of a pair nfet beside the replica nfet: OCM moves
 * the replica current both ways around OCM = VBN (the first cut could only
 * strengthen the pfets, and ran out of range at ss_cold)
@@ -279,4 +291,111 @@ XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 p
 XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=120
 XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XPDCM OCM ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bias filters after the release. VBN and VBP reach the pairs through RC
+* filters after REL: RFN from loop T's output VBNI into CFN, RFP from the
+* replica VBPI into CFP, 20 pF each (thin-oxide nfet MOS capacitors, inverted
+* at 0.9-1.2 V). R into C leaves sqrt(4kT/R)/(2 pi fm C) above its corner:
+* 0.6 nV/rtHz at 1 MHz from 2.4 Mohm on 20 pF. Until REL the presets and the
+* loops drive the ports as before the filters, through bypass switches, and
+* each capacitor sits off its port, held at the port's voltage: a unity-gain
+* follower (5T, nfet inputs, 400 uA) drives it from EN, so the join at REL
+* moves no bias node. VBP's capacitor is then taken over at CN (near 70 ns)
+* by a 1.5 kohm tracking path from the replica, which takes out the
+* follower's offset (2-4 mV; VBP's step at REL moves CT about 4 times as
+* much once loop CM is slow); VBN's follower holds its capacitor until REL,
+* since a tracking load on loop T's output slowed the loop 20-fold before
+* REL and left TAIL 15 mV off VTREF there.
+* After REL loop T's dominant pole is RFN-CFN (3.3 kHz; VBNI with its 1 pF the
+* second): gain 0.06 at 1 MHz at tt, crossover near 120 kHz. Loop CM acts
+* through MCM both on the replica (VBP, behind RFP-CFP) and on TAIL, MCM's
+* current being drawn from TAIL; with CFP alone that direct path kept a gain
+* of 0.8 at 1 MHz and 118 nV/rtHz on CT, which reached the ports through the
+* pairs' 2.3 pF of coupling capacitance (11 % on 20 pF). So OCM takes a third
+* capacitor, CFO, held by its own follower: loop CM's dominant pole is then
+* OCM's (crossover near 100 kHz through TAIL, the VBP path rolled off below
+* it) and its gain at 1 MHz is 0.09. CFO stays at 10 pF and its follower's
+* input at W=2 because OCM's node costs loop CM margin before REL (a W=20
+* input read 44.7 deg against 57 at the start state). The mid-rail switches
+* (bypass, join) are W=20/40: at W=4/8 the ports lagged the presets by 60 mV
+XLI_n RELB REL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLI_p RELB REL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* phases: PCH = EN and not CN (a NOR of ENB and CN), VBP's follower holds
+* CFP; TRK = CN and not REL (a NOR of CNB and REL), CFP tracks VBPI
+XHN1 PCH ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN2 PCH CN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHP1 HMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHP2 PCH CN HMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHI_n PCHB PCH VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHI_p PCHB PCH VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN1 TRK CNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN2 TRK REL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP1 TMID CNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTP2 TRK REL TMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTI_n TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTI_p TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTPn VBPI TRK VPR VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTPp VBPI TRKB VPR VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+* tracking path, 1.5 kohm and the switch: tau near 50 ns over the 150 ns to REL
+XRTP VPR VBPF VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
+* follower bias, until REL only: 40 uA from PD into FBD (on IBIAS's gate the
+* tails' 0.7 pF would slow the pre-mirror at EN), tails 10:1 (FN, FP) and 5:2 (FO)
+XMFB FBS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSFB FBD BYB FBS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFD FBD FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPDFB FBD BYB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBN filter: 2.4 Mohm, bypass until REL, CFN in two 9.9 pF halves
+XRFN VBNI VBN VSS sky130_fd_pr__res_high_po W=0.35 L=2240
+XSBNn VBNI BY VBN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XSBNp VBNI BYB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XCFN1 VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XCFN2 VSS VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XSJNn VBN REL VBNF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XSJNp VBN RELB VBNF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+* parked at VDD in sleep, as VBN is: the follower pulls it down at 400 uA;
+* its loads are W=80 so that FND sits near the output (offset 7 mV at W=20)
+XPUNF VBNF EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNT FNS FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XFN1 FND VBNI FNS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFN2 FNO VBNF FNS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFN3 FND FND VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFN4 FNO FND VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XSFNn FNO BY VBNF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XSFNp FNO BYB VBNF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+
+* VBP filter: 4 Mohm, bypass until REL, CFP in two 9.9 pF halves
+XRFP VBPI VBP VSS sky130_fd_pr__res_high_po W=0.35 L=3740
+XSBPn VBPI BY VBP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XSBPp VBPI BYB VBP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XCFP1 VSS VBPF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XCFP2 VSS VBPF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XSJPn VBP REL VBPF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
+XSJPp VBP RELB VBPF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XPUPF VBPF EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFPT FPS FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
+XFP1 FPD VBPI FPS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFP2 FPO VBPF FPS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFP3 FPD FPD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XFP4 FPO FPD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+XSFPn FPO PCH VBPF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
+XSFPp FPO PCHB VBPF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+
+* OCM hold CFO, 9.9 pF, joined to OCM at REL. Its follower runs at 100 uA, so
+* that it has reached OCM by about 90 ns and the kick of its inputs leaving
+* slew is corrected before REL: at 25 uA it arrived near 205 ns and the 24 mV
+* kick on OCM was still in CT at REL. Inputs W=4 L=0.5 (OCM's load stays near
+* 10 fF), loads W=40: offset 9 mV at tt (35 mV with L=0.15 inputs, which moved
+* CT 7 mV at REL)
+XCFO VSS OCMF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
+XSJOn OCM REL OCMF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSJOp OCM RELB OCMF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPUOF OCMF EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFOT FOS FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
+XFO1 FOD OCM FOS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFO2 FOO OCMF FOS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFO3 FOD FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+XFO4 FOO FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+XSFOn FOO BY OCMF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSFOp FOO BYB OCMF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 .ends gamlo_bias
