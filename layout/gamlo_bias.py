@@ -30,10 +30,10 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   res row   (b) XRF (4480 um, folded)
   res row   (f) the filters' RFN (2240 um) and RFP (3740 um), RTP
   n row     (f) followers' bias, VBN's follower and switches, OCM's follower and join
-  p row     (f) their pfets, in the same order
-  n row     (f) VBP's follower, switches and tracking switch
-  p row     (f) their pfets
-  n rows    (f) the filter capacitors CFN1 CFN2 CFO CFP1 CFP2, one a row (150 um, L=8)
+  n row     (f) VBP's follower, switches and tracking switch, between p rows of their pfets
+  n rows    (f) the filter capacitors CFN1 CFN2 CFO CFP1 CFP2, one a row (150 um, L=8), each
+            between p rows of the filters' pfets, whose n-taps keep every p-tap within 15 um
+            of an n-tap (LU.3)
   MIM row   (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
@@ -315,14 +315,17 @@ ROWS = [
     ("res", ["RFN", "RFP", "RTP"], {"lmax": 80.0}),
     ("n", ["PDFB", "MFD", "FNT", "FN1", "FN2", "SFNn", "SBNn", "SJNn",
            "FOT", "FO1", "FO2", "SFOn", "SJOn"], {}),
-    ("p", ["SFB", "MFB", "PUNF", "FN3", "FN4", "SFNp", "SBNp", "SJNp",
-           "PUOF", "FO3", "FO4", "SFOp", "SJOp"], {}),
+    ("p", ["SFB", "MFB", "PUNF", "FN3", "FN4"], {}),
     ("n", ["FPT", "FP1", "FP2", "SFPn", "SBPn", "SJPn", "STPn"], {}),
-    ("p", ["PUPF", "FP3", "FP4", "SFPp", "SBPp", "SJPp", "STPp"], {}),
+    ("p", ["SFNp", "SBNp", "SJNp", "PUOF", "FO3", "FO4"], {}),
     ("n", ["CFN1"], {}),
+    ("p", ["SFOp", "SJOp", "PUPF"], {}),
     ("n", ["CFN2"], {}),
+    ("p", ["FP3", "FP4"], {}),
     ("n", ["CFO"], {}),
+    ("p", ["SFPp", "SBPp"], {}),
     ("n", ["CFP1"], {}),
+    ("p", ["SJPp", "STPp"], {}),
     ("n", ["CFP2"], {}),
     ("mimdn", ["CCC"], {}),
 ]

@@ -250,10 +250,53 @@ against −108 dBc/Hz:
 | 3 | third cut on the drawn pairs and coarse bank, commit 003ae13 | −99.0 | VBP −101.4 (41 nV/√Hz on the drawn pairs) |
 | 4 | schematic, pushing resolved to 6–10 % of K (Walsh-pattern steps), commit a841897's circuit | −98.4 | TG −101.3 (11.5 nV/√Hz, −959 ± 54 MHz/V) |
 | 5 | tail filter 1.2 MΩ on 9.5 pF, loop T loads L = 4, scratch dco, commit e4143c6 | −97.7 | VBP −98.4 (33 nV/√Hz) |
+| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ (dco at tt, schematic, scratch run of commit f15f516's circuit before the CM offset trim) | −113.7 | VBP −119.0 (4.61 nV/√Hz, −299 ± 23 MHz/V) |
 
 VBN and VBP reach the core unfiltered after REL, through loops with gain at 1 MHz (the loops bench
 reads loop T near 5–6 and loop CM near 32–38 there), so their filters and the loops' compensation
 for the after-release state are what is left; the tank term alone is −129.9 dBc/Hz.
+Attempt 6 meets the −108 limit at tt; the −115 design figure is still missed by 1.3 dB: each term
+sits near −120 (VBN −120.0, VBP −119.0) and the tail gate's is −117.3, each with its pushing
+measured against frozen loops (VBN −161, VBP −299, TG −1146 MHz/V, σ 7–14 %, push residual 190 kHz
+against 88 kHz before, since the slow loops still settle under the steps).
+
+**Bias filters after the release (attempt 6, the way there).** VBN and VBP now reach the pairs
+through RC filters after REL (2.4 and 4 MΩ on 20 pF MOS capacitors), each capacitor held off its
+port at the port's voltage until REL. Failures on the way, all at tt on the schematic (scratch
+decks of the dco and loops small-signal parts and of a 460 ns tune record):
+- Filters on VBN and VBP alone left both ports at 13–17 nV/√Hz: loop CM's correction device MCM
+  draws its current from TAIL, a path around the VBP filter with a gain of 0.8 at 1 MHz, which put
+  118 nV/√Hz on CT; CT reaches the ports through the pairs' coupling capacitors (11 % on 20 pF).
+  Fix: OCM takes a 10 pF hold capacitor at REL, so loop CM's dominant pole is OCM's (gain 0.09 at
+  1 MHz, CT 37 nV/√Hz).
+- Loop CM's amplifier switched off after REL (OCM held on its own 0.5 pF) left the released
+  operating point undefined (CT at 0.30 V in dco's .noise point); a 26 nA tail kept it defined but
+  had a 23 mV offset (CT 80 mV low) and, at 260 nA, 19° with the VBP filter's pole. Not used.
+- RELB taken from the REL ramp's own inverter: the loops bench holds REL's node low, which left the
+  join switches on and broke loop T's start state (T0 2 against 42). RELB now comes from REL.
+- Followers with W = 20 pfet loads sat in triode (their mirror node at 0.44 V: 16 mV offset) and
+  with their inputs on the ports slowed the presets (VBN 31 mV low at the seed, the envelope 0.30
+  against 0.51 mV at 20 ns); the bypass switches at W = 4/8 were nearly off at mid-rail (ports
+  60 mV behind the presets). Fix: W = 80 loads and inputs, inputs on VBNI and VBPI, the presets on
+  the ports, bypass and join switches W = 20/40.
+- A 5 kΩ tracking path from CN to REL on both capacitors with a 200 µA follower: the follower had
+  not arrived by CN, CFP joined 30 mV high and CT fell 300 mV after REL. On VBN a tracking load
+  slowed loop T 20-fold before REL (TAIL 15 mV over VTREF there). Now VBN's follower holds CFN to
+  REL and only VBP tracks (1.5 kΩ, from CN), which takes out its follower's 2–4 mV offset.
+- OCM's follower at 25 µA reached OCM near 205 ns, and its inputs' kick (24 mV on OCM) was still in
+  CT at REL; with L = 0.15 inputs its offset was 35 mV (CT 7 mV down at REL). Now 100 µA, W = 4
+  L = 0.5 inputs, W = 40 loads: 9 mV.
+- ct_err read 29.9 / 35.4 mV (lowest / highest code; limit 30): loop CM's own offset had left CT
+  27 mV under VDD/2 at the start state and 18–21 mV under it in the window, which the fast loop
+  had partly made up after REL. Fix: the reference divider's bottom unit 4 % long (CT 0.9006 V at
+  the start state).
+- The tail gate then led (−112.9 dBc/Hz, 2.3 nV/√Hz, 2.0 of it the 1.2 MΩ resistor): now 4.8 MΩ.
+
+**The loops bench after the release.** With each loop's gain at 1 MHz well under 1 (loop T 0.06,
+loop CM 0.09 at tt, .ac at the released operating point; crossovers near 120 and 100 kHz, 77° and
+84°), a loop settles in microseconds, while the bench's after-release windows are 140 ns (loop T)
+and 40 ns (loop CM): its step responses there cannot show these loops' margins (see the loops run
+at tt for what it printed).
 
 ## Benches and cost
 
