@@ -394,8 +394,8 @@ XPUOF OCMF EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58
 XFOT FOS FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=12.9 ps=16.0
 XFO1 FOD OCM FOS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFO2 FOO OCMF FOS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFO3 FOD FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-XFO4 FOO FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
+XFO3 FOD FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+XFO4 FOO FOD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
 XSFOn FOO BY OCMF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSFOp FOO BYB OCMF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 .ends gamlo_bias
