@@ -209,6 +209,14 @@ network's XQI2 1.924–1.927 V and XSSB, XSPRE, XSCB and XIE 1.92 V; the buffer'
 1.920 V; the medium and fine inverters 1.890–1.896 V; 54 of 172 devices in all, most by under
 40 mV, while VDD reads 1.882–1.888 V there. The pairs stay under 1.785 V.
 
+**Bias filters drawn: latch-up spacing (LU.3).** The five 9.9 pF filter capacitors (L = 8, 10 µm
+fingers) first stood in rows of their own above the filters' resistors: 80 of their p-taps were
+more than 15 µm from an n-tap (Magic, LU.3). Each capacitor row now stands between two p rows of
+the filters' pfets, and the OCM follower's W = 40 pfets are in 8 fingers (a 10 µm finger put its
+row's bottom 15 µm from the row's n-tap). DRC and LVS pass (signoff run of
+signoff/gamlo_bias.toml, commit after ce7f3ec); the block is 179.2 × 582.0 µm (104,268 µm², against
+46,624 before the filters).
+
 ## Release and bias noise
 
 **The release fell inside the windows.** REL was an RC delay, 166–308 ns after EN over the corners,
@@ -291,6 +299,12 @@ decks of the dco and loops small-signal parts and of a 460 ns tune record):
   had partly made up after REL. Fix: the reference divider's bottom unit 4 % long (CT 0.9006 V at
   the start state).
 - The tail gate then led (−112.9 dBc/Hz, 2.3 nV/√Hz, 2.0 of it the 1.2 MΩ resistor): now 4.8 MΩ.
+
+**bias_settle after the filters (open).** The drawn bias's own row (signoff run of
+signoff/gamlo_bias.toml, extracted, after commit ce7f3ec) reads 124.8 / 218.8 / 228.6 / 75.3 ns at
+tt / ss_hot / ss_cold / ff_cold, against 75.7–81.1 ns before: in its stand-in core (the pairs at DC,
+no oscillation) the tail current still moves by more than 2 % near REL at tt and the slow corners.
+Not mended: the start rows in the whole circuit (tune) read as before.
 
 **The loops bench after the release.** With each loop's gain at 1 MHz well under 1 (loop T 0.06,
 loop CM 0.09 at tt, .ac at the released operating point; crossovers near 120 and 100 kHz, 77° and
