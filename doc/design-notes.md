@@ -258,15 +258,17 @@ against −108 dBc/Hz:
 | 3 | third cut on the drawn pairs and coarse bank, commit 003ae13 | −99.0 | VBP −101.4 (41 nV/√Hz on the drawn pairs) |
 | 4 | schematic, pushing resolved to 6–10 % of K (Walsh-pattern steps), commit a841897's circuit | −98.4 | TG −101.3 (11.5 nV/√Hz, −959 ± 54 MHz/V) |
 | 5 | tail filter 1.2 MΩ on 9.5 pF, loop T loads L = 4, scratch dco, commit e4143c6 | −97.7 | VBP −98.4 (33 nV/√Hz) |
-| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ (dco at tt, schematic, scratch run of commit f15f516's circuit before the CM offset trim) | −113.7 | VBP −119.0 (4.61 nV/√Hz, −299 ± 23 MHz/V) |
+| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ, loop CM's offset trimmed (dco at tt, schematic, circuit of commit ce7f3ec's successor) | −115.1 | TG −118.2 (1.41 nV/√Hz, −1067 ± 87 MHz/V) |
 
 VBN and VBP reach the core unfiltered after REL, through loops with gain at 1 MHz (the loops bench
 reads loop T near 5–6 and loop CM near 32–38 there), so their filters and the loops' compensation
 for the after-release state are what is left; the tank term alone is −129.9 dBc/Hz.
-Attempt 6 meets the −108 limit at tt; the −115 design figure is still missed by 1.3 dB: each term
-sits near −120 (VBN −120.0, VBP −119.0) and the tail gate's is −117.3, each with its pushing
-measured against frozen loops (VBN −161, VBP −299, TG −1146 MHz/V, σ 7–14 %, push residual 190 kHz
-against 88 kHz before, since the slow loops still settle under the steps).
+Attempt 6 meets the limit and the −115 design figure at tt: VBN −121.3 (6.94 nV/√Hz at the gates,
+−139 ± 18 MHz/V), VBP −121.6 (4.63 nV/√Hz, −224 ± 15 MHz/V), tail gate −118.2, tank −130.0; the
+pushing is now measured against slow loops (push residual 140 kHz against 88 kHz before). Before
+the CM offset trim the same circuit read −113.7 (VBP −299 ± 23 MHz/V with CT 27 mV lower). At
+ss_hot and ss_cold it reads −113.2 and −113.5 (stretch row −114 missed there): at ss_cold the tail
+gate's term (−114.9) is led by CX's join switch XSCN (1.74 nV/√Hz), the next thing to widen.
 
 **Bias filters after the release (attempt 6, the way there).** VBN and VBP now reach the pairs
 through RC filters after REL (2.4 and 4 MΩ on 20 pF MOS capacitors), each capacitor held off its
