@@ -214,7 +214,7 @@ fingers) first stood in rows of their own above the filters' resistors: 80 of th
 more than 15 µm from an n-tap (Magic, LU.3). Each capacitor row now stands between two p rows of
 the filters' pfets, and the OCM follower's W = 40 pfets are in 8 fingers (a 10 µm finger put its
 row's bottom 15 µm from the row's n-tap). DRC and LVS pass (signoff run of
-signoff/gamlo_bias.toml, commit after ce7f3ec); the block is 179.2 × 582.0 µm (104,268 µm², against
+signoff/gamlo_bias.toml, commit 68f1c01); the block is 179.2 × 582.0 µm (104,268 µm², against
 46,624 before the filters).
 
 ## Release and bias noise
@@ -258,7 +258,7 @@ against −108 dBc/Hz:
 | 3 | third cut on the drawn pairs and coarse bank, commit 003ae13 | −99.0 | VBP −101.4 (41 nV/√Hz on the drawn pairs) |
 | 4 | schematic, pushing resolved to 6–10 % of K (Walsh-pattern steps), commit a841897's circuit | −98.4 | TG −101.3 (11.5 nV/√Hz, −959 ± 54 MHz/V) |
 | 5 | tail filter 1.2 MΩ on 9.5 pF, loop T loads L = 4, scratch dco, commit e4143c6 | −97.7 | VBP −98.4 (33 nV/√Hz) |
-| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ, loop CM's offset trimmed (dco at tt, schematic, circuit of commit ce7f3ec's successor) | −115.1 | TG −118.2 (1.41 nV/√Hz, −1067 ± 87 MHz/V) |
+| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ, loop CM's offset trimmed (dco at tt, schematic, commit 68f1c01) | −115.1 | TG −118.2 (1.41 nV/√Hz, −1067 ± 87 MHz/V) |
 
 VBN and VBP reach the core unfiltered after REL, through loops with gain at 1 MHz (the loops bench
 reads loop T near 5–6 and loop CM near 32–38 there), so their filters and the loops' compensation
@@ -303,7 +303,7 @@ decks of the dco and loops small-signal parts and of a 460 ns tune record):
 - The tail gate then led (−112.9 dBc/Hz, 2.3 nV/√Hz, 2.0 of it the 1.2 MΩ resistor): now 4.8 MΩ.
 
 **bias_settle after the filters (open).** The drawn bias's own row (signoff run of
-signoff/gamlo_bias.toml, extracted, after commit ce7f3ec) reads 124.8 / 218.8 / 228.6 / 75.3 ns at
+signoff/gamlo_bias.toml, extracted, commit 68f1c01) reads 124.8 / 218.8 / 228.6 / 75.3 ns at
 tt / ss_hot / ss_cold / ff_cold, against 75.7–81.1 ns before: in its stand-in core (the pairs at DC,
 no oscillation) the tail current still moves by more than 2 % near REL at tt and the slow corners.
 Not mended: the start rows in the whole circuit (tune) read as before.
