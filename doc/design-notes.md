@@ -311,8 +311,15 @@ Not mended: the start rows in the whole circuit (tune) read as before.
 **The loops bench after the release.** With each loop's gain at 1 MHz well under 1 (loop T 0.06,
 loop CM 0.09 at tt, .ac at the released operating point; crossovers near 120 and 100 kHz, 77° and
 84°), a loop settles in microseconds, while the bench's after-release windows are 140 ns (loop T)
-and 40 ns (loop CM): its step responses there cannot show these loops' margins (see the loops run
-at tt for what it printed).
+and 40 ns (loop CM): its step responses there cannot show these loops' margins. The loops bench at
+tt (schematic, commit 68f1c01's circuit but OCM's follower loads in 4 fingers) read, at the lowest
+code, 73.3° (loop T) and 71.7° (loop CM) oscillating before REL, then 44.1° for loop T after REL
+(the overshoot of a response that has not returned in 140 ns, not a margin) and refused loop CM
+(not settled in 40 ns), which stopped the post before the highest code: pm_cm and pm_tail were not
+measured. The start-state and released .ac (scratch copies of the bench's small-signal part, both
+codes) read 56.1–57.1° (loop CM) and 82.3–85.3° (loop T) at the start state and 71.5–93.1° after REL
+at tt, ss_hot, ss_cold and ff_cold, each loop's gain at 1 MHz after REL 0.034–0.088 (T) and
+0.081–0.099 (CM).
 
 ## Benches and cost
 
