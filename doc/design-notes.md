@@ -312,7 +312,7 @@ Not mended: the start rows in the whole circuit (tune) read as before.
 loop CM 0.09 at tt, .ac at the released operating point; crossovers near 120 and 100 kHz, 77° and
 84°), a loop settles in microseconds, while the bench's after-release windows are 140 ns (loop T)
 and 40 ns (loop CM): its step responses there cannot show these loops' margins. The loops bench at
-tt (schematic, commit 68f1c01's circuit but OCM's follower loads in 4 fingers) read, at the lowest
+tt (schematic, commit 68f1c01's circuit) read, at the lowest
 code, 73.3° (loop T) and 71.7° (loop CM) oscillating before REL, then 44.1° for loop T after REL
 (the overshoot of a response that has not returned in 140 ns, not a margin) and refused loop CM
 (not settled in 40 ns), which stopped the post before the highest code: pm_cm and pm_tail were not
