@@ -233,6 +233,14 @@ network's XQI2 1.924–1.927 V and XSSB, XSPRE, XSCB and XIE 1.92 V; the buffer'
 1.920 V; the medium and fine inverters 1.890–1.896 V; 54 of 172 devices in all, most by under
 40 mV, while VDD reads 1.882–1.888 V there. The pairs stay under 1.785 V.
 
+**Bias filters drawn: latch-up spacing (LU.3).** The five 9.9 pF filter capacitors (L = 8, 10 µm
+fingers) first stood in rows of their own above the filters' resistors: 80 of their p-taps were
+more than 15 µm from an n-tap (Magic, LU.3). Each capacitor row now stands between two p rows of
+the filters' pfets, and the OCM follower's W = 40 pfets are in 8 fingers (a 10 µm finger put its
+row's bottom 15 µm from the row's n-tap). DRC and LVS pass (signoff run of
+signoff/gamlo_bias.toml, commit 68f1c01); the block is 179.2 × 582.0 µm (104,268 µm², against
+46,624 before the filters).
+
 ## Release and bias noise
 
 **The release fell inside the windows.** REL was an RC delay, 166–308 ns after EN over the corners,
@@ -274,10 +282,68 @@ against −108 dBc/Hz:
 | 3 | third cut on the drawn pairs and coarse bank, commit 003ae13 | −99.0 | VBP −101.4 (41 nV/√Hz on the drawn pairs) |
 | 4 | schematic, pushing resolved to 6–10 % of K (Walsh-pattern steps), commit a841897's circuit | −98.4 | TG −101.3 (11.5 nV/√Hz, −959 ± 54 MHz/V) |
 | 5 | tail filter 1.2 MΩ on 9.5 pF, loop T loads L = 4, scratch dco, commit e4143c6 | −97.7 | VBP −98.4 (33 nV/√Hz) |
+| 6 | VBN and VBP filtered after REL, OCM held, tail filter 4.8 MΩ, loop CM's offset trimmed (dco at tt, schematic, commit 68f1c01) | −115.1 | TG −118.2 (1.41 nV/√Hz, −1067 ± 87 MHz/V) |
 
 VBN and VBP reach the core unfiltered after REL, through loops with gain at 1 MHz (the loops bench
 reads loop T near 5–6 and loop CM near 32–38 there), so their filters and the loops' compensation
 for the after-release state are what is left; the tank term alone is −129.9 dBc/Hz.
+Attempt 6 meets the limit and the −115 design figure at tt: VBN −121.3 (6.94 nV/√Hz at the gates,
+−139 ± 18 MHz/V), VBP −121.6 (4.63 nV/√Hz, −224 ± 15 MHz/V), tail gate −118.2, tank −130.0; the
+pushing is now measured against slow loops (push residual 140 kHz against 88 kHz before). Before
+the CM offset trim the same circuit read −113.7 (VBP −299 ± 23 MHz/V with CT 27 mV lower). At
+ss_hot and ss_cold it reads −113.2 and −113.5 (stretch row −114 missed there): at ss_cold the tail
+gate's term (−114.9) is led by CX's join switch XSCN (1.74 nV/√Hz), the next thing to widen.
+
+**Bias filters after the release (attempt 6, the way there).** VBN and VBP now reach the pairs
+through RC filters after REL (2.4 and 4 MΩ on 20 pF MOS capacitors), each capacitor held off its
+port at the port's voltage until REL. Failures on the way, all at tt on the schematic (scratch
+decks of the dco and loops small-signal parts and of a 460 ns tune record):
+- Filters on VBN and VBP alone left both ports at 13–17 nV/√Hz: loop CM's correction device MCM
+  draws its current from TAIL, a path around the VBP filter with a gain of 0.8 at 1 MHz, which put
+  118 nV/√Hz on CT; CT reaches the ports through the pairs' coupling capacitors (11 % on 20 pF).
+  Fix: OCM takes a 10 pF hold capacitor at REL, so loop CM's dominant pole is OCM's (gain 0.09 at
+  1 MHz, CT 37 nV/√Hz).
+- Loop CM's amplifier switched off after REL (OCM held on its own 0.5 pF) left the released
+  operating point undefined (CT at 0.30 V in dco's .noise point); a 26 nA tail kept it defined but
+  had a 23 mV offset (CT 80 mV low) and, at 260 nA, 19° with the VBP filter's pole. Not used.
+- RELB taken from the REL ramp's own inverter: the loops bench holds REL's node low, which left the
+  join switches on and broke loop T's start state (T0 2 against 42). RELB now comes from REL.
+- Followers with W = 20 pfet loads sat in triode (their mirror node at 0.44 V: 16 mV offset) and
+  with their inputs on the ports slowed the presets (VBN 31 mV low at the seed, the envelope 0.30
+  against 0.51 mV at 20 ns); the bypass switches at W = 4/8 were nearly off at mid-rail (ports
+  60 mV behind the presets). Fix: W = 80 loads and inputs, inputs on VBNI and VBPI, the presets on
+  the ports, bypass and join switches W = 20/40.
+- A 5 kΩ tracking path from CN to REL on both capacitors with a 200 µA follower: the follower had
+  not arrived by CN, CFP joined 30 mV high and CT fell 300 mV after REL. On VBN a tracking load
+  slowed loop T 20-fold before REL (TAIL 15 mV over VTREF there). Now VBN's follower holds CFN to
+  REL and only VBP tracks (1.5 kΩ, from CN), which takes out its follower's 2–4 mV offset.
+- OCM's follower at 25 µA reached OCM near 205 ns, and its inputs' kick (24 mV on OCM) was still in
+  CT at REL; with L = 0.15 inputs its offset was 35 mV (CT 7 mV down at REL). Now 100 µA, W = 4
+  L = 0.5 inputs, W = 40 loads: 9 mV.
+- ct_err read 29.9 / 35.4 mV (lowest / highest code; limit 30): loop CM's own offset had left CT
+  27 mV under VDD/2 at the start state and 18–21 mV under it in the window, which the fast loop
+  had partly made up after REL. Fix: the reference divider's bottom unit 4 % long (CT 0.9006 V at
+  the start state).
+- The tail gate then led (−112.9 dBc/Hz, 2.3 nV/√Hz, 2.0 of it the 1.2 MΩ resistor): now 4.8 MΩ.
+
+**bias_settle after the filters (open).** The drawn bias's own row (signoff run of
+signoff/gamlo_bias.toml, extracted, commit 68f1c01) reads 124.8 / 218.8 / 228.6 / 75.3 ns at
+tt / ss_hot / ss_cold / ff_cold, against 75.7–81.1 ns before: in its stand-in core (the pairs at DC,
+no oscillation) the tail current still moves by more than 2 % near REL at tt and the slow corners.
+Not mended: the start rows in the whole circuit (tune) read as before.
+
+**The loops bench after the release.** With each loop's gain at 1 MHz well under 1 (loop T 0.06,
+loop CM 0.09 at tt, .ac at the released operating point; crossovers near 120 and 100 kHz, 77° and
+84°), a loop settles in microseconds, while the bench's after-release windows are 140 ns (loop T)
+and 40 ns (loop CM): its step responses there cannot show these loops' margins. The loops bench at
+tt (schematic, commit 68f1c01's circuit) read, at the lowest
+code, 73.3° (loop T) and 71.7° (loop CM) oscillating before REL, then 44.1° for loop T after REL
+(the overshoot of a response that has not returned in 140 ns, not a margin) and refused loop CM
+(not settled in 40 ns), which stopped the post before the highest code: pm_cm and pm_tail were not
+measured. The start-state and released .ac (scratch copies of the bench's small-signal part, both
+codes) read 56.1–57.1° (loop CM) and 82.3–85.3° (loop T) at the start state and 71.5–93.1° after REL
+at tt, ss_hot, ss_cold and ff_cold, each loop's gain at 1 MHz after REL 0.034–0.088 (T) and
+0.081–0.099 (CM).
 
 ## Benches and cost
 
