@@ -13,9 +13,6 @@ echo "* loops bench timing (s)" > loops_timing.txt
 echo "t_tb = $&t_tb" >> loops_timing.txt
 echo "t_cb = $&t_cb" >> loops_timing.txt
 echo "t_stop_b = $&t_stop_b" >> loops_timing.txt
-echo "t_ta = $&t_ta" >> loops_timing.txt
-echo "t_ca = $&t_ca" >> loops_timing.txt
-echo "t_stop_a = $&t_stop_a" >> loops_timing.txt
 
 foreach code 0
   if $code = 0
@@ -37,11 +34,11 @@ foreach code 0
   let vhalf_op_v = v(VDD)/2
   let rel_op_v = v(xbias.rel)
   let vdd_op_v = v(VDD)
-  let vbn_op_v = v(VBN)
+  let vbni_op_v = v(xbias.vbni)
   let ttail_op_v = v(xbias.ttail)
   let ocm_op_v = v(xbias.ocm)
   let ctl_op_v = v(xbias.ctl)
-  print tail_op_v vtref_op_v ct_op_v vhalf_op_v rel_op_v vdd_op_v vbn_op_v ttail_op_v ocm_op_v ctl_op_v > loops_op_{$tag}.txt
+  print tail_op_v vtref_op_v ct_op_v vhalf_op_v rel_op_v vdd_op_v vbni_op_v ttail_op_v ocm_op_v ctl_op_v > loops_op_{$tag}.txt
 
   * CM amplifier input range, lowest code only: the least slope of its output current
   * against CT over 0.3 V .. VDD - 0.3 V must be positive (monotonic, tail saturated)
@@ -84,44 +81,49 @@ foreach code 0
   wrdata loopcm_i_start_{$tag}.dat i(Vpc)
   alter @ipc[acmag] = 0
 
-  * released operating point (REL free, not oscillating): each loop's gain at 1 MHz.
+  * released operating point (REL free, not oscillating): the state after the
+  * release, whose loops are too slow for a step in a record (crossovers near
+  * 100-170 kHz); each loop's margin, gain at 1 MHz and amplifier headroom here.
   * alter, not alterparam: no reset between the two operating points
   alter rrelh = 1e12
   op
   let rel_rel_v = v(xbias.rel)
-  print rel_rel_v > loops_rel_{$tag}.txt
+  let vbni_rel_v = v(xbias.vbni)
+  let ttail_rel_v = v(xbias.ttail)
+  let ocm_rel_v = v(xbias.ocm)
+  let ctl_rel_v = v(xbias.ctl)
+  print rel_rel_v vbni_rel_v ttail_rel_v ocm_rel_v ctl_rel_v > loops_rel_{$tag}.txt
   alter @vpt[acmag] = 1
-  ac lin 3 0.9meg 1.1meg
+  ac dec 20 1k 10g
   wrdata loopt_v_rel_{$tag}.dat v(VBNP)
   alter @vpt[acmag] = 0
   alter @ipt[acmag] = 1
-  ac lin 3 0.9meg 1.1meg
+  ac dec 20 1k 10g
   wrdata loopt_i_rel_{$tag}.dat i(Vpt)
   alter @ipt[acmag] = 0
   alter @vpc[acmag] = 1
-  ac lin 3 0.9meg 1.1meg
+  ac dec 20 1k 10g
   wrdata loopcm_v_rel_{$tag}.dat v(CTB)
   alter @vpc[acmag] = 0
   alter @ipc[acmag] = 1
-  ac lin 3 0.9meg 1.1meg
+  ac dec 20 1k 10g
   wrdata loopcm_i_rel_{$tag}.dat i(Vpc)
   alter @ipc[acmag] = 0
 
-  * oscillating from EN, REL held by the bench until t_stop_b and then free: the
-  * reference run, then the steps before and after the release
+  * oscillating from EN with REL held low: the reference run, then the two steps
   destroy all
-  alterparam rrel = 1e12
+  alterparam rrel = 1e-3
   alterparam en_dc = 0
   alterparam kstep = 0
   reset
-  tran 3.125p $&t_stop_a 0 3.125p
-  wrdata steps_ref_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  tran 3.125p $&t_stop_b 0 3.125p
+  wrdata steps_ref_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel) v(xbias.vbni)
   rusage trantime tranpoints
   destroy all
   alterparam kstep = 1
   reset
-  tran 3.125p $&t_stop_a 0 3.125p
-  wrdata steps_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel)
+  tran 3.125p $&t_stop_b 0 3.125p
+  wrdata steps_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel) v(xbias.vbni)
   rusage trantime tranpoints
   destroy all
 end

@@ -5,15 +5,14 @@
 .param hi = 0
 .param bit = {hi*vdd}
 
-* disturbances: 2 % of the tail current into TAIL, then a CM current into the coil's
-* centre tap; kstep = 0 runs the reference. One record a code end holds both
-* oscillating states: the bench holds REL low until t_stop_b, so the steps at t_tb and
-* t_cb come before the release, once the class-C transition has passed; then it lets
-* REL go (the product's ramp has crossed by then: REL rises 216-225 ns after EN at the
-* corners) and the same currents step back at t_ta and t_ca, at least the post's
-* guard (50 ns) after REL, so the state after the release is the reference's.
-* Loop T's windows are 140 ns, about four time constants of its slowest state
-* (ss_cold before the release, crossover 4.7 MHz); loop CM's 60 and 40 ns.
+* disturbances: 2 % of the tail current into TAIL at t_tb, then a CM current into the
+* coil's centre tap at t_cb, once the class-C transition has passed, with REL held low
+* through the record (the oscillating state before the release); kstep = 0 runs the
+* reference. After the release the loops are slowed on purpose (crossovers near
+* 100-170 kHz, the bias filters their dominant poles): a step there settles in
+* microseconds, so that state is taken by .ac at the released operating point.
+* Loop T's window is 140 ns, about four time constants of its slowest state (ss_cold
+* before the release, crossover 4.7 MHz); loop CM's 60 ns.
 * Every time and edge is a whole number of 3.125 ps steps
 .param kstep = 0
 .param itail = 48u
@@ -21,17 +20,11 @@
 .param t_tb = 50n
 .param t_cb = 190n
 .param t_stop_b = 250n
-.param t_ta = 310n
-.param t_ca = 450n
-.param t_stop_a = 490n
 .param tseed = 14n
 .param qseed = 1.06f
 .csparam t_tb = {t_tb}
 .csparam t_cb = {t_cb}
 .csparam t_stop_b = {t_stop_b}
-.csparam t_ta = {t_ta}
-.csparam t_ca = {t_ca}
-.csparam t_stop_a = {t_stop_a}
 
 * supply through 1 ohm
 Vsup vsup 0 {vdd}
@@ -95,15 +88,11 @@ Ipc 0 CTB dc 0 ac 0
 
 * release hold: REL pulled to 0 V through Rrelh (1 mohm holds it, 1 Tohm leaves it
 * free). An operating point with EN high has every EN-timed delay in its final
-* state, so the start state needs REL held as it is before the release
+* state, so the start state needs REL held as it is before the release; the
+* oscillating records hold it too
 Vrelh relh 0 dc 0
 .param rrel = 1e12
 Rrelh relh xbias.rel {rrel}
-* in the transients a bench switch holds REL low from EN until t_stop_b (its control
-* is 0 V at the operating points, where Rrelh alone holds or frees REL)
-Vrelc relc 0 dc 0 pwl(0 {vdd} {t_stop_b} {vdd} {t_stop_b + 100p} 0)
-Srelh xbias.rel 0 relc 0 swrelh
-.model swrelh sw vt={vdd/2} vh=0.1 ron=1e-3 roff=1e12
 
 * CM amplifier input range: a DC sweep forces CT (the coil's centre tap and the
 * bias's CT input) from 0.3 V to VDD - 0.3 V through Rctf, and holds the
@@ -123,10 +112,11 @@ Rocmh ocmh xbias.ocm 1e12
 * 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 14 ns, about 0.4 mV on
 * the lowest code's tank; the loops' windows come long after the start
 Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
-Istt 0 TAIL pwl(0 0 {t_tb} 0 {t_tb + 200p} {kstep*itail} {t_ta} {kstep*itail} {t_ta + 200p} 0)
-Istc 0 CTC pwl(0 0 {t_cb} 0 {t_cb + 200p} {kstep*ict} {t_ca} {kstep*ict} {t_ca + 200p} 0)
+Istt 0 TAIL pulse(0 {kstep*itail} {t_tb} 200p 200p 1 2)
+Istc 0 CTC pulse(0 {kstep*ict} {t_cb} 200p 200p 1 2)
 
 * the vectors every analysis keeps: a transient that saves every node of the circuit
-* grew ngspice to 5.8 GB over eight records and was killed for memory
+* grew ngspice to 5.8 GB over eight records and was killed for memory. Loop T's
+* amplifier drives VBNI, which reaches the port VBN through the bypass before REL
 .save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VDD) v(VBNP) v(CTB) i(Vpt) i(Vpc) i(vocmh)
-+ v(xbias.vtref) v(xbias.rel) v(xbias.ttail) v(xbias.ocm) v(xbias.ctl)
++ v(xbias.vtref) v(xbias.rel) v(xbias.ttail) v(xbias.ocm) v(xbias.ctl) v(xbias.vbni)

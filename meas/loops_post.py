@@ -13,25 +13,24 @@ if not __package__:
 from meas.loops import cycle_mean, phase_margin, pm_from_extrema, tian_loop_gain  # noqa: E402
 from meas.post import data_path, emit  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
-from meas.waveform import NS, MeasureError, after_release, envelope, release_time  # noqa: E402
+from meas.waveform import NS, MeasureError, envelope  # noqa: E402
 
 ABOUT = """Read the loops bench's files in $SIGNOFF_DIR and print the phase margin of
 loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of three states at
-the code ends the bench ran (--codes: lo, hi, or both): the start state (Tian probe, .ac at the operating point with REL
-held low), oscillating from EN with REL held low, and oscillating after the
-release (a current step into TAIL, then into CT, against a run without steps;
-the first overshoot gives the damping of the equivalent second-order loop).
-One record a code end holds both oscillating states: the bench holds REL low
-until the windows before the release end, then lets it go, and the currents
-step back once the guard after REL has passed. The project runs each code end
-as its own bench, so that the two run in parallel.
+the code ends the bench ran (--codes: lo, hi, or both): the start state (Tian
+probe, .ac at the operating point with REL held low), oscillating from EN with
+REL held low (a current step into TAIL, then into CT, against a run without
+steps; the first overshoot gives the damping of the equivalent second-order
+loop), and the released state (Tian probe, .ac at the operating point with REL
+free: after the release the bias filters slow both loops to crossovers near
+100-170 kHz, which a step in a record of a few hundred ns cannot show). The
+project runs each code end as its own bench, so that the two run in parallel.
 A margin is refused where the loop's amplifier is out of saturation (an output
-device with less than the headroom), and an after-release step that comes less
-than the guard after REL is refused too. Each loop's gain at 1 MHz is printed
-at the start state and at the released operating point."""
+device with less than the headroom). Each loop's gain at 1 MHz is printed at the
+start state and at the released operating point."""
 
 CODES = ("lo", "hi")
-STATES = ("start", "pre", "post")
+STATES = ("start", "pre", "rel")
 LOOPS = ("tail", "cm")
 # .ac files of each loop: voltage run and its vector, current run and its vector
 AC = {
@@ -40,19 +39,20 @@ AC = {
 }
 # Each loop's amplifier: its output and the source of its pfet input pair. The
 # output's own VDS to ground (the nfet load) and the input device's VSD (source
-# minus output) must both keep the headroom
-AMPS = {"tail": ("v(VBN)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
-OP_AMPS = {"tail": ("vbn_op_v", "ttail_op_v"), "cm": ("ocm_op_v", "ctl_op_v")}
-# Oscillating states: nodes read after each loop's step, and how. Before the release
-# loop T is read on TAIL, the node it regulates, alone: there VBN also carries loop CM's
-# slow recovery from the class-C transition through the replica, and after a TAIL step
-# it still drifted 0.3 mV per 50 ns at the window's end at the lowest code at every
-# corner (CI on commit a9f2873), where TAIL had settled
+# minus output) must both keep the headroom. Loop T drives VBNI, which reaches the
+# port VBN through the bypass before the release and through the filter after it
+AMPS = {"tail": ("v(xbias.vbni)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
+OP_AMPS = {"tail": ("vbni_op_v", "ttail_op_v"), "cm": ("ocm_op_v", "ctl_op_v")}
+REL_AMPS = {"tail": ("vbni_rel_v", "ttail_rel_v"), "cm": ("ocm_rel_v", "ctl_rel_v")}
+# The oscillating state before the release: nodes read after each loop's step, and
+# how. Loop T is read on TAIL, the node it regulates, alone: there VBN also carries
+# loop CM's slow recovery from the class-C transition through the replica, and after
+# a TAIL step it still drifted 0.3 mV per 50 ns at the window's end at the lowest
+# code at every corner (CI on commit a9f2873), where TAIL had settled
 OBSERVED = {
-    "tail": (("v(TAIL)", "disturbance"), ("v(VBN)", "step")),
+    "tail": (("v(TAIL)", "disturbance"),),
     "cm": (("v(CTC)", "disturbance"),),
 }
-OBSERVED_PRE = {"tail": (("v(TAIL)", "disturbance"),), "cm": OBSERVED["cm"]}
 DIFF = ("v(TP)", "v(TN)")
 REL = "v(xbias.rel)"
 T_EN = 2 * NS     # EN's 50 % point in the bench
@@ -81,8 +81,6 @@ def parse(argv=None):
                     help="smallest settled response that is fitted")
     ap.add_argument("--headroom-mv", type=float, default=100.0,
                     help="least VDS of an amplifier's output devices (saturation)")
-    ap.add_argument("--rel-guard-ns", type=float, default=50.0,
-                    help="after-release steps start at least this long after REL")
     return ap.parse_args(argv)
 
 
@@ -104,16 +102,11 @@ def figures(name, need):
 
 
 def timing():
-    """Step and stop times of both oscillating runs (s), checked for order."""
-    fig = figures("loops_timing.txt", ("t_tb", "t_cb", "t_stop_b", "t_ta", "t_ca", "t_stop_a"))
+    """Step and stop times of the oscillating runs (s), checked for order."""
+    fig = figures("loops_timing.txt", ("t_tb", "t_cb", "t_stop_b"))
     if not 0 < fig["t_tb"] < fig["t_cb"] < fig["t_stop_b"]:
-        raise MeasureError("loops_timing.txt: steps before the release out of order")
-    if not 0 < fig["t_ta"] < fig["t_ca"] < fig["t_stop_a"]:
-        raise MeasureError("loops_timing.txt: steps after the release out of order")
-    if not fig["t_stop_b"] < fig["t_ta"]:
-        raise MeasureError("loops_timing.txt: the bench lets REL go after the steps that follow it")
-    return {"pre": {"tail": (fig["t_tb"], fig["t_cb"]), "cm": (fig["t_cb"], fig["t_stop_b"])},
-            "post": {"tail": (fig["t_ta"], fig["t_ca"]), "cm": (fig["t_ca"], fig["t_stop_a"])}}
+        raise MeasureError("loops_timing.txt: steps out of order")
+    return {"pre": {"tail": (fig["t_tb"], fig["t_cb"]), "cm": (fig["t_cb"], fig["t_stop_b"])}}
 
 
 def start_state(a, code):
@@ -131,13 +124,16 @@ def start_state(a, code):
     if abs(d_ct) > a.ct_tol_mv:
         raise MeasureError(f"start state ({code}): CT is {d_ct:+.1f} mV from VHALF: "
                            "loop CM out of range")
-    rel = figures(f"loops_rel_{code}.txt", ("rel_rel_v",))
+    rel = figures(f"loops_rel_{code}.txt",
+                  ("rel_rel_v",) + tuple(n for pair in REL_AMPS.values() for n in pair))
     if rel["rel_rel_v"] < 0.8 * fig["vdd_op_v"]:
         raise MeasureError(f"released state ({code}): REL is {rel['rel_rel_v']:.3f} V, "
                            "it does not rise")
-    room = {}
+    room = {"start": {}, "rel": {}}
     for loop, (out, top) in OP_AMPS.items():
-        room[loop] = min(fig[out], fig[top] - fig[out])
+        room["start"][loop] = min(fig[out], fig[top] - fig[out])
+    for loop, (out, top) in REL_AMPS.items():
+        room["rel"][loop] = min(rel[out], rel[top] - rel[out])
     return room, fig["vdd_op_v"]
 
 
@@ -237,53 +233,40 @@ def step_margin(loop, t0, t1, a, step, ref, observed=OBSERVED):
 def measure_code(a, code, windows, out, refusals):
     """Every margin, headroom and gain of one code end into out."""
     room, vdd = start_state(a, code)
-    for loop in LOOPS:
-        f, t = tian(loop, "start", code)
-        out[f"gain_{loop}_1mhz_start_{code}"] = gain_at(f, t)
-        out[f"headroom_{loop}_start_{code}_mv"] = 1e3 * room[loop]
-        pm, fc = phase_margin(f, t)
-        out[f"fc_{loop}_start_{code}_mhz"] = fc / 1e6
-        if room[loop] < 1e-3 * a.headroom_mv:
-            refusals.append(f"loop {loop}, start state ({code}): amplifier headroom "
-                            f"{1e3 * room[loop]:.0f} mV, out of saturation")
-        else:
-            out[f"pm_{loop}_start_{code}_deg"] = pm
-        f, t = tian(loop, "rel", code)
-        out[f"gain_{loop}_1mhz_rel_{code}"] = gain_at(f, t)
-
-    runs = (read_run(data_path(f"steps_{code}.dat")),
-            read_run(data_path(f"steps_ref_{code}.dat")))
-    # REL: held low by the bench through the windows before the release, then free
-    t_hold = windows["pre"]["cm"][1]
-    for run in runs:
-        early = [t for t in rel_time_all(run, vdd) if t < t_hold]
-        if early:
-            raise MeasureError(f"{os.path.basename(run[3])}: REL crossed at "
-                               f"{early[0] / NS:.1f} ns, while the bench held it low")
-    try:
-        t_rel = max(release_time(t, vector(vecs, REL, path), np.full_like(t, vdd), T_EN)
-                    for t, _, vecs, path in runs)
-    except MeasureError as err:
-        raise MeasureError(f"record ({code}): {err}") from None
-    out[f"t_rel_{code}_ns"] = (t_rel - T_EN) / NS
-    step, ref = runs
-    for state in ("pre", "post"):
+    for state in ("start", "rel"):
         for loop in LOOPS:
-            t0, t1 = windows[state][loop]
-            what = f"loop {loop}, {state}-release state ({code})"
-            if state == "post":
-                after_release(what, t0, t_rel, a.rel_guard_ns * NS)
-            room = headroom(ref, loop, t0, t1)
-            out[f"headroom_{loop}_{state}_{code}_mv"] = 1e3 * room
-            observed = OBSERVED_PRE if state == "pre" else OBSERVED
-            pm, zeta, node = step_margin(loop, t0, t1, a, step, ref, observed)
-            print(f"loops_post: {what}: {pm:.1f} deg (zeta {zeta:.3f} on {node}), "
-                  f"headroom {1e3 * room:.0f} mV", file=sys.stderr)
-            if room < 1e-3 * a.headroom_mv:
-                refusals.append(f"{what}: amplifier headroom {1e3 * room:.0f} mV, "
-                                "out of saturation")
+            f, t = tian(loop, state, code)
+            out[f"gain_{loop}_1mhz_{state}_{code}"] = gain_at(f, t)
+            out[f"headroom_{loop}_{state}_{code}_mv"] = 1e3 * room[state][loop]
+            pm, fc = phase_margin(f, t)
+            out[f"fc_{loop}_{state}_{code}_mhz"] = fc / 1e6
+            if room[state][loop] < 1e-3 * a.headroom_mv:
+                what = "start state" if state == "start" else "released state"
+                refusals.append(f"loop {loop}, {what} ({code}): amplifier headroom "
+                                f"{1e3 * room[state][loop]:.0f} mV, out of saturation")
             else:
                 out[f"pm_{loop}_{state}_{code}_deg"] = pm
+
+    step = read_run(data_path(f"steps_{code}.dat"))
+    ref = read_run(data_path(f"steps_ref_{code}.dat"))
+    # REL: held low through both records
+    for run in (step, ref):
+        crossed = rel_time_all(run, vdd)
+        if crossed:
+            raise MeasureError(f"{os.path.basename(run[3])}: REL crossed at "
+                               f"{crossed[0] / NS:.1f} ns, while the bench held it low")
+    for loop in LOOPS:
+        t0, t1 = windows["pre"][loop]
+        what = f"loop {loop}, pre-release state ({code})"
+        r = headroom(ref, loop, t0, t1)
+        out[f"headroom_{loop}_pre_{code}_mv"] = 1e3 * r
+        pm, zeta, node = step_margin(loop, t0, t1, a, step, ref)
+        print(f"loops_post: {what}: {pm:.1f} deg (zeta {zeta:.3f} on {node}), "
+              f"headroom {1e3 * r:.0f} mV", file=sys.stderr)
+        if r < 1e-3 * a.headroom_mv:
+            refusals.append(f"{what}: amplifier headroom {1e3 * r:.0f} mV, out of saturation")
+        else:
+            out[f"pm_{loop}_pre_{code}_deg"] = pm
 
 
 def main(argv=None):
@@ -294,7 +277,6 @@ def main(argv=None):
         measure_code(a, code, windows, out, refusals)
     for loop in LOOPS:
         out[f"gain_{loop}_1mhz_rel"] = max(out[f"gain_{loop}_1mhz_rel_{c}"] for c in a.codes)
-    out["t_rel_ns"] = max(out[f"t_rel_{c}_ns"] for c in a.codes)
     for loop in LOOPS:
         keys = [f"pm_{loop}_{s}_{c}_deg" for s in STATES for c in a.codes]
         if all(k in out for k in keys):

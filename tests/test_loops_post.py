@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from loops_cases import (AC_CM, AC_TAIL, AC_TAIL_REL, T_REL, analytic_pm, kick2, make_loops,
+from loops_cases import (AC_CM, AC_CM_REL, AC_TAIL, AC_TAIL_REL, analytic_pm, kick2, make_loops,
                          step2)
 from meas.loops import cycle_mean, pm_from_extrema, pm_from_zeta
 from meas.waveform import MeasureError
@@ -43,13 +43,15 @@ def test_figures(case):
     for code in ("lo", "hi"):
         # Loop T: the start state is the worse
         assert fig[f"pm_tail_start_{code}_deg"] == pytest.approx(pm_t, abs=0.2)
-        for state in ("pre", "post"):
-            assert fig[f"pm_tail_{state}_{code}_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
-            assert fig[f"pm_cm_{state}_{code}_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
+        assert fig[f"pm_tail_pre_{code}_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+        assert fig[f"pm_cm_pre_{code}_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
         assert fig[f"pm_cm_start_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
+        assert fig[f"pm_tail_rel_{code}_deg"] == pytest.approx(analytic_pm(*AC_TAIL_REL), abs=0.2)
+        assert fig[f"pm_cm_rel_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM_REL), abs=0.2)
         assert fig[f"headroom_cm_pre_{code}_mv"] == pytest.approx(400, abs=15)
         assert fig[f"headroom_tail_start_{code}_mv"] == pytest.approx(310, abs=1)
-        assert fig[f"t_rel_{code}_ns"] == pytest.approx(249.05, abs=0.1)
+        assert fig[f"headroom_tail_rel_{code}_mv"] == pytest.approx(310, abs=1)
+        assert fig[f"headroom_cm_rel_{code}_mv"] == pytest.approx(400, abs=1)
     assert fig["pm_tail_deg"] == pytest.approx(pm_t, abs=0.2)
     assert fig["pm_cm_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
     # Gain at 1 MHz of a two-pole loop: T0 over the first pole's magnitude
@@ -59,24 +61,25 @@ def test_figures(case):
 
 
 def test_worst_state_and_code_wins(tmp_path):
-    # A ringing after-release loop CM at one code end sets pm_cm
+    # A ringing loop CM before the release at one code end sets pm_cm
     make_loops(str(tmp_path), codes=("lo",), z_ct=0.3)
-    make_loops(str(tmp_path), codes=("hi",), post={"z_ct": 0.22, "f_ring": (60e6, 60e6, 100e6)})
+    make_loops(str(tmp_path), codes=("hi",), z_ct=0.22, f_ring=(60e6, 60e6, 100e6))
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
-    assert fig["pm_cm_post_hi_deg"] == pytest.approx(pm_from_zeta(0.22), abs=1.0)
-    assert fig["pm_cm_deg"] == fig["pm_cm_post_hi_deg"]
-    assert fig["pm_cm_post_lo_deg"] > fig["pm_cm_deg"] + 5
+    assert fig["pm_cm_pre_hi_deg"] == pytest.approx(pm_from_zeta(0.22), abs=1.0)
+    assert fig["pm_cm_deg"] == fig["pm_cm_pre_hi_deg"]
+    assert fig["pm_cm_pre_lo_deg"] > fig["pm_cm_deg"] + 5
 
 
-def test_lower_node_wins(tmp_path):
-    # After the release a ringing VBN step beats a damped TAIL kick; before it loop T
-    # is read on TAIL alone
-    make_loops(str(tmp_path), z_tail=0.7, z_vbn=0.35)
+def test_released_state_wins(tmp_path):
+    # A released loop T with its second pole near the crossover sets pm_tail
+    slow = (100.0, 1e3, 3e4)
+    make_loops(str(tmp_path), ac={"tail_rel": slow})
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
-    assert fig["pm_tail_post_lo_deg"] == pytest.approx(pm_from_zeta(0.35), abs=1.0)
-    assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.7), abs=1.0)
+    assert fig["pm_tail_rel_lo_deg"] == pytest.approx(analytic_pm(*slow), abs=0.2)
+    assert fig["pm_tail_deg"] == fig["pm_tail_rel_lo_deg"]
+    assert fig["pm_tail_deg"] < analytic_pm(*AC_TAIL) - 5
 
 
 @pytest.mark.parametrize("t_shift_ps", [0, 100, 200, 300])
@@ -87,7 +90,7 @@ def test_tail_window_ends_before_ct_step(tmp_path, t_shift_ps):
     rc, fig, err = run(tmp_path)
     assert rc == 0, err
     assert fig["pm_tail_pre_lo_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
-    assert fig["pm_tail_post_hi_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
+    assert fig["pm_tail_pre_hi_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
 
 
 def test_out_of_saturation_refused(tmp_path):
@@ -103,17 +106,15 @@ def test_out_of_saturation_refused(tmp_path):
     rc, fig, err = run(tmp_path)
     assert rc == 0 and "start state (lo): amplifier headroom 40 mV" in err
     assert "pm_cm_deg" not in fig
+    # and at the released one
+    make_loops(str(tmp_path), op={"ocm_rel": 0.05})
+    rc, fig, err = run(tmp_path)
+    assert rc == 0 and "released state (lo): amplifier headroom 50 mV" in err
+    assert "pm_cm_deg" not in fig and "pm_tail_deg" in fig
 
 
 def test_release_checks(tmp_path):
-    # A step too soon after REL is refused
-    make_loops(str(tmp_path), post={"t_rel": 265 * NS})
-    rc, fig, err = run(tmp_path)
-    assert rc != 0 and "after REL" in err and not fig
-    # REL never rising, or rising while held
-    make_loops(str(tmp_path), post={"t_rel": None})
-    rc, fig, err = run(tmp_path)
-    assert rc != 0 and "REL never rises" in err and not fig
+    # REL rising in a record that holds it low, once or for a while
     make_loops(str(tmp_path), t_rel=(80 * NS, 90 * NS))
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "while the bench held it low" in err and not fig
@@ -223,7 +224,7 @@ def test_one_code_end(tmp_path, code):
     assert rc == 0, err
     other = "hi" if code == "lo" else "lo"
     assert fig["pm_cm_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
-    assert f"pm_cm_post_{code}_deg" in fig and f"pm_cm_post_{other}_deg" not in fig
+    assert f"pm_cm_pre_{code}_deg" in fig and f"pm_cm_pre_{other}_deg" not in fig
     # both ends asked for, one missing: an error, not a margin of one end
     rc, fig, err = run(tmp_path)
     assert rc != 0 and "missing" in err and not fig

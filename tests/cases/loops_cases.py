@@ -9,8 +9,6 @@ from make_cases import NS, sample_times, write_wrdata
 
 F0 = 2.3e9
 T_TAIL, T_CT, T_STOP = 50 * NS, 190 * NS, 250 * NS
-T_REL = 251 * NS
-T_TAIL_A, T_CT_A, T_STOP_A = 310 * NS, 450 * NS, 490 * NS
 FREQ = np.logspace(3, 10, 141)
 
 
@@ -60,23 +58,26 @@ def kick2(t, zeta, fn):
     return np.where(t > 0, y / np.max(y), 0.0)
 
 
-def write_op(folder, code, d_tail=-0.005, d_ct=-0.01, rel_op=0.0, rel_rel=1.8, ocm=1.0):
+def write_op(folder, code, d_tail=-0.005, d_ct=-0.01, rel_op=0.0, rel_rel=1.8, ocm=1.0,
+             ocm_rel=1.0):
     """Start-state and released operating points as the bench prints them."""
     lines = [f"op1.tail_op_v = {0.25 + d_tail:e}", "op1.vtref_op_v = 2.500000e-01",
              f"op1.ct_op_v = {0.9 + d_ct:e}", "op1.vhalf_op_v = 9.000000e-01",
              f"op1.rel_op_v = {rel_op:e}", "op1.vdd_op_v = 1.800000e+00",
-             "op1.vbn_op_v = 1.140000e+00", "op1.ttail_op_v = 1.450000e+00",
+             "op1.vbni_op_v = 1.140000e+00", "op1.ttail_op_v = 1.450000e+00",
              f"op1.ocm_op_v = {ocm:e}", "op1.ctl_op_v = 1.400000e+00"]
     with open(os.path.join(folder, f"loops_op_{code}.txt"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
+    lines = [f"op2.rel_rel_v = {rel_rel:e}", "op2.vbni_rel_v = 1.150000e+00",
+             "op2.ttail_rel_v = 1.460000e+00", f"op2.ocm_rel_v = {ocm_rel:e}",
+             "op2.ctl_rel_v = 1.400000e+00"]
     with open(os.path.join(folder, f"loops_rel_{code}.txt"), "w") as fh:
-        fh.write(f"op2.rel_rel_v = {rel_rel:e}\n")
+        fh.write("\n".join(lines) + "\n")
 
 
 def write_timing(folder):
-    """Step and stop times of both oscillating runs."""
-    times = {"t_tb": T_TAIL, "t_cb": T_CT, "t_stop_b": T_STOP,
-             "t_ta": T_TAIL_A, "t_ca": T_CT_A, "t_stop_a": T_STOP_A}
+    """Step and stop times of the oscillating runs."""
+    times = {"t_tb": T_TAIL, "t_cb": T_CT, "t_stop_b": T_STOP}
     with open(os.path.join(folder, "loops_timing.txt"), "w") as fh:
         fh.write("* loops bench timing (s)\n")
         fh.writelines(f"{k} = {v:e}\n" for k, v in times.items())
@@ -96,17 +97,16 @@ def responses(t, t_tail, t_ct, sign, z_tail=0.5, z_vbn=0.6, z_ct=0.3,
             "v(CTC)": sign * 3e-3 * kick2(t - t_ct, z_ct, f_ring[2])}
 
 
-def write_steps(folder, code, t_rel=T_REL, amp=0.7, t_shift=0.0, ocm=1.0, post=None, **resp):
+def write_steps(folder, code, t_rel=None, amp=0.7, t_shift=0.0, ocm=1.0, **resp):
     """Reference and stepped transient records of one code end, with known responses.
 
-    One record holds both oscillating states, as the bench runs them: steps at
-    T_TAIL and T_CT before the release, the same currents stepping back at T_TAIL_A
-    and T_CT_A after it (post's settings override resp's there). The oscillation
+    The records hold the oscillating state before the release, as the bench runs it:
+    steps at T_TAIL and T_CT with resp's settings, REL held low. The oscillation
     carries 2f0 ripple on the bias nodes; t_shift (s) moves the carrier's cycles
-    against the steps. REL rises at t_rel (None: held low throughout), or pulses
-    high between the two times of a tuple.
+    against the steps. REL rises at t_rel (None: held low throughout), or pulses high
+    between the two times of a tuple.
     """
-    t = sample_times(T_STOP_A, dt_min=8e-12, dt_max=12e-12, seed=3)
+    t = sample_times(T_STOP, dt_min=8e-12, dt_max=12e-12, seed=3)
     ph = 2 * math.pi * F0 * (t - t_shift)
     vp, vn = 0.9 + amp / 2 * np.sin(ph), 0.9 - amp / 2 * np.sin(ph)
     ripple = 0.02 * np.cos(2 * ph)
@@ -119,10 +119,9 @@ def write_steps(folder, code, t_rel=T_REL, amp=0.7, t_shift=0.0, ocm=1.0, post=N
     base = {"v(TAIL)": 0.25 + ripple, "v(VBN)": 1.14 + 0.1 * ripple,
             "v(CTC)": 0.88 + 0.5 * ripple, "v(xbias.ocm)": ocm + 0.01 * ripple,
             "v(xbias.ctl)": 1.4 + 0.01 * ripple, "v(xbias.ttail)": 1.45 + 0.01 * ripple,
-            "v(xbias.rel)": rel}
-    before = responses(t, T_TAIL, T_CT, 1.0, **resp)
-    after = responses(t, T_TAIL_A, T_CT_A, -1.0, **{**resp, **(post or {})})
-    stepped = {k: base[k] + before.get(k, 0) + after.get(k, 0) for k in base}
+            "v(xbias.rel)": rel, "v(xbias.vbni)": 1.14 + 0.1 * ripple}
+    step = responses(t, T_TAIL, T_CT, 1.0, **resp)
+    stepped = {k: base[k] + step.get(k, 0) for k in base}
     names = ["time", "v(TP)", "v(TN)", *base]
     write_wrdata(os.path.join(folder, f"steps_ref_{code}.dat"), names,
                  [t, vp, vn, *base.values()])
@@ -138,21 +137,20 @@ AC_TAIL_REL = (100.0, 1e3, 0.5e6)
 AC_CM_REL = (30.0, 1e4, 2e7)
 
 
-def make_loops(folder, codes=("lo", "hi"), post=None, op=None, **steps):
+def make_loops(folder, codes=("lo", "hi"), op=None, ac=None, **steps):
     """Write a whole loops bench result with known margins into folder.
 
-    steps go to both oscillating states; post (a dict) adds to or overrides them
-    in the after-release state (t_rel too), op to the operating points.
+    steps go to the oscillating records, op to the operating points; ac replaces the
+    two-pole loops of the .ac runs (keys tail_start, cm_start, tail_rel, cm_rel).
     """
+    loops = {"tail_start": AC_TAIL, "cm_start": AC_CM, "tail_rel": AC_TAIL_REL,
+             "cm_rel": AC_CM_REL, **(ac or {})}
     write_timing(folder)
     for code in codes:
         write_op(folder, code, **(op or {}))
-        for state, tail, cm in (("start", AC_TAIL, AC_CM), ("rel", AC_TAIL_REL, AC_CM_REL)):
+        for state in ("start", "rel"):
             write_tian(folder, f"loopt_v_{state}_{code}", "v(VBNP)", "i(Vpt)",
-                       two_pole(FREQ, *tail), prefix_i=f"loopt_i_{state}_{code}")
+                       two_pole(FREQ, *loops[f"tail_{state}"]), prefix_i=f"loopt_i_{state}_{code}")
             write_tian(folder, f"loopcm_v_{state}_{code}", "v(CTB)", "i(Vpc)",
-                       two_pole(FREQ, *cm), prefix_i=f"loopcm_i_{state}_{code}")
-        post_resp = dict(post or {})
-        rest = dict(steps)
-        t_rel = post_resp.pop("t_rel", rest.pop("t_rel", T_REL))
-        write_steps(folder, code, t_rel=t_rel, post=post_resp, **rest)
+                       two_pole(FREQ, *loops[f"cm_{state}"]), prefix_i=f"loopcm_i_{state}_{code}")
+        write_steps(folder, code, **steps)
