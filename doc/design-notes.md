@@ -462,6 +462,16 @@ Each code end is its own bench (loops, loops_hi), so that the two run in paralle
 started after every tune and dco run and so ended CI. The locked rows pm_tail and pm_cm read the
 lowest code; pm_tail_hi and pm_cm_hi hold the same limits at the highest.
 
+**The loops after the release cannot be stepped.** With VBN and VBP filtered after REL (attempt 6
+of the phase-noise estimate) both loops cross near 100–170 kHz there, and a current step settles
+in microseconds: the loops bench's after-release windows (140 and 40 ns) read loop T at 44.1°
+from an unfinished response and refused loop CM as unsettled (tt, schematic, branch run). The
+oscillating state after the release is therefore no longer stepped: the bench takes the released
+state by a full .ac at the released operating point (REL free, not oscillating), with its
+amplifiers' headroom there, and its oscillating records end at 250 ns with REL held low. A record
+long enough for a 100 kHz loop (tens of µs at 3.125 ps) is beyond CI's time, so the margin of the
+oscillating state after the release is not taken (signoff/pending, key loops_after_release).
+
 ## Crossings
 
 **Crossings on the schematic of commit bcbcc01 (make crossings).** pm_tail read 41.1° at
