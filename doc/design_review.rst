@@ -156,21 +156,23 @@ no test covers a finding yet, the row says so.
      - The fast bias passes its own noise to the core: the three bias nodes reach the core
        unfiltered at 1 MHz, and the .noise-based estimate reads −95.1 dBc/Hz at tt against −108.
      - high
-     - After the release each node that reaches the core is filtered for its own term (at most
-       −120 dBc/Hz at tt), the start unchanged. Done for the tail gate (1.2 MΩ on about 9.5 pF,
-       2.5 nV/√Hz); VBN and VBP not yet filtered.
+     - After the release each node that reaches the core is filtered for its own term, the
+       start unchanged: the tail gate 4.8 MΩ on about 9.5 pF, VBN 2.4 MΩ and VBP 4 MΩ on 20 pF
+       MOS capacitors each, held at their nodes' voltages by followers until REL, and OCM held
+       on 10 pF. The .noise-based estimate reads −115.1 dBc/Hz at tt on the schematic (VBN
+       −121.3, VBP −121.6, TG −118.2, tank −130.0).
      - dco prints each term with its gate-node and bias-node noise, its pushing and its three
-       largest devices at every corner and sample (rows pn, pn_mc, pn_stretch); pn and pn_mc
-       missed (signoff/pending).
+       largest devices at every corner and sample (rows pn, pn_mc, pn_stretch).
    * - R23
      - A filter inside a loop leaves that loop's own noise at 1 MHz: loop T has a gain near 5.5
        there, so VTREF's divider and the amplifier reach VBN whatever capacitor sits on it.
      - high
-     - Loop T's nfet loads at L = 4 (flicker); references and loop gains after the release not
-       yet changed.
-     - loops prints each loop's gain at 1 MHz at the start state and at the released operating
-       point (gain_tail_1mhz_rel, gain_cm_1mhz_rel); dco prints the largest device parts of each
-       node's noise (ngspice's per-device noise).
+     - After the release each loop's dominant pole is its filter: gain at 1 MHz 0.03–0.09 for
+       loop T and 0.08–0.10 for loop CM over the corners (crossovers near 100–170 kHz); loop T's
+       nfet loads at L = 4 for flicker; loop CM's divider trimmed for its own offset.
+     - loops and loops_hi print each loop's gain at 1 MHz at the start state and at the
+       released operating point (gain_tail_1mhz_rel, gain_cm_1mhz_rel); dco prints the largest
+       device parts of each node's noise (ngspice's per-device noise).
    * - R24
      - The pfet gate resistors' noise lies behind any VBP filter, and the bench read VBP at the
        far end of those resistors.
@@ -195,13 +197,14 @@ no test covers a finding yet, the row says so.
        and at the lowest code in class C it might measure a loop without gain.
      - high
      - Three states at both code ends: the start state by .ac with REL held low, oscillating
-       from EN with REL held low by a bench switch until 250 ns, and oscillating after the
-       product's REL has risen; a margin with an amplifier output device under 100 mV is
-       refused. On the drawn bias network loop CM's start state read 41.3° at tt (OCM's wiring
-       on the 130 kΩ zero resistor); the resistor is 65 kΩ.
+       from EN with REL held low (current steps, 250 ns records), and the released state by
+       .ac at the released operating point; a margin with an amplifier output device under
+       100 mV is refused. The oscillating state after the release is not stepped: its filtered
+       loops (crossovers near 100–170 kHz) settle in microseconds (signoff/pending, key
+       loops_after_release).
      - loops (lowest code) and loops_hi (highest code) print pm and headroom for each loop and
-       state, and t_rel_ns; rows pm_cm and pm_tail (lowest code) and pm_cm_hi and pm_tail_hi
-       are each the lowest of the three states; pytest tests/test_loops_post.py.
+       state; rows pm_cm and pm_tail (lowest code) and pm_cm_hi and pm_tail_hi are each the
+       lowest of the three states; pytest tests/test_loops_post.py.
    * - R27
      - CI ran 74 min at a fixed 2 ps step, and the extraction's per-finger instances would
        multiply it.
