@@ -214,7 +214,10 @@ no test covers a finding yet, the row says so.
        third and its code ends run in parallel. The extraction: merged-finger netlists
        (layout/merge_fingers.py, `make merged`; the pairs' and bias network's fingers pooled,
        the bias network's couplings under 1 fF grounded), each equal to Magic's on its own
-       bench at tt, named by the cells' extracted keys in signoff/gamlo.toml.
+       bench at tt. signoff/gamlo.toml names the coarse bank's; the pairs and the bias network
+       run there from their schematics (signoff/pending, key layout: on them the release's step
+       across the tail filter, the seed's timing and the mismatch draws under which CI met the
+       mismatch rows moved).
      - `.ci/run` prints its time; the README states it; pytest tests/test_merge_fingers.py.
    * - R28
      - The pairs' own bench held the typical bias at every corner (6.24 mS at ss_cold for a
