@@ -18,6 +18,7 @@ fractional word onto the fine bank from the 32 MHz reference clock.
                │ VBP from a replica that tracks VBN                     │
                │ loop CM: 2/7 CT against VDD/7 ─► two-way correction    │
                │ start: presets, CT clamp, DAMP to 11.4 ns (IBIAS ramp) │
+               │ after REL (ramp, ~220 ns): VBN, VBP, TG RC-filtered    │
                └───┬──────┬──────┬──────────────┬──────────────────────┘
                VBN │ TAIL │  VBP │         NBUF │
             ┌──────▼──────▼──────▼──┐  TP ──────┼──────────────────┐
@@ -35,7 +36,7 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 |---|---|
 | netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
 | rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
-| bench/ | ngspice testbenches: tune, dco, loops, start; the drawn blocks' own benches pairs_gm, coarse_step and bias_settle |
+| bench/ | ngspice testbenches: tune, dco, loops and loops_hi (one code end each, their circuit in loops_tb.inc), start; the drawn blocks' own benches pairs_gm, coarse_step and bias_settle |
 | layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse, gamlo_bias); `make layout` writes build/gds/ |
 | meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
 | tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
