@@ -272,8 +272,8 @@ L = 1, 37 and 36 nV/√Hz, mostly flicker). They are W = 8 L = 4 now: VBN 64 to 
 unchanged. Loop CM's loads at W = 16 L = 2 took VBP from 41 to 30 nV/√Hz but pm_cm to 48.2° at tt
 (55.3° at W = 8 L = 1): not adopted.
 
-**Phase-noise estimate misses (open, attempts 1–5).** All .noise-based estimates at 1 MHz, tt,
-against −108 dBc/Hz:
+**Phase-noise estimate (attempts 1–5 missed, attempt 6 met).** All .noise-based estimates at
+1 MHz, tt, against −108 dBc/Hz; the table is the phase-noise budget of each attempt:
 
 | Attempt | Circuit and run | Estimate | Leading term |
 |---|---|---|---|
