@@ -108,18 +108,26 @@ the GDS is written to build/gds/ and never committed). All three pass DRC in the
 deck and in Magic's full rules, match their schematics in LVS, and are extracted with capacitance
 (`signoff run signoff/gamlo_pairs.toml`, `signoff/gamlo_coarse.toml` and
 `signoff/gamlo_bias.toml`, each with its own rows on the block alone). `make merged` turns Magic's
-per-finger netlists into merged-finger ones (layout/merge_fingers.py: equal fingers joined with m,
-which keeps each finger's body-resistor network); at tt they give the same figures as Magic's on
-every block bench and on tune, at 28–60 % of the CPU time (design notes, merged-finger extraction).
-signoff/gamlo.toml still runs on the schematics: the whole circuit on the drawn blocks needs NOM
-re-centred for their wiring and loop CM re-checked on the drawn bias (40.6° at tt on an earlier
-drawing), and that has not been run through CI. It stands in signoff/pending (key layout).
+per-finger netlists into merged ones (layout/merge_fingers.py: equal fingers joined as m copies
+with mult = m, so that each copy keeps its body-resistor network and the kit scales the shared
+mismatch draw as for m fingers; the pairs' and the bias network's fingers pooled whatever their
+orientation, the bias network's couplings under 1 fF grounded at each end). Each gives the same
+figures as Magic's netlist on its own bench at tt (design notes, merged-finger extraction; the
+drawn bias network's cost).
+
+signoff/gamlo.toml runs the drawn coarse bank; the pairs and the bias network run there from
+their schematics. On the previous drawing of the bias network the whole circuit's tail filter
+residual read 0.53–0.62 % at ss_hot and ss_cold and its damping ended 1.9 ns late; on the drawn
+pairs the mismatch draws of the pairs and bias change, and one sample swallowed its seed and two
+read ct_err over 30 mV (design notes, the drawn bias network and the drawn pairs in the whole
+circuit). The redrawn bias network with its filters has not been run in the whole circuit on its
+extraction. All of this stands in signoff/pending (key layout).
 
 | Block | Area | Wiring capacitance | Picture |
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, low-Vt damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 543 fF | doc/gamlo_pairs.png |
-| gamlo_coarse (binary MIM units with low-Vt switches, TP half mirrored onto TN) | 46.27 × 161.40 µm = 7468 µm² | 565 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 1.2 MΩ resistor, MIMs at the top) | 179.17 × 260.22 µm = 46624 µm² | 2395 fF | doc/gamlo_bias.png |
+| gamlo_coarse (binary MIM units with low-Vt switches and rail ties on the off plates, TP half mirrored onto TN) | 48.25 × 175.50 µm = 8468 µm² | 719 fF | doc/gamlo_coarse.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 4.8 MΩ resistor, the VBN, VBP and OCM filter capacitors with their followers, MIMs at the top) | 179.2 × 582.0 µm = 104268 µm² | 5577 fF | doc/gamlo_bias.png |
 
 ## Using it
 
