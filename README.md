@@ -45,61 +45,68 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure of signoff/gamlo.toml below is from `.ci/run` on a clean clone of commit 4226b7a
-(40 min on 8 cores, 230 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on the schematics,
-and the drawn pairs, coarse bank and bias network in their own configurations on their extraction
-(the figures of those rows are from the runs named in doc/design-notes.md). Every transient runs
-at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates. signoff/pending gives
+Every figure below is from `.ci/run` on a clean clone of commit d4568be with an empty HOME (47 min
+on 8 cores, 321 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on
+the schematics with the drawn coarse bank (its merged extraction), and the drawn pairs, coarse
+bank and bias network in their own configurations on their extraction. Every transient runs at a
+fixed 3.125 ps step. The phase-noise figures are .noise-based estimates. signoff/pending gives
 the reason for every miss.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the lowest code | ≤ 2.36 GHz | 2.295 GHz | ff_cold (every corner) | schematic | met |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.639 GHz | ss_cold (every corner) | schematic | met |
-| Lowest code, mismatch | ≤ 2.36 GHz | 2.167 GHz | tt, 5 samples | schematic | met |
-| Highest code, mismatch | ≥ 2.52 GHz | 2.764 GHz | tt, 5 samples | schematic | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 40.86 ns | tt (every corner) | schematic | met |
-| t90, mismatch | ≤ 150 ns | 41.75 ns | tt, 5 samples | schematic | met |
-| Final amplitude, lowest code | ≥ 0.7 V | 0.8286 V | ss_hot | schematic | met |
-| Final amplitude, mismatch | ≥ 0.7 V | 0.7724 V | ss_hot, 5 samples | schematic | met |
-| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.661 mA | tt | schematic | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.748 mA | tt, 5 samples | schematic | met |
-| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.057 V | tt | schematic | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.009 V | ff_cold (every corner) | schematic | met |
-| Fine step, 16 codes up and back | 20–150 kHz | 27.26 kHz | ss_cold (every corner) | schematic | met |
-| Fine step, mismatch | 20–150 kHz | 67.37 kHz | tt, 5 samples | schematic | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −104.6 dBc/Hz | tt | schematic | pending |
-| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −101.4 dBc/Hz | tt, 5 samples | schematic | pending |
-| Loop CM phase margin, lowest of three states and both codes | ≥ 45° | 53.32° | ss_cold (every corner) | schematic | met |
-| Loop T phase margin, lowest of three states and both codes | ≥ 45° | 69.60° | ss_hot (every corner) | schematic | met |
-| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 4.944 MHz | tt | schematic | met |
-| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3025 mV | ss_cold (every corner) | schematic | met |
-| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.3053 mV | tt, 5 samples | schematic | met |
-| Seed the record shows (own) | ≤ 1 mV | 0.515 mV | tt (every corner) | schematic | met |
-| Start margin, lowest code (own) | ≥ 2 | 1.844 | ss_hot | schematic | pending |
-| Final tank CM from VDD/2 (own) | ≤ 30 mV | 28.63 mV | ss_hot (every corner) | schematic | met |
-| Final tank CM, mismatch (own) | ≤ 30 mV | 12.68 mV | tt, 5 samples | schematic | met |
-| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 147.4 mV | ss_hot (every corner) | schematic | pending |
-| Tank CM excursion, mismatch (own) | ≤ 60 mV | 119.8 mV | tt, 5 samples | schematic | pending |
-| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 20.47 µA/V | ss_cold (every corner) | schematic | met |
-| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.245 % | ss_cold (every corner) | schematic | met |
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.315 GHz | ff_cold (every corner) | schematic, drawn coarse bank | met |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.629 GHz | ss_cold (every corner) | schematic, drawn coarse bank | met |
+| Lowest code, mismatch | ≤ 2.36 GHz | 2.19 GHz | tt, 5 samples | schematic, drawn coarse bank | met |
+| Highest code, mismatch | ≥ 2.52 GHz | 2.749 GHz | tt, 5 samples | schematic, drawn coarse bank | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 26.07 ns | ss_hot (every corner) | schematic, drawn coarse bank | met |
+| t90, mismatch | ≤ 150 ns | 22.87 ns | tt, 5 samples | schematic, drawn coarse bank | met |
+| Final amplitude, lowest code | ≥ 0.7 V | 0.8403 V | ss_hot | schematic, drawn coarse bank | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.7827 V | ss_hot, 5 samples | schematic, drawn coarse bank | met |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.667 mA | tt | schematic, drawn coarse bank | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.778 mA | tt, 5 samples | schematic, drawn coarse bank | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.053 V | tt | schematic, drawn coarse bank | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.002 V | ff_cold (every corner) | schematic, drawn coarse bank | met |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.97 kHz | ss_cold (every corner) | schematic, drawn coarse bank | met |
+| Fine step, mismatch | 20–150 kHz | 69.39 kHz | tt, 5 samples | schematic, drawn coarse bank | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −114.5 dBc/Hz | tt | schematic, drawn coarse bank | met |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.5 dBc/Hz | tt, 5 samples | schematic, drawn coarse bank | met |
+| Loop CM phase margin, lowest of three states, lowest code | ≥ 45° | 57.31° | ff_cold (every corner) | schematic, drawn coarse bank | met |
+| Loop T phase margin, lowest of three states, lowest code | ≥ 45° | 70.36° | ff_cold (every corner) | schematic, drawn coarse bank | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 4.628 MHz | tt | schematic, drawn coarse bank | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.167 mV | ss_cold (every corner) | schematic, drawn coarse bank | met |
+| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.1635 mV | tt, 5 samples | schematic, drawn coarse bank | met |
+| Seed the record shows (own) | ≤ 1 mV | 0.6151 mV | tt (every corner) | schematic, drawn coarse bank | met |
+| Start margin, lowest code (own) | ≥ 2 | 1.863 | ss_hot | schematic, drawn coarse bank | pending |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 21.5 mV | ss_hot (every corner) | schematic, drawn coarse bank | met |
+| Final tank CM, mismatch (own) | ≤ 30 mV | 28.96 mV | tt, 5 samples | schematic, drawn coarse bank | met |
+| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 121.5 mV | ss_hot (every corner) | schematic, drawn coarse bank | pending |
+| Tank CM excursion, mismatch (own) | ≤ 60 mV | 92.62 mV | tt, 5 samples | schematic, drawn coarse bank | pending |
+| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 21.66 µA/V | ss_cold (every corner) | schematic, drawn coarse bank | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.2752 % | ss_cold (every corner) | schematic, drawn coarse bank | met |
+| Loop CM phase margin, highest code (own) | ≥ 45° | 57.58° | ff_cold (every corner) | schematic, drawn coarse bank | met |
+| Loop T phase margin, highest code (own) | ≥ 45° | 69.66° | ss_hot (every corner) | schematic, drawn coarse bank | met |
 | Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 10.49 mS | ss_hot | extracted pairs | met |
-| Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 53.1–71.3 fF | every corner | extracted bank | met |
-| Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 30.8 | ss_hot | extracted bank | met |
-| Coarse bank peak across an off switch (gamlo_coarse.toml) | ≤ 1.89 V | 2.534 V | ff_cold | extracted bank | pending |
-| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 81.1 ns | ss_cold | extracted bias | pending |
+| Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.14–70.21 fF | every corner | extracted bank | met |
+| Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 30.98 | ss_hot | extracted bank | met |
+| Coarse bank peak across an off switch (gamlo_coarse.toml) | ≤ 1.89 V | 1.513 V | ff_cold | extracted bank | met |
+| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 228.6 ns | ss_cold | extracted bias | pending |
 
-Each loop's margin is the lowest of the start state (.ac with the release held low), the oscillating
-state before the release and the oscillating state after it, at both code ends. The release comes
-216–225 ns after EN at the corners (205–242 ns over the mismatch samples). The phase-noise
-estimate's parts at tt: tank −129.9 dBc/Hz, VBP −106.3 (32.0 nV/√Hz at the pfet gates), VBN −111.2
-(45.1), tail gate −114.8 (2.5), each bias term from its noise at the pair gates and its pushing
-taken as |K| + 2σ (K resolved to 2.8–3.9 % of its size at tt).
+Each loop's margin is the lowest of the start state (.ac with the release held low), the
+oscillating state before the release (current steps with the release held low) and the released
+state (.ac at the released operating point); the loops bench takes the lowest code (the locked
+rows), loops_hi the highest (own rows). After the release the bias filters slow both loops to
+crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.07–0.10 for loop CM over
+the corners), which a step in a record of a few hundred ns cannot show, so the oscillating state
+after the release is not stepped (signoff/pending, key loops_after_release). The release comes
+about 218–226 ns after EN at the corners. The phase-noise estimate's parts at tt (dco, same run):
+tank −129.9 dBc/Hz, VBN −120.6 (6.94 nV/√Hz at the nfet gates, K −150 MHz/V ± 13 %), VBP −121.0
+(4.63 nV/√Hz, −240 MHz/V ± 7.0 %), tail gate −117.6 (1.41 nV/√Hz, −1140 MHz/V ± 8.3 %), each
+bias term from its noise at the pair gates and its pushing taken as |K| + 2σ; the stretch row
+(−114) reads −112.7 at ss_hot. The design notes hold the budget of each attempt.
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges: doc/crossings.md holds the run on
-commit bcbcc01; on this circuit only the tune runs at the crossings finished (design notes,
-crossings), so the crossings stand in signoff/pending.
+`signoff/pending`. The crossings of the specification's ranges were not re-run on this circuit:
+doc/crossings.md holds the run on commit bcbcc01, and the crossings stand in signoff/pending.
 
 ## Layout
 
@@ -157,11 +164,11 @@ with the full seed and with half of it, at tt or at the corner given (`make seed
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-`.ci/run` on a clean clone of commit 4226b7a with an empty HOME took 40 min on 8 cores
-(230 CPU-min), every bench on the schematics; it prints its own time at its end. The longest
-single run is the loops bench (two code ends, eight records, about 25 CPU-min a corner); signoff
-starts it after the tune and dco runs, so its four runs end CI. A whole-circuit transient at 3.125 ps costs about 0.5
-CPU-s per simulated ns; tune takes about 9 CPU-min at tt and dco about 9. On Magic's extracted
-pairs and coarse bank a tune run took 18.2 CPU-min at tt, on the merged-finger netlists 10.0
-(`make merged`, design notes). `make crossings` runs the loops and tune benches at the four
-crossings of signoff/crossings.toml, outside CI, and writes doc/crossings.md.
+`.ci/run` on a clean clone of commit d4568be with an empty HOME took 47 min on 8 cores
+(321 CPU-min), over the 45 min aimed at; it prints its own time at its end. tune takes about 14
+min a run there and dco about 12 (the bias filters and the drawn coarse bank added devices); the
+loops benches, one code end each with two 250 ns records, about 6. signoff starts the loops runs
+after every tune and dco run, so they end CI. On the drawn pairs and bias network the whole circuit
+cost 1.16 times the schematic's with the merged netlists (design notes, the drawn bias network's
+cost). `make crossings` runs the loops, loops_hi and tune benches at the four crossings of
+signoff/crossings.toml, outside CI, and writes doc/crossings.md.
