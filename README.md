@@ -151,8 +151,8 @@ supply current at NOM, with the modulator running):
 
     make main
 
-Run the tests (pytest on the measurement code, then `signoff run` on each configuration in
-signoff/):
+Run the tests (pytest on the measurement code, beside `signoff run` on each configuration in
+signoff/; either failing fails the test):
 
     make test
 
