@@ -105,8 +105,9 @@ bias term from its noise at the pair gates and its pushing taken as |K| + 2σ; t
 (−114) reads −112.7 at ss_hot. The design notes hold the budget of each attempt.
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges were not re-run on this circuit:
-doc/crossings.md holds the run on commit bcbcc01, and the crossings stand in signoff/pending.
+`signoff/pending`. The crossings of the specification's ranges (`make crossings` on commit
+0f3fe22, doc/crossings.md): every row of the loops, loops_hi and tune benches is met at the four
+crossings but ct_dip (86.7–109.5 mV), which stands in signoff/pending as at the corners.
 
 ## Layout
 

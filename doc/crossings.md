@@ -3,38 +3,44 @@
 
 The specification asks for each block's shortest bench to be run once, outside CI, at the crossings that its ranges allow (slow and cold; fast and hot at low supply; passives against transistors). The crossing corners are defined, with their reasons, in signoff/crossings.toml.
 
-Run: `signoff sim signoff/crossings.toml loops tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0` on commit bcbcc01.
+Run: `signoff sim signoff/crossings.toml loops loops_hi tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0` on commit 0f3fe22.
 
-Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_bias, gamlo_coarse, gamlo_medium, gamlo_fine and 1 more; runs in build/signoff/crossings.sim.loops+tune/spec
+Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_bias, gamlo_medium, gamlo_fine, gamlo_buf; runs in build/signoff/crossings.sim.loops+loops_hi+tune/spec
 
 ## Rows
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| f_lo | x_ff_hot_lowv | met on the schematic | 2.280453 GHz (at most 2.36); 4 values from 2.0559 to 2.2805 |
-| f_hi | x_ff_rc_high | met on the schematic | 2.657666 GHz (at least 2.52); 4 values from 2.6577 to 2.8933 |
-| t90 | see figure | not measured | 2 of 4 runs gave no value: at x_ss_cold_rc_typ, no line 't90_ns = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 56 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ss_cold_rc_typ/run.log |
-| amp | see figure | not measured | 2 of 4 runs gave no value: at x_ss_cold_rc_typ, no line 'amp_diff_v = number' was printed (only: fres_lo, m_vdd_lo, m_tg_lo, m_vbn_lo, m_vtref_lo, m_vsg_lo, m_filt_lo, m_tgf_lo and 56 more); see build/signoff/crossings.sim.loops+tune/spec/tune/x_ss_cold_rc_typ/run.log |
-| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.16927 kHz (at least 20, at most 150); 4 values from 31.169 to 89.937 |
-| pm_cm | x_ff_rc_high | met on the schematic | 55.75251 deg (at least 45); 4 values from 55.753 to 72.499 |
-| pm_tail | x_ff_rc_high | missed on the schematic | 41.05809 deg (at least 45); 4 values from 41.058 to 71.277, 1 outside |
-| env_min | x_ff_rc_high | met on the schematic | 0.3923443 mV (at least 0.1); 4 values from 0.39234 to 0.48589 |
-| seed | x_ff_hot_lowv | met on the schematic | 0.5751194 mV (at most 1); 4 values from 0.46385 to 0.57512 |
-| ct_err | x_ss_rc_low | met on the schematic | 24.45692 mV (at most 30); 4 values from 19.123 to 24.457 |
-| ct_dip | x_ss_rc_low | missed on the schematic | 146.4473 mV (at most 60); 4 values from 103.2 to 146.45, 4 outside |
-| cm_range | x_ss_cold_rc_typ | met on the schematic | 20.5264 uA/V (at least 1); 4 values from 20.526 to 30.026 |
-| filter_residual | x_ss_rc_low | missed on the schematic | 0.5989283 % (at most 0.5); 4 values from 0.18328 to 0.59893, 2 outside |
+| f_lo | x_ff_hot_lowv | met on the schematic | 2.300068 GHz (at most 2.36); 4 values from 2.0805 to 2.3001 |
+| f_hi | x_ff_rc_high | met on the schematic | 2.658391 GHz (at least 2.52); 4 values from 2.6584 to 2.8768 |
+| t90 | x_ss_rc_low | met on the schematic | 23.75292 ns (at most 150); 4 values from 21.131 to 23.753 |
+| amp | x_ff_rc_high | met on the schematic | 0.9851193 V (at least 0.7); 4 values from 0.98512 to 1.0309 |
+| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.74676 kHz (at least 20, at most 150); 4 values from 31.747 to 90.436 |
+| pm_cm | x_ff_rc_high | met on the schematic | 53.86875 deg (at least 45); 4 values from 53.869 to 70.439 |
+| pm_tail | x_ff_rc_high | met on the schematic | 61.77985 deg (at least 45); 4 values from 61.78 to 73.183 |
+| env_min | x_ff_rc_high | met on the schematic | 0.1274268 mV (at least 0.1); 4 values from 0.12743 to 0.46908 |
+| seed | x_ff_hot_lowv | met on the schematic | 0.6276723 mV (at most 1); 4 values from 0.19727 to 0.62767 |
+| ct_err | x_ss_rc_low | met on the schematic | 10.60619 mV (at most 30); 4 values from 2.2199 to 10.606 |
+| ct_dip | x_ss_rc_low | missed on the schematic | 109.5199 mV (at most 60); 4 values from 86.682 to 109.52, 4 outside |
+| cm_range | x_ss_cold_rc_typ | met on the schematic | 21.6772 uA/V (at least 1); 4 values from 21.677 to 30.982 |
+| filter_residual | x_ff_rc_high | met on the schematic | 0.2596784 % (at most 0.5); 4 values from 0.093488 to 0.25968 |
+| pm_tail_hi | x_ss_rc_low | met on the schematic | 70.28794 deg (at least 45); 4 values from 70.288 to 73.269 |
+| pm_cm_hi | x_ff_rc_high | met on the schematic | 54.15382 deg (at least 45); 4 values from 54.154 to 70.553 |
 
 ## Every printed figure
 
-- loops at x_ff_hot_lowv: cm_slope_min = 30.026, cm_span_ua = 46.062, cm_tail_vsd_min = 0.3072, pm_cm_deg = 72.183, pm_cm_ac_deg = 72.183, pm_cm_osc_deg = 72.389, fc_cm_mhz = 50.917, pm_tail_deg = 71.277, pm_tail_ac_deg = 88.812, pm_tail_osc_deg = 71.277, fc_tail_mhz = 5.4105
-- loops at x_ff_rc_high: cm_slope_min = 24.576, cm_span_ua = 60.791, cm_tail_vsd_min = 0.30154, pm_cm_deg = 55.753, pm_cm_ac_deg = 55.753, pm_cm_osc_deg = 63.681, fc_cm_mhz = 61.204, pm_tail_deg = 41.058, pm_tail_ac_deg = 87.345, pm_tail_osc_deg = 41.058, fc_tail_mhz = 5.9556
-- loops at x_ss_cold_rc_typ: cm_slope_min = 20.526, cm_span_ua = 46.226, cm_tail_vsd_min = 0.17164, pm_cm_deg = 60.202, pm_cm_ac_deg = 60.202, pm_cm_osc_deg = 65.874, fc_cm_mhz = 60.79, pm_tail_deg = 70.375, pm_tail_ac_deg = 86.902, pm_tail_osc_deg = 70.375, fc_tail_mhz = 5.0737
-- loops at x_ss_rc_low: cm_slope_min = 28.255, cm_span_ua = 43.307, cm_tail_vsd_min = 0.27861, pm_cm_deg = 72.499, pm_cm_ac_deg = 73.471, pm_cm_osc_deg = 72.499, fc_cm_mhz = 52.421, pm_tail_deg = 69.595, pm_tail_ac_deg = 88.925, pm_tail_osc_deg = 69.595, fc_tail_mhz = 4.9733
-- tune at x_ff_hot_lowv: fres_lo = 2.2565e+09, m_vdd_lo = 1.71, m_tg_lo = 0.7038, m_vbn_lo = 0.89645, m_vtref_lo = 0.24085, m_vsg_lo = 0.78169, m_filt_lo = 0.00032402, m_tgf_lo = 0.70975, m_tailf_lo = 0.24022, fres_hi = 2.9121e+09, m_vdd_hi = 1.71, m_tg_hi = 0.70384, m_vbn_hi = 0.90249, m_vtref_hi = 0.24081, m_vsg_hi = 0.77671, m_filt_hi = 0.00010885, m_tgf_hi = 0.70996, m_tailf_hi = 0.23795, f_lo_ghz = 2.2805, f_hi_ghz = 2.8933, f_lo_step_ghz = 2.2813, f_hi_step_ghz = 2.8919, step_lo_khz = 52.098, step_hi_khz = 89.937, step_khz = 89.937, khz_per_100ns_lo = -13.794, khz_per_100ns_hi = 51.91, khz_per_100ns = 51.91, t90_lo_ns = 22.399, t90_hi_ns = 25.549, and 39 more = (in the run folder's post.log)
-- tune at x_ff_rc_high: fres_lo = 2.0343e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75037, m_vbn_lo = 1.0052, m_vtref_lo = 0.26792, m_vsg_lo = 0.94099, m_filt_lo = -0.00011433, m_tgf_lo = 0.75475, m_tailf_lo = 0.26729, fres_hi = 2.6553e+09, m_vdd_hi = 1.89, m_tg_hi = 0.75018, m_vbn_hi = 1.0133, m_vtref_hi = 0.2677, m_vsg_hi = 0.93449, m_filt_hi = 0.00013227, m_tgf_hi = 0.75451, m_tailf_hi = 0.26625, f_lo_ghz = 2.0559, f_hi_ghz = 2.6577, f_lo_step_ghz = 2.0565, f_hi_step_ghz = 2.6569, step_lo_khz = 33.658, step_hi_khz = 56.662, step_khz = 56.662, khz_per_100ns_lo = 35.466, khz_per_100ns_hi = 281.91, khz_per_100ns = 281.91, t90_lo_ns = 20.829, t90_hi_ns = 44.615, and 39 more = (in the run folder's post.log)
-- tune at x_ss_cold_rc_typ: fres_lo = 2.1681e+09, m_vdd_lo = 1.71, m_tg_lo = 0.7588, m_vbn_lo = 0.91461, m_vtref_lo = 0.2432, m_vsg_lo = 1.0317, m_filt_lo = 0.00040317, m_tgf_lo = 0.78735, m_tailf_lo = 0.23932, fres_hi = 2.7707e+09, m_vdd_hi = 1.71, m_tg_hi = 0.7589, m_vbn_hi = 0.92113, m_vtref_hi = 0.24329, m_vsg_hi = 1.0256, m_filt_hi = 0.00032251, m_tgf_hi = 0.78743, m_tailf_hi = 0.23783, f_lo_ghz = 2.1751, f_hi_ghz = 2.7421, f_lo_step_ghz = 2.1756, f_hi_step_ghz = 2.7414, step_lo_khz = 31.169, step_hi_khz = 51.567, step_khz = 31.169, khz_per_100ns_lo = -25.64, khz_per_100ns_hi = 217.52, khz_per_100ns = 217.52, t90_hi_ns = 20.119, amp_hi_v = 1.3583, and 34 more = (in the run folder's post.log)
-- tune at x_ss_rc_low: fres_lo = 2.2615e+09, m_vdd_lo = 1.71, m_tg_lo = 0.73677, m_vbn_lo = 0.9141, m_vtref_lo = 0.2407, m_vsg_lo = 0.89862, m_filt_lo = 0.00054583, m_tgf_lo = 0.74718, m_tailf_lo = 0.23835, fres_hi = 2.9034e+09, m_vdd_hi = 1.71, m_tg_hi = 0.73678, m_vbn_hi = 0.91996, m_vtref_hi = 0.24063, m_vsg_hi = 0.8949, m_filt_hi = -2.3994e-06, m_tgf_hi = 0.74773, m_tailf_hi = 0.23546, f_lo_ghz = 2.278, f_hi_ghz = 2.87, f_lo_step_ghz = 2.2788, f_hi_step_ghz = 2.8686, step_lo_khz = 51.524, step_hi_khz = 88.081, step_khz = 88.081, khz_per_100ns_lo = -34.08, khz_per_100ns_hi = 34.717, khz_per_100ns = 34.717, t90_hi_ns = 20.919, amp_hi_v = 1.3421, and 34 more = (in the run folder's post.log)
+- loops at x_ff_hot_lowv: cm_slope_min = 30.982, cm_span_ua = 45.997, cm_tail_vsd_min = 0.30223, gain_tail_1mhz_start_lo = 5.7178, headroom_tail_start_lo_mv = 319.79, fc_tail_start_lo_mhz = 5.3007, pm_tail_start_lo_deg = 84.231, gain_cm_1mhz_start_lo = 27.601, headroom_cm_start_lo_mv = 366.61, fc_cm_start_lo_mhz = 35.986, pm_cm_start_lo_deg = 70.439, gain_tail_1mhz_rel_lo = 0.055978, headroom_tail_rel_lo_mv = 327.76, fc_tail_rel_lo_mhz = 0.10411, pm_tail_rel_lo_deg = 81.025, gain_cm_1mhz_rel_lo = 0.074181, headroom_cm_rel_lo_mv = 356.49, fc_cm_rel_lo_mhz = 0.087918, pm_cm_rel_lo_deg = 84.233, headroom_tail_pre_lo_mv = 438.01, pm_tail_pre_lo_deg = 73.183, headroom_cm_pre_lo_mv = 399.06, pm_cm_pre_lo_deg = 70.861, gain_tail_1mhz_rel = 0.055978, gain_cm_1mhz_rel = 0.074181, pm_tail_deg = 73.183, pm_cm_deg = 70.439
+- loops at x_ff_rc_high: cm_slope_min = 26.565, cm_span_ua = 60.714, cm_tail_vsd_min = 0.29521, gain_tail_1mhz_start_lo = 6.1698, headroom_tail_start_lo_mv = 445.96, fc_tail_start_lo_mhz = 5.8209, pm_tail_start_lo_deg = 83.038, gain_cm_1mhz_start_lo = 33.248, headroom_cm_start_lo_mv = 458.94, fc_cm_start_lo_mhz = 43.961, pm_cm_start_lo_deg = 53.869, gain_tail_1mhz_rel_lo = 0.051168, headroom_tail_rel_lo_mv = 446.27, fc_tail_rel_lo_mhz = 0.12441, pm_tail_rel_lo_deg = 74.489, gain_cm_1mhz_rel_lo = 0.083459, headroom_cm_rel_lo_mv = 459.39, fc_cm_rel_lo_mhz = 0.089389, pm_cm_rel_lo_deg = 88.959, headroom_tail_pre_lo_mv = 564.7, pm_tail_pre_lo_deg = 61.78, headroom_cm_pre_lo_mv = 525.34, pm_cm_pre_lo_deg = 72.162, gain_tail_1mhz_rel = 0.051168, gain_cm_1mhz_rel = 0.083459, pm_tail_deg = 61.78, pm_cm_deg = 53.869
+- loops at x_ss_cold_rc_typ: cm_slope_min = 21.677, cm_span_ua = 46.123, cm_tail_vsd_min = 0.16726, gain_tail_1mhz_start_lo = 5.3461, headroom_tail_start_lo_mv = 338.34, fc_tail_start_lo_mhz = 4.9281, pm_tail_start_lo_deg = 82.592, gain_cm_1mhz_start_lo = 38.324, headroom_cm_start_lo_mv = 329.37, fc_cm_start_lo_mhz = 41.096, pm_cm_start_lo_deg = 58.937, gain_tail_1mhz_rel_lo = 0.054843, headroom_tail_rel_lo_mv = 338.59, fc_tail_rel_lo_mhz = 0.13447, pm_tail_rel_lo_deg = 72.475, gain_cm_1mhz_rel_lo = 0.086152, headroom_cm_rel_lo_mv = 329.74, fc_cm_rel_lo_mhz = 0.11026, pm_cm_rel_lo_deg = 75.479, headroom_tail_pre_lo_mv = 386.59, pm_tail_pre_lo_deg = 70.48, headroom_cm_pre_lo_mv = 393.09, pm_cm_pre_lo_deg = 70.912, gain_tail_1mhz_rel = 0.054843, gain_cm_1mhz_rel = 0.086152, pm_tail_deg = 70.48, pm_cm_deg = 58.937
+- loops at x_ss_rc_low: cm_slope_min = 29.091, cm_span_ua = 43.243, cm_tail_vsd_min = 0.27401, gain_tail_1mhz_start_lo = 5.22, headroom_tail_start_lo_mv = 264.28, fc_tail_start_lo_mhz = 4.8687, pm_tail_start_lo_deg = 84.496, gain_cm_1mhz_start_lo = 29.483, headroom_cm_start_lo_mv = 290.77, fc_cm_start_lo_mhz = 37.716, pm_cm_start_lo_deg = 69.964, gain_tail_1mhz_rel_lo = 0.050146, headroom_tail_rel_lo_mv = 264.9, fc_tail_rel_lo_mhz = 0.083386, pm_tail_rel_lo_deg = 85.29, gain_cm_1mhz_rel_lo = 0.099496, headroom_cm_rel_lo_mv = 290.84, fc_cm_rel_lo_mhz = 0.11014, pm_cm_rel_lo_deg = 85.46, headroom_tail_pre_lo_mv = 362.41, pm_tail_pre_lo_deg = 71.735, headroom_cm_pre_lo_mv = 326.75, pm_cm_pre_lo_deg = 71.296, gain_tail_1mhz_rel = 0.050146, gain_cm_1mhz_rel = 0.099496, pm_tail_deg = 71.735, pm_cm_deg = 69.964
+- loops_hi at x_ff_hot_lowv: gain_tail_1mhz_start_hi = 5.7178, headroom_tail_start_hi_mv = 319.79, fc_tail_start_hi_mhz = 5.3011, pm_tail_start_hi_deg = 84.218, gain_cm_1mhz_start_hi = 27.705, headroom_cm_start_hi_mv = 366.61, fc_cm_start_hi_mhz = 36.266, pm_cm_start_hi_deg = 70.707, gain_tail_1mhz_rel_hi = 0.055967, headroom_tail_rel_hi_mv = 327.76, fc_tail_rel_hi_mhz = 0.10411, pm_tail_rel_hi_deg = 81.025, gain_cm_1mhz_rel_hi = 0.074297, headroom_cm_rel_hi_mv = 356.49, fc_cm_rel_hi_mhz = 0.087922, pm_cm_rel_hi_deg = 84.26, headroom_tail_pre_hi_mv = 347.92, pm_tail_pre_hi_deg = 70.801, headroom_cm_pre_hi_mv = 408.61, pm_cm_pre_hi_deg = 70.553, gain_tail_1mhz_rel = 0.055967, gain_cm_1mhz_rel = 0.074297, pm_tail_deg = 70.801, pm_cm_deg = 70.553
+- loops_hi at x_ff_rc_high: gain_tail_1mhz_start_hi = 6.1699, headroom_tail_start_hi_mv = 445.96, fc_tail_start_hi_mhz = 5.821, pm_tail_start_hi_deg = 83.032, gain_cm_1mhz_start_hi = 33.387, headroom_cm_start_hi_mv = 458.94, fc_cm_start_hi_mhz = 44.177, pm_cm_start_hi_deg = 54.154, gain_tail_1mhz_rel_hi = 0.051159, headroom_tail_rel_hi_mv = 446.27, fc_tail_rel_hi_mhz = 0.12441, pm_tail_rel_hi_deg = 74.489, gain_cm_1mhz_rel_hi = 0.083616, headroom_cm_rel_hi_mv = 459.39, fc_cm_rel_hi_mhz = 0.089393, pm_cm_rel_hi_deg = 88.985, headroom_tail_pre_hi_mv = 496.38, pm_tail_pre_hi_deg = 73.269, headroom_cm_pre_hi_mv = 554.07, pm_cm_pre_hi_deg = 71.641, gain_tail_1mhz_rel = 0.051159, gain_cm_1mhz_rel = 0.083616, pm_tail_deg = 73.269, pm_cm_deg = 54.154
+- loops_hi at x_ss_cold_rc_typ: gain_tail_1mhz_start_hi = 5.3461, headroom_tail_start_hi_mv = 338.34, fc_tail_start_hi_mhz = 4.9284, pm_tail_start_hi_deg = 82.585, gain_cm_1mhz_start_hi = 38.509, headroom_cm_start_hi_mv = 329.37, fc_cm_start_hi_mhz = 41.343, pm_cm_start_hi_deg = 59.04, gain_tail_1mhz_rel_hi = 0.054836, headroom_tail_rel_hi_mv = 338.59, fc_tail_rel_hi_mhz = 0.13448, pm_tail_rel_hi_deg = 72.474, gain_cm_1mhz_rel_hi = 0.086308, headroom_cm_rel_hi_mv = 329.74, fc_cm_rel_hi_mhz = 0.11027, pm_cm_rel_hi_deg = 75.512, headroom_tail_pre_hi_mv = 275.04, pm_tail_pre_hi_deg = 71.117, headroom_cm_pre_hi_mv = 394.44, pm_cm_pre_hi_deg = 71.34, gain_tail_1mhz_rel = 0.054836, gain_cm_1mhz_rel = 0.086308, pm_tail_deg = 71.117, pm_cm_deg = 59.04
+- loops_hi at x_ss_rc_low: gain_tail_1mhz_start_hi = 5.22, headroom_tail_start_hi_mv = 264.28, fc_tail_start_hi_mhz = 4.8692, pm_tail_start_hi_deg = 84.484, gain_cm_1mhz_start_hi = 29.624, headroom_cm_start_hi_mv = 290.77, fc_cm_start_hi_mhz = 38.035, pm_cm_start_hi_deg = 70.245, gain_tail_1mhz_rel_hi = 0.050132, headroom_tail_rel_hi_mv = 264.9, fc_tail_rel_hi_mhz = 0.083386, pm_tail_rel_hi_deg = 85.29, gain_cm_1mhz_rel_hi = 0.099693, headroom_cm_rel_hi_mv = 290.84, fc_cm_rel_hi_mhz = 0.11014, pm_cm_rel_hi_deg = 85.501, headroom_tail_pre_hi_mv = 263.86, pm_tail_pre_hi_deg = 70.288, headroom_cm_pre_hi_mv = 336.62, pm_cm_pre_hi_deg = 71.472, gain_tail_1mhz_rel = 0.050132, gain_cm_1mhz_rel = 0.099693, pm_tail_deg = 70.288, pm_cm_deg = 70.245
+- tune at x_ff_hot_lowv: fres_lo = 2.277e+09, m_vdd_lo = 1.71, m_tg_lo = 0.70648, m_vbn_lo = 0.88418, m_vtref_lo = 0.24132, m_vsg_lo = 0.76194, m_filt_lo = 0.00010773, m_tgf_lo = 0.70997, m_tailf_lo = 0.2426, fres_hi = 2.9019e+09, m_vdd_hi = 1.71, m_tg_hi = 0.70642, m_vbn_hi = 0.90236, m_vtref_hi = 0.2413, m_vsg_hi = 0.76733, m_filt_hi = 8.2391e-05, m_tgf_hi = 0.70999, m_tailf_hi = 0.2423, f_lo_ghz = 2.3001, f_hi_ghz = 2.8768, f_lo_step_ghz = 2.3009, f_hi_step_ghz = 2.8754, step_lo_khz = 53.219, step_hi_khz = 90.436, step_khz = 90.436, khz_per_100ns_lo = -38.73, khz_per_100ns_hi = -11.793, khz_per_100ns = 38.73, t90_lo_ns = 22.291, t90_hi_ns = 16.84, and 42 more = (in the run folder's post.log)
+- tune at x_ff_rc_high: fres_lo = 2.0566e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75264, m_vbn_lo = 1.0117, m_vtref_lo = 0.27031, m_vsg_lo = 0.93891, m_filt_lo = 0.00017011, m_tgf_lo = 0.75447, m_tailf_lo = 0.26817, fres_hi = 2.6555e+09, m_vdd_hi = 1.89, m_tg_hi = 0.7521, m_vbn_hi = 1.0435, m_vtref_hi = 0.27002, m_vsg_hi = 0.93725, m_filt_hi = 0.0001873, m_tgf_hi = 0.75445, m_tailf_hi = 0.27206, f_lo_ghz = 2.0805, f_hi_ghz = 2.6584, f_lo_step_ghz = 2.0811, f_hi_step_ghz = 2.6575, step_lo_khz = 35.346, step_hi_khz = 59.531, step_khz = 59.531, khz_per_100ns_lo = 8.1812, khz_per_100ns_hi = 77.663, khz_per_100ns = 77.663, t90_lo_ns = 21.131, t90_hi_ns = 17.692, and 40 more = (in the run folder's post.log)
+- tune at x_ss_cold_rc_typ: fres_lo = 2.1884e+09, m_vdd_lo = 1.71, m_tg_lo = 0.76729, m_vbn_lo = 0.87731, m_vtref_lo = 0.242, m_vsg_lo = 0.99758, m_filt_lo = 0.00015484, m_tgf_lo = 0.7876, m_tailf_lo = 0.24018, fres_hi = 2.7628e+09, m_vdd_hi = 1.71, m_tg_hi = 0.77032, m_vbn_hi = 0.92265, m_vtref_hi = 0.24224, m_vsg_hi = 1.024, m_filt_hi = 9.409e-05, m_tgf_hi = 0.78766, m_tailf_hi = 0.24556, f_lo_ghz = 2.1979, f_hi_ghz = 2.7348, f_lo_step_ghz = 2.1984, f_hi_step_ghz = 2.7339, step_lo_khz = 31.747, step_hi_khz = 54.511, step_khz = 31.747, khz_per_100ns_lo = -5.4239, khz_per_100ns_hi = 74.552, khz_per_100ns = 74.552, t90_lo_ns = 21.495, t90_hi_ns = 17.94, and 42 more = (in the run folder's post.log)
+- tune at x_ss_rc_low: fres_lo = 2.2786e+09, m_vdd_lo = 1.71, m_tg_lo = 0.74189, m_vbn_lo = 0.90047, m_vtref_lo = 0.24051, m_vsg_lo = 0.88427, m_filt_lo = 8.5334e-05, m_tgf_lo = 0.74765, m_tailf_lo = 0.24032, fres_hi = 2.8856e+09, m_vdd_hi = 1.71, m_tg_hi = 0.74248, m_vbn_hi = 0.92121, m_vtref_hi = 0.24049, m_vsg_hi = 0.89993, m_filt_hi = 5.1403e-05, m_tgf_hi = 0.74768, m_tailf_hi = 0.23743, f_lo_ghz = 2.2976, f_hi_ghz = 2.8541, f_lo_step_ghz = 2.2985, f_hi_step_ghz = 2.8527, step_lo_khz = 52.68, step_hi_khz = 88.957, step_khz = 88.957, khz_per_100ns_lo = 12.077, khz_per_100ns_hi = -12.562, khz_per_100ns = 12.562, t90_lo_ns = 23.753, t90_hi_ns = 17.094, and 42 more = (in the run folder's post.log)
 
 ## Errors and refusals in the log
 

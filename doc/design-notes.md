@@ -474,6 +474,12 @@ oscillating state after the release is not taken (signoff/pending, key loops_aft
 
 ## Crossings
 
+**Crossings on commit 0f3fe22 (make crossings; schematic with the drawn coarse bank, the bias
+filters and the loops benches as now built).** Every row of loops, loops_hi and tune is met at the
+four crossings but ct_dip (86.7–109.5 mV, worst x_ss_rc_low), as at the corners: pm_tail 61.8°
+and pm_cm 53.9° at x_ff_rc_high (41.1° there on commit bcbcc01), env_min 0.127 mV at
+x_ff_rc_high, the filter residual at most 0.260 %. doc/crossings.md holds this run.
+
 **Crossings on the schematic of commit bcbcc01 (make crossings).** pm_tail read 41.1° at
 x_ff_rc_high (ff, 1.89 V, −20 C, passives high), and the tail filter's residual 0.60 % at
 x_ss_rc_low and 0.55 % at x_ss_cold_rc_typ, where the RC-timed release came earlier than at the
