@@ -12,8 +12,8 @@ With --pool, fingers of one device join whatever their junctions and orientation
 same model, gate, body, L, W and nf between the same two nets): the copies' junction
 areas and perimeters are summed on each net and shared equally, so every net keeps its
 junction capacitance at any voltage. Only the body networks' and the charge model's
-finger-to-finger detail is lost, which matters in an RF switch's off-state loss, not in
-a bias network (the project pools the bias network alone).
+finger-to-finger detail is lost, which matters in an RF switch's off-state loss (the
+project pools the pairs and the bias network, not the coarse bank's switches).
 
 With --couple-min C, a coupling capacitor under C between two nets that are not rails
 (--rails, VDD and VSS unless given) is written as a capacitor of the same value from each

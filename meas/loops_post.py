@@ -55,7 +55,6 @@ OBSERVED = {
 }
 DIFF = ("v(TP)", "v(TN)")
 REL = "v(xbias.rel)"
-T_EN = 2 * NS     # EN's 50 % point in the bench
 F_GAIN = 1e6
 
 
