@@ -86,13 +86,24 @@ pytest: setup
 signoff: setup merged
 	@$(MAKE) --no-print-directory signoff-runs
 
-# every configuration, with the venv, the controller and the merged netlists already made
+# every configuration, with the venv, the controller and the merged netlists already made.
+# The drawn blocks' own configurations (DRC, LVS and short benches, a few CPU-minutes)
+# run beside the whole circuit's, two workers each, so that they add no time of their
+# own; each log is printed once all have ended, and any verdict but PASS or OPEN fails
+BLOCKCFGS := $(filter-out signoff/gamlo.toml,$(RUNCFGS))
 signoff-runs:
-	@set -e; for cfg in $(RUNCFGS); do \
-	  echo "== signoff run $$cfg"; \
-	  signoff run $$cfg | tee build/$$(basename $$cfg .toml).signoff.log; \
-	  tail -n 1 build/$$(basename $$cfg .toml).signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
-	done
+	@rc=0; pids=""; \
+	for cfg in $(BLOCKCFGS); do \
+	  signoff run $$cfg -j 2 > build/$$(basename $$cfg .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/gamlo.toml > build/gamlo.signoff.log 2>&1 || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for cfg in signoff/gamlo.toml $(BLOCKCFGS); do \
+	  log=build/$$(basename $$cfg .toml).signoff.log; \
+	  echo "== signoff run $$cfg"; cat $$log; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || rc=1; \
+	done; \
+	exit $$rc
 
 # Seed check at one corner (make seedcheck CORNER=ss_cold; tt unless given): the full
 # seed against half of it, in build/seedcheck/CORNER

@@ -26,21 +26,23 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param seedscale = 1
 
 * Windows, in one place: the control part writes them into tune_CODE_op.dat for
-* tune_post. The settled window ends at tsettle = 450 ns [144,000] and spans
+* tune_post. The settled window ends at tsettle = 400 ns [128,000] and spans
 * twin = 50 ns: f, the final amplitude (its drift against the 100 ns before), the tank
 * CM, the filter residual and the tail's gm/ID are taken there. The fine step: CF4
-* flips at tflip = 450 ns and back at tback = 500 ns [160,000], 100 ps edges [32]
+* flips at tflip = 400 ns and back at tback = 450 ns [144,000], 100 ps edges [32]
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at tstop = 550 ns [176,000], and the step is taken from f over 405-450, 455-500
-* and 505-550 ns (tgap = 5 ns left to settle after each flip). The release guard:
+* ends at tstop = 500 ns [160,000], and the step is taken from f over 355-400, 405-450
+* and 455-500 ns (tgap = 5 ns left to settle after each flip). The release guard:
 * tune_post refuses a window that starts less than 50 ns after REL's rising 50 %
-* point (--rel-guard-ns in signoff/gamlo.toml); at tt the final window starts about
-* 170 ns after it.
-.param tsettle = 450n
+* point (--rel-guard-ns in signoff/gamlo.toml); REL rises 216-243 ns after EN over the
+* corners and samples, so the final window starts 105-132 ns after it. The drift's
+* 100 ns before it may hold REL: the release moves the amplitude by about 0.3 %
+* (tune over the corners, CI on commit d4568be), under the 1 % the drift may read.
+.param tsettle = 400n
 .param twin = 50n
-.param tflip = 450n
-.param tback = 500n
-.param tstop = 550n
+.param tflip = 400n
+.param tback = 450n
+.param tstop = 500n
 .param tgap = 5n
 .csparam tsettle = {tsettle}
 .csparam twin = {twin}
@@ -112,7 +114,7 @@ Rct ct_ref xdut.ct {rct}
 * gm/ID of the tail device at its operating point, for the filter residual. The tail
 * MT (nfet_01v8 W=640 nf=64 L=0.5 in the bias) is copied as a sense device XMS, set
 * after each transient to the record's mean TAIL (drain) and TG (gate) over the final
-* window (400-450 ns), and solved at TG - 5 mV, TG and TG + 5 mV:
+* window (350-400 ns), and solved at TG - 5 mV, TG and TG + 5 mV:
 * gm/ID = ln(I(TG + 5 mV) / I(TG - 5 mV)) / 10 mV. One device seen at two gate
 * voltages: its own mismatch draw (under the mismatch samples) shifts both points
 * alike and leaves the slope, where a difference of two sense devices would read their
