@@ -130,7 +130,20 @@ XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd
 * 137 ns). 13 pF of CX with W=32 switches read no better and made the
 * release's step larger
 * MT's gm/I is 12.5 /V, so 0.24 mV on TG is 0.3 % of the tail current
-XRF TGR TG VSS sky130_fd_pr__res_high_po W=0.35 L=4480
+* XRF in four 1120 um quarters, each inner join held at TGR until REL by a small
+* tap switch: drawn, the 4480 um resistor is a distributed RC line (its poly-to-
+* substrate capacitance spread over 56 folds) whose slowest mode is near 80 ns;
+* with its ends bypassed alone its middle still lagged TG's rise from 0 V by about
+* 90 mV at REL, and emptied into TG afterwards: TG fell 1.5 mV over 200 ns and the
+* residual read 0.96-2.48 % (drawn bias, tune over the corners). Quarters settle
+* 16 times faster; W=1 taps put about 0.2 fC each on the line at REL
+XRF1 TGR RFA VSS sky130_fd_pr__res_high_po W=0.35 L=1120
+XRF2 RFA RFB VSS sky130_fd_pr__res_high_po W=0.35 L=1120
+XRF3 RFB RFC VSS sky130_fd_pr__res_high_po W=0.35 L=1120
+XRF4 RFC TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
+XSBT1 TGR BY RFA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBT2 TGR BY RFB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBT3 TGR BY RFC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * bypass the filter resistor until the release; W=16 (about 200 ohm on 9.5 pF;
 * W=8 was slow at ss_cold, where TG near 0.79 V leaves it little VGS). A pfet
@@ -368,7 +381,11 @@ XSFNn FNO BY VBNF VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd
 XSFNp FNO BYB VBNF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * VBP filter: 4 Mohm, bypass until REL, CFP in two 9.9 pF halves
-XRFP VBPI VBP VSS sky130_fd_pr__res_high_po W=0.35 L=3740
+* XRFP in two halves, the join held at VBPI until REL (as XRF's quarters): whole,
+* its middle lagged VBP's fall from VDD by tens of mV at REL
+XRFP1 VBPI RFPA VSS sky130_fd_pr__res_high_po W=0.35 L=1870
+XRFP2 RFPA VBP VSS sky130_fd_pr__res_high_po W=0.35 L=1870
+XSBPT VBPI BY RFPA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBPn VBPI BY VBP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 XSBPp VBPI BYB VBP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
 XCFP1 VSS VBPF VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=150 nf=15 ad=20.3 as=23.2 pd=144.1 ps=164.6
