@@ -27,8 +27,10 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   p row     (a) the preset and damping ramps' MOS capacitors XCDP XCDD
   n row     (a) the CN and REL ramps' MOS capacitors XCDC XCDR | (b) CX, the tail filter's
             main capacitor
-  res row   (b) XRF (4480 um, folded)
-  res row   (f) the filters' RFN (2240 um) and RFP (3740 um), RTP
+  res row   (b) XRF in four folded quarters of 1120 um (the inner joins on tap switches
+            SBT1-3 in the n row of the bypass switches)
+  res row   (f) the filters' RFN (2240 um) and RFP (two halves of 1870 um, the join on
+            the tap switch SBPT beside SBPn), RTP
   n row     (f) followers' bias, VBN's follower and switches, OCM's follower and join
   n row     (f) VBP's follower, switches and tracking switch, between p rows of their pfets
   n rows    (f) the filter capacitors CFN1 CFN2 CFO CFP1 CFP2, one a row (150 um, L=8), each
