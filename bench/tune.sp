@@ -52,8 +52,9 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .csparam tgap = {tgap}
 
 * the kit's mismatch switch (1 in a mismatch sample), read back by the control part:
-* the ss_hot samples (1.71 V, 85 C) feed amp_mc alone, which reads the lowest code,
-* so there the highest code is not simulated (tune_plan.dat says which codes ran)
+* the ss_hot samples (1.71 V, 85 C) feed amp_mc alone, which reads the lowest code's
+* settled window, so there the highest code is not simulated and the record ends at
+* tsettle (tune_plan.dat says which codes ran)
 Vmc mc_probe 0 0
 Rmc mc_probe 0 {1 + MC_MM_SWITCH}
 
@@ -165,6 +166,14 @@ set ncodes = "$&codes"
 echo "mismatch = $&mc_on" >> tune_plan.dat
 echo "vdd_v = $&vdd_b" >> tune_plan.dat
 echo "temp_c = $&temp_b" >> tune_plan.dat
+* the lowest code alone (amp_mc reads the settled window only) ends at tsettle: the
+* fine step is not simulated there
+set tstop_run = "$&tstop"
+set tend_ns_run = "$&tstop_ns"
+if ( codes < 1.5 )
+  set tstop_run = "$&tsettle"
+  set tend_ns_run = "$&tsettle_ns"
+end
 
 * lowest code
 alterparam rct = 1k
@@ -182,7 +191,7 @@ set fv = "$&fres_lo"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 3.125p $&tstop 0 3.125p
+tran 3.125p $tstop_run 0 3.125p
 echo "tune rusage: lowest code, transient"
 rusage
 rusage tranpoints accept rejected traniter
@@ -206,7 +215,7 @@ echo "t_settle_ns = $&tsettle_ns" >> tune_lo_op.dat
 echo "t_window_ns = $&twin_ns" >> tune_lo_op.dat
 echo "t_flip_ns = $&tflip_ns" >> tune_lo_op.dat
 echo "t_back_ns = $&tback_ns" >> tune_lo_op.dat
-echo "t_end_ns = $&tstop_ns" >> tune_lo_op.dat
+echo "t_end_ns = $tend_ns_run" >> tune_lo_op.dat
 echo "gap_ns = $&tgap_ns" >> tune_lo_op.dat
 echo "fres_hz = $fv" >> tune_lo_op.dat
 echo "ctank_f = $cv" >> tune_lo_op.dat
@@ -248,7 +257,7 @@ set fv = "$&fres_hi"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 3.125p $&tstop 0 3.125p
+tran 3.125p $tstop_run 0 3.125p
 echo "tune rusage: highest code, transient"
 rusage
 rusage tranpoints accept rejected traniter
@@ -272,7 +281,7 @@ echo "t_settle_ns = $&tsettle_ns" >> tune_hi_op.dat
 echo "t_window_ns = $&twin_ns" >> tune_hi_op.dat
 echo "t_flip_ns = $&tflip_ns" >> tune_hi_op.dat
 echo "t_back_ns = $&tback_ns" >> tune_hi_op.dat
-echo "t_end_ns = $&tstop_ns" >> tune_hi_op.dat
+echo "t_end_ns = $tend_ns_run" >> tune_hi_op.dat
 echo "gap_ns = $&tgap_ns" >> tune_hi_op.dat
 echo "fres_hz = $fv" >> tune_hi_op.dat
 echo "ctank_f = $cv" >> tune_hi_op.dat

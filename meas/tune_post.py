@@ -166,10 +166,17 @@ def measure_side(name, a):
 
     def window(t0, t1):
         return frequency(t, vp, vn, t0, t1, seed=injected, center=True)
-    s.take("before", lambda: window(flip - (back - flip - gap), flip))
-    s.take("mid", lambda: window(flip + gap, back))
-    s.take("after", lambda: window(back + gap, stop))
-    s.take("updown", lambda: fine_step_updown(*s.need("before", "mid", "after"), a.codes))
+    if stop <= t_end:
+        # the deck ends the ss_hot samples' record with the settled window (amp_mc reads
+        # nothing else): no fine step was simulated, and none is printed
+        s.err["updown"] = (f"tune_{name}: updown: not simulated: the record ends with the "
+                           f"settled window at {op['t_end_ns']:g} ns")
+    else:
+        s.take("before", lambda: window(flip - (back - flip - gap), flip))
+        s.take("mid", lambda: window(flip + gap, back))
+        s.take("after", lambda: window(back + gap, stop))
+        s.take("updown", lambda: fine_step_updown(*s.need("before", "mid", "after"),
+                                                  a.codes))
 
     # Filter residual: the voltage across the filter resistor as tail current
     s.take("residual", lambda: 100 * op["gmid_tail_per_v"] * abs(op["filter_v"]))

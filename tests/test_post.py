@@ -382,6 +382,14 @@ def test_tune_lowest_code_alone(tmp_path, monkeypatch):
     assert not [k for k in fig if "_hi_" in k or k.endswith("_hi")]
     for name in ("t90_ns", "step_khz", "seed_mv", "env_min_mv", "ct_dip_mv"):
         assert name not in fig
+    # the deck ends that record with the settled window: no fine step, the rest as before
+    short = tune_record(2.30e9, 16 * 30e3, seed=1, t_stop=350 * NS)
+    write_tune(tmp_path, "lo", short, plan=1, t_end_ns=350.0)
+    rc, fig, err = run("tune_post", tmp_path)
+    assert rc == 0, err
+    assert "not simulated" in err and "f_lo_step_ghz" not in fig and "step_lo_khz" not in fig
+    assert fig["amp_diff_v"] == pytest.approx(0.9, abs=1e-3)
+    assert fig["f_lo_ghz"] == pytest.approx(2.30, abs=1e-6) and "ct_dip_lo_mv" in fig
     # the same plan anywhere else is an error of the run
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     rc, fig, err = run("tune_post", tmp_path)
