@@ -29,10 +29,11 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 * tune_post. The settled window ends at tsettle = 400 ns [128,000] and spans
 * twin = 50 ns: f, the final amplitude (its drift against the 100 ns before), the tank
 * CM, the filter residual and the tail's gm/ID are taken there. The fine step: CF4
-* flips at tflip = 400 ns and back at tback = 450 ns [144,000], 100 ps edges [32]
+* flips at tflip = 400 ns and back at tback = 435 ns [139,200], 100 ps edges [32]
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at tstop = 500 ns [160,000], and the step is taken from f over 355-400, 405-450
-* and 455-500 ns (tgap = 5 ns left to settle after each flip). The release guard:
+* ends at tstop = 470 ns [150,400], and the step is taken from f over 370-400, 405-435
+* and 440-470 ns (tgap = 5 ns left to settle after each flip; 30 ns is about 65 cycles
+* at the lowest frequency, and the step's formula cancels a linear drift). The release guard:
 * tune_post refuses a window that starts less than 50 ns after REL's rising 50 %
 * point (--rel-guard-ns in signoff/gamlo.toml); REL rises 216-243 ns after EN over the
 * corners and samples, so the final window starts 105-132 ns after it. The drift's
@@ -41,8 +42,8 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param tsettle = 400n
 .param twin = 50n
 .param tflip = 400n
-.param tback = 450n
-.param tstop = 500n
+.param tback = 435n
+.param tstop = 470n
 .param tgap = 5n
 .csparam tsettle = {tsettle}
 .csparam twin = {twin}
