@@ -212,11 +212,13 @@ XRC3 C2 C3 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC4 C3 C4 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC5 C4 C5 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRC6 C5 VCMR VSS sky130_fd_pr__res_high_po W=0.35 L=10
-* the bottom unit 4 % long: it takes out loop CM's own offset, which left CT
+* the bottom unit 5.4 % long: it takes out loop CM's own offset, which left CT
 * 27 mV under VDD/2 at the start state and 18-21 mV under it in the settled
 * window (the pfet pair's mirror sits 0.3 V below OCM); with the loop slowed
-* after REL that error stood at 30-35 mV
-XRC7 VCMR CBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10.4
+* after REL that error stood at 30-35 mV. 4 % left CT 9-29 mV under VDD/2 in
+* the settled window on the drawn network (tt to ss_hot); each 0.1 um lifts CT
+* about 7.6 mV
+XRC7 VCMR CBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10.54
 XSCB CBOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XRS1 CT S1 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRS2 S1 S2 VSS sky130_fd_pr__res_high_po W=0.35 L=10

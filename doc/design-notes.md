@@ -472,6 +472,46 @@ amplifiers' headroom there, and its oscillating records end at 250 ns with REL h
 long enough for a 100 kHz loop (tens of µs at 3.125 ps) is beyond CI's time, so the margin of the
 oscillating state after the release is not taken (signoff/pending, key loops_after_release).
 
+## The whole circuit on the drawn core
+
+**The drawn filter resistors are RC lines.** With the redrawn bias network in the whole circuit
+(tune at tt, ss_cold, ss_hot and ff_cold, drawn pairs, coarse bank and bias, branch commit
+a19e715) the tail filter's residual read 0.96-2.48 %, and tune refused the final amplitude and
+t90 everywhere. After REL TG fell steadily, 1.5 mV over 200 ns at ss_cold, while TGR held
+(scratch copies of the run saving TG and TGR). The bias bench alone showed the same on Magic's
+netlist and on the merged one, with every wiring capacitor dropped too. The cause was the
+resistor itself: drawn, XRF's 4480 um is 56 folds, each carrying its share of the poly's
+capacitance to the substrate. So the resistor is a distributed RC line whose slowest mode is
+near 80 ns. Its ends were bypassed until REL, but its middle still lagged TG's rise from 0 V by
+about 90 mV at REL, and after REL it emptied into TG. The schematic's single instance lumps that
+capacitance at its two ends. The schematic split into 56 pieces reproduced the drift (TGR - TG
+1.30 mV against 0.29 mV at 440 ns, bias bench at ss_cold).
+Fix: XRF in four quarters and VBP's XRFP in two halves, each inner join held at the driven end
+until REL by a W = 1 tap switch. The quarters settle 16 times faster. On the bias bench the drawn
+TG is then flat after REL (TGR - TG 0.41 mV from 250 to 440 ns, against 0.36 mV on the schematic
+split the same way). The same fix took the drawn bias bench's bias_settle from 75.3-228.6 to
+75.5-81.8 ns (signoff run of signoff/gamlo_bias.toml, branch commit 4083df4): the tail current no
+longer moves more than 2 % near REL, and only the CX join at about 71 ns is left. DRC and LVS
+pass.
+
+**NOM on the drawn core.** With the drawn pairs and bias network too, NOM read 2.394 GHz at tt,
+46 MHz low, against 4.6 MHz with the drawn coarse bank alone. Their wiring adds about 80 fF across
+the tank. XCfix went from 22.9 to 22.0 um: 2.0 MHz high (dco at tt, scratch run on the drawn core).
+
+**Tank CM on the drawn bias network.** In the settled window CT sat 8-10 mV lower than on the
+schematic: 8.9 / 16.4 mV under VDD/2 at tt (lowest / highest code), 25.6 / 29.1 at ss_hot and
+10.2 / 18.7 at ss_cold. ct_err read 29.3 mV at ss_hot, against a limit of 30 (tune, drawn core,
+branch commit 4083df4). Loop CM's divider trim XRC7 went from 10.4 to 10.54 um, which lifts CT by
+about 10.6 mV.
+
+**The solver as a cost lever (not adopted).** ngspice's KLU solver ran a whole tune record at tt
+in 330 s against 422 s for Sparse (scratch copy of CI's tt run, commit d4568be). The figures did
+not agree, though. f_hi read 2.7548 against 2.7513 GHz and REL rose 210.7 against 225.4 ns after
+EN. Inside the deck's flow, the transient's starting point with EN low differed too: CT read
+1.5796 against 1.5954 V. The tank CM is a floating node in sleep, fixed only by leakage. The
+deck's standalone operating points and the first 40 ns of a transient agreed to 5 uV under both
+solvers. Sparse stays until the difference is understood.
+
 ## Crossings
 
 **Crossings on commit 0f3fe22 (make crossings; schematic with the drawn coarse bank, the bias
