@@ -375,7 +375,10 @@ XSJNp VBN RELB VBNF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=6.96 
 * its loads are W=80 so that FND sits near the output (offset 7 mV at W=20)
 XPUNF VBNF EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFNT FNS FBD VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=6.96 pd=47.3 ps=55.7
-XFN1 FND VBNI FNS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
+* input on the port VBN, not on loop T's output VBNI: on the drawn network VBN sat
+* 12-14 mV above VBNI before REL (ss_cold), so a capacitor held at VBNI joined
+* 16 mV low and stepped VBN, and the tail with it, at REL (residual 0.55 % at tt)
+XFN1 FND VBN FNS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
 XFN2 FNO VBNF FNS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
 XFN3 FND FND VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
 XFN4 FNO FND VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=12.2 pd=94.5 ps=99.2
