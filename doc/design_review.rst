@@ -228,11 +228,14 @@ no test covers a finding yet, the row says so.
    * - R29
      - The off coarse switches see about 2.4–2.6 V between terminals, on 1.8 V devices.
      - high
-     - Not fixed: a bias near VDD/2 for the off plates failed in the oscillator (plates pumped
-       below ground through a weak pull-up) and was reverted; the devices over 1.89 V are
-       listed in doc/design-notes.md.
+     - Each off plate is tied to its own tank rail through a low-Vt transmission gate, so it
+       sits at the tank CM with the MIM's share of the swing on top: 1.47-1.51 V across any
+       two terminals of an off switch on the extraction. A first bias near VDD/2 through a weak
+       pull-up failed in the oscillator (plates pumped below ground) and was reverted. The
+       devices still over 1.89 V (the coarse drivers by 30-40 mV at ff_cold) are listed in
+       doc/design-notes.md.
      - bench/coarse_step.sp prints the peak across each switch at 1.6 V peak differential; own
-       row coarse_vpeak in signoff/gamlo_coarse.toml, missed (signoff/pending).
+       row coarse_vpeak in signoff/gamlo_coarse.toml (met).
 
 Second review of the plan
 -------------------------
