@@ -232,7 +232,7 @@ no test covers a finding yet, the row says so.
        sits at the tank CM with the MIM's share of the swing on top: 1.47-1.51 V across any
        two terminals of an off switch on the extraction. A first bias near VDD/2 through a weak
        pull-up failed in the oscillator (plates pumped below ground) and was reverted. The
-       devices still over 1.89 V (the coarse drivers by 30-40 mV at ff_cold) are listed in
+       devices still over 1.89 V (the coarse drivers' inverters at 1.92 V at ff_cold) are listed in
        doc/design-notes.md.
      - bench/coarse_step.sp prints the peak across each switch at 1.6 V peak differential; own
        row coarse_vpeak in signoff/gamlo_coarse.toml (met).
