@@ -494,6 +494,22 @@ split the same way). The same fix took the drawn bias bench's bias_settle from 7
 longer moves more than 2 % near REL, and only the CX join at about 71 ns is left. DRC and LVS
 pass.
 
+**The release's step on the drawn tail gate.** With the taps, the residual still read 0.44-0.61 %
+(tune at tt, ss_cold, ss_hot, drawn core, branch commit 4083df4; the limit is 0.5). Most of it was
+a step at REL, not a drift. Two causes were found:
+- VBN sat 12-14 mV above loop T's output VBNI before REL at ss_cold. VBN's follower held CFN at
+  VBNI, so the join stepped VBN down by 13 mV, and the tail with it. MT's Cgd carried that step
+  onto TG. Fix: the follower senses the port VBN. That left 0.44-0.53 % (branch commit d5d9e12),
+  the highest code the worst.
+- The bypass switch's charge at REL was not taken back: its W = 8 dummy (half of the W = 16
+  switch) left TG 0.3-0.4 mV low at tt on the drawn network. Screened at tt on scratch copies
+  of the merged netlist (residual lowest / highest code):
+  - XCF 34 um: 0.37 / 0.48 %;
+  - XCF 40 um: 0.34 / 0.45 %;
+  - XCF 40 um with a W = 10 dummy: 0.08 / 0.20 %.
+
+  The last is built.
+
 **NOM on the drawn core.** With the drawn pairs and bias network too, NOM read 2.394 GHz at tt,
 46 MHz low, against 4.6 MHz with the drawn coarse bank alone. Their wiring adds about 80 fF across
 the tank. XCfix went from 22.9 to 22.0 um: 2.0 MHz high (dco at tt, scratch run on the drawn core).
