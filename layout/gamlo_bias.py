@@ -61,11 +61,11 @@ from sky130_draw import Drawer, g  # noqa: E402
 # VSS for n and VDD for p; r and c: first, second; a MIM's first terminal is its top plate)
 DEVICES = [
     # (a) start sequencer: enable inverter, the preset, damping, CN and REL ramps, their inverters, NOR gates, drivers
-    ("IE_n", "n", 1.0, 0.15, 1, ("ENB", "EN", "VSS")),
-    ("IE_p", "p", 2.0, 0.15, 1, ("ENB", "EN", "VDD")),
+    ("IE_n", "n", 4.0, 0.15, 1, ("ENB", "EN", "VSS")),
+    ("IE_p", "p", 8.0, 0.15, 2, ("ENB", "EN", "VDD")),
     ("MRPP", "p", 16.0, 0.5, 4, ("ENP", "PD", "VDD")),
     ("RPR", "n", 1.0, 0.15, 1, ("ENP", "ENB", "VSS")),
-    ("CDP", "p", 37.6, 4.0, 8, ("VDD", "ENP", "VDD")),
+    ("CDP", "p", 31.6, 4.0, 8, ("VDD", "ENP", "VDD")),
     ("IP1_n", "n", 1.0, 0.15, 1, ("ENPB", "ENP", "VSS")),
     ("IP1_p", "p", 2.0, 0.15, 1, ("ENPB", "ENP", "VDD")),
     ("IP2_n", "n", 1.0, 0.15, 1, ("ENPD", "ENPB", "VSS")),
@@ -80,7 +80,7 @@ DEVICES = [
     ("PI2_p", "p", 8.0, 0.15, 2, ("PST", "PSTB", "VDD")),
     ("MRQ", "p", 16.0, 0.5, 4, ("ENQ", "PD", "VDD")),
     ("RQR", "n", 1.0, 0.15, 1, ("ENQ", "ENB", "VSS")),
-    ("CDD", "p", 54.0, 4.0, 8, ("VDD", "ENQ", "VDD")),
+    ("CDD", "p", 48.0, 4.0, 8, ("VDD", "ENQ", "VDD")),
     ("IQ1_n", "n", 1.0, 0.15, 1, ("ENQB", "ENQ", "VSS")),
     ("IQ1_p", "p", 2.0, 0.15, 1, ("ENQB", "ENQ", "VDD")),
     ("IQ2_n", "n", 1.0, 0.15, 1, ("ENQD", "ENQB", "VSS")),
@@ -91,7 +91,7 @@ DEVICES = [
     ("QP2", "p", 4.0, 0.15, 1, ("DQ", "ENQD", "QMID")),
     ("QI1_n", "n", 1.0, 0.15, 1, ("DQB", "DQ", "VSS")),
     ("QI1_p", "p", 2.0, 0.15, 1, ("DQB", "DQ", "VDD")),
-    ("QI2_n", "n", 0.7, 1.0, 1, ("DAMP", "DQB", "VSS")),
+    ("QI2_n", "n", 0.85, 1.0, 1, ("DAMP", "DQB", "VSS")),
     ("QI2_p", "p", 4.0, 0.15, 1, ("DAMP", "DQB", "VDD")),
     ("MRR", "p", 2.0, 0.5, 1, ("ENR", "PD", "VDD")),
     ("RRR", "n", 1.0, 0.15, 1, ("ENR", "ENB", "VSS")),

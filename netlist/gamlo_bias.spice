@@ -3,10 +3,10 @@
 * Tail mirror with a filtered gate, loop T holding TAIL at VDD/7 by moving VBN,
 * VBP from a complementary replica of the pairs, and loop CM holding CT at VDD/2
 * through a correction device in the replica. A preset pulse PST (EN to about
-* 8.4 ns after it) boosts the tail-gate source, presets VBN and VBP to their own
-* start values, clamps CT to VDD/2 and holds loop T off; DAMP (EN to about
-* 11.4 ns after it) damps the tank while the bias settles, so the start grows
-* from the seed (12 ns after EN in the benches). Both pulses end when a ramp,
+* 9.8 ns after it as drawn) boosts the tail-gate source, presets VBN and VBP to
+* their own start values, clamps CT to VDD/2 and holds loop T off; DAMP (EN to
+* about 12.5 ns after it as drawn) damps the tank while the bias settles, so the
+* start grows from the seed (14 ns after EN in the benches). Both pulses end when a ramp,
 * a mirror current from IBIAS into a MOS capacitor, crosses an inverter's
 * threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
 * 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
@@ -18,18 +18,20 @@
 * The mirror unit is an nfet_01v8 W=4 L=0.5 at 20 uA.
 .subckt gamlo_bias IBIAS EN CT TAIL VBN VBP NBUF DAMP VDD VSS
 
-* enable inverter
-XIE_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIE_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable inverter, 4x the minimum: ENB carries about 64 fF of wiring on the
+* drawing, and the W=1/2 first cut started the ramps 0.3-0.7 ns late there
+XIE_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIE_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
 * delay EN for the preset pulse: a ramp, 160 uA from PD (1:5 of the PD diode)
-* into a pfet MOS capacitor (about 1.2 pF, inverted over the whole ramp: VSG
-* 1.8 V down to 0.9 V), reset while EN is low; the inverter trips about 8.4 ns
-* after EN at every corner (tt 8.36, ss_hot 8.62, ss_cold 8.02, ff_cold 8.20).
+* into a pfet MOS capacitor (about 1.0 pF, inverted over the whole ramp: VSG
+* 1.8 V down to 0.9 V), reset while EN is low; PST ends 9.5-10.1 ns after EN
+* over the corners as drawn. W=37.6 ended it 10.4-11.0 ns after EN on the
+* drawing (8.0-8.6 ns on the schematic), too close to the damping's end.
 * A MIM here would follow its own +-11.5 % corners; the gate oxide moves less
 XMRPP ENP PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRPR ENP ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDP VDD ENP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=37.6 nf=8 ad=2.58 as=3.18 pd=21.9 ps=26.8
+XCDP VDD ENP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=31.6 nf=8 ad=2.05 as=2.57 pd=18.1 ps=22.6
 XIP1_n ENPB ENP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1_p ENPB ENP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIP2_n ENPD ENPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,15 +48,18 @@ XPI1_p PSTB PS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.5
 XPI2_n PST PSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPI2_p PST PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
-* delay EN for the damping pulse: the same ramp with a 1.6x larger capacitor,
-* so the damping ends about 11.4 ns after EN (about 3 ns after PST, once VBN,
-* VBP and CT have settled, and about 0.6 ns before the seed): the start's CM
-* motion, turned differential by device mismatch, rang at 1.4-13 mV before the
-* seed when the damping ended 4-6 ns before it. The 160 uA source is 16 um
+* delay EN for the damping pulse: the same ramp with a 1.5x larger capacitor.
+* As drawn, DAMP passes the switch's threshold (CT + 0.6 V) about 12.5 ns after
+* EN, 1.5 ns before the seed: about 2 ns after PST, once VBN, VBP and CT have
+* settled. Later and the switch still holds the tank at the seed (W=54: 13.8-
+* 14.5 ns as drawn, the seed shown as 0.04-0.19 mV for 0.4 mV); earlier and the
+* drawn core's own kick at the damping's end grows before the seed (growth tau
+* about 0.35 ns at ff_cold, 0.1 mV before the seed with 1.9 ns between them;
+* 1.4-13 mV under mismatch with 4-6 ns). The 160 uA source is 16 um
 * (the 4 um first cut moved the end by +-0.5 ns under mismatch)
 XMRQ ENQ PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRQR ENQ ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDD VDD ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=54 nf=8 ad=3.52 as=4.40 pd=29.3 ps=36.4
+XCDD VDD ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=48 nf=8 ad=3.12 as=3.90 pd=26.3 ps=32.9
 XIQ1_n ENQB ENQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIQ1_p ENQB ENQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIQ2_n ENQD ENQB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,13 +71,15 @@ XQP1 QMID ENB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 XQP2 DQ ENQD QMID VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQI1_n DQB DQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQI1_p DQB DQ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a weak pull-down (about 70 uA into the 0.25 pF of the damping gates): DAMP
+* a weak pull-down (about 85 uA into the 0.25 pF of the damping gates): DAMP
 * falls slowly through the switch's threshold (about 1.5 V with its source at
 * VDD/2), so the switch keeps the two sides equal while its channel charge
-* leaves; a fast edge left 0.1-0.3 mV of ringing under mismatch. W=0.42 (about
-* 40 uA) was too slow where CT still sits low (ss_cold, about 0.5 V): the low-Vt
-* switch stayed on past the seed and the seed showed as 0.15 mV
-XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.7 ad=0.2 as=0.2 pd=2.0 ps=2.0
+* leaves; a fast edge left 0.1-0.3 mV of ringing under mismatch, and W=2 left a
+* 0.007 mV kick on the drawn core at tt that grew to 0.056 mV before the seed.
+* W=0.42 (about 40 uA) was too slow where CT still sits low (ss_cold, 0.3-0.5 V
+* at the seed): the low-Vt switch stayed on past the seed and the seed showed
+* as 0.15 mV; W=0.7 reached the threshold 0.7 ns later at ss_cold than at tt
+XQI2_n DAMP DQB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.85 ad=0.25 as=0.25 pd=2.3 ps=2.3
 XQI2_p DAMP DQB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * release REL: a third ramp, 20 uA from PD (1:10 of the PD diode) into an
