@@ -25,12 +25,12 @@ GAMLO dco bench: NOM with the modulator running, then pushing steps, tank .ac an
 .csparam tmain0 = {tmain0}
 .csparam tmain1 = {tmain1}
 
-* seed 14 ns after EN (EN's 50 % point at 2 ns), at every corner, as in the tune
+* seed 13.5 ns after EN (EN's 50 % point at 2 ns), at every corner, as in the tune
 * bench: a charge of 0.4 mV times the tank capacitance that the .ac probe below finds
 * at NOM before the transient (the control part sets the pulse's height; this value of
 * 2.13 pF stands only until then).
-* 16 ns [5,120]; edges 9.375 ps [3], flat 81.25 ps [26]: 100 ps in all, 90.625 ps worth
-.param tseed = 16n
+* 15.5 ns [4,960]; edges 9.375 ps [3], flat 81.25 ps [26]: 100 ps in all, 90.625 ps worth
+.param tseed = 15.5n
 .param qseed = {0.4m*2.13p}
 .csparam tseed = {tseed}
 

@@ -20,7 +20,7 @@
 .param t_tb = 50n
 .param t_cb = 190n
 .param t_stop_b = 250n
-.param tseed = 16n
+.param tseed = 15.5n
 .param qseed = 1.06f
 .csparam t_tb = {t_tb}
 .csparam t_cb = {t_cb}
@@ -109,7 +109,7 @@ Vocmh ocmh 0 dc 0.6
 Rocmh ocmh xbias.ocm 1e12
 
 * a start from EN as in the tune bench: the seed is a differential charge within
-* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 16 ns, about 0.4 mV on
+* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 15.5 ns, about 0.4 mV on
 * the lowest code's tank; the loops' windows come long after the start
 Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
 Istt 0 TAIL pulse(0 {kstep*itail} {t_tb} 200p 200p 1 2)

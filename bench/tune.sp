@@ -10,7 +10,7 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 * Every source edge sits on the transient's 3.125 ps grid; each time below is a whole
 * number of steps, given in brackets.
 
-* seed: injected at a fixed time, tseed = 16 ns [5,120], 14 ns after EN's 50 % point
+* seed: injected at a fixed time, tseed = 15.5 ns [4,960], 13.5 ns after EN's 50 % point
 * (2 ns), the same at every corner and code. Its charge is 0.4 mV times the tank
 * capacitance that the .ac probe below finds at the code; the control part sets qseed by
 * alterparam before each transient (the value here stands only until then). 0.4 mV, not
@@ -19,7 +19,7 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 * showed as 0.96 mV at tt and about 1.3 mV at ff_cold (growth tau 0.6 ns there), 0.5 mV
 * about 1.0 mV at ff_cold on the extracted blocks; tune_post prints the seed that the
 * record shows (seed_mv).
-.param tseed = 16n
+.param tseed = 15.5n
 .param qseed = 1.9f
 .csparam tseed = {tseed}
 * seed scale: 1 for the seed, 0.5 for the seed check (make seedcheck)
