@@ -81,9 +81,10 @@ no test covers a finding yet, the row says so.
      - The start state has no gain, so the seed dies and the start comes from round-off.
      - high
      - Revised start state: presets of VBN, VBP and the tail gate to their own start values,
-       a CT clamp, and the tank damped by a 120 µm low-Vt switch until about 11.4 ns after EN
-       (the preset and the damping each end when an IBIAS ramp into a MOS capacitor crosses an
-       inverter's threshold, not an RC), with a slow release edge; seed 12 ns after EN.
+       a CT clamp, and the tank damped by a 120 µm low-Vt switch until 12.5–13.3 ns after EN
+       as drawn (the preset and the damping each end when an IBIAS ramp into a MOS capacitor
+       crosses an inverter's threshold, not an RC), with a slow release edge; seed 13.5 ns
+       after EN.
      - tune prints env_min_mv, pre_seed_mv and tau_growth_ns a code (own rows env_min,
        env_min_mc); a start from round-off, or a tank ringing before the seed (over 10 % of the
        seed, as half the peak-to-peak), is refused. Figures and status: README results table
@@ -125,10 +126,10 @@ no test covers a finding yet, the row says so.
      - A seed at EN decays 36 dB in 5 ns in the idle tank.
      - high
      - Seed at a fixed time after EN when the core has net gain.
-     - tune and dco seed at 14 ns (12 ns after EN's 50 % point) and tune prints t_seed_ns and
-       env_min_mv; the damping holds the tank until 10.5–11.8 ns after EN over the corners and
-       the five samples (scratch decks, doc/design-notes.md), so the core has gain at the seed
-       and nothing grows before it.
+     - tune and dco seed at 15.5 ns (13.5 ns after EN's 50 % point) and tune prints t_seed_ns
+       and env_min_mv; on the drawn core the damping switch passes its threshold 12.5–13.3 ns
+       after EN over the corners (scratch start-window decks, doc/design-notes.md), so the core
+       has gain at the seed and nothing grows before it.
    * - R19
      - The bias cannot arrive in 5 ns from the pre-mirror alone.
      - high

@@ -3,15 +3,15 @@
 * Tail mirror with a filtered gate, loop T holding TAIL at VDD/7 by moving VBN,
 * VBP from a complementary replica of the pairs, and loop CM holding CT at VDD/2
 * through a correction device in the replica. A preset pulse PST (EN to about
-* 9.8 ns after it as drawn) boosts the tail-gate source, presets VBN and VBP to
-* their own start values, clamps CT to VDD/2 and holds loop T off; DAMP (EN to
-* about 12.5 ns after it as drawn) damps the tank while the bias settles, so the
-* start grows from the seed (14 ns after EN in the benches). Both pulses end when a ramp,
-* a mirror current from IBIAS into a MOS capacitor, crosses an inverter's
-* threshold: t = C * VDD/2 / I, with no resistor in it (an RC delay spread
-* 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns). Two slower ramps of
-* the same kind join the tail filter's capacitor CX to TG (CN, near 70 ns)
-* and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
+* 9.5-10.1 ns after it as drawn) boosts the tail-gate source, presets VBN and
+* VBP to their own start values, clamps CT to VDD/2 and holds loop T off; DAMP
+* (EN to 12.5-13.3 ns after it as drawn) damps the tank while the bias settles,
+* so the start grows from the seed (13.5 ns after EN in the benches). Both
+* pulses end when a ramp, a mirror current from IBIAS into a MOS capacitor,
+* crosses an inverter's threshold: t = C * VDD/2 / I, with no resistor in it
+* (an RC delay spread 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns).
+* Two slower ramps of the same kind join the tail filter's capacitor CX to TG
+* (CN, near 70 ns) and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
 * At REL VBN and VBP also pass to their own RC filters and OCM takes a hold
 * capacitor (the end of the file): loop T's output is then VBNI, the replica's
 * VBPI, and the ports VBN and VBP are the filtered nodes.
@@ -49,13 +49,14 @@ XPI2_n PST PSTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.
 XPI2_p PST PSTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 
 * delay EN for the damping pulse: the same ramp with a 1.5x larger capacitor.
-* As drawn, DAMP passes the switch's threshold (CT + 0.6 V) about 12.5 ns after
-* EN, 1.5 ns before the seed: about 2 ns after PST, once VBN, VBP and CT have
-* settled. Later and the switch still holds the tank at the seed (W=54: 13.8-
-* 14.5 ns as drawn, the seed shown as 0.04-0.19 mV for 0.4 mV); earlier and the
-* drawn core's own kick at the damping's end grows before the seed (growth tau
-* about 0.35 ns at ff_cold, 0.1 mV before the seed with 1.9 ns between them;
-* 1.4-13 mV under mismatch with 4-6 ns). The 160 uA source is 16 um
+* As drawn, DAMP passes the switch's threshold (CT + 0.6 V) 12.5-13.3 ns after
+* EN (ff_cold first; ss_cold last, where CT sits near 0.3 V), 1.0-0.2 ns before
+* the seed and about 3 ns after PST, once VBN, VBP and CT have settled. Later
+* and the switch still holds the tank at the seed (W=54: 13.8-14.5 ns as drawn,
+* the seed shown as 0.04-0.19 mV for 0.4 mV); earlier and the drawn core's own
+* kick at the damping's end grows before the seed (growth tau about 0.35 ns at
+* ff_cold: 0.105 mV before the seed with 1.9 ns between them; 1.4-13 mV under
+* mismatch with 4-6 ns). The 160 uA source is 16 um
 * (the 4 um first cut moved the end by +-0.5 ns under mismatch)
 XMRQ ENQ PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XRQR ENQ ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -555,3 +555,49 @@ gate-to-drain read 1.92 V; in the on state gn rides 4–7 mV over VDD and the pl
 0 V, so the on switch reads 1.894–1.897 V. Both were there with the plates at VDD (drivers
 1.913–1.931 V); holding gn would take a capacitor several times the switch's overlap on every gn.
 
+
+## The damping's end against the seed on the drawn core
+
+**The seed swallowed on the drawn core (a19e715).** With the drawn pairs, coarse bank and bias
+network (merged extraction), DAMP passed the damping switch's threshold, taken here as CT + 0.6 V
+(1.5 V with CT at VDD/2), 13.8–13.9 ns after EN's 50 % point at tt, 13.9–14.1 at ss_hot and
+14.4–14.5 at ss_cold, after the seed at 12 ns: the record showed 0.06–0.09 mV (tt), 0.13–0.19
+(ss_hot) and 0.04–0.06 (ss_cold) for 0.4 mV injected (scratch start-window deck: tune's circuit
+to 40 ns, DAMP, PST and CT saved; tune at tt on a19e715 read 0.090 mV). Two causes add: the
+ramps start and end later on the drawing (PST ends 10.4–11.0 ns after EN against 8.0–8.6 on the
+schematic), and at the seed CT sits at 0.31–0.36 V at ss_cold against 0.68–0.76 V elsewhere, so
+the slow DAMP edge must fall further there before the low-Vt switch is off.
+
+**Attempt 1: stronger DAMP pull-down.** XQI2_n W = 2 (about 3x), the enable inverter 4x, XCDD
+W = 50.8, the seed 14 ns after EN: the switch went off 12.6–12.7 ns after EN at tt, ss_hot and
+ss_cold, but the fast edge left a 0.007 mV kick across the tank at tt's highest code, which grew
+to 0.056 mV in the ns before the seed, 10.3 % of the seed shown (tune_post refuses over 10 %).
+
+**Attempt 2: slow edge, earlier ramps.** Back to a weak pull-down (W = 0.7), XCDP W = 31.6 and
+XCDD W = 44: pre-seed ringing 0.0005–0.0045 mV at tt, ss_hot and ss_cold, but the corners spread
+by 1.1 ns (the switch off 12.0–12.1 ns after EN at ff_cold, 13.0–13.2 at ss_cold), and at
+ff_cold's highest code, where the start grows with a time constant near 0.35 ns, the tank rang at
+0.105 mV before the seed, 12.5 % of it. With XCDD W = 41 and W = 1 the tank rang at 0.108 mV at
+tt's highest code (18.8 %), 2.5 ns after the switch went off.
+
+**What bounds the window.** The drawn core kicks the tank as DAMP falls (the same at tt without
+mismatch, so the drawing's own asymmetry), and from then the start grows with tau 0.35 ns at
+ff_cold and about 0.47 ns at tt's highest code. 1.5–2 ns between the switch's threshold and the
+seed at every corner is therefore not compatible with a quiet tank at ff_cold: with 1.5 ns the
+tune run read pre_seed 0.033 mV and the seed shown 1.02 mV at ff_cold's highest code (the ring
+and the seed in phase; the seed row's limit is 1 mV), with 1.6 ns 0.059 mV (8.9 %). At ss_cold
+the seed still shows as injected with the switch's threshold only 0.16–0.3 ns before it (0.34 and
+0.50 mV), since there the low CT leaves the switch nearly off well before DAMP reaches CT + 0.6 V.
+
+**Fix: the damping a little later than aimed, the seed 13.5 ns after EN.** The enable inverter
+4x (W = 4/8: ENB's 64 fF of wiring), XCDP W = 31.6 (PST ends 9.5–10.1 ns after EN as drawn),
+XCDD W = 48 and the DAMP pull-down W = 0.85, L = 1, with the seed at 15.5 ns in the benches (13.5
+ns after EN's 50 % point). DAMP passes CT + 0.6 V 12.5 ns after EN at ff_cold, 12.7–12.8 at tt,
+12.8–12.9 at ss_hot and 13.2–13.3 at ss_cold, so 1.0, 0.7–0.8, 0.6–0.7 and 0.2–0.3 ns before the
+seed; it passes 1.5 V 12.2–12.6 ns after EN (0.9–1.3 ns before the seed). The tune runs at the
+four corners (drawn pairs, coarse bank and bias, commit d3480e6, signoff sim, scratch output)
+read the seed shown 0.34–0.61 mV at the lowest code and 0.50–0.84 mV at the highest, pre_seed
+0.0006–0.011 mV (at most 1.3 % of the seed), env_min 0.368–0.634 mV; with the seed at 16 ns
+(commit 1928097) ff_cold's highest code read 1.02 mV and pre_seed 0.033 mV. t90 is refused in
+both for the tail filter's residual (0.93–2.26 % over the corners, limit 0.5), which a19e715
+shows as well (1.24 % at tt); taken from the same records regardless, t90 reads 17.5–29.8 ns.
