@@ -601,3 +601,12 @@ read the seed shown 0.34–0.61 mV at the lowest code and 0.50–0.84 mV at the 
 (commit 1928097) ff_cold's highest code read 1.02 mV and pre_seed 0.033 mV. t90 is refused in
 both for the tail filter's residual (0.93–2.26 % over the corners, limit 0.5), which a19e715
 shows as well (1.24 % at tt); taken from the same records regardless, t90 reads 17.5–29.8 ns.
+
+**Still open: mismatch sample 3 rings before the seed.** The five samples at tt (tune, commit
+ca93666, seed 13.5 ns after EN) read the seed shown 0.46–0.56 mV at the lowest code and
+0.62–0.89 mV at the highest, and pre_seed 0.005–0.020 and 0.015–0.038 mV in samples 1, 2, 4 and 5
+(at most 5.0 % of the seed). Sample 3 rang at 0.057 mV (lowest code, 10.3 %) and 0.162 mV
+(highest, 18.1 %), so tune_post refused its start. Its record carries 0.14 mV of static offset
+across the tank while damped, which steps to 0.20 mV as the switch opens (13.3–13.75 ns) and rings
+from there; a shorter gap narrows ss_cold's margin (0.2–0.3 ns now), so the kick itself, the
+offset across the opening switch, has to shrink.
