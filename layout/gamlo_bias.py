@@ -12,11 +12,12 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   n row     (b) MT 64 fingers | MRNB (replica boost, 1/8 of MT on TG) | SPRE MPRE MR MNB
             (IBIAS mirror: diode MR between its 1:10 pre-mirror and the buffer diode)
   n row     (e) SSB SCB | (d) loop CM mirror MC3 MC4, MCM MRN (side by side), SOCn PDCM,
-            boost switches | (c) MT3 MT4, VBN preset MNG SGN, CT clamp CKN | (b) MTD MTDB
-            (tail-gate diode and its boost, side by side) STDB, bypass switches SBY SBYD
+            OCM's join SJOn, its follower's inputs and tail FO1 FO2 FOT, boost switches |
+            (c) MT3 MT4, VBN preset MNG SGN, CT clamp CKN | (b) MTD MTDB (tail-gate diode
+            and its boost, side by side) STDB, bypass switches SBY SBYD
             SBYP PDTG, the tail gate's copy for CX (MTDX1-2 SCC SCN PDX)
-  p row     (e) SREF | (d) loop CM amplifier MC1 MC2 (input pair side by side) MCT SOCp,
-            replica MRP MRPB PUBP | (c) loop T amplifier MTT STT MT1 MT2 (side by side)
+  p row     (e) SREF | (d) loop CM amplifier MC1 MC2 (input pair side by side) MCT SOCp
+            SJOp, replica MRP MRPB PUBP | (c) loop T amplifier MTT STT MT1 MT2 (side by side)
             PUBN, MPG SPG SGP CKP | (b) MPD MPC MPCB (diode and its outputs) SPCB PUPD MPB,
             the copy's sources MPCX1-2 SCX
   res row   (d) XRZC (its OCM end first), XRRN XRRNB | (e) loop CM's dividers, RC and RS
@@ -29,7 +30,7 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
             main capacitor
   res row   (b) XRF (4480 um, folded)
   res row   (f) the filters' RFN (2240 um) and RFP (3740 um), RTP
-  n row     (f) followers' bias, VBN's follower and switches, OCM's follower and join
+  n row     (f) followers' bias, VBN's follower and switches, OCM's follower's switch
   n row     (f) VBP's follower, switches and tracking switch, between p rows of their pfets
   n rows    (f) the filter capacitors CFN1 CFN2 CFO CFP1 CFP2, one a row (150 um, L=8), each
             between p rows of the filters' pfets, whose n-taps keep every p-tap within 15 um
@@ -37,8 +38,10 @@ Floorplan by function, bottom to top (x = 0 at the left edge of the device rows)
   MIM row   (d) XCCC
 The loop CM amplifier and the replica stand at the left of their rows, n devices under p
 devices, under their dividers and XRZC, so that OCM, CTD and VCMR stay short (OCM's wiring
-costs loop CM phase margin); loop T is in the middle, the tail-gate source at the right, the
-sequencer with its ramps next to their capacitors at the top.
+costs loop CM phase margin: with OCM's follower and join switches up among the filters its
+trunk crossed the block, 88 fF against 30 fF with them here; OCMF, on its 9.9 pF, runs up
+instead); loop T is in the middle, the tail-gate source at the right, the sequencer with its
+ramps next to their capacitors at the top.
 
 Wiring (the block's own plan, no router): every row has a channel of met2 tracks above and
 below it; each device terminal drops to its net's track on met1. A net that meets more than
@@ -204,7 +207,7 @@ DEVICES = [
     ("MC2", "p", 8.0, 0.5, 2, ("OCM", "CTD", "CTL")),
     ("MC3", "n", 4.0, 0.5, 1, ("CD1", "CD1", "VSS")),
     ("MC4", "n", 4.0, 0.5, 1, ("OCM", "CD1", "VSS")),
-    ("RZC", "r", 0.35, 120.0, 0, ("OCM", "OCZ")),
+    ("RZC", "r", 0.35, 84.0, 0, ("OCM", "OCZ")),
     ("CCC", "c", 15.5, 15.5, 0, ("OCZ", "VSS")),
     ("PDCM", "n", 1.0, 0.15, 1, ("OCM", "ENB", "VSS")),
     # (f) the filters after REL: RELB, the phases, the followers' bias, VBN's, VBP's and OCM's
@@ -299,11 +302,12 @@ DIV_CS_R = [x for k in range(7, 0, -1) for x in ("RC%d" % k, "RS%d" % k)]
 ROWS = [
     ("mimup", ["CT", "CF", "CCT"], {}),
     ("n", ["MT", "MRNB", "SPRE", "MPRE", "MR", "MNB"], {}),
-    ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SRNB", "SRPB",
+    ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SJOn", "FO1", "FO2", "FOT",
+           "SRNB", "SRPB",
            "MT3", "MT4", "MNG", "SGN", "CKN",
            "MTD", "MTDB", "STDB", "SBY", "SBYD", "SBYP", "PDTG",
            "MTDX1", "MTDX2", "SCC", "SCN", "PDX"], {}),
-    ("p", ["SREF", "MRP", "MRPB", "PUBP", "SOCp", "MCT", "MC2", "MC1",
+    ("p", ["SREF", "MRP", "MRPB", "PUBP", "SOCp", "SJOp", "MCT", "MC2", "MC1",
            "MTT", "STT", "MT1", "MT2", "PUBN", "MPG", "SPG", "SGP", "CKP",
            "MPD", "MPC", "MPCB", "SPCB", "PUPD", "MPB", "MPCX1", "MPCX2", "SCX"], {}),
     ("res", ["RZC", "RRN", "RRNB"] + DIV_CS_R + DIV_R + ["RG"], {"lmax": 20.0}),
@@ -314,12 +318,12 @@ ROWS = [
     ("res", ["RF"], {"lmax": 80.0}),
     ("res", ["RFN", "RFP", "RTP"], {"lmax": 80.0}),
     ("n", ["PDFB", "MFD", "FNT", "FN1", "FN2", "SFNn", "SBNn", "SJNn",
-           "FOT", "FO1", "FO2", "SFOn", "SJOn"], {}),
+           "SFOn"], {}),
     ("p", ["SFB", "MFB", "PUNF", "FN3", "FN4"], {}),
     ("n", ["FPT", "FP1", "FP2", "SFPn", "SBPn", "SJPn", "STPn"], {}),
     ("p", ["SFNp", "SBNp", "SJNp", "PUOF", "FO3", "FO4"], {}),
     ("n", ["CFN1"], {}),
-    ("p", ["SFOp", "SJOp", "PUPF"], {}),
+    ("p", ["SFOp", "PUPF"], {}),
     ("n", ["CFN2"], {}),
     ("p", ["FP3", "FP4"], {}),
     ("n", ["CFO"], {}),

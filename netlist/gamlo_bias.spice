@@ -286,12 +286,14 @@ XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=
 XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loop CM compensation, 0.5 pF on OCM through 130 kohm: the zero near
-* 2.5 MHz cancels the tank CM pole, which left 14 deg with the bare capacitor.
-* Hazard: above the zero OCM's pole is this resistor on OCM's own capacitance;
-* the drawn network's 20 fF of wiring there brings it to the 50 MHz crossover
-* (41 deg at tt on the drawn network, 65 kohm 66 deg; design notes)
-XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=120
+* loop CM compensation, 0.5 pF on OCM through 85 kohm (at tt): the zero near
+* 3.7 MHz takes back the tank CM pole's phase (near 2.5 MHz), which left 14 deg
+* with the bare capacitor.
+* Hazard: above the zero OCM's pole is this resistor on OCM's own capacitance
+* (its devices and 30 fF of wiring as drawn), near the 30 MHz crossover: L=120
+* (120 kohm) read 44 deg at tt on the drawn network. A lower resistor with a
+* larger MIM (same zero) cut the gain below the zero as well (design notes)
+XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=84
 XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XPDCM OCM ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
