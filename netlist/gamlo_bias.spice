@@ -278,22 +278,25 @@ XMCM RND OCM TAIL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58
 XSOCn OCM PST VBN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOCp OCM PSTB VBN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loop CM: pfet-input 5T amplifier on the divided inputs, 40 uA tail from PD;
+* loop CM: pfet-input 5T amplifier on the divided inputs, 80 uA tail from PD;
 * CT low lifts OCM, which lowers VBP through MCM. W=8 inputs keep the tail
-* saturated at ss_cold (VSG near 1.2 V)
-XMCT CTL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* saturated at ss_cold (VSG near 1.2 V). The tail current sets how far CT
+* dips through the class-C transition, beyond the small-signal gain: at
+* ss_hot, lowest code, 40/60/80 uA read 151/130/117 mV with 85 kohm below
+XMCT CTL PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC1 CD1 VCMR CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC2 OCM CTD CTL VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
 XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 OCM CD1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* loop CM compensation, 0.5 pF on OCM through 85 kohm (at tt): the zero near
-* 3.7 MHz takes back the tank CM pole's phase (near 2.5 MHz), which left 14 deg
+* loop CM compensation, 0.5 pF on OCM through 73 kohm (at tt): the zero near
+* 4.4 MHz takes back the tank CM pole's phase (near 2.5 MHz), which left 14 deg
 * with the bare capacitor.
 * Hazard: above the zero OCM's pole is this resistor on OCM's own capacitance
-* (its devices and 30 fF of wiring as drawn), near the 30 MHz crossover: L=120
-* (120 kohm) read 44 deg at tt on the drawn network. A lower resistor with a
-* larger MIM (same zero) cut the gain below the zero as well (design notes)
-XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=84
+* (its devices and 30 fF of wiring as drawn), near the 35 MHz crossover: L=120
+* (120 kohm) read 44 deg at tt on the drawn network. A lower resistor alone
+* deepened CT's dip (85 kohm: 151 against 136 mV at ss_hot); the 80 uA tail
+* takes that back. A larger MIM (same zero) gained nothing (design notes)
+XRZC OCM OCZ VSS sky130_fd_pr__res_high_po W=0.35 L=72
 XCCC OCZ VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XPDCM OCM ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
