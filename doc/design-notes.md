@@ -555,3 +555,54 @@ gate-to-drain read 1.92 V; in the on state gn rides 4–7 mV over VDD and the pl
 0 V, so the on switch reads 1.894–1.897 V. Both were there with the plates at VDD (drivers
 1.913–1.931 V); holding gn would take a capacitor several times the switch's overlap on every gn.
 
+
+## Loop CM margin on the drawn bias network
+
+**Where the margin went.** On the drawn bias network (merged extraction, integration commit
+a19e715) the start state's .ac read pm_cm 42.4° at the lowest code and 42.6° at the highest
+(tt; crossover 26 MHz, gain 30.3 at 1 MHz), 42.1° at ss_cold, 43.7° at ff_cold and 49.1° at
+ss_hot; the schematic reads 57.2°. OCM carried 88 fF of wiring (26 fF to VSS, 11 fF to VBNF,
+9 fF to PS, 8 fF to RELB, the rest under 5 fF each): the OCM hold's follower input FO1 and its
+join switches SJOn and SJOp stood among the filters, so OCM's trunk crossed the block. With
+OCM's wiring capacitors removed from the netlist the start state read 50.1°, with every wiring
+capacitor removed 58.8° (scratch .ac of the start state, tt, lowest code, as below).
+
+**Tried, not adopted.** All scratch .ac runs of the loops bench's start state (REL held low) on
+the merged extraction at tt, lowest code, unless stated:
+- the zero resistor at 0.5–0.7 of 120 kΩ with the MIM grown to keep the zero near 2.5 MHz:
+  49.5–62.7°, but gain at 1 MHz 23–27 against 30.3 (the larger MIM); the MIM at 15.5 µm read
+  the same margins with the gain kept, and a larger MIM alone (19–22 µm) gained nothing
+  (44.0 and 43.9° against 44.2°).
+- the amplifier doubled (80 µA tail, every device twice as wide) with 60 kΩ and 1 pF: 40.1°
+  (crossover 34 MHz; the wider output devices add to OCM).
+- the floorplan alone (below, 120 kΩ): 44.2° (crossover 34 MHz): short of 45°.
+- the floorplan with the zero resistor alone lowered, L = 84 (85 kΩ, the amplifier at 40 µA;
+  commit 384843c): start state 55.5–64.0° over tt, ss_hot, ss_cold and ff_cold at both codes,
+  but ct_dip at ss_hot rose from 135.7 to 151.0 mV (tune at tt and ss_hot, commit 384843c,
+  build/sim-k84-tune; a19e715's network in a scratch copy of the same decks read 137.2 mV at
+  tt and 135.7 at ss_hot), at tt 134.9 against 137.2. At ss_hot, lowest code, in scratch
+  150 ns tune records: 120 kΩ 136.1 mV, 100 kΩ 144.6, 92 kΩ 147.4, 85 kΩ 150.5 (a19e715: 135.7).
+
+**What is built.** The follower's inputs and tail (FO1, FO2, FOT) and the join switches (SJOn,
+SJOp) now stand beside the amplifier in its two rows; OCMF, on its 9.9 pF, runs up to CFO
+instead. OCM's wiring is 29.5 fF (10 fF to VSS, 5 fF to PS, 4 fF to OCMF). The CT dip follows
+the amplifier's current more than its small-signal gain (the transition swings the amplifier's
+inputs by tens of mV): with 85 kΩ, at ss_hot, lowest code (scratch 150 ns records) a tail of
+60 µA read 129.6 mV and 80 µA 117.2 mV, at a start-state margin of 51.9° and 50.5° at tt.
+So the tail is 80 µA (XMCT W = 8, nf = 2) and the zero resistor L = 72 (73 kΩ at tt, zero near
+4.4 MHz, MIM kept at 0.5 pF): start state 55.6° at tt, 65.7° at ss_hot, 57.6° at ss_cold and
+55.1° at ff_cold (scratch .ac, emulated on the L = 84 extraction), CT's dip at ss_hot 120.8 mV
+(scratch 150 ns record). The supply current rises by 40 µA.
+
+**Confirmed on the drawn network** (signoff sim of loops and loops_hi at tt, ss_hot, ss_cold and
+ff_cold, commit 8bc6c58, merged extraction of the pairs, coarse bank and bias network; run
+build/sim-final-loops): pm_cm 55.65–66.93° (worst ff_cold) and pm_cm_hi 55.82–67.12° (worst
+ff_cold). Lowest code, start / before REL / released: tt 56.4 / 71.4 / 97.1°, ss_hot 66.9 /
+71.2 / 103.7°, ss_cold 59.1 / 71.0 / 89.9°, ff_cold 55.7 / 71.6 / 95.0°; the highest code within
+0.8° of these. Gain at 1 MHz in the start state 19.1–38.3 (31.9 at tt, 30.3 before), in the
+released state 0.105–0.120 (tt 0.120). pm_tail 68.3–72.8° and pm_tail_hi 69.5–72.2°. cm_range
+37.1–54.7 µA/V; the amplifier tail's least VSD over the CT sweep is 0.126 V at ss_cold (0.215–0.235
+V elsewhere), where its slope is still 37 µA/V. The network's own configuration (signoff run
+of signoff/gamlo_bias.toml --only drc,lvs, commit 8bc6c58) passes DRC and LVS; its bias_settle
+row (open) read 74.3–235.6 ns with L = 84 and the amplifier at 40 µA (commit 384843c), and was
+not run again.
