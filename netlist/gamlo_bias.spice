@@ -128,8 +128,8 @@ XSPCB TGR PSTB TGB1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 
 XMTDB TGB2 TGR VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=40 ad=23.2 as=24.4 pd=189 ps=198
 XSTDB TGR PS TGB2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=23.2 ps=34.8
 
-* tail filter: 4.8 Mohm on 3.2 pF of its own, the 1.9 pF tail gate and the
-* 6.6 pF of CX, tau near 56 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
+* tail filter: 4.8 Mohm on 0.97 pF of its own, the 1.9 pF tail gate and the
+* 6.6 pF of CX, tau near 45 us; its own noise at 1 MHz is sqrt(4kT/R)/(2 pi f C).
 * 1.2 Mohm left TG the largest term once VBN and VBP were filtered (2.0 of its
 * 2.3 nV/rtHz, -112.9 dBc/Hz, at -1146 +- 116 MHz/V), and its noise reached
 * VBP's port through the tail current and CT (1.8 nV/rtHz)
@@ -152,9 +152,10 @@ XRF4 RFC TG VSS sky130_fd_pr__res_high_po W=0.35 L=1120
 XSBT1 TGR BY RFA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBT2 TGR BY RFB VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBT3 TGR BY RFC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* XCF 40 um (3.2 pF; 22 um, 0.97 pF, before): with it the release's step on TG is
-* shared over 11.7 pF
-XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* XCF 22 um (0.97 pF): at 40 um the preset could not charge TG in time at
+* ss_cold (TG 0.725 against 0.763 V at the seed, the pfets' VSG 0.49 V, and the
+* seed decayed to 0.017 mV before the core had gain)
+XCF TG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * bypass the filter resistor until the release; W=16 (about 200 ohm on 9.5 pF;
 * W=8 was slow at ss_cold, where TG near 0.79 V leaves it little VGS). A pfet
 * beside it was nearly off (VSG 0.75 V) and did not cancel its charge
@@ -162,7 +163,7 @@ XSBY TGR BY TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=1
 * dummy on the TG side, driven by BYB, takes that charge back. W=10, not the
 * textbook half (8): on the drawn network BY's wiring and the tap switches left TG
 * 0.3-0.4 mV low after REL at tt (residual 0.41 / 0.53 %, lowest / highest code;
-* 0.08 / 0.20 % with W=10 and XCF 40 um, tune at tt, scratch run)
+* 0.08 / 0.20 % with W=10 and XCF at 40 um, tune at tt, scratch run)
 XSBYD TG BYB TG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=15.6
 * bypass TG to TGR strongly during the preset (80 ohm on 2.8 pF); it opens
 * while XSBY still holds TG, so its charge goes to the TGR diode
