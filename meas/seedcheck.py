@@ -47,9 +47,15 @@ def growth_tau(tp, pk, t_en, final, low=0.005, high=0.1):
     return 1.0 / slope
 
 
-def env_min(tp, pk, t_en, final):
-    """Least envelope (V) after enable and before the growth passes 1 % of final."""
-    sel = tp >= t_en
+# the benches inject the seed over 100 ps (9.375 ps edges, 81.25 ps flat): a half-cycle
+# peak inside that time is still the tank before the seed
+SEED_WIDTH = 0.1 * NS
+
+
+def env_min(tp, pk, t_seed, final):
+    """Least envelope (V) after the seed's injection and before the growth passes 1 %
+    of final."""
+    sel = tp >= t_seed + SEED_WIDTH
     tp, pk = tp[sel], pk[sel]
     rise = np.flatnonzero(pk >= 0.01 * final)
     if rise.size == 0:

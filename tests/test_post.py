@@ -139,6 +139,22 @@ def test_tune_seed_dip_is_a_number(tmp_path):
     assert fig["env_min_mv"] == fig["env_min_lo_mv"] and "t90_lo_ns" in fig
 
 
+def test_tune_env_min_starts_after_the_seed_pulse(tmp_path):
+    # the quiet tank's cycle peaks 22 ps after t_seed, and the seed then turns the tank
+    # over (as a seed current does), closing that cycle: its 5 uV peak is the tank before
+    # the seed, not the envelope's minimum between seed and growth
+    t_seed = 14 * NS
+
+    def env(t):
+        return np.where(t < t_seed + 0.2 * NS, 5e-6,
+                        -startup(t, 0.9, tau=8 * NS, t_en=t_seed))
+    rec = tune_record(2.3e9, 5e5, env=env, quiet=False)
+    rc, fig, err = run("tune_post", tune_folder(tmp_path, lo=rec))
+    assert rc == 0, err
+    assert fig["pre_seed_lo_mv"] == pytest.approx(5e-3, rel=0.2)
+    assert fig["env_min_lo_mv"] == pytest.approx(1.0, rel=0.15)
+
+
 def test_tune_filter_residual_refuses_amplitude(tmp_path):
     # 0.6 mV across the filter resistor at 12.5 /V is 0.75 % of the tail current
     rc, fig, err = run("tune_post", tune_folder(tmp_path, op_lo=dict(filter_v=-0.6e-3)))
