@@ -73,7 +73,7 @@ Xcoarse TP TN CC0 CC1 CC2 CC3 VDD 0 gamlo_coarse
 Xmedium TP TN CM0 CM1 CM2 CM3 CM4 VDD 0 gamlo_medium
 Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD 0 gamlo_fine
 Xbuf TP TN OUTP OUTN NBUF EN VDD 0 gamlo_buf
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.0 L=22.0
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 Cwire_tp TP 0 40f
 Cwire_tn TN 0 40f
 Cwire_op OUTP 0 10f

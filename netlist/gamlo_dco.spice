@@ -16,12 +16,12 @@ Xfine TP TN CF0 CF1 CF2 CF3 CF4 CF5 VDD VSS gamlo_fine
 * output buffer
 Xbuf TP TN OUTP OUTN NBUF EN VDD VSS gamlo_buf
 
-* fixed tank capacitance, about 1.0 pF, that centres NOM near 2.44 GHz on the drawn
-* pairs, coarse bank and bias network (their wiring adds about 0.2 pF across the
-* tank): 22.0 um put NOM 2.0 MHz high at tt (dco, scratch run on the drawn core);
-* 22.9 um centred the drawn coarse bank with the schematic pairs, 24.2 um the
-* schematics
-XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.0 L=22.0
+* fixed tank capacitance, about 1.08 pF, that centres NOM near 2.44 GHz with the
+* drawn coarse bank and the schematic pairs: 4.6 MHz high at tt (CI on commit
+* d4568be; the bias network, drawn or not, adds nothing across the tank). With the
+* drawn pairs too, 22.0 um put NOM 2.0 MHz high (dco, scratch run); 24.2 um
+* centred the schematics
+XCfix TP TN sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 
 * estimated wire loads of the top level, not drawn yet (the blocks' own wiring is in
 * their extraction): tank rails 40 fF a side, outputs 10 fF

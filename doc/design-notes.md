@@ -425,7 +425,7 @@ against 3.084 mA, t_settle 77.85 against 77.89 ns, itail12 10.11 against 9.73 % 
 against 52.39 ns (VTREF's couplings to the sequencer's nets move its settling by 1 %), and loop
 CM's start-state .ac 67.2° against 66.9° on the pooled netlist with every coupling.
 
-**The drawn bias network in the whole circuit (open).** signoff/gamlo.toml with all three drawn
+**The drawn bias network in the whole circuit (closed since: the whole circuit on the drawn core, below).** signoff/gamlo.toml with all three drawn
 blocks (commit f180de7, `make test` on a clean clone, stopped after the tune runs) read at tt every
 tune row as before but ct_dip (155 mV), while at ss_cold and ss_hot the tail filter's residual
 read 0.615 and 0.528 % (0.245 and 0.213 % on the schematic bias, CI on commit 4226b7a), so the
@@ -509,6 +509,16 @@ a step at REL, not a drift. Two causes were found:
   - XCF 40 um with a W = 10 dummy: 0.08 / 0.20 %.
 
   The last is built.
+
+**The drawn pairs: mismatch sample 3 rings before the seed (open).** With every block drawn
+(tune at tt with samples 1-4, ss_cold, ss_hot and ff_cold, branch commit 405b70c), every corner
+met every tune row but ct_dip: residual 0.07-0.17 %, env_min at least 0.360 mV, the seed at most
+0.908 mV (ff_cold), ct_err at most 17.5 mV. Sample 3 at tt carried 0.15-0.2 mV of offset across
+the damped tank. As the damping switch opened, 2 ns before the seed, that offset rang and grew to
+0.061 mV (lowest code) and 0.138 mV (highest) before the seed; tune_post refused its start. That
+left t90_mc and env_min_mc without a value. The damping's end is bounded on both sides (the
+damping's end against the seed, above), so a fix has to shrink the kick itself. Until then the
+pairs run from their schematic in gamlo.toml.
 
 **NOM on the drawn core.** With the drawn pairs and bias network too, NOM read 2.394 GHz at tt,
 46 MHz low, against 4.6 MHz with the drawn coarse bank alone. Their wiring adds about 80 fF across
