@@ -517,7 +517,7 @@ met every tune row but ct_dip: residual 0.07-0.17 %, env_min at least 0.360 mV, 
 the damped tank. As the damping switch opened, 2 ns before the seed, that offset rang and grew to
 0.061 mV (lowest code) and 0.138 mV (highest) before the seed; tune_post refused its start. That
 left t90_mc and env_min_mc without a value. The damping's end is bounded on both sides (the
-damping's end against the seed, above), so a fix has to shrink the kick itself. Until then the
+damping's end against the seed on the drawn core, in its own section), so a fix has to shrink the kick itself. Until then the
 pairs run from their schematic in gamlo.toml.
 
 **NOM on the drawn core.** With the drawn pairs and bias network too, NOM read 2.394 GHz at tt,
