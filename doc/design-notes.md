@@ -510,15 +510,15 @@ a step at REL, not a drift. Two causes were found:
 
   The last is built.
 
-**The drawn pairs: mismatch sample 3 rings before the seed (open).** With every block drawn
-(tune at tt with samples 1-4, ss_cold, ss_hot and ff_cold, branch commit 405b70c), every corner
-met every tune row but ct_dip: residual 0.07-0.17 %, env_min at least 0.360 mV, the seed at most
-0.908 mV (ff_cold), ct_err at most 17.5 mV. Sample 3 at tt carried 0.15-0.2 mV of offset across
-the damped tank. As the damping switch opened, 2 ns before the seed, that offset rang and grew to
-0.061 mV (lowest code) and 0.138 mV (highest) before the seed; tune_post refused its start. That
-left t90_mc and env_min_mc without a value. The damping's end is bounded on both sides (the
-damping's end against the seed on the drawn core, in its own section), so a fix has to shrink the kick itself. Until then the
-pairs run from their schematic in gamlo.toml.
+**The drawn pairs: mismatch sample 3 rings before the seed (open).** With every block drawn (tune at
+tt with samples 1-4, ss_cold, ss_hot and ff_cold, branch commit 405b70c), every corner met every
+tune row but ct_dip: residual 0.07-0.17 %, env_min at least 0.360 mV, the seed at most 0.908 mV
+(ff_cold), ct_err at most 17.5 mV. Sample 3 at tt carried 0.15-0.2 mV of offset across the damped
+tank. As the damping switch opened, 2 ns before the seed, that offset rang and grew to 0.061 mV
+(lowest code) and 0.138 mV (highest) before the seed; tune_post refused its start. That left t90_mc
+and env_min_mc without a value. The damping's end is bounded on both sides (the damping's end
+against the seed on the drawn core, in its own section), so a fix has to shrink the kick itself.
+Until then the pairs run from their schematic in gamlo.toml.
 
 **NOM on the drawn core.** With the drawn pairs and bias network too, NOM read 2.394 GHz at tt,
 46 MHz low, against 4.6 MHz with the drawn coarse bank alone. Their wiring adds about 80 fF across
