@@ -189,7 +189,9 @@ no test covers a finding yet, the row says so.
      - high
      - REL is a ramp (20 µA into an nfet MOS capacitor), 216–224 ns after EN at tt, ss_cold and
        ff_cold; the tail filter's capacitor is precharged by a copy of its source, so its join
-       and the release move TG by no step beyond the residual.
+       and the release move TG by no step beyond the residual. Drawn, the filter resistors are
+       RC lines: their inner joins are held by tap switches until REL, VBN's capacitor is held
+       at the port's own voltage, and the bypass dummy is sized on the drawn network.
      - tune and dco print t_rel_ns and refuse a window that starts less than 50 ns after REL
        or a record where REL never rises (pytest cases in tests/test_post.py); tune prints
        filter_residual_pct (row filter_residual).
@@ -215,10 +217,11 @@ no test covers a finding yet, the row says so.
        third and its code ends run in parallel. The extraction: merged-finger netlists
        (layout/merge_fingers.py, `make merged`; the pairs' and bias network's fingers pooled,
        the bias network's couplings under 1 fF grounded), each equal to Magic's on its own
-       bench at tt. signoff/gamlo.toml names the coarse bank's; the pairs and the bias network
-       run there from their schematics (signoff/pending, key layout: on them the release's step
-       across the tail filter, the seed's timing and the mismatch draws under which CI met the
-       mismatch rows moved).
+       bench at tt. signoff/gamlo.toml names the coarse bank's and the bias network's; the pairs
+       run there from their schematic (signoff/pending, key layout: on their extraction
+       mismatch sample 3 at tt rings before the seed). The transients' windows were cut too:
+       tune's records 470 ns (the ss_hot samples' 400 ns), and the drawn blocks' own
+       configurations run beside the whole circuit's.
      - `.ci/run` prints its time; the README states it; pytest tests/test_merge_fingers.py.
    * - R28
      - The pairs' own bench held the typical bias at every corner (6.24 mS at ss_cold for a

@@ -17,7 +17,7 @@ fractional word onto the fine bank from the 32 MHz reference clock.
                │ loop T: TAIL held at VTREF by moving VBN               │◄── CT (coil centre tap)
                │ VBP from a replica that tracks VBN                     │
                │ loop CM: 2/7 CT against VDD/7 ─► two-way correction    │
-               │ start: presets, CT clamp, DAMP to 11.4 ns (IBIAS ramp) │
+               │ start: presets, CT clamp, DAMP to ~12.5 ns (IBIAS ramp)│
                │ after REL (ramp, ~220 ns): VBN, VBP, TG RC-filtered    │
                └───┬──────┬──────┬──────────────┬──────────────────────┘
                VBN │ TAIL │  VBP │         NBUF │
@@ -123,13 +123,13 @@ orientation, the bias network's couplings under 1 fF grounded at each end). Each
 figures as Magic's netlist on its own bench at tt (design notes, merged-finger extraction; the
 drawn bias network's cost).
 
-signoff/gamlo.toml runs the drawn coarse bank; the pairs and the bias network run there from
-their schematics. On the previous drawing of the bias network the whole circuit's tail filter
-residual read 0.53–0.62 % at ss_hot and ss_cold and its damping ended 1.9 ns late; on the drawn
-pairs the mismatch draws of the pairs and bias change, and one sample swallowed its seed and two
-read ct_err over 30 mV (design notes, the drawn bias network and the drawn pairs in the whole
-circuit). The redrawn bias network with its filters has not been run in the whole circuit on its
-extraction. All of this stands in signoff/pending (key layout).
+signoff/gamlo.toml runs the drawn coarse bank and bias network on their merged extractions; the
+pairs run there from their schematic. On the drawn bias network the whole circuit first read a
+tail filter residual of 0.96-2.48 % and swallowed the seed at three corners; the fixes are in the
+design notes (the whole circuit on the drawn core; the damping's end against the seed on the drawn
+core; loop CM margin on the drawn bias network). With the pairs drawn too every corner met every
+tune row but ct_dip, but mismatch sample 3 at tt rang before the seed, so t90_mc and env_min_mc
+had no value (signoff/pending, key layout).
 
 | Block | Area | Wiring capacitance | Picture |
 |---|---|---|---|
