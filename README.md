@@ -45,69 +45,69 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit d4568be with an empty HOME (47 min
-on 8 cores, 321 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on
-the schematics with the drawn coarse bank (its merged extraction), and the drawn pairs, coarse
-bank and bias network in their own configurations on their extraction. Every transient runs at a
-fixed 3.125 ps step. The phase-noise figures are .noise-based estimates. signoff/pending gives
-the reason for every miss.
+Every figure below is from `.ci/run` on a clean clone of commit d9a0fe4 with an empty HOME (54 min
+on 8 cores, 390 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
+drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
+and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
+Every transient runs at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates.
+signoff/pending gives the reason for every miss.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the lowest code | ≤ 2.36 GHz | 2.315 GHz | ff_cold (every corner) | schematic, drawn coarse bank | met |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.629 GHz | ss_cold (every corner) | schematic, drawn coarse bank | met |
-| Lowest code, mismatch | ≤ 2.36 GHz | 2.19 GHz | tt, 5 samples | schematic, drawn coarse bank | met |
-| Highest code, mismatch | ≥ 2.52 GHz | 2.749 GHz | tt, 5 samples | schematic, drawn coarse bank | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 26.07 ns | ss_hot (every corner) | schematic, drawn coarse bank | met |
-| t90, mismatch | ≤ 150 ns | 22.87 ns | tt, 5 samples | schematic, drawn coarse bank | met |
-| Final amplitude, lowest code | ≥ 0.7 V | 0.8403 V | ss_hot | schematic, drawn coarse bank | met |
-| Final amplitude, mismatch | ≥ 0.7 V | 0.7827 V | ss_hot, 5 samples | schematic, drawn coarse bank | met |
-| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.667 mA | tt | schematic, drawn coarse bank | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.778 mA | tt, 5 samples | schematic, drawn coarse bank | met |
-| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.053 V | tt | schematic, drawn coarse bank | met |
-| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.002 V | ff_cold (every corner) | schematic, drawn coarse bank | met |
-| Fine step, 16 codes up and back | 20–150 kHz | 27.97 kHz | ss_cold (every corner) | schematic, drawn coarse bank | met |
-| Fine step, mismatch | 20–150 kHz | 69.39 kHz | tt, 5 samples | schematic, drawn coarse bank | met |
-| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −114.5 dBc/Hz | tt | schematic, drawn coarse bank | met |
-| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.5 dBc/Hz | tt, 5 samples | schematic, drawn coarse bank | met |
-| Loop CM phase margin, lowest of three states, lowest code | ≥ 45° | 57.31° | ff_cold (every corner) | schematic, drawn coarse bank | met |
-| Loop T phase margin, lowest of three states, lowest code | ≥ 45° | 70.36° | ff_cold (every corner) | schematic, drawn coarse bank | met |
-| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 4.628 MHz | tt | schematic, drawn coarse bank | met |
-| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.167 mV | ss_cold (every corner) | schematic, drawn coarse bank | met |
-| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.1635 mV | tt, 5 samples | schematic, drawn coarse bank | met |
-| Seed the record shows (own) | ≤ 1 mV | 0.6151 mV | tt (every corner) | schematic, drawn coarse bank | met |
-| Start margin, lowest code (own) | ≥ 2 | 1.863 | ss_hot | schematic, drawn coarse bank | pending |
-| Final tank CM from VDD/2 (own) | ≤ 30 mV | 21.5 mV | ss_hot (every corner) | schematic, drawn coarse bank | met |
-| Final tank CM, mismatch (own) | ≤ 30 mV | 28.96 mV | tt, 5 samples | schematic, drawn coarse bank | met |
-| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 121.5 mV | ss_hot (every corner) | schematic, drawn coarse bank | pending |
-| Tank CM excursion, mismatch (own) | ≤ 60 mV | 92.62 mV | tt, 5 samples | schematic, drawn coarse bank | pending |
-| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 21.66 µA/V | ss_cold (every corner) | schematic, drawn coarse bank | met |
-| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.2752 % | ss_cold (every corner) | schematic, drawn coarse bank | met |
-| Loop CM phase margin, highest code (own) | ≥ 45° | 57.58° | ff_cold (every corner) | schematic, drawn coarse bank | met |
-| Loop T phase margin, highest code (own) | ≥ 45° | 69.66° | ss_hot (every corner) | schematic, drawn coarse bank | met |
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.316 GHz | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.633 GHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Lowest code, mismatch | ≤ 2.36 GHz | 2.19 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Highest code, mismatch | ≥ 2.52 GHz | 2.749 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 29.17 ns | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| t90, mismatch | ≤ 150 ns | 23.9 ns | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Final amplitude, lowest code | ≥ 0.7 V | 0.8419 V | ss_hot | drawn coarse bank and bias, schematic pairs | met |
+| Final amplitude, mismatch | ≥ 0.7 V | 0.7975 V | ss_hot, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Supply current at 2.44 GHz | ≤ 5.0 mA | 4.703 mA | tt | drawn coarse bank and bias, schematic pairs | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.836 mA | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.052 V | tt | drawn coarse bank and bias, schematic pairs | met |
+| Buffer output amplitude (main_all) | ≥ 0.3 V | 1.013 V | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.2 kHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Fine step, mismatch | 20–150 kHz | 68.82 kHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −113.9 dBc/Hz | tt | drawn coarse bank and bias, schematic pairs | met |
+| Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.8 dBc/Hz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, lowest of three states, lowest code | ≥ 45° | 53.63° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop T phase margin, lowest of three states, lowest code | ≥ 45° | 70.29° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 6.276 MHz | tt | drawn coarse bank and bias, schematic pairs | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3636 mV | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.4679 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Seed the record shows (own) | ≤ 1 mV | 0.9427 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Start margin, lowest code (own) | ≥ 2 | 1.856 | ss_hot | drawn coarse bank and bias, schematic pairs | pending |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 17.69 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Final tank CM, mismatch (own) | ≤ 30 mV | 28.36 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Tank CM excursion after 40 ns (own) | ≤ 60 mV | 117.8 mV | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | pending |
+| Tank CM excursion, mismatch (own) | ≤ 60 mV | 126 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | pending |
+| CM amplifier input range, least slope (own) | ≥ 1 µA/V | 37.42 µA/V | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.1598 % | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, highest code (own) | ≥ 45° | 53.79° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop T phase margin, highest code (own) | ≥ 45° | 69.52° | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 10.49 mS | ss_hot | extracted pairs | met |
 | Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.14–70.21 fF | every corner | extracted bank | met |
 | Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 30.98 | ss_hot | extracted bank | met |
 | Coarse bank peak across an off switch (gamlo_coarse.toml) | ≤ 1.89 V | 1.513 V | ff_cold | extracted bank | met |
-| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 228.6 ns | ss_cold | extracted bias | pending |
+| Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 80.85 ns (10.51 at ff_cold) | ss_hot | extracted bias | pending |
 
 Each loop's margin is the lowest of the start state (.ac with the release held low), the
 oscillating state before the release (current steps with the release held low) and the released
 state (.ac at the released operating point); the loops bench takes the lowest code (the locked
 rows), loops_hi the highest (own rows). After the release the bias filters slow both loops to
-crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.07–0.10 for loop CM over
+crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.09–0.13 for loop CM over
 the corners), which a step in a record of a few hundred ns cannot show, so the oscillating state
 after the release is not stepped (signoff/pending, key loops_after_release). The release comes
-about 218–226 ns after EN at the corners. The phase-noise estimate's parts at tt (dco, same run):
-tank −129.9 dBc/Hz, VBN −120.6 (6.94 nV/√Hz at the nfet gates, K −150 MHz/V ± 13 %), VBP −121.0
-(4.63 nV/√Hz, −240 MHz/V ± 7.0 %), tail gate −117.6 (1.41 nV/√Hz, −1140 MHz/V ± 8.3 %), each
+227–236 ns after EN at the corners. The phase-noise estimate's parts at tt (dco, same run):
+tank −129.9 dBc/Hz, VBN −120.6 (7.39 nV/√Hz at the nfet gates, K −141 MHz/V ± 13 %), VBP −120.8
+(5.43 nV/√Hz, −209 MHz/V ± 7.0 %), tail gate −116.5 (1.68 nV/√Hz, −1092 MHz/V ± 8.0 %), each
 bias term from its noise at the pair gates and its pushing taken as |K| + 2σ; the stretch row
-(−114) reads −112.7 at ss_hot. The design notes hold the budget of each attempt.
+(−114) reads −112.5 at ss_cold and −112.6 at ss_hot. The design notes hold the budget of each
+attempt.
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges (`make crossings` on commit
-0f3fe22, doc/crossings.md): every row of the loops, loops_hi and tune benches is met at the four
-crossings but ct_dip (86.7–109.5 mV), which stands in signoff/pending as at the corners.
+`signoff/pending`. The crossings of the specification's ranges: `make crossings` (doc/crossings.md)
+runs the loops, loops_hi and tune benches at the four crossings of signoff/crossings.toml.
 
 ## Layout
 
@@ -135,7 +135,7 @@ had no value (signoff/pending, key layout).
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, low-Vt damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 543 fF | doc/gamlo_pairs.png |
 | gamlo_coarse (binary MIM units with low-Vt switches and rail ties on the off plates, TP half mirrored onto TN) | 48.25 × 175.50 µm = 8468 µm² | 719 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 4.8 MΩ resistor, the VBN, VBP and OCM filter capacitors with their followers, MIMs at the top) | 179.2 × 582.0 µm = 104268 µm² | 5577 fF | doc/gamlo_bias.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 4.8 MΩ resistor in four tapped quarters, the VBN, VBP and OCM filter capacitors with their followers, MIMs at the top) | 179.17 × 580.80 µm = 104062 µm² | 5737 fF | doc/gamlo_bias.png |
 
 ## Using it
 
@@ -165,11 +165,12 @@ with the full seed and with half of it, at tt or at the corner given (`make seed
 CORNER=ss_cold`), to show whether the start grows from the seed; its last result is in
 doc/design-notes.md.
 
-`.ci/run` on a clean clone of commit d4568be with an empty HOME took 47 min on 8 cores
-(321 CPU-min), over the 45 min aimed at; it prints its own time at its end. tune takes about 14
-min a run there and dco about 12 (the bias filters and the drawn coarse bank added devices); the
-loops benches, one code end each with two 250 ns records, about 6. signoff starts the loops runs
-after every tune and dco run, so they end CI. On the drawn pairs and bias network the whole circuit
-cost 1.16 times the schematic's with the merged netlists (design notes, the drawn bias network's
-cost). `make crossings` runs the loops, loops_hi and tune benches at the four crossings of
+`.ci/run` on a clean clone of commit d9a0fe4 with an empty HOME took 54 min on 8 cores
+(390 CPU-min), over the 45 min aimed at; it prints its own time at its end. There a tune run took
+13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
+400 ns), a dco run 14-17 min (140 CPU-min for 9), a loops or loops_hi run about 8 (61 CPU-min for
+8); the drawn blocks' own configurations ran beside the whole circuit's. CI on commit d4568be, with
+the bias network on its schematic and tune's records 550 ns, took 47 min (321 CPU-min): the drawn
+bias network's folded resistors and wiring make each run dearer (design notes, the drawn bias
+network's cost). `make crossings` runs the loops, loops_hi and tune benches at the four crossings of
 signoff/crossings.toml, outside CI, and writes doc/crossings.md.
