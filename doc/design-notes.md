@@ -530,6 +530,21 @@ schematic: 8.9 / 16.4 mV under VDD/2 at tt (lowest / highest code), 25.6 / 29.1 
 branch commit 4083df4). Loop CM's divider trim XRC7 went from 10.4 to 10.54 um, which lifts CT by
 about 10.6 mV.
 
+**CI time on the drawn bias network (45 min aimed at, missed).** `.ci/run` on a clean clone of
+commit d9a0fe4 took 54 min on 8 cores, 390 CPU-min. On commit d4568be (bias network on its
+schematic) it took 47 min and 321 CPU-min. Three cuts were made for it:
+- tune's settled window moved from 400-450 to 350-400 ns;
+- the fine step's windows went from 45 to 30 ns, so a record is 470 against 550 ns, and the ss_hot
+  samples' lowest-code record ends at 400 ns;
+- the drawn blocks' own configurations run beside the whole circuit's.
+
+Per run, the drawn network still costs more than these cuts took off. tune read 13-19 min a run
+(188 CPU-min for 14 runs), dco 14-17 min (140 CPU-min for 9) and loops about 8 min. The drawn
+network's folded resistors (167 instances against 37 on the schematic, two nodes each) and its
+couplings add to every step. The KLU solver (below) was not adopted. A lumped model of the folds
+would have to be shown equal to Magic's netlist, with the filter lines' dynamics that the tap
+switches now tame.
+
 **The solver as a cost lever (not adopted).** ngspice's KLU solver ran a whole tune record at tt
 in 330 s against 422 s for Sparse (scratch copy of CI's tt run, commit d4568be). The figures did
 not agree, though. f_hi read 2.7548 against 2.7513 GHz and REL rose 210.7 against 225.4 ns after
