@@ -260,9 +260,9 @@ the plan; each is listed here with what now covers it.
      - t90 is taken against a final amplitude that has not settled: a tail filter still
        recovering from its start window hides a slow start behind a low "final" value.
      - high
-     - The filter has its own capacitor and a half-size dummy switch and is released about
-       225 ns after EN (tt), once loop T and the tank CM have settled; the tune record runs to
-       550 ns with its final window at 400–450 ns.
+     - The filter has its own capacitor and a dummy switch sized on the drawn network, and is
+       released 227–236 ns after EN, once loop T and the tank CM have settled; the tune record
+       runs to 470 ns with its final window at 350–400 ns.
      - tune prints filter_residual_pct (the voltage across the filter resistor at the record's
        end, as tail current, with the tail device's gm/ID measured at the corner) and refuses
        the final amplitude and t90 above 0.5 %; own row filter_residual at every corner; pytest
