@@ -106,8 +106,9 @@ bias term from its noise at the pair gates and its pushing taken as |K| + 2σ; t
 attempt.
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
-`signoff/pending`. The crossings of the specification's ranges: `make crossings` (doc/crossings.md)
-runs the loops, loops_hi and tune benches at the four crossings of signoff/crossings.toml.
+`signoff/pending`. The crossings of the specification's ranges (`make crossings` on commit
+afc7212, doc/crossings.md): every row of the loops, loops_hi and tune benches is met at the four
+crossings but ct_dip (81.1–109.9 mV), which stands in signoff/pending as at the corners.
 
 ## Layout
 

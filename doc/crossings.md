@@ -3,44 +3,44 @@
 
 The specification asks for each block's shortest bench to be run once, outside CI, at the crossings that its ranges allow (slow and cold; fast and hot at low supply; passives against transistors). The crossing corners are defined, with their reasons, in signoff/crossings.toml.
 
-Run: `signoff sim signoff/crossings.toml loops loops_hi tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0` on commit 0f3fe22.
+Run: `signoff sim signoff/crossings.toml loops loops_hi tune --corner x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high --samples 0` on commit afc7212.
 
-Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_bias, gamlo_medium, gamlo_fine, gamlo_buf; runs in build/signoff/crossings.sim.loops+loops_hi+tune/spec
+Netlists: Not a sign-off. Schematic of gamlo_pairs, gamlo_medium, gamlo_fine, gamlo_buf; runs in build/signoff/crossings.sim.loops+loops_hi+tune/spec
 
 ## Rows
 
 | Row | Crossing | Status | Figure |
 |---|---|---|---|
-| f_lo | x_ff_hot_lowv | met on the schematic | 2.300068 GHz (at most 2.36); 4 values from 2.0805 to 2.3001 |
-| f_hi | x_ff_rc_high | met on the schematic | 2.658391 GHz (at least 2.52); 4 values from 2.6584 to 2.8768 |
-| t90 | x_ss_rc_low | met on the schematic | 23.75292 ns (at most 150); 4 values from 21.131 to 23.753 |
-| amp | x_ff_rc_high | met on the schematic | 0.9851193 V (at least 0.7); 4 values from 0.98512 to 1.0309 |
-| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.74676 kHz (at least 20, at most 150); 4 values from 31.747 to 90.436 |
-| pm_cm | x_ff_rc_high | met on the schematic | 53.86875 deg (at least 45); 4 values from 53.869 to 70.439 |
-| pm_tail | x_ff_rc_high | met on the schematic | 61.77985 deg (at least 45); 4 values from 61.78 to 73.183 |
-| env_min | x_ff_rc_high | met on the schematic | 0.1274268 mV (at least 0.1); 4 values from 0.12743 to 0.46908 |
-| seed | x_ff_hot_lowv | met on the schematic | 0.6276723 mV (at most 1); 4 values from 0.19727 to 0.62767 |
-| ct_err | x_ss_rc_low | met on the schematic | 10.60619 mV (at most 30); 4 values from 2.2199 to 10.606 |
-| ct_dip | x_ss_rc_low | missed on the schematic | 109.5199 mV (at most 60); 4 values from 86.682 to 109.52, 4 outside |
-| cm_range | x_ss_cold_rc_typ | met on the schematic | 21.6772 uA/V (at least 1); 4 values from 21.677 to 30.982 |
-| filter_residual | x_ff_rc_high | met on the schematic | 0.2596784 % (at most 0.5); 4 values from 0.093488 to 0.25968 |
-| pm_tail_hi | x_ss_rc_low | met on the schematic | 70.28794 deg (at least 45); 4 values from 70.288 to 73.269 |
-| pm_cm_hi | x_ff_rc_high | met on the schematic | 54.15382 deg (at least 45); 4 values from 54.154 to 70.553 |
+| f_lo | x_ff_hot_lowv | met on the schematic | 2.301461 GHz (at most 2.36); 4 values from 2.0815 to 2.3015 |
+| f_hi | x_ff_rc_high | met on the schematic | 2.659662 GHz (at least 2.52); 4 values from 2.6597 to 2.879 |
+| t90 | x_ss_rc_low | met on the schematic | 27.02431 ns (at most 150); 4 values from 22.024 to 27.024 |
+| amp | x_ff_hot_lowv | met on the schematic | 1.000067 V (at least 0.7); 4 values from 1.0001 to 1.0305 |
+| fine_step | x_ss_cold_rc_typ | met on the schematic | 31.17526 kHz (at least 20, at most 150); 4 values from 31.175 to 88.988 |
+| pm_cm | x_ff_rc_high | met on the schematic | 50.4512 deg (at least 45); 4 values from 50.451 to 68.163 |
+| pm_tail | x_ff_rc_high | met on the schematic | 59.39119 deg (at least 45); 4 values from 59.391 to 73.269 |
+| env_min | x_ss_cold_rc_typ | met on the schematic | 0.366452 mV (at least 0.1); 4 values from 0.36645 to 0.51111 |
+| seed | x_ff_rc_high | met on the schematic | 0.8221969 mV (at most 1); 4 values from 0.52869 to 0.8222 |
+| ct_err | x_ff_rc_high | met on the schematic | 12.58308 mV (at most 30); 4 values from 4.1481 to 12.583 |
+| ct_dip | x_ss_cold_rc_typ | missed on the schematic | 109.9383 mV (at most 60); 4 values from 81.068 to 109.94, 4 outside |
+| cm_range | x_ss_cold_rc_typ | met on the schematic | 37.4292 uA/V (at least 1); 4 values from 37.429 to 55.187 |
+| filter_residual | x_ss_cold_rc_typ | met on the schematic | 0.1241773 % (at most 0.5); 4 values from 0.054998 to 0.12418 |
+| pm_tail_hi | x_ss_rc_low | met on the schematic | 70.13192 deg (at least 45); 4 values from 70.132 to 72.146 |
+| pm_cm_hi | x_ff_rc_high | met on the schematic | 50.63724 deg (at least 45); 4 values from 50.637 to 68.31 |
 
 ## Every printed figure
 
-- loops at x_ff_hot_lowv: cm_slope_min = 30.982, cm_span_ua = 45.997, cm_tail_vsd_min = 0.30223, gain_tail_1mhz_start_lo = 5.7178, headroom_tail_start_lo_mv = 319.79, fc_tail_start_lo_mhz = 5.3007, pm_tail_start_lo_deg = 84.231, gain_cm_1mhz_start_lo = 27.601, headroom_cm_start_lo_mv = 366.61, fc_cm_start_lo_mhz = 35.986, pm_cm_start_lo_deg = 70.439, gain_tail_1mhz_rel_lo = 0.055978, headroom_tail_rel_lo_mv = 327.76, fc_tail_rel_lo_mhz = 0.10411, pm_tail_rel_lo_deg = 81.025, gain_cm_1mhz_rel_lo = 0.074181, headroom_cm_rel_lo_mv = 356.49, fc_cm_rel_lo_mhz = 0.087918, pm_cm_rel_lo_deg = 84.233, headroom_tail_pre_lo_mv = 438.01, pm_tail_pre_lo_deg = 73.183, headroom_cm_pre_lo_mv = 399.06, pm_cm_pre_lo_deg = 70.861, gain_tail_1mhz_rel = 0.055978, gain_cm_1mhz_rel = 0.074181, pm_tail_deg = 73.183, pm_cm_deg = 70.439
-- loops at x_ff_rc_high: cm_slope_min = 26.565, cm_span_ua = 60.714, cm_tail_vsd_min = 0.29521, gain_tail_1mhz_start_lo = 6.1698, headroom_tail_start_lo_mv = 445.96, fc_tail_start_lo_mhz = 5.8209, pm_tail_start_lo_deg = 83.038, gain_cm_1mhz_start_lo = 33.248, headroom_cm_start_lo_mv = 458.94, fc_cm_start_lo_mhz = 43.961, pm_cm_start_lo_deg = 53.869, gain_tail_1mhz_rel_lo = 0.051168, headroom_tail_rel_lo_mv = 446.27, fc_tail_rel_lo_mhz = 0.12441, pm_tail_rel_lo_deg = 74.489, gain_cm_1mhz_rel_lo = 0.083459, headroom_cm_rel_lo_mv = 459.39, fc_cm_rel_lo_mhz = 0.089389, pm_cm_rel_lo_deg = 88.959, headroom_tail_pre_lo_mv = 564.7, pm_tail_pre_lo_deg = 61.78, headroom_cm_pre_lo_mv = 525.34, pm_cm_pre_lo_deg = 72.162, gain_tail_1mhz_rel = 0.051168, gain_cm_1mhz_rel = 0.083459, pm_tail_deg = 61.78, pm_cm_deg = 53.869
-- loops at x_ss_cold_rc_typ: cm_slope_min = 21.677, cm_span_ua = 46.123, cm_tail_vsd_min = 0.16726, gain_tail_1mhz_start_lo = 5.3461, headroom_tail_start_lo_mv = 338.34, fc_tail_start_lo_mhz = 4.9281, pm_tail_start_lo_deg = 82.592, gain_cm_1mhz_start_lo = 38.324, headroom_cm_start_lo_mv = 329.37, fc_cm_start_lo_mhz = 41.096, pm_cm_start_lo_deg = 58.937, gain_tail_1mhz_rel_lo = 0.054843, headroom_tail_rel_lo_mv = 338.59, fc_tail_rel_lo_mhz = 0.13447, pm_tail_rel_lo_deg = 72.475, gain_cm_1mhz_rel_lo = 0.086152, headroom_cm_rel_lo_mv = 329.74, fc_cm_rel_lo_mhz = 0.11026, pm_cm_rel_lo_deg = 75.479, headroom_tail_pre_lo_mv = 386.59, pm_tail_pre_lo_deg = 70.48, headroom_cm_pre_lo_mv = 393.09, pm_cm_pre_lo_deg = 70.912, gain_tail_1mhz_rel = 0.054843, gain_cm_1mhz_rel = 0.086152, pm_tail_deg = 70.48, pm_cm_deg = 58.937
-- loops at x_ss_rc_low: cm_slope_min = 29.091, cm_span_ua = 43.243, cm_tail_vsd_min = 0.27401, gain_tail_1mhz_start_lo = 5.22, headroom_tail_start_lo_mv = 264.28, fc_tail_start_lo_mhz = 4.8687, pm_tail_start_lo_deg = 84.496, gain_cm_1mhz_start_lo = 29.483, headroom_cm_start_lo_mv = 290.77, fc_cm_start_lo_mhz = 37.716, pm_cm_start_lo_deg = 69.964, gain_tail_1mhz_rel_lo = 0.050146, headroom_tail_rel_lo_mv = 264.9, fc_tail_rel_lo_mhz = 0.083386, pm_tail_rel_lo_deg = 85.29, gain_cm_1mhz_rel_lo = 0.099496, headroom_cm_rel_lo_mv = 290.84, fc_cm_rel_lo_mhz = 0.11014, pm_cm_rel_lo_deg = 85.46, headroom_tail_pre_lo_mv = 362.41, pm_tail_pre_lo_deg = 71.735, headroom_cm_pre_lo_mv = 326.75, pm_cm_pre_lo_deg = 71.296, gain_tail_1mhz_rel = 0.050146, gain_cm_1mhz_rel = 0.099496, pm_tail_deg = 71.735, pm_cm_deg = 69.964
-- loops_hi at x_ff_hot_lowv: gain_tail_1mhz_start_hi = 5.7178, headroom_tail_start_hi_mv = 319.79, fc_tail_start_hi_mhz = 5.3011, pm_tail_start_hi_deg = 84.218, gain_cm_1mhz_start_hi = 27.705, headroom_cm_start_hi_mv = 366.61, fc_cm_start_hi_mhz = 36.266, pm_cm_start_hi_deg = 70.707, gain_tail_1mhz_rel_hi = 0.055967, headroom_tail_rel_hi_mv = 327.76, fc_tail_rel_hi_mhz = 0.10411, pm_tail_rel_hi_deg = 81.025, gain_cm_1mhz_rel_hi = 0.074297, headroom_cm_rel_hi_mv = 356.49, fc_cm_rel_hi_mhz = 0.087922, pm_cm_rel_hi_deg = 84.26, headroom_tail_pre_hi_mv = 347.92, pm_tail_pre_hi_deg = 70.801, headroom_cm_pre_hi_mv = 408.61, pm_cm_pre_hi_deg = 70.553, gain_tail_1mhz_rel = 0.055967, gain_cm_1mhz_rel = 0.074297, pm_tail_deg = 70.801, pm_cm_deg = 70.553
-- loops_hi at x_ff_rc_high: gain_tail_1mhz_start_hi = 6.1699, headroom_tail_start_hi_mv = 445.96, fc_tail_start_hi_mhz = 5.821, pm_tail_start_hi_deg = 83.032, gain_cm_1mhz_start_hi = 33.387, headroom_cm_start_hi_mv = 458.94, fc_cm_start_hi_mhz = 44.177, pm_cm_start_hi_deg = 54.154, gain_tail_1mhz_rel_hi = 0.051159, headroom_tail_rel_hi_mv = 446.27, fc_tail_rel_hi_mhz = 0.12441, pm_tail_rel_hi_deg = 74.489, gain_cm_1mhz_rel_hi = 0.083616, headroom_cm_rel_hi_mv = 459.39, fc_cm_rel_hi_mhz = 0.089393, pm_cm_rel_hi_deg = 88.985, headroom_tail_pre_hi_mv = 496.38, pm_tail_pre_hi_deg = 73.269, headroom_cm_pre_hi_mv = 554.07, pm_cm_pre_hi_deg = 71.641, gain_tail_1mhz_rel = 0.051159, gain_cm_1mhz_rel = 0.083616, pm_tail_deg = 73.269, pm_cm_deg = 54.154
-- loops_hi at x_ss_cold_rc_typ: gain_tail_1mhz_start_hi = 5.3461, headroom_tail_start_hi_mv = 338.34, fc_tail_start_hi_mhz = 4.9284, pm_tail_start_hi_deg = 82.585, gain_cm_1mhz_start_hi = 38.509, headroom_cm_start_hi_mv = 329.37, fc_cm_start_hi_mhz = 41.343, pm_cm_start_hi_deg = 59.04, gain_tail_1mhz_rel_hi = 0.054836, headroom_tail_rel_hi_mv = 338.59, fc_tail_rel_hi_mhz = 0.13448, pm_tail_rel_hi_deg = 72.474, gain_cm_1mhz_rel_hi = 0.086308, headroom_cm_rel_hi_mv = 329.74, fc_cm_rel_hi_mhz = 0.11027, pm_cm_rel_hi_deg = 75.512, headroom_tail_pre_hi_mv = 275.04, pm_tail_pre_hi_deg = 71.117, headroom_cm_pre_hi_mv = 394.44, pm_cm_pre_hi_deg = 71.34, gain_tail_1mhz_rel = 0.054836, gain_cm_1mhz_rel = 0.086308, pm_tail_deg = 71.117, pm_cm_deg = 59.04
-- loops_hi at x_ss_rc_low: gain_tail_1mhz_start_hi = 5.22, headroom_tail_start_hi_mv = 264.28, fc_tail_start_hi_mhz = 4.8692, pm_tail_start_hi_deg = 84.484, gain_cm_1mhz_start_hi = 29.624, headroom_cm_start_hi_mv = 290.77, fc_cm_start_hi_mhz = 38.035, pm_cm_start_hi_deg = 70.245, gain_tail_1mhz_rel_hi = 0.050132, headroom_tail_rel_hi_mv = 264.9, fc_tail_rel_hi_mhz = 0.083386, pm_tail_rel_hi_deg = 85.29, gain_cm_1mhz_rel_hi = 0.099693, headroom_cm_rel_hi_mv = 290.84, fc_cm_rel_hi_mhz = 0.11014, pm_cm_rel_hi_deg = 85.501, headroom_tail_pre_hi_mv = 263.86, pm_tail_pre_hi_deg = 70.288, headroom_cm_pre_hi_mv = 336.62, pm_cm_pre_hi_deg = 71.472, gain_tail_1mhz_rel = 0.050132, gain_cm_1mhz_rel = 0.099693, pm_tail_deg = 70.288, pm_cm_deg = 70.245
-- tune at x_ff_hot_lowv: fres_lo = 2.277e+09, m_vdd_lo = 1.71, m_tg_lo = 0.70648, m_vbn_lo = 0.88418, m_vtref_lo = 0.24132, m_vsg_lo = 0.76194, m_filt_lo = 0.00010773, m_tgf_lo = 0.70997, m_tailf_lo = 0.2426, fres_hi = 2.9019e+09, m_vdd_hi = 1.71, m_tg_hi = 0.70642, m_vbn_hi = 0.90236, m_vtref_hi = 0.2413, m_vsg_hi = 0.76733, m_filt_hi = 8.2391e-05, m_tgf_hi = 0.70999, m_tailf_hi = 0.2423, f_lo_ghz = 2.3001, f_hi_ghz = 2.8768, f_lo_step_ghz = 2.3009, f_hi_step_ghz = 2.8754, step_lo_khz = 53.219, step_hi_khz = 90.436, step_khz = 90.436, khz_per_100ns_lo = -38.73, khz_per_100ns_hi = -11.793, khz_per_100ns = 38.73, t90_lo_ns = 22.291, t90_hi_ns = 16.84, and 42 more = (in the run folder's post.log)
-- tune at x_ff_rc_high: fres_lo = 2.0566e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75264, m_vbn_lo = 1.0117, m_vtref_lo = 0.27031, m_vsg_lo = 0.93891, m_filt_lo = 0.00017011, m_tgf_lo = 0.75447, m_tailf_lo = 0.26817, fres_hi = 2.6555e+09, m_vdd_hi = 1.89, m_tg_hi = 0.7521, m_vbn_hi = 1.0435, m_vtref_hi = 0.27002, m_vsg_hi = 0.93725, m_filt_hi = 0.0001873, m_tgf_hi = 0.75445, m_tailf_hi = 0.27206, f_lo_ghz = 2.0805, f_hi_ghz = 2.6584, f_lo_step_ghz = 2.0811, f_hi_step_ghz = 2.6575, step_lo_khz = 35.346, step_hi_khz = 59.531, step_khz = 59.531, khz_per_100ns_lo = 8.1812, khz_per_100ns_hi = 77.663, khz_per_100ns = 77.663, t90_lo_ns = 21.131, t90_hi_ns = 17.692, and 40 more = (in the run folder's post.log)
-- tune at x_ss_cold_rc_typ: fres_lo = 2.1884e+09, m_vdd_lo = 1.71, m_tg_lo = 0.76729, m_vbn_lo = 0.87731, m_vtref_lo = 0.242, m_vsg_lo = 0.99758, m_filt_lo = 0.00015484, m_tgf_lo = 0.7876, m_tailf_lo = 0.24018, fres_hi = 2.7628e+09, m_vdd_hi = 1.71, m_tg_hi = 0.77032, m_vbn_hi = 0.92265, m_vtref_hi = 0.24224, m_vsg_hi = 1.024, m_filt_hi = 9.409e-05, m_tgf_hi = 0.78766, m_tailf_hi = 0.24556, f_lo_ghz = 2.1979, f_hi_ghz = 2.7348, f_lo_step_ghz = 2.1984, f_hi_step_ghz = 2.7339, step_lo_khz = 31.747, step_hi_khz = 54.511, step_khz = 31.747, khz_per_100ns_lo = -5.4239, khz_per_100ns_hi = 74.552, khz_per_100ns = 74.552, t90_lo_ns = 21.495, t90_hi_ns = 17.94, and 42 more = (in the run folder's post.log)
-- tune at x_ss_rc_low: fres_lo = 2.2786e+09, m_vdd_lo = 1.71, m_tg_lo = 0.74189, m_vbn_lo = 0.90047, m_vtref_lo = 0.24051, m_vsg_lo = 0.88427, m_filt_lo = 8.5334e-05, m_tgf_lo = 0.74765, m_tailf_lo = 0.24032, fres_hi = 2.8856e+09, m_vdd_hi = 1.71, m_tg_hi = 0.74248, m_vbn_hi = 0.92121, m_vtref_hi = 0.24049, m_vsg_hi = 0.89993, m_filt_hi = 5.1403e-05, m_tgf_hi = 0.74768, m_tailf_hi = 0.23743, f_lo_ghz = 2.2976, f_hi_ghz = 2.8541, f_lo_step_ghz = 2.2985, f_hi_step_ghz = 2.8527, step_lo_khz = 52.68, step_hi_khz = 88.957, step_khz = 88.957, khz_per_100ns_lo = 12.077, khz_per_100ns_hi = -12.562, khz_per_100ns = 12.562, t90_lo_ns = 23.753, t90_hi_ns = 17.094, and 42 more = (in the run folder's post.log)
+- loops at x_ff_hot_lowv: cm_slope_min = 51.289, cm_span_ua = 69.306, cm_tail_vsd_min = 0.23822, gain_tail_1mhz_start_lo = 5.2874, headroom_tail_start_lo_mv = 320.47, fc_tail_start_lo_mhz = 4.9359, pm_tail_start_lo_deg = 83.752, gain_cm_1mhz_start_lo = 24.58, headroom_cm_start_lo_mv = 430.09, fc_cm_start_lo_mhz = 30.227, pm_cm_start_lo_deg = 68.163, gain_tail_1mhz_rel_lo = 0.051218, headroom_tail_rel_lo_mv = 328.69, fc_tail_rel_lo_mhz = 0.1026, pm_tail_rel_lo_deg = 81.494, gain_cm_1mhz_rel_lo = 0.097859, headroom_cm_rel_lo_mv = 420.24, fc_cm_rel_lo_mhz = 0.086808, pm_cm_rel_lo_deg = 97.92, headroom_tail_pre_lo_mv = 439.52, pm_tail_pre_lo_deg = 73.269, headroom_cm_pre_lo_mv = 463.87, pm_cm_pre_lo_deg = 70.588, gain_tail_1mhz_rel = 0.051218, gain_cm_1mhz_rel = 0.097859, pm_tail_deg = 73.269, pm_cm_deg = 68.163
+- loops at x_ff_rc_high: cm_slope_min = 55.187, cm_span_ua = 95.789, cm_tail_vsd_min = 0.23344, gain_tail_1mhz_start_lo = 5.8186, headroom_tail_start_lo_mv = 446.63, fc_tail_start_lo_mhz = 5.5017, pm_tail_start_lo_deg = 82.68, gain_cm_1mhz_start_lo = 30.774, headroom_cm_start_lo_mv = 516.35, fc_cm_start_lo_mhz = 37.187, pm_cm_start_lo_deg = 50.451, gain_tail_1mhz_rel_lo = 0.044755, headroom_tail_rel_lo_mv = 447.05, fc_tail_rel_lo_mhz = 0.12366, pm_tail_rel_lo_deg = 73.974, gain_cm_1mhz_rel_lo = 0.10958, headroom_cm_rel_lo_mv = 516.96, fc_cm_rel_lo_mhz = 0.090386, pm_cm_rel_lo_deg = 103.07, headroom_tail_pre_lo_mv = 555.69, pm_tail_pre_lo_deg = 59.391, headroom_cm_pre_lo_mv = 584.54, pm_cm_pre_lo_deg = 71.536, gain_tail_1mhz_rel = 0.044755, gain_cm_1mhz_rel = 0.10958, pm_tail_deg = 59.391, pm_cm_deg = 50.451
+- loops at x_ss_cold_rc_typ: cm_slope_min = 37.429, cm_span_ua = 66.749, cm_tail_vsd_min = 0.1253, gain_tail_1mhz_start_lo = 4.9571, headroom_tail_start_lo_mv = 339.13, fc_tail_start_lo_mhz = 4.5968, pm_tail_start_lo_deg = 81.791, gain_cm_1mhz_start_lo = 36.018, headroom_cm_start_lo_mv = 373.81, fc_cm_start_lo_mhz = 33.408, pm_cm_start_lo_deg = 57.027, gain_tail_1mhz_rel_lo = 0.049001, headroom_tail_rel_lo_mv = 339.44, fc_tail_rel_lo_mhz = 0.13394, pm_tail_rel_lo_deg = 71.83, gain_cm_1mhz_rel_lo = 0.10597, headroom_cm_rel_lo_mv = 374.28, fc_cm_rel_lo_mhz = 0.11827, pm_cm_rel_lo_deg = 85.468, headroom_tail_pre_lo_mv = 391.76, pm_tail_pre_lo_deg = 70.173, headroom_cm_pre_lo_mv = 436.35, pm_cm_pre_lo_deg = 70.693, gain_tail_1mhz_rel = 0.049001, gain_cm_1mhz_rel = 0.10597, pm_tail_deg = 70.173, pm_cm_deg = 57.027
+- loops at x_ss_rc_low: cm_slope_min = 46.422, cm_span_ua = 63.17, cm_tail_vsd_min = 0.21402, gain_tail_1mhz_start_lo = 4.8047, headroom_tail_start_lo_mv = 264.89, fc_tail_start_lo_mhz = 4.5176, pm_tail_start_lo_deg = 83.937, gain_cm_1mhz_start_lo = 26.892, headroom_cm_start_lo_mv = 353.35, fc_cm_start_lo_mhz = 31.793, pm_cm_start_lo_deg = 66.942, gain_tail_1mhz_rel_lo = 0.046278, headroom_tail_rel_lo_mv = 265.67, fc_tail_rel_lo_mhz = 0.082083, pm_tail_rel_lo_deg = 85.487, gain_cm_1mhz_rel_lo = 0.12708, headroom_cm_rel_lo_mv = 353.66, fc_cm_rel_lo_mhz = 0.11242, pm_cm_rel_lo_deg = 96.558, headroom_tail_pre_lo_mv = 369.58, pm_tail_pre_lo_deg = 71.925, headroom_cm_pre_lo_mv = 389.73, pm_cm_pre_lo_deg = 71.182, gain_tail_1mhz_rel = 0.046278, gain_cm_1mhz_rel = 0.12708, pm_tail_deg = 71.925, pm_cm_deg = 66.942
+- loops_hi at x_ff_hot_lowv: gain_tail_1mhz_start_hi = 5.2875, headroom_tail_start_hi_mv = 320.47, fc_tail_start_hi_mhz = 4.9365, pm_tail_start_hi_deg = 83.739, gain_cm_1mhz_start_hi = 24.67, headroom_cm_start_hi_mv = 430.09, fc_cm_start_hi_mhz = 30.472, pm_cm_start_hi_deg = 68.31, gain_tail_1mhz_rel_hi = 0.051213, headroom_tail_rel_hi_mv = 328.69, fc_tail_rel_hi_mhz = 0.1026, pm_tail_rel_hi_deg = 81.494, gain_cm_1mhz_rel_hi = 0.098014, headroom_cm_rel_hi_mv = 420.24, fc_cm_rel_hi_mhz = 0.086812, pm_cm_rel_hi_deg = 97.947, headroom_tail_pre_hi_mv = 362.55, pm_tail_pre_hi_deg = 70.748, headroom_cm_pre_hi_mv = 463.5, pm_cm_pre_hi_deg = 70.457, gain_tail_1mhz_rel = 0.051213, gain_cm_1mhz_rel = 0.098014, pm_tail_deg = 70.748, pm_cm_deg = 68.31
+- loops_hi at x_ff_rc_high: gain_tail_1mhz_start_hi = 5.8186, headroom_tail_start_hi_mv = 446.63, fc_tail_start_hi_mhz = 5.5018, pm_tail_start_hi_deg = 82.673, gain_cm_1mhz_start_hi = 30.901, headroom_cm_start_hi_mv = 516.35, fc_cm_start_hi_mhz = 37.357, pm_cm_start_hi_deg = 50.637, gain_tail_1mhz_rel_hi = 0.044752, headroom_tail_rel_hi_mv = 447.05, fc_tail_rel_hi_mhz = 0.12367, pm_tail_rel_hi_deg = 73.973, gain_cm_1mhz_rel_hi = 0.10979, headroom_cm_rel_hi_mv = 516.96, fc_cm_rel_hi_mhz = 0.090391, pm_cm_rel_hi_deg = 103.1, headroom_tail_pre_hi_mv = 481.76, pm_tail_pre_hi_deg = 72.146, headroom_cm_pre_hi_mv = 600.66, pm_cm_pre_hi_deg = 71.258, gain_tail_1mhz_rel = 0.044752, gain_cm_1mhz_rel = 0.10979, pm_tail_deg = 72.146, pm_cm_deg = 50.637
+- loops_hi at x_ss_cold_rc_typ: gain_tail_1mhz_start_hi = 4.9572, headroom_tail_start_hi_mv = 339.13, fc_tail_start_hi_mhz = 4.5972, pm_tail_start_hi_deg = 81.784, gain_cm_1mhz_start_hi = 36.19, headroom_cm_start_hi_mv = 373.81, fc_cm_start_hi_mhz = 33.614, pm_cm_start_hi_deg = 57.045, gain_tail_1mhz_rel_hi = 0.049, headroom_tail_rel_hi_mv = 339.44, fc_tail_rel_hi_mhz = 0.13395, pm_tail_rel_hi_deg = 71.83, gain_cm_1mhz_rel_hi = 0.10617, headroom_cm_rel_hi_mv = 374.28, fc_cm_rel_hi_mhz = 0.11827, pm_cm_rel_hi_deg = 85.505, headroom_tail_pre_hi_mv = 285.79, pm_tail_pre_hi_deg = 70.433, headroom_cm_pre_hi_mv = 429.72, pm_cm_pre_hi_deg = 70.888, gain_tail_1mhz_rel = 0.049, gain_cm_1mhz_rel = 0.10617, pm_tail_deg = 70.433, pm_cm_deg = 57.045
+- loops_hi at x_ss_rc_low: gain_tail_1mhz_start_hi = 4.8047, headroom_tail_start_hi_mv = 264.89, fc_tail_start_hi_mhz = 4.5182, pm_tail_start_hi_deg = 83.925, gain_cm_1mhz_start_hi = 27.02, headroom_cm_start_hi_mv = 353.35, fc_cm_start_hi_mhz = 32.05, pm_cm_start_hi_deg = 67.12, gain_tail_1mhz_rel_hi = 0.046273, headroom_tail_rel_hi_mv = 265.67, fc_tail_rel_hi_mhz = 0.082084, pm_tail_rel_hi_deg = 85.487, gain_cm_1mhz_rel_hi = 0.12734, headroom_cm_rel_hi_mv = 353.66, fc_cm_rel_hi_mhz = 0.11243, pm_cm_rel_hi_deg = 96.601, headroom_tail_pre_hi_mv = 280.28, pm_tail_pre_hi_deg = 70.132, headroom_cm_pre_hi_mv = 391.43, pm_cm_pre_hi_deg = 71.008, gain_tail_1mhz_rel = 0.046273, gain_cm_1mhz_rel = 0.12734, pm_tail_deg = 70.132, pm_cm_deg = 67.12
+- tune at x_ff_hot_lowv: fres_lo = 2.277e+09, m_vdd_lo = 1.71, m_tg_lo = 0.70771, m_vbn_lo = 0.8561, m_vtref_lo = 0.24138, m_vsg_lo = 0.74624, m_filt_lo = -1.0488e-05, m_tgf_lo = 0.71008, m_tailf_lo = 0.24304, fres_hi = 2.902e+09, m_vdd_hi = 1.71, m_tg_hi = 0.70789, m_vbn_hi = 0.87446, m_vtref_hi = 0.24138, m_vsg_hi = 0.75403, m_filt_hi = 4.8447e-05, m_tgf_hi = 0.71002, m_tailf_hi = 0.24252, f_lo_ghz = 2.3015, f_hi_ghz = 2.879, f_lo_step_ghz = 2.3023, f_hi_step_ghz = 2.8776, step_lo_khz = 52.333, step_hi_khz = 88.988, step_khz = 88.988, khz_per_100ns_lo = -21.343, khz_per_100ns_hi = 28.513, khz_per_100ns = 28.513, t90_lo_ns = 24.708, t90_hi_ns = 18.522, and 42 more = (in the run folder's post.log)
+- tune at x_ff_rc_high: fres_lo = 2.0566e+09, m_vdd_lo = 1.89, m_tg_lo = 0.75412, m_vbn_lo = 0.99421, m_vtref_lo = 0.27142, m_vsg_lo = 0.93523, m_filt_lo = -8.0806e-05, m_tgf_lo = 0.75473, m_tailf_lo = 0.27037, fres_hi = 2.6555e+09, m_vdd_hi = 1.89, m_tg_hi = 0.75391, m_vbn_hi = 1.0268, m_vtref_hi = 0.2713, m_vsg_hi = 0.93402, m_filt_hi = 3.5371e-05, m_tgf_hi = 0.75462, m_tailf_hi = 0.27214, f_lo_ghz = 2.0815, f_hi_ghz = 2.6597, f_lo_step_ghz = 2.0821, f_hi_step_ghz = 2.6588, step_lo_khz = 34.178, step_hi_khz = 58.049, step_khz = 58.049, khz_per_100ns_lo = 12.411, khz_per_100ns_hi = 102.15, khz_per_100ns = 102.15, t90_lo_ns = 22.024, t90_hi_ns = 18.805, and 40 more = (in the run folder's post.log)
+- tune at x_ss_cold_rc_typ: fres_lo = 2.1884e+09, m_vdd_lo = 1.71, m_tg_lo = 0.76322, m_vbn_lo = 0.84526, m_vtref_lo = 0.2417, m_vsg_lo = 0.96066, m_filt_lo = 2.5429e-05, m_tgf_lo = 0.78777, m_tailf_lo = 0.24256, fres_hi = 2.7629e+09, m_vdd_hi = 1.71, m_tg_hi = 0.76599, m_vbn_hi = 0.89019, m_vtref_hi = 0.24208, m_vsg_hi = 0.99915, m_filt_hi = 9.133e-05, m_tgf_hi = 0.7877, m_tailf_hi = 0.24641, f_lo_ghz = 2.1987, f_hi_ghz = 2.7386, f_lo_step_ghz = 2.1993, f_hi_step_ghz = 2.7378, step_lo_khz = 31.175, step_hi_khz = 53.207, step_khz = 31.175, khz_per_100ns_lo = 47.796, khz_per_100ns_hi = 111.55, khz_per_100ns = 111.55, t90_lo_ns = 24.29, t90_hi_ns = 19.985, and 42 more = (in the run folder's post.log)
+- tune at x_ss_rc_low: fres_lo = 2.2786e+09, m_vdd_lo = 1.71, m_tg_lo = 0.74367, m_vbn_lo = 0.87701, m_vtref_lo = 0.24056, m_vsg_lo = 0.86596, m_filt_lo = 7.1031e-06, m_tgf_lo = 0.74774, m_tailf_lo = 0.24067, fres_hi = 2.8856e+09, m_vdd_hi = 1.71, m_tg_hi = 0.74454, m_vbn_hi = 0.89775, m_vtref_hi = 0.24056, m_vsg_hi = 0.88395, m_filt_hi = 7.7222e-05, m_tgf_hi = 0.74767, m_tailf_hi = 0.23855, f_lo_ghz = 2.2993, f_hi_ghz = 2.8578, f_lo_step_ghz = 2.3001, f_hi_step_ghz = 2.8564, step_lo_khz = 51.951, step_hi_khz = 87.614, step_khz = 87.614, khz_per_100ns_lo = 40.989, khz_per_100ns_hi = 57.486, khz_per_100ns = 57.486, t90_lo_ns = 27.024, t90_hi_ns = 18.957, and 42 more = (in the run folder's post.log)
 
 ## Errors and refusals in the log
 

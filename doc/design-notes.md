@@ -555,6 +555,12 @@ solvers. Sparse stays until the difference is understood.
 
 ## Crossings
 
+**Crossings on commit afc7212 (make crossings; the drawn coarse bank and bias network, the
+pairs from their schematic).** Every row of loops, loops_hi and tune is met at the four crossings
+but ct_dip (81.1–109.9 mV, worst x_ss_cold_rc_typ), as at the corners: pm_cm 50.5° and pm_tail
+59.4° at x_ff_rc_high, env_min 0.366 mV at x_ss_cold_rc_typ, the seed at most 0.822 mV, the filter
+residual at most 0.124 %. doc/crossings.md holds this run.
+
 **Crossings on commit 0f3fe22 (make crossings; schematic with the drawn coarse bank, the bias
 filters and the loops benches as now built).** Every row of loops, loops_hi and tune is met at the
 four crossings but ct_dip (86.7–109.5 mV, worst x_ss_rc_low), as at the corners: pm_tail 61.8°
