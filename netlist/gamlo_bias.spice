@@ -11,7 +11,8 @@
 * crosses an inverter's threshold: t = C * VDD/2 / I, with no resistor in it
 * (an RC delay spread 5.9-10.5 ns over the corners; the ramps 10.3-11.7 ns).
 * Two slower ramps of the same kind join the tail filter's capacitor CX to TG
-* (CN, near 70 ns) and release the filter (REL, 216-224 ns after EN at tt, ss_cold, ff_cold).
+* (CN, near 70 ns) and release the filter (REL, 227-236 ns after EN over the
+* corners as drawn).
 * At REL VBN and VBP also pass to their own RC filters and OCM takes a hold
 * capacitor (the end of the file): loop T's output is then VBNI, the replica's
 * VBPI, and the ports VBN and VBP are the filtered nodes.
@@ -406,7 +407,8 @@ XSFNp FNO BYB VBNF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 
 
 * VBP filter: 4 Mohm, bypass until REL, CFP in two 9.9 pF halves
 * XRFP in two halves, the join held at VBPI until REL (as XRF's quarters): whole,
-* its middle lagged VBP's fall from VDD by tens of mV at REL
+* its middle would lag VBP's fall from VDD by tens of mV at REL (an RC estimate
+* from XRF's measured line, not simulated on XRFP alone)
 XRFP1 VBPI RFPA VSS sky130_fd_pr__res_high_po W=0.35 L=1870
 XRFP2 RFPA VBP VSS sky130_fd_pr__res_high_po W=0.35 L=1870
 XSBPT VBPI BY RFPA VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
