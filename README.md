@@ -5,7 +5,8 @@ wearable sensor patch, in SkyWater SKY130 (sky130A). Its core is a complementary
 dynamic bias: the nfet and pfet cross-coupled pairs start with their gates near the drains for high
 gm, and two bias loops then lower the gate bias so that the devices conduct in short pulses at full
 tank swing. Its main figure is start-up to 90 % of full amplitude within 150 ns of EN at every
-corner. It runs from 1.71 to 1.89 V, from −20 to 85 C, and is tuned by a 4-bit coarse MIM bank,
+corner. EN must be held low until VDD is within 1.71–1.89 V: if EN is already high while VDD
+rises, the start sequence does not run and the oscillator does not start. It runs from 1.71 to 1.89 V, from −20 to 85 C, and is tuned by a 4-bit coarse MIM bank,
 a 5-bit medium and a 6-bit fine MOS-capacitor bank. A MASH 1-1-1 modulator dithers a 10-bit
 fractional word onto the fine bank from the 32 MHz reference clock.
 
