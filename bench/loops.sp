@@ -1,4 +1,4 @@
-GAMLO loops bench, lowest code: loop T and loop CM margins in the start state, before and after the release
+GAMLO loops bench, lowest code: loop T and loop CM margins in the start state before and after CN, oscillating before the release and released
 * The highest code is bench/loops_hi.sp: the two code ends run as two benches, in parallel.
 * Both read the circuit from bench/loops_tb.inc; their control parts differ only in the
 * code (and this one sweeps the CM amplifier's input range)
@@ -23,10 +23,44 @@ foreach code 0
   alterparam hi = $code
   alterparam kstep = 0
   alterparam rrel = 1e-3
+  alterparam renc = 1e-3
   alterparam en_dc = 1
   reset
 
-  * start state: EN high, REL held low, no oscillation
+  * start state before CN: EN high, REL and the ENC ramp held low, no oscillation
+  op
+  let tail_pc_v = v(TAIL)
+  let vtref_pc_v = v(xbias.vtref)
+  let ct_pc_v = v(CTC)
+  let vhalf_pc_v = v(VDD)/2
+  let rel_pc_v = v(xbias.rel)
+  let cn_pc_v = v(xbias.cn)
+  let vdd_pc_v = v(VDD)
+  let vbni_pc_v = v(xbias.vbni)
+  let ttail_pc_v = v(xbias.ttail)
+  let ocm_pc_v = v(xbias.ocm)
+  let ctl_pc_v = v(xbias.ctl)
+  print tail_pc_v vtref_pc_v ct_pc_v vhalf_pc_v rel_pc_v cn_pc_v vdd_pc_v vbni_pc_v ttail_pc_v ocm_pc_v ctl_pc_v > loops_precn_{$tag}.txt
+  alter @vpt[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopt_v_precn_{$tag}.dat v(VBNP)
+  alter @vpt[acmag] = 0
+  alter @ipt[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopt_i_precn_{$tag}.dat i(Vpt)
+  alter @ipt[acmag] = 0
+  alter @vpc[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopcm_v_precn_{$tag}.dat v(CTB)
+  alter @vpc[acmag] = 0
+  alter @ipc[acmag] = 1
+  ac dec 20 1k 10g
+  wrdata loopcm_i_precn_{$tag}.dat i(Vpc)
+  alter @ipc[acmag] = 0
+
+  * start state: EN high, REL held low, CN high (the ENC ramp free), no
+  * oscillation. alter, not alterparam: no reset between the operating points
+  alter rench = 1e12
   op
   let tail_op_v = v(TAIL)
   let vtref_op_v = v(xbias.vtref)
@@ -38,7 +72,8 @@ foreach code 0
   let ttail_op_v = v(xbias.ttail)
   let ocm_op_v = v(xbias.ocm)
   let ctl_op_v = v(xbias.ctl)
-  print tail_op_v vtref_op_v ct_op_v vhalf_op_v rel_op_v vdd_op_v vbni_op_v ttail_op_v ocm_op_v ctl_op_v > loops_op_{$tag}.txt
+  let cn_op_v = v(xbias.cn)
+  print tail_op_v vtref_op_v ct_op_v vhalf_op_v rel_op_v cn_op_v vdd_op_v vbni_op_v ttail_op_v ocm_op_v ctl_op_v > loops_op_{$tag}.txt
 
   * CM amplifier input range, lowest code only: the least slope of its output current
   * against CT over 0.3 V .. VDD - 0.3 V must be positive (monotonic, tail saturated)
@@ -113,6 +148,7 @@ foreach code 0
   * oscillating from EN with REL held low: the reference run, then the two steps
   destroy all
   alterparam rrel = 1e-3
+  alterparam renc = 1e12
   alterparam en_dc = 0
   alterparam kstep = 0
   reset

@@ -94,6 +94,13 @@ Vrelh relh 0 dc 0
 .param rrel = 1e12
 Rrelh relh xbias.rel {rrel}
 
+* CN hold: the ENC ramp node pulled to 0 V through Rench (1 mohm holds it as it is
+* before its trip, so CN stays low: CX off TG, VBP's follower holding CFP and no
+* tracking path on VBPI; 1 Tohm leaves it free). The start state before CN
+Vench ench 0 dc 0
+.param renc = 1e12
+Rench ench xbias.enc {renc}
+
 * CM amplifier input range: a DC sweep forces CT (the coil's centre tap and the
 * bias's CT input) from 0.3 V to VDD - 0.3 V through Rctf, and holds the
 * amplifier's output OCM at its operating point through Rocmh; the current the
@@ -120,3 +127,4 @@ Istc 0 CTC pulse(0 {kstep*ict} {t_cb} 200p 200p 1 2)
 * amplifier drives VBNI, which reaches the port VBN through the bypass before REL
 .save v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(VDD) v(VBNP) v(CTB) i(Vpt) i(Vpc) i(vocmh)
 + v(xbias.vtref) v(xbias.rel) v(xbias.ttail) v(xbias.ocm) v(xbias.ctl) v(xbias.vbni)
++ v(xbias.cn)

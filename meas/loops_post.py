@@ -16,9 +16,11 @@ from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.waveform import NS, MeasureError, envelope  # noqa: E402
 
 ABOUT = """Read the loops bench's files in $SIGNOFF_DIR and print the phase margin of
-loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of three states at
-the code ends the bench ran (--codes: lo, hi, or both): the start state (Tian
-probe, .ac at the operating point with REL held low), oscillating from EN with
+loop T (pm_tail_deg) and loop CM (pm_cm_deg), each the lowest of four states at
+the code ends the bench ran (--codes: lo, hi, or both): the start state before
+CN (Tian probe, .ac at the operating point with REL and the ENC ramp held low,
+so that CX is off TG and VBPI has no tracking path), the start state (the same
+with the ENC ramp free, CN high), oscillating from EN with
 REL held low (a current step into TAIL, then into CT, against a run without
 steps; the first overshoot gives the damping of the equivalent second-order
 loop), and the released state (Tian probe, .ac at the operating point with REL
@@ -30,7 +32,11 @@ device with less than the headroom). Each loop's gain at 1 MHz is printed at the
 start state and at the released operating point."""
 
 CODES = ("lo", "hi")
-STATES = ("start", "pre", "rel")
+STATES = ("precn", "start", "pre", "rel")
+# .ac states and their operating points: file, figure suffix, name in messages
+AC_STATES = ("precn", "start", "rel")
+OP_FILES = {"precn": ("loops_precn_{c}.txt", "pc", "start state before CN"),
+            "start": ("loops_op_{c}.txt", "op", "start state")}
 LOOPS = ("tail", "cm")
 # .ac files of each loop: voltage run and its vector, current run and its vector
 AC = {
@@ -42,7 +48,6 @@ AC = {
 # minus output) must both keep the headroom. Loop T drives VBNI, which reaches the
 # port VBN through the bypass before the release and through the filter after it
 AMPS = {"tail": ("v(xbias.vbni)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
-OP_AMPS = {"tail": ("vbni_op_v", "ttail_op_v"), "cm": ("ocm_op_v", "ctl_op_v")}
 REL_AMPS = {"tail": ("vbni_rel_v", "ttail_rel_v"), "cm": ("ocm_rel_v", "ctl_rel_v")}
 # The oscillating state before the release: nodes read after each loop's step, and
 # how. Loop T is read on TAIL, the node it regulates, alone: there VBN also carries
@@ -108,32 +113,50 @@ def timing():
     return {"pre": {"tail": (fig["t_tb"], fig["t_cb"]), "cm": (fig["t_cb"], fig["t_stop_b"])}}
 
 
-def start_state(a, code):
-    """Check the start-state operating point; return each amplifier's headroom (V)."""
-    need = ("tail_op_v", "vtref_op_v", "ct_op_v", "vhalf_op_v", "rel_op_v", "vdd_op_v")
-    need += tuple(n for pair in OP_AMPS.values() for n in pair)
-    fig = figures(f"loops_op_{code}.txt", need)
-    if fig["rel_op_v"] > 0.2 * fig["vdd_op_v"]:
-        raise MeasureError(f"start state ({code}): REL is {fig['rel_op_v']:.3f} V, not held low")
-    d_tail = 1e3 * (fig["tail_op_v"] - fig["vtref_op_v"])
+def op_amps(tag):
+    """Each loop's amplifier figures (output, pair source) at one operating point."""
+    return {"tail": (f"vbni_{tag}_v", f"ttail_{tag}_v"), "cm": (f"ocm_{tag}_v", f"ctl_{tag}_v")}
+
+
+def held_state(a, code, state):
+    """Check a start-state operating point (REL held low; CN low before CN, high
+    after it); return each amplifier's headroom (V) and VDD."""
+    name, tag, what = OP_FILES[state]
+    amps = op_amps(tag)
+    need = tuple(f"{n}_{tag}_v" for n in ("tail", "vtref", "ct", "vhalf", "rel", "cn", "vdd"))
+    need += tuple(n for pair in amps.values() for n in pair)
+    fig = figures(name.format(c=code), need)
+    v = {n: fig[f"{n}_{tag}_v"] for n in ("tail", "vtref", "ct", "vhalf", "rel", "cn", "vdd")}
+    if v["rel"] > 0.2 * v["vdd"]:
+        raise MeasureError(f"{what} ({code}): REL is {v['rel']:.3f} V, not held low")
+    if state == "precn" and v["cn"] > 0.2 * v["vdd"]:
+        raise MeasureError(f"{what} ({code}): CN is {v['cn']:.3f} V, not held low")
+    if state == "start" and v["cn"] < 0.8 * v["vdd"]:
+        raise MeasureError(f"{what} ({code}): CN is {v['cn']:.3f} V, it does not rise")
+    d_tail = 1e3 * (v["tail"] - v["vtref"])
     if abs(d_tail) > a.tail_tol_mv:
-        raise MeasureError(f"start state ({code}): TAIL is {d_tail:+.1f} mV from VTREF: "
+        raise MeasureError(f"{what} ({code}): TAIL is {d_tail:+.1f} mV from VTREF: "
                            "loop T out of range")
-    d_ct = 1e3 * (fig["ct_op_v"] - fig["vhalf_op_v"])
+    d_ct = 1e3 * (v["ct"] - v["vhalf"])
     if abs(d_ct) > a.ct_tol_mv:
-        raise MeasureError(f"start state ({code}): CT is {d_ct:+.1f} mV from VHALF: "
+        raise MeasureError(f"{what} ({code}): CT is {d_ct:+.1f} mV from VHALF: "
                            "loop CM out of range")
+    return {loop: min(fig[out], fig[top] - fig[out]) for loop, (out, top) in amps.items()}, v["vdd"]
+
+
+def start_state(a, code):
+    """Check the held and released operating points; return each amplifier's
+    headroom (V) by state, and VDD."""
+    room = {}
+    for state in OP_FILES:
+        room[state], vdd = held_state(a, code, state)
     rel = figures(f"loops_rel_{code}.txt",
                   ("rel_rel_v",) + tuple(n for pair in REL_AMPS.values() for n in pair))
-    if rel["rel_rel_v"] < 0.8 * fig["vdd_op_v"]:
+    if rel["rel_rel_v"] < 0.8 * vdd:
         raise MeasureError(f"released state ({code}): REL is {rel['rel_rel_v']:.3f} V, "
                            "it does not rise")
-    room = {"start": {}, "rel": {}}
-    for loop, (out, top) in OP_AMPS.items():
-        room["start"][loop] = min(fig[out], fig[top] - fig[out])
-    for loop, (out, top) in REL_AMPS.items():
-        room["rel"][loop] = min(rel[out], rel[top] - rel[out])
-    return room, fig["vdd_op_v"]
+    room["rel"] = {loop: min(rel[out], rel[top] - rel[out]) for loop, (out, top) in REL_AMPS.items()}
+    return room, vdd
 
 
 def tian(loop, state, code):
@@ -232,7 +255,7 @@ def step_margin(loop, t0, t1, a, step, ref, observed=OBSERVED):
 def measure_code(a, code, windows, out, refusals):
     """Every margin, headroom and gain of one code end into out."""
     room, vdd = start_state(a, code)
-    for state in ("start", "rel"):
+    for state in AC_STATES:
         for loop in LOOPS:
             f, t = tian(loop, state, code)
             out[f"gain_{loop}_1mhz_{state}_{code}"] = gain_at(f, t)
@@ -240,7 +263,7 @@ def measure_code(a, code, windows, out, refusals):
             pm, fc = phase_margin(f, t)
             out[f"fc_{loop}_{state}_{code}_mhz"] = fc / 1e6
             if room[state][loop] < 1e-3 * a.headroom_mv:
-                what = "start state" if state == "start" else "released state"
+                what = OP_FILES[state][2] if state in OP_FILES else "released state"
                 refusals.append(f"loop {loop}, {what} ({code}): amplifier headroom "
                                 f"{1e3 * room[state][loop]:.0f} mV, out of saturation")
             else:

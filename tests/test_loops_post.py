@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from loops_cases import (AC_CM, AC_CM_REL, AC_TAIL, AC_TAIL_REL, analytic_pm, kick2, make_loops,
-                         step2)
+from loops_cases import (AC_CM, AC_CM_PRECN, AC_CM_REL, AC_TAIL, AC_TAIL_REL, analytic_pm, kick2,
+                         make_loops, step2)
 from meas.loops import cycle_mean, pm_from_extrema, pm_from_zeta
 from meas.waveform import MeasureError
 
@@ -46,6 +46,8 @@ def test_figures(case):
         assert fig[f"pm_tail_pre_{code}_deg"] == pytest.approx(pm_from_zeta(0.5), abs=1.0)
         assert fig[f"pm_cm_pre_{code}_deg"] == pytest.approx(pm_from_zeta(0.3), abs=1.0)
         assert fig[f"pm_cm_start_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM), abs=0.2)
+        assert fig[f"pm_cm_precn_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM_PRECN), abs=0.2)
+        assert fig[f"pm_tail_precn_{code}_deg"] == pytest.approx(pm_t, abs=0.2)
         assert fig[f"pm_tail_rel_{code}_deg"] == pytest.approx(analytic_pm(*AC_TAIL_REL), abs=0.2)
         assert fig[f"pm_cm_rel_{code}_deg"] == pytest.approx(analytic_pm(*AC_CM_REL), abs=0.2)
         assert fig[f"headroom_cm_pre_{code}_mv"] == pytest.approx(400, abs=15)
@@ -69,6 +71,32 @@ def test_worst_state_and_code_wins(tmp_path):
     assert fig["pm_cm_pre_hi_deg"] == pytest.approx(pm_from_zeta(0.22), abs=1.0)
     assert fig["pm_cm_deg"] == fig["pm_cm_pre_hi_deg"]
     assert fig["pm_cm_pre_lo_deg"] > fig["pm_cm_deg"] + 5
+
+
+def test_state_before_cn_wins(tmp_path):
+    # A loop CM with more gain before CN (no tracking load on VBPI) sets pm_cm
+    fast = (3000.0, 1e4, 2e7)
+    make_loops(str(tmp_path), ac={"cm_precn": fast}, z_ct=0.6)
+    rc, fig, err = run(tmp_path)
+    assert rc == 0, err
+    assert fig["pm_cm_precn_lo_deg"] == pytest.approx(analytic_pm(*fast), abs=0.2)
+    assert fig["pm_cm_deg"] == pytest.approx(analytic_pm(*fast), abs=0.2)
+    assert fig["pm_cm_deg"] < fig["pm_cm_start_lo_deg"] - 5
+
+
+def test_cn_checks(tmp_path):
+    # CN not held low before CN, or not high at the start state
+    make_loops(str(tmp_path), op={"cn_pc": 1.8})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "start state before CN (lo): CN is 1.800 V, not held low" in err and not fig
+    make_loops(str(tmp_path), op={"cn_op": 0.0})
+    rc, fig, err = run(tmp_path)
+    assert rc != 0 and "start state (lo): CN is 0.000 V, it does not rise" in err and not fig
+    # out of saturation before CN only
+    make_loops(str(tmp_path), op={"ocm_pc": 1.37})
+    rc, fig, err = run(tmp_path)
+    assert rc == 0 and "start state before CN (lo): amplifier headroom 30 mV" in err
+    assert "pm_cm_deg" not in fig and "pm_cm_precn_lo_deg" not in fig and "pm_tail_deg" in fig
 
 
 def test_released_state_wins(tmp_path):
@@ -146,6 +174,14 @@ def test_missing_and_garbled(case):
         fh.write("op1.tail_op_v = 2.5e-01\n")
     rc, fig, err = run(case)
     assert rc != 0 and "missing" in err and not fig
+    make_loops(str(case))
+    os.remove(case / "loops_precn_lo.txt")
+    rc, fig, err = run(case)
+    assert rc != 0 and "loops_precn_lo.txt" in err and not fig
+    make_loops(str(case))
+    os.remove(case / "loopcm_i_precn_hi.dat")
+    rc, fig, err = run(case)
+    assert rc != 0 and "loopcm_i_precn_hi.dat" in err and not fig
     make_loops(str(case))
     os.remove(case / "loops_timing.txt")
     rc, fig, err = run(case)

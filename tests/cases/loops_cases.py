@@ -59,18 +59,22 @@ def kick2(t, zeta, fn):
 
 
 def write_op(folder, code, d_tail=-0.005, d_ct=-0.01, rel_op=0.0, rel_rel=1.8, ocm=1.0,
-             ocm_rel=1.0):
-    """Start-state and released operating points as the bench prints them."""
-    lines = [f"op1.tail_op_v = {0.25 + d_tail:e}", "op1.vtref_op_v = 2.500000e-01",
-             f"op1.ct_op_v = {0.9 + d_ct:e}", "op1.vhalf_op_v = 9.000000e-01",
-             f"op1.rel_op_v = {rel_op:e}", "op1.vdd_op_v = 1.800000e+00",
-             "op1.vbni_op_v = 1.140000e+00", "op1.ttail_op_v = 1.450000e+00",
-             f"op1.ocm_op_v = {ocm:e}", "op1.ctl_op_v = 1.400000e+00"]
-    with open(os.path.join(folder, f"loops_op_{code}.txt"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    lines = [f"op2.rel_rel_v = {rel_rel:e}", "op2.vbni_rel_v = 1.150000e+00",
-             "op2.ttail_rel_v = 1.460000e+00", f"op2.ocm_rel_v = {ocm_rel:e}",
-             "op2.ctl_rel_v = 1.400000e+00"]
+             ocm_rel=1.0, cn_pc=0.0, cn_op=1.8, ocm_pc=1.0):
+    """Operating points as the bench prints them: the start state before CN
+    (REL and the ENC ramp held), the start state (REL held) and the released state."""
+    for name, tag, plot, cn, ocm_v in (("loops_precn", "pc", "op1", cn_pc, ocm_pc),
+                                       ("loops_op", "op", "op2", cn_op, ocm)):
+        lines = [f"{plot}.tail_{tag}_v = {0.25 + d_tail:e}", f"{plot}.vtref_{tag}_v = 2.500000e-01",
+                 f"{plot}.ct_{tag}_v = {0.9 + d_ct:e}", f"{plot}.vhalf_{tag}_v = 9.000000e-01",
+                 f"{plot}.rel_{tag}_v = {rel_op:e}", f"{plot}.cn_{tag}_v = {cn:e}",
+                 f"{plot}.vdd_{tag}_v = 1.800000e+00",
+                 f"{plot}.vbni_{tag}_v = 1.140000e+00", f"{plot}.ttail_{tag}_v = 1.450000e+00",
+                 f"{plot}.ocm_{tag}_v = {ocm_v:e}", f"{plot}.ctl_{tag}_v = 1.400000e+00"]
+        with open(os.path.join(folder, f"{name}_{code}.txt"), "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+    lines = [f"op3.rel_rel_v = {rel_rel:e}", "op3.vbni_rel_v = 1.150000e+00",
+             "op3.ttail_rel_v = 1.460000e+00", f"op3.ocm_rel_v = {ocm_rel:e}",
+             "op3.ctl_rel_v = 1.400000e+00"]
     with open(os.path.join(folder, f"loops_rel_{code}.txt"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
 
@@ -130,9 +134,11 @@ def write_steps(folder, code, t_rel=None, amp=0.7, t_shift=0.0, ocm=1.0, **resp)
 
 
 # Loops of the reference case: loop T's start state is the worse, loop CM's
-# oscillating state is; the released state has less gain at 1 MHz
+# oscillating state is; the start state before CN has the start state's loop T and
+# a loop CM with a little more margin; the released state has less gain at 1 MHz
 AC_TAIL = (1000.0, 1e3, 0.5e6)
 AC_CM = (300.0, 1e4, 2e7)
+AC_CM_PRECN = (250.0, 1e4, 2e7)
 AC_TAIL_REL = (100.0, 1e3, 0.5e6)
 AC_CM_REL = (30.0, 1e4, 2e7)
 
@@ -141,14 +147,15 @@ def make_loops(folder, codes=("lo", "hi"), op=None, ac=None, **steps):
     """Write a whole loops bench result with known margins into folder.
 
     steps go to the oscillating records, op to the operating points; ac replaces the
-    two-pole loops of the .ac runs (keys tail_start, cm_start, tail_rel, cm_rel).
+    two-pole loops of the .ac runs (keys tail_precn, cm_precn, tail_start, cm_start,
+    tail_rel, cm_rel).
     """
-    loops = {"tail_start": AC_TAIL, "cm_start": AC_CM, "tail_rel": AC_TAIL_REL,
-             "cm_rel": AC_CM_REL, **(ac or {})}
+    loops = {"tail_precn": AC_TAIL, "cm_precn": AC_CM_PRECN, "tail_start": AC_TAIL,
+             "cm_start": AC_CM, "tail_rel": AC_TAIL_REL, "cm_rel": AC_CM_REL, **(ac or {})}
     write_timing(folder)
     for code in codes:
         write_op(folder, code, **(op or {}))
-        for state in ("start", "rel"):
+        for state in ("precn", "start", "rel"):
             write_tian(folder, f"loopt_v_{state}_{code}", "v(VBNP)", "i(Vpt)",
                        two_pole(FREQ, *loops[f"tail_{state}"]), prefix_i=f"loopt_i_{state}_{code}")
             write_tian(folder, f"loopcm_v_{state}_{code}", "v(CTB)", "i(Vpc)",
