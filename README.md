@@ -51,7 +51,9 @@ on 8 cores, 390 CPU-min), which runs `signoff run` on each configuration: signof
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
 Every transient runs at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates.
-signoff/pending gives the reason for every miss.
+signoff/pending gives the reason for every miss. The loop CM rows come from `signoff sim` of the
+loops and loops_hi benches at the four corners on commit 263237b (same circuit), which added the
+start state before CN.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -71,8 +73,8 @@ signoff/pending gives the reason for every miss.
 | Fine step, mismatch | 20–150 kHz | 68.82 kHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −113.9 dBc/Hz | tt | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.8 dBc/Hz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
-| Loop CM phase margin, lowest of three states, lowest code | ≥ 45° | 53.63° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop T phase margin, lowest of three states, lowest code | ≥ 45° | 70.29° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, lowest of four states, lowest code | ≥ 45° | 39.89° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
+| Loop T phase margin, lowest of four states, lowest code | ≥ 45° | 70.29° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 6.276 MHz | tt | drawn coarse bank and bias, schematic pairs | met |
 | Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3636 mV | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.4679 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
@@ -84,7 +86,8 @@ signoff/pending gives the reason for every miss.
 | Tank CM excursion, mismatch (own) | ≤ 60 mV | 126 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | pending |
 | CM amplifier input range, least slope (own) | ≥ 1 µA/V | 37.42 µA/V | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.1598 % | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop CM phase margin, highest code (own) | ≥ 45° | 53.79° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, highest code (own) | ≥ 45° | 40.22° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
+| Loop CM phase margin before CN, lowest / highest code (own) | ≥ 45° | 39.89° / 40.22° | ff_cold (met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
 | Loop T phase margin, highest code (own) | ≥ 45° | 69.52° | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 10.49 mS | ss_hot | extracted pairs | met |
 | Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.14–70.21 fF | every corner | extracted bank | met |
@@ -92,8 +95,9 @@ signoff/pending gives the reason for every miss.
 | Coarse bank peak across an off switch (gamlo_coarse.toml) | ≤ 1.89 V | 1.513 V | ff_cold | extracted bank | met |
 | Bias: tail current within 2 % by 12 ns (gamlo_bias.toml) | ≤ 12 ns | 80.85 ns (10.51 at ff_cold) | ss_hot | extracted bias | pending |
 
-Each loop's margin is the lowest of the start state (.ac with the release held low), the
-oscillating state before the release (current steps with the release held low) and the released
+Each loop's margin is the lowest of the start state before CN (.ac with the release and the ENC
+ramp held low, so that CX is off the tail gate and VBPI has no tracking path), the start state
+(.ac with the release held low, CN high), the oscillating state before the release (current steps with the release held low) and the released
 state (.ac at the released operating point); the loops bench takes the lowest code (the locked
 rows), loops_hi the highest (own rows). After the release the bias filters slow both loops to
 crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.09–0.13 for loop CM over
