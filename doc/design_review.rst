@@ -4,7 +4,8 @@ Design review
 The plan of GAMLO was reviewed before any circuit existed (R1–R11), the first circuit was reviewed
 on its simulated records (R12–R17), the revised start state was reviewed by hand calculation
 (R18–R21), and the circuit with its corners closed on the schematic was reviewed on a clean clone's
-CI run and on the revised plan for bias noise and simulation cost (R22–R29). Each row gives the
+CI run and on the revised plan for bias noise and simulation cost (R22–R29), and a later check of
+the loops in the circuit's states found R30. Each row gives the
 failing case, its severity, the fix, and the test or run that covers it in this project now. Where
 no test covers a finding yet, the row says so.
 
@@ -199,15 +200,17 @@ no test covers a finding yet, the row says so.
      - The loops bench could not show the states it named: its operating point had REL high,
        and at the lowest code in class C it might measure a loop without gain.
      - high
-     - Three states at both code ends: the start state by .ac with REL held low, oscillating
-       from EN with REL held low (current steps, 250 ns records), and the released state by
-       .ac at the released operating point; a margin with an amplifier output device under
+     - Four states at both code ends: the start state before CN by .ac with REL and the ENC
+       ramp held low, the start state by .ac with REL held low, oscillating from EN with REL
+       held low (current steps, 250 ns records), and the released state by .ac at the released
+       operating point; a margin with an amplifier output device under
        100 mV is refused. The oscillating state after the release is not stepped: its filtered
        loops (crossovers near 100–170 kHz) settle in microseconds (signoff/pending, key
        loops_after_release).
      - loops (lowest code) and loops_hi (highest code) print pm and headroom for each loop and
        state; rows pm_cm and pm_tail (lowest code) and pm_cm_hi and pm_tail_hi are each the
-       lowest of the three states; pytest tests/test_loops_post.py.
+       lowest of the four states, and pm_cm_precn and pm_cm_precn_hi hold loop CM before CN;
+       pytest tests/test_loops_post.py.
    * - R27
      - CI ran 74 min at a fixed 2 ps step, and the extraction's per-finger instances would
        multiply it.
@@ -240,6 +243,11 @@ no test covers a finding yet, the row says so.
        doc/design-notes.md.
      - bench/coarse_step.sp prints the peak across each switch at 1.6 V peak differential; own
        row coarse_vpeak in signoff/gamlo_coarse.toml (met).
+   * - R30
+     - Loop CM before CN, with no tracking load on VBPI: 39.9° at ff_cold.
+     - medium
+     - Speed-up capacitor XCSU across the CT divider's top.
+     - loops and loops_hi, rows pm_cm_precn and pm_cm_precn_hi.
 
 Second review of the plan
 -------------------------

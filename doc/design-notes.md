@@ -748,3 +748,56 @@ V elsewhere), where its slope is still 37 µA/V. The network's own configuration
 of signoff/gamlo_bias.toml --only drc,lvs, commit 8bc6c58) passes DRC and LVS; its bias_settle
 row (open) read 74.3–235.6 ns with L = 84 and the amplifier at 40 µA (commit 384843c), and was
 not run again.
+
+## Loop CM before CN
+
+**The miss.** From the damping's end until CN (near 70 ns after EN) VBPI has no tracking load:
+VBP's follower holds CFP, and the 1.5 kΩ path from VBPI into CFP closes at CN. The loops
+benches took their start state with EN high at the operating point, where CN is already high,
+so this state was not measured. With the ENC ramp held low too (loops and loops_hi, signoff
+sim at the four corners, commit 263237b, drawn coarse bank and bias network, schematic pairs),
+loop CM read 39.89 / 40.22° (lowest / highest code) at ff_cold, 42.20 / 42.58 at tt, 46.84 /
+46.98 at ss_cold and 54.19 / 54.53 at ss_hot, crossover 55 MHz and gain margin 6.8 dB at
+ff_cold; loop T there read 81.6–85.4°. Every other state read 53.6° or more.
+
+All attempts below were first taken in scratch copies of that run's decks at the lowest code:
+the state before CN by .ac (EN high, REL and ENC held low), CT's dip from 160 ns transients of
+the loops bench's oscillating run (the largest excursion of CT's 0.42 ns mean from VDD/2 after
+42 ns, EN at 2 ns). Without a change these read a dip of 57.2 mV at ff_cold, 97.1 at tt, 114.5
+at ss_cold and 119.4 at ss_hot.
+
+**Attempt 1: a tracking load from the damping's end.** 1.5 kΩ into 20 pF on VBPI raised the
+state before CN to 56.0° at ff_cold (10 pF 53.5°, 5 pF 48.8°, 2 pF 40.0°; a plain 1.5 kΩ to
+a fixed voltage 60.8°). CFP cannot take that role before CN: its follower slews it down from VDD
+at 400 µA and reaches VBPI only 55–60 ns after EN at ff_cold. With the capacitor ideally
+precharged to VBPI and joined at the damping's end, the transient failed at ff_cold: the
+load's 30–50 ns time constant held VBP near 0.95 V through the class-C transition (1.07 V
+without it), CT rose to 1.13 V, 190 mV over VDD/2, and OCM fell to 0.13 V, out of the
+correction range. At ss_hot the dip read 106.8 mV. Not adopted.
+
+**Attempt 2: a lower zero resistor.** XRZC at 55 or 60 kΩ (a parallel resistor in the
+scratch deck, the MIM kept or grown to keep the zero): 50.2° or 46.7° at ff_cold before CN,
+but CT's dip at ss_hot read 145.1 or 135.8 mV against 119.4 (+22 or +14 %), and at ff_cold
+79.4 or 71.2 mV against 57.2. A change that deepens the dip by over a tenth is not taken.
+
+**Fix: a speed-up capacitor on the CT divider.** The divider's 50 kΩ top (CT to CTD) against
+CTD's own capacitance is a pole in loop CM, and a capacitor across the top turns it into a lead
+near the crossover. In the scratch .ac at the four corners, before CN: 30 fF read 56.5–67.7°,
+40 fF 59.3–70.6°, 50 fF 60.4–72.4° and 70 fF 58.7–72.6°; loop CM's gain at 1 MHz is unchanged.
+With 45 fF CT's dip read 67.0 mV at ff_cold (57.2 without), and at tt, ss_cold and ss_hot
+within 0.6 mV of the dip without it. XCSU is a 4.6 µm MIM (about 45 fF), top plate on CTD, at
+the left end of the bottom MIM row on a plate of its own; CTD's trunk runs down the block's
+left edge beside the VSS trunk, since at its terminals' median it ran beside PST's trunk (4.6 fF
+to PST, a kick on the amplifier's input at the preset's end). CTD's wiring is 15 fF to VSS,
+2.9 fF to FBD, 2.4 fF to CT and under 2 fF to anything else.
+
+**As drawn** (signoff sim of tune, loops and loops_hi at tt, ss_hot, ss_cold and ff_cold,
+samples 0, on the drawn network with XCSU, merged extraction; run csu1): loop CM before CN reads
+58.33 / 58.75° (lowest / highest code) at ff_cold, 61.32 / 61.77 at tt, 66.05 / 66.26 at ss_cold
+and 71.99 / 72.43 at ss_hot, gain margin 14.3 dB at ff_cold; the start state 69.3–80.7°, the
+oscillating state before the release 70.2–71.2° (zeta 0.82–0.84 on CT), loop T 69.65–85.8°.
+In tune, ct_dip reads 70.5 mV at ff_cold, 98.6 at tt, 112.8 at ss_cold and 119.2 at ss_hot
+(the CI run on commit d9a0fe4: 62.1–117.8 mV, worst ss_hot), so the row's figure moves by
+1.2 % and ff_cold's own dip by 14 %; ct_err reads at most 18.14 mV (ff_cold), the seed shown
+0.951 mV at ff_cold (limit 1), env_min at least 0.369 mV, t90 at most 27.5 ns and the filter
+residual at most 0.149 %.
