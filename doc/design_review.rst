@@ -246,7 +246,7 @@ no test covers a finding yet, the row says so.
    * - R30
      - Loop CM before CN, with no tracking load on VBPI: 39.9° at ff_cold.
      - medium
-     - Speed-up capacitor XCSU across the CT divider's top.
+     - None adopted: three attempts failed (design notes); signoff/pending.
      - loops and loops_hi, rows pm_cm_precn and pm_cm_precn_hi.
 
 Second review of the plan

@@ -8,8 +8,7 @@ DEVICES and its name in a row. The floorplan follows: each row is as tall as its
 device, the block as wide as its widest row.
 
 Floorplan by function, bottom to top (x = 0 at the left edge of the device rows):
-  MIM row   (d) XCSU (loop CM's speed-up capacitor, under the divider) | (b) XCT (tail
-            capacitor, under MT), XCF (tail filter) | (c) XCCT (loop T)
+  MIM row   (b) XCT (tail capacitor, under MT), XCF (tail filter) | (c) XCCT (loop T)
   n row     (b) MT 64 fingers | MRNB (replica boost, 1/8 of MT on TG) | SPRE MPRE MR MNB
             (IBIAS mirror: diode MR between its 1:10 pre-mirror and the buffer diode)
   n row     (e) SSB SCB | (d) loop CM mirror MC3 MC4, MCM MRN (side by side), SOCn PDCM,
@@ -50,10 +49,8 @@ Wiring (the block's own plan, no router): every row has a channel of met2 tracks
 below it; each device terminal drops to its net's track on met1. A net that meets more than
 one channel has a met3 trunk (vertical) through them, placed near its terminals. VDD and VSS
 are met3 trunks at both edges; substrate and well taps run along each device row. The MIMs
-with VSS on their bottom plate share one met3 plate, tied to the VSS trunks; a MIM with a
-signal on its bottom plate (XCSU) stands at its row's left end on a plate of its own, whose
-met3 tab rises to a via stack beside the top plate's. Each top plate (met4) reaches its
-channel through a via stack beside the plates.
+share one met3 bottom plate (every MIM here has VSS on it), tied to the VSS trunks; each top
+plate (met4) reaches its channel through a via stack beside the plates.
 """
 import math
 import os
@@ -183,7 +180,6 @@ DEVICES = [
     ("RS6", "r", 0.35, 10.0, 0, ("CTD", "S6")),
     ("RS7", "r", 0.35, 10.0, 0, ("S6", "SBOT")),
     ("SSB", "n", 8.0, 0.15, 2, ("SBOT", "EN", "VSS")),
-    ("CSU", "c", 4.6, 4.6, 0, ("CTD", "CT")),
     # (c) loop T, its compensation, the VBN preset generator and the CT clamp
     ("MTT", "p", 4.0, 0.5, 1, ("TTS", "PD", "VDD")),
     ("STT", "p", 2.0, 0.15, 1, ("TTAIL", "PST", "TTS")),
@@ -314,7 +310,7 @@ DIV_CS_R = [x for k in range(7, 0, -1) for x in ("RC%d" % k, "RS%d" % k)]
 # down), n, p, res (max body length of a fold: a longer resistor is folded into equal
 # series pieces joined at their heads).
 ROWS = [
-    ("mimup", ["CSU", "CT", "CF", "CCT"], {}),
+    ("mimup", ["CT", "CF", "CCT"], {}),
     ("n", ["MT", "MRNB", "SPRE", "MPRE", "MR", "MNB"], {}),
     ("n", ["SSB", "SCB", "MC3", "MC4", "MCM", "MRN", "SOCn", "PDCM", "SJOn", "FO1", "FO2", "FOT",
            "SRNB", "SRPB",
@@ -348,11 +344,6 @@ ROWS = [
     ("mimdn", ["CCC"], {}),
 ]
 
-# trunks placed at a given x rather than at their terminals' median: CTD's runs down the
-# left edge to XCSU, beside the VSS trunk, away from the sequencer's PST trunk (4.6 fF to
-# PST at the median, a kick on loop CM's input at the preset's end)
-TRUNK_AT = {"CTD": 1.5}
-
 # resistors drawn from their second terminal: XRZC's OCM end next to the loop CM amplifier
 # (every fF on OCM, the 130 kohm zero resistor's high end, costs loop CM phase margin)
 REVERSED = {"RZC"}
@@ -372,7 +363,6 @@ INNER_LABELS = ["TG", "TGR", "VTREF", "OCM", "PST", "DQ"]
 DEV_GAP = 0.7        # between devices in a row (implants 0.45 apart)
 RES_GAP = 0.85       # rpm to rpm between resistor pieces (rpm.2: 0.84)
 MIM_GAP = 1.6        # capm to capm
-OWN_GAP = 0.4        # more after a MIM on its own bottom plate (capm.11)
 TRACK_GAP = 0.4      # met2 tracks
 TRUNK_GAP = 0.4      # met3 trunks
 WIDTH = {"VDD": 0.8, "VSS": 0.8, "TAIL": 1.2}   # track width; plain nets 0.4
@@ -425,8 +415,7 @@ class Block:
                     prev = h
             return x + prev
         ws = [self.dev[n][2] for n in names]
-        own = sum(1 for n in names if self.dev[n][5][1] != "VSS")
-        return sum(ws) + MIM_GAP * (len(ws) - 1) + OWN_GAP * own
+        return sum(ws) + MIM_GAP * (len(ws) - 1)
 
     def slot(self, n):
         """Width a MOS device takes in its row: its own, or its sequencer column's."""
@@ -628,14 +617,8 @@ class Block:
     def mim_row(self, y, kind, names, ch_b, ch_t):
         """MIMs side by side on one met3 bottom plate (VSS), which runs out to the VSS
         trunks. Tabs up: capm tops aligned, each top plate's met4 tab rises to a via
-        stack 1.6 um above the plate, then met1 to its track. Tabs down: the mirror.
-        A MIM whose bottom plate is not VSS stands at the row's left end (tabs up only)
-        on its own plate; the shared plate then starts to its right."""
+        stack 1.6 um above the plate, then met1 to its track. Tabs down: the mirror."""
         d = self.d
-        own = [n for n in names if self.dev[n][5][1] != "VSS"]
-        if own and (kind != "mimup" or names[:len(own)] != own):
-            raise SystemExit("a MIM with a signal bottom plate must lead a tabs-up row: %s"
-                             % own)
         sizes = [self.dev[n][2] for n in names]
         hmax = max(sizes)
         if kind == "mimup":
@@ -648,22 +631,9 @@ class Block:
             yc_lo = y_stack + 0.6 + 1.4 + 0.2 - 0.2
             ys = [yc_lo + 0.2 for s in sizes]
         x = X0
-        plate_x0 = None
         for n, s, yc in zip(names, sizes, ys):
-            top, bottom = self.dev[n][5]
+            top = self.dev[n][5][0]
             xm = x + s / 2
-            if n in own:
-                # own plate, 0.2 around capm, and a met3 tab up its left side to a
-                # met1-met3 stack level with the top plate's
-                xt = x + 0.3
-                if not self.dry:
-                    d.rect("m3", x - 0.2, yc - 0.2, x + s + 0.2, yc + s + 0.2)
-                    d.rect("m3", xt - 0.3, yc + s, xt + 0.3, y_stack + 0.6)
-                    d.via13(xt - 0.3, y_stack, xt + 0.3, y_stack + 0.6)
-                self.pin(ch_t, bottom, xt, y_stack + 0.6)
-                # capm.11: 1.34 from unrelated met3, so OWN_GAP more than MIM_GAP to
-                # the next MIM, whose shared plate then starts 0.3 before its capm
-                plate_x0 = x + s + MIM_GAP + OWN_GAP - 0.3
             if not self.dry:
                 m4 = d.mim(x, yc, s, s)
                 if kind == "mimup":
@@ -676,7 +646,7 @@ class Block:
                 self.pin(ch_t, top, xm, y_stack + 0.6)
             else:
                 self.pin(ch_b, top, xm, y_stack)
-            x += s + MIM_GAP + (OWN_GAP if n in own else 0.0)
+            x += s + MIM_GAP
         if kind == "mimup":
             py0, py1 = yc_lo - 0.2, ycap_top + 0.2
             yend = y_stack + 0.6 + 0.5
@@ -685,8 +655,7 @@ class Block:
             yend = py1 + 0.3
         if not self.dry:
             xl, xr = self.pwr_x["VSS"]
-            d.rect("m3", xl - PWR_W / 2 if plate_x0 is None else plate_x0, py0,
-                   xr + PWR_W / 2, py1)
+            d.rect("m3", xl - PWR_W / 2, py0, xr + PWR_W / 2, py1)
         self.mim_plates.append((py0, py1))
         return yend
 
@@ -708,7 +677,7 @@ class Block:
         for net in order:
             lo, hi = min(chans[net]), max(chans[net])
             v = sorted(xs[net])
-            want = TRUNK_AT.get(net, v[len(v) // 2])
+            want = v[len(v) // 2]
             h = hw(net)
             best = None
             for k in range(0, 4000):

@@ -243,13 +243,6 @@ XRS5 S4 CTD VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRS6 CTD S6 VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRS7 S6 SBOT VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XSSB SBOT EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=12.6
-* speed-up capacitor across the CT divider's top five units, about 45 fF: a lead for
-* loop CM near its 40-60 MHz crossover (zero near 70 MHz on 50 kohm). Until CN VBPI has
-* no tracking load and the loop read 39.9 deg at ff_cold without it; a tracking load
-* from the damping's end slowed VBP through the class-C transition (CT 190 mV high at
-* ff_cold), and a lower zero resistor deepened CT's dip. Top plate on CTD, so that the
-* bottom plate's substrate capacitance lands on CT
-XCSU CTD CT sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6
 
 * loop T: pfet-input 5T amplifier, TAIL on the inverting side, 40 uA tail
 XMTT TTS PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -51,9 +51,9 @@ on 8 cores, 390 CPU-min), which runs `signoff run` on each configuration: signof
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
 Every transient runs at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates.
-signoff/pending gives the reason for every miss. The four loop rows of each code end come from
-`signoff sim` of the loops and loops_hi benches at the four corners (samples 0) on the circuit
-with loop CM's speed-up capacitor XCSU, after the benches took the start state before CN.
+signoff/pending gives the reason for every miss. The loop CM rows come from `signoff sim` of the
+loops and loops_hi benches at the four corners on commit 263237b (same circuit), which added the
+start state before CN.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -73,8 +73,8 @@ with loop CM's speed-up capacitor XCSU, after the benches took the start state b
 | Fine step, mismatch | 20–150 kHz | 68.82 kHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −113.9 dBc/Hz | tt | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.8 dBc/Hz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
-| Loop CM phase margin, lowest of four states, lowest code | ≥ 45° | 58.33° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop T phase margin, lowest of four states, lowest code | ≥ 45° | 69.88° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, lowest of four states, lowest code (missed before CN) | ≥ 45° | 39.89° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
+| Loop T phase margin, lowest of four states, lowest code | ≥ 45° | 70.29° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 6.276 MHz | tt | drawn coarse bank and bias, schematic pairs | met |
 | Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3636 mV | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.4679 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
@@ -86,9 +86,9 @@ with loop CM's speed-up capacitor XCSU, after the benches took the start state b
 | Tank CM excursion, mismatch (own) | ≤ 60 mV | 126 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | pending |
 | CM amplifier input range, least slope (own) | ≥ 1 µA/V | 37.42 µA/V | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.1598 % | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop CM phase margin, highest code (own) | ≥ 45° | 58.75° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop CM phase margin before CN, lowest / highest code (own) | ≥ 45° | 58.33° / 58.75° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Loop T phase margin, highest code (own) | ≥ 45° | 69.65° | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Loop CM phase margin, highest code, missed before CN (own) | ≥ 45° | 40.22° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
+| Loop CM phase margin before CN, lowest / highest code (own) | ≥ 45° | 39.89° / 40.22° | ff_cold (met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
+| Loop T phase margin, highest code (own) | ≥ 45° | 69.52° | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Pairs' start-state negative conductance (gamlo_pairs.toml) | ≥ 9 mS | 10.49 mS | ss_hot | extracted pairs | met |
 | Coarse bank step per LSB (gamlo_coarse.toml) | 50–80 fF | 52.14–70.21 fF | every corner | extracted bank | met |
 | Coarse bank branch Q at code 0 (gamlo_coarse.toml) | ≥ 30 | 30.98 | ss_hot | extracted bank | met |
@@ -97,9 +97,14 @@ with loop CM's speed-up capacitor XCSU, after the benches took the start state b
 
 Each loop's margin is the lowest of the start state before CN (.ac with the release and the ENC
 ramp held low, so that CX is off the tail gate and VBPI has no tracking path), the start state
-(.ac with the release held low, CN high), the oscillating state before the release (current steps with the release held low) and the released
-state (.ac at the released operating point); the loops bench takes the lowest code (the locked
-rows), loops_hi the highest (own rows). After the release the bias filters slow both loops to
+(.ac with the release held low, CN high), the oscillating state before the release (current
+steps with the release held low) and the released state (.ac at the released operating point);
+the loops bench takes the lowest code (the locked rows), loops_hi the highest (own rows). Loop
+CM's margin is missed in the start state before CN, from the damping's end until CN near 70 ns:
+39.89° at ff_cold and 42.20° at tt at the lowest code (46.84° at ss_cold and 54.19° at ss_hot),
+with the crossover near 55 MHz at ff_cold because VBPI has no tracking load yet. In every other
+state it holds 53.6° or more. The three attempts to mend it are in the design notes (loop CM
+before CN). After the release the bias filters slow both loops to
 crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.09–0.13 for loop CM over
 the corners), which a step in a record of a few hundred ns cannot show, so the oscillating state
 after the release is not stepped (signoff/pending, key loops_after_release). The release comes
@@ -141,7 +146,7 @@ had no value (signoff/pending, key layout).
 |---|---|---|---|
 | gamlo_pairs (ABBA nfet and pfet pairs with dummies, coupling MIMs and gate resistors beside them, low-Vt damping switch in mirrored halves) | 54.80 × 101.01 µm = 5535 µm² | 543 fF | doc/gamlo_pairs.png |
 | gamlo_coarse (binary MIM units with low-Vt switches and rail ties on the off plates, TP half mirrored onto TN) | 48.25 × 175.50 µm = 8468 µm² | 719 fF | doc/gamlo_coarse.png |
-| gamlo_bias (rows by function: MIMs with XCSU, loop CM's speed-up capacitor on a plate of its own, under the divider and XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 4.8 MΩ resistor in four tapped quarters, the VBN, VBP and OCM filter capacitors with their followers, MIMs at the top) | 179.17 × 581.60 µm = 104205 µm² | 5740 fF | doc/gamlo_bias.png |
+| gamlo_bias (rows by function: MIMs with XCT under the tail MT, mirrors, loop T and loop CM amplifiers under their dividers, sequencer n/p in shared columns with its four ramps, the tail filter's MOS capacitor and 4.8 MΩ resistor in four tapped quarters, the VBN, VBP and OCM filter capacitors with their followers, MIMs at the top) | 179.17 × 580.80 µm = 104062 µm² | 5737 fF | doc/gamlo_bias.png |
 
 ## Using it
 

@@ -780,24 +780,39 @@ scratch deck, the MIM kept or grown to keep the zero): 50.2° or 46.7° at ff_co
 but CT's dip at ss_hot read 145.1 or 135.8 mV against 119.4 (+22 or +14 %), and at ff_cold
 79.4 or 71.2 mV against 57.2. A change that deepens the dip by over a tenth is not taken.
 
-**Fix: a speed-up capacitor on the CT divider.** The divider's 50 kΩ top (CT to CTD) against
-CTD's own capacitance is a pole in loop CM, and a capacitor across the top turns it into a lead
-near the crossover. In the scratch .ac at the four corners, before CN: 30 fF read 56.5–67.7°,
-40 fF 59.3–70.6°, 50 fF 60.4–72.4° and 70 fF 58.7–72.6°; loop CM's gain at 1 MHz is unchanged.
-With 45 fF CT's dip read 67.0 mV at ff_cold (57.2 without), and at tt, ss_cold and ss_hot
-within 0.6 mV of the dip without it. XCSU is a 4.6 µm MIM (about 45 fF), top plate on CTD, at
-the left end of the bottom MIM row on a plate of its own; CTD's trunk runs down the block's
-left edge beside the VSS trunk, since at its terminals' median it ran beside PST's trunk (4.6 fF
-to PST, a kick on the amplifier's input at the preset's end). CTD's wiring is 15 fF to VSS,
-2.9 fF to FBD, 2.4 fF to CT and under 2 fF to anything else.
+**Attempt 3: a speed-up capacitor on the CT divider.** The divider's 50 kΩ top (CT to CTD)
+against CTD's own capacitance is a pole in loop CM, and a capacitor across the top turns it into
+a lead near the crossover. In the scratch .ac at the four corners, before CN: 30 fF read
+56.5–67.7°, 40 fF 59.3–70.6°, 50 fF 60.4–72.4° and 70 fF 58.7–72.6°; loop CM's gain at 1 MHz is
+unchanged. With 45 fF CT's dip read 67.0 mV at ff_cold (57.2 without), and at tt, ss_cold and
+ss_hot within 0.6 mV of the dip without it. Drawn as XCSU, a 4.6 µm MIM (about 45 fF, top plate
+on CTD) at the left end of the bottom MIM row on a plate of its own, CTD's trunk down the block's
+left edge (at its terminals' median it ran beside PST's trunk: 4.6 fF to PST), the network
+passed DRC and LVS, and signoff sim of tune, loops and loops_hi at the four corners (samples 0,
+commit e9a82c9, merged extraction) read loop CM before CN 58.33 / 58.75° at ff_cold, 61.32 /
+61.77 at tt, 66.05 / 66.26 at ss_cold and 71.99 / 72.43 at ss_hot, every other state 69.3° or
+more, and ct_dip 70.5 mV at ff_cold, 98.6 at tt, 112.8 at ss_cold and 119.2 at ss_hot (CI on
+d9a0fe4: 62.1–117.8, worst ss_hot). The five samples at tt (signoff sim of tune, same commit)
+then read ct_dip_mc 81.7–144.2 mV against 85.7–126.0 (+14 %) and ct_err_mc 44.07 mV in sample 2,
+over its 30 mV limit (CI on d9a0fe4: at most 28.36). bias_settle read 31.3 ns at ff_cold
+against 10.5 (tt, ss_cold and ss_hot as before): there the tail current's bump near 30 ns
+peaks near 1.9 % of its final value, next to the row's 2 % band, and XCSU moves it across (the
+same deck with XCSU's line taken out read 10.6 ns).
 
-**As drawn** (signoff sim of tune, loops and loops_hi at tt, ss_hot, ss_cold and ff_cold,
-samples 0, on the drawn network with XCSU, merged extraction; run csu1): loop CM before CN reads
-58.33 / 58.75° (lowest / highest code) at ff_cold, 61.32 / 61.77 at tt, 66.05 / 66.26 at ss_cold
-and 71.99 / 72.43 at ss_hot, gain margin 14.3 dB at ff_cold; the start state 69.3–80.7°, the
-oscillating state before the release 70.2–71.2° (zeta 0.82–0.84 on CT), loop T 69.65–85.8°.
-In tune, ct_dip reads 70.5 mV at ff_cold, 98.6 at tt, 112.8 at ss_cold and 119.2 at ss_hot
-(the CI run on commit d9a0fe4: 62.1–117.8 mV, worst ss_hot), so the row's figure moves by
-1.2 % and ff_cold's own dip by 14 %; ct_err reads at most 18.14 mV (ff_cold), the seed shown
-0.951 mV at ff_cold (limit 1), env_min at least 0.369 mV, t90 at most 27.5 ns and the filter
-residual at most 0.149 %.
+The samples are not the same draws as before. Every added or moved device changes the order of
+the extracted netlist's instances, so sample 2 of the new netlist is a new draw of the whole
+circuit's mismatch. With XCSU's plates joined in that sample's deck (the instance kept, so the
+draw is the same; the lowest code's record, signoff's ngspice settings) CT sat 40.3 mV under
+VDD/2 at 350–400 ns, as with XCSU working (40.3 mV), and its dip read 149.3 mV against 142.7
+with XCSU: the sample's error and dip are the draw's, not XCSU's. Over 24 seeds of the start state's operating
+point at tt (scratch copies of the loops deck with signoff's ngspice settings) CT sat 10.9 mV
+above VDD/2 on average with a standard deviation of 21.7 mV without XCSU, and 12.3 and 22.6 mV
+with it; one seed gave unrelated values in the two netlists. So the five samples of ct_err_mc
+(limit 30 mV) pass or fail on the draw, with XCSU or without it. A loop CM amplifier of 4x the
+area (the pair and mirror at twice W and L) narrowed the spread to 16.0 mV (24 seeds, without
+signoff's settings), but with XCSU its loop read 39.5° at ff_cold and 42.2° at tt before CN. XCSU is not built: on its
+netlist's draws ct_err_mc, a row met before, reads 44.07 mV, and ct_dip_mc, a listed miss, reads
+14 % worse, and a row once met may not be missed. pm_cm, pm_cm_hi, pm_cm_precn and
+pm_cm_precn_hi stand in signoff/pending with the figures of the circuit as built (39.89 /
+40.22° at ff_cold); the best figure reached, 58.33° with XCSU drawn, is recorded here. Landing
+XCSU first needs loop CM's offset spread well under ct_err's 30 mV, for any draw.
