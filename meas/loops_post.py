@@ -28,8 +28,8 @@ free: after the release the bias filters slow both loops to crossovers near
 100-170 kHz, which a step in a record of a few hundred ns cannot show). The
 project runs each code end as its own bench, so that the two run in parallel.
 A margin is refused where the loop's amplifier is out of saturation (an output
-device with less than the headroom). Each loop's gain at 1 MHz is printed at the
-start state and at the released operating point."""
+device with less than the headroom). Each loop's gain at 1 MHz is printed at each
+.ac state."""
 
 CODES = ("lo", "hi")
 STATES = ("precn", "start", "pre", "rel")
@@ -48,7 +48,6 @@ AC = {
 # minus output) must both keep the headroom. Loop T drives VBNI, which reaches the
 # port VBN through the bypass before the release and through the filter after it
 AMPS = {"tail": ("v(xbias.vbni)", "v(xbias.ttail)"), "cm": ("v(xbias.ocm)", "v(xbias.ctl)")}
-REL_AMPS = {"tail": ("vbni_rel_v", "ttail_rel_v"), "cm": ("ocm_rel_v", "ctl_rel_v")}
 # The oscillating state before the release: nodes read after each loop's step, and
 # how. Loop T is read on TAIL, the node it regulates, alone: there VBN also carries
 # loop CM's slow recovery from the class-C transition through the replica, and after
@@ -118,6 +117,12 @@ def op_amps(tag):
     return {"tail": (f"vbni_{tag}_v", f"ttail_{tag}_v"), "cm": (f"ocm_{tag}_v", f"ctl_{tag}_v")}
 
 
+def op_headroom(fig, tag):
+    """Each amplifier's headroom (V) at one operating point: the least of its output's
+    VDS to ground and its input device's VSD."""
+    return {loop: min(fig[out], fig[top] - fig[out]) for loop, (out, top) in op_amps(tag).items()}
+
+
 def held_state(a, code, state):
     """Check a start-state operating point (REL held low; CN low before CN, high
     after it); return each amplifier's headroom (V) and VDD."""
@@ -141,7 +146,7 @@ def held_state(a, code, state):
     if abs(d_ct) > a.ct_tol_mv:
         raise MeasureError(f"{what} ({code}): CT is {d_ct:+.1f} mV from VHALF: "
                            "loop CM out of range")
-    return {loop: min(fig[out], fig[top] - fig[out]) for loop, (out, top) in amps.items()}, v["vdd"]
+    return op_headroom(fig, tag), v["vdd"]
 
 
 def start_state(a, code):
@@ -151,11 +156,11 @@ def start_state(a, code):
     for state in OP_FILES:
         room[state], vdd = held_state(a, code, state)
     rel = figures(f"loops_rel_{code}.txt",
-                  ("rel_rel_v",) + tuple(n for pair in REL_AMPS.values() for n in pair))
+                  ("rel_rel_v",) + tuple(n for pair in op_amps("rel").values() for n in pair))
     if rel["rel_rel_v"] < 0.8 * vdd:
         raise MeasureError(f"released state ({code}): REL is {rel['rel_rel_v']:.3f} V, "
                            "it does not rise")
-    room["rel"] = {loop: min(rel[out], rel[top] - rel[out]) for loop, (out, top) in REL_AMPS.items()}
+    room["rel"] = op_headroom(rel, "rel")
     return room, vdd
 
 
