@@ -6,12 +6,13 @@ VBIN    := $(abspath $(VENV))/bin
 export PATH := $(VBIN):$(PATH)
 
 CONFIGS := $(sort $(wildcard signoff/*.toml))
-# crossings.toml is run by `make crossings`, outside CI
-RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/crossings.toml,$(CONFIGS))
+# crossings.toml and powerup.toml are run by `make crossings` and `make powerup`, outside CI
+RUNCFGS := $(filter-out signoff/corners.toml signoff/%.limits.toml signoff/crossings.toml \
+  signoff/powerup.toml,$(CONFIGS))
 CROSSINGS := x_ss_cold_rc_typ,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
 CROSS_BENCHES := loops loops_hi tune
 
-.PHONY: all setup rtl main test pytest signoff signoff-runs seedcheck crossings layout layout-png merged clean
+.PHONY: all setup rtl main test pytest signoff signoff-runs seedcheck crossings powerup layout layout-png merged clean
 
 all: main
 
@@ -119,6 +120,13 @@ crossings: setup merged
 	  --command "signoff sim signoff/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) --samples 0" \
 	  > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# The power-up record, once, outside CI: VDD ramps in 10 ns with EN low, EN rises
+# PU_TEN after VDD is up (bench/powerup.sp), at the four corners; log in build/powerup.log
+PU_TEN ?= 0.5n,10n,20n,50n,100n
+powerup: setup merged
+	signoff sim signoff/powerup.toml powerup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+	  --at ten=$(PU_TEN) 2>&1 | tee build/powerup.log
 
 clean:
 	rm -rf build spec
