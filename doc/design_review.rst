@@ -5,7 +5,7 @@ The plan of GAMLO was reviewed before any circuit existed (R1–R11), the first 
 on its simulated records (R12–R17), the revised start state was reviewed by hand calculation
 (R18–R21), and the circuit with its corners closed on the schematic was reviewed on a clean clone's
 CI run and on the revised plan for bias noise and simulation cost (R22–R29), and a later check of
-the loops in the circuit's states found R30. Each row gives the
+the loops in the circuit's states found R30, and a run from a supply ramp R31. Each row gives the
 failing case, its severity, the fix, and the test or run that covers it in this project now. Where
 no test covers a finding yet, the row says so.
 
@@ -248,6 +248,12 @@ no test covers a finding yet, the row says so.
      - medium
      - None adopted: three attempts failed (design notes); signoff/pending.
      - loops and loops_hi, rows pm_cm_precn and pm_cm_precn_hi.
+   * - R31
+     - A 10 ns supply ramp lifts ENR (XCDR) past its inverter's trip: EN 0.5 ns after VDD
+       finds REL high, and nothing starts.
+     - high
+     - README: EN held low 50 ns after VDD is up.
+     - `make powerup` (bench/powerup.sp), four corners.
 
 Second review of the plan
 -------------------------

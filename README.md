@@ -5,8 +5,10 @@ wearable sensor patch, in SkyWater SKY130 (sky130A). Its core is a complementary
 dynamic bias: the nfet and pfet cross-coupled pairs start with their gates near the drains for high
 gm, and two bias loops then lower the gate bias so that the devices conduct in short pulses at full
 tank swing. Its main figure is start-up to 90 % of full amplitude within 150 ns of EN at every
-corner. EN must be held low until VDD is within 1.71–1.89 V: if EN is already high while VDD
-rises, the start sequence does not run and the oscillator does not start. It runs from 1.71 to 1.89 V, from −20 to 85 C, and is tuned by a 4-bit coarse MIM bank,
+corner. EN must be held low while VDD rises and for at least 50 ns after VDD is within
+1.71–1.89 V. If EN rises sooner after a fast supply ramp, the release comes early, and within a
+few ns of VDD's arrival it comes at once and the oscillator does not start (the power-up record,
+under Results). It runs from 1.71 to 1.89 V, from −20 to 85 C, and is tuned by a 4-bit coarse MIM bank,
 a 5-bit medium and a 6-bit fine MOS-capacitor bank. A MASH 1-1-1 modulator dithers a 10-bit
 fractional word onto the fine bank from the 32 MHz reference clock.
 
@@ -37,11 +39,11 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 |---|---|
 | netlist/ | one SPICE subcircuit a block; gamlo_dco is the top, gamlo_coil the lumped coil model |
 | rtl/ | gamlo_mash111 and gamlo_ctrl (SystemVerilog), and the d_cosim wrapper |
-| bench/ | ngspice testbenches: tune, dco, loops and loops_hi (one code end each, their circuit in loops_tb.inc), start; the drawn blocks' own benches pairs_gm, coarse_step and bias_settle |
+| bench/ | ngspice testbenches: tune, dco, loops and loops_hi (one code end each, their circuit in loops_tb.inc), start; powerup (a supply ramp, outside CI); the drawn blocks' own benches pairs_gm, coarse_step and bias_settle |
 | layout/ | klayout.db scripts of the drawn blocks (gamlo_pairs, gamlo_coarse, gamlo_bias); `make layout` writes build/gds/ |
 | meas/ | measurement code (Python): frequency meter, envelope, t90, fine step, phase-noise estimate, loop margins |
 | tests/ | pytest cases of the measurement code; self-made inputs in tests/cases/ |
-| signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml, gamlo_coarse.toml and gamlo_bias.toml for the drawn blocks; crossings.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
+| signoff/ | sign-off configurations (gamlo.toml; gamlo_pairs.toml, gamlo_coarse.toml and gamlo_bias.toml for the drawn blocks; crossings.toml and powerup.toml, outside CI), the locked limits and corners, and the list of open items (pending) |
 | doc/ | design review table, design notes, the crossings record and the layout pictures |
 
 ## Results
@@ -118,6 +120,31 @@ The model, the logic's bench, reset test and flow are not built yet, and their r
 afc7212, doc/crossings.md): every row of the loops, loops_hi and tune benches is met at the four
 crossings but ct_dip (81.1–109.9 mV), which stands in signoff/pending as at the corners.
 
+The power-up record (`make powerup` on commit 52df22f, outside CI: 71 min on 8 cores, 477
+CPU-min; the drawn coarse bank and bias network with the pairs from their schematic, as in
+signoff/gamlo.toml): VDD and IBIAS rise from 0 in 10 ns with EN low, at NOM, EN rises 0.5 to
+100 ns after VDD is up, and the seed follows 13.5 ns after EN. Each cell gives t90 and REL's
+rise, both in ns after EN:
+
+| EN after VDD is up | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0.5 ns | no start | no start | no start | no start |
+| 10 ns | 17.8, REL 163.9 | 28.0, REL 122.4 | 33.7, REL 148.4 | 13.2, REL 194.1 |
+| 20 ns | 17.8, REL 220.9 | 26.0, REL 201.0 | 27.1, REL 214.7 | 13.2, REL 223.8 |
+| 50 ns | 17.7, REL 230.9 | 26.1, REL 234.3 | 27.8, REL 227.9 | 13.0, REL 225.9 |
+| 100 ns | 17.6, REL 231.0 | 25.4, REL 234.8 | 27.7, REL 227.9 | 12.9, REL 225.9 |
+
+The supply ramp lifts the release ramp node ENR through its MOS capacitor (gate on VDD), and only
+EN low discharges it. 0.5 ns after VDD, ENR is still 0.86–0.93 V and REL already high
+(1.62–1.84 V) when EN rises: at tt, ss_hot and ss_cold the seed dies away and the tank stays
+under 1 nV from 90 ns after EN to the record's end, and at ff_cold it rings for about 20 ns in a
+short dip of REL and then dies. At 10 and 20 ns it starts, but ENR
+starts part-charged (0.009–0.41 V) and the release comes up to 112 ns early (ss_hot, 10 ns).
+From 50 ns on, ENR holds under 2.5 mV when EN rises and the release comes within 0.6 ns of the
+100 ns case's. IBIAS is already up when EN rises here (in the tune bench it rises with EN), and
+at tt and ff_cold the tank already rings before the seed (26–34 mV at tt, full swing at
+ff_cold): t90 there is not the seed's.
+
 ## Layout
 
 The core's pairs, coarse bank and bias network are drawn by klayout.db scripts (`make layout`;
@@ -183,4 +210,6 @@ doc/design-notes.md.
 the bias network on its schematic and tune's records 550 ns, took 47 min (321 CPU-min): the drawn
 bias network's folded resistors and wiring make each run dearer (design notes, the drawn bias
 network's cost). `make crossings` runs the loops, loops_hi and tune benches at the four crossings of
-signoff/crossings.toml, outside CI, and writes doc/crossings.md.
+signoff/crossings.toml, outside CI, and writes doc/crossings.md. `make powerup` runs the powerup
+bench (signoff/powerup.toml) at the four corners with EN raised 0.5, 10, 20, 50 and 100 ns after
+VDD is up (`make powerup PU_TEN=30n` for others), outside CI, into build/powerup.log.
