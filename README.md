@@ -49,7 +49,7 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 ## Results
 
 Every figure below is from `.ci/run` on a clean clone of commit ced8873 with an empty HOME (53 min
-on 8 cores, 376 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
+on 8 cores, 376 CPU-min; `.ci/run` on commit 38e2cd1, the same circuit, gave the same figures), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
 Every transient runs at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates.
@@ -202,7 +202,10 @@ CORNER=ss_cold`), to show whether the start grows from the seed; its last result
 doc/design-notes.md.
 
 `.ci/run` on a clean clone of commit ced8873 with an empty HOME took 53 min on 8 cores
-(376 CPU-min; 56 min and 402 CPU-min on commit 1f31bb7, the same circuit), over the 45 min aimed at; it prints its own time at its end. On commit d9a0fe4
+(376 CPU-min; 56 min and 402 CPU-min on commit 1f31bb7, the same circuit), over the 45 min aimed at; it prints its own time at its end.
+On commit 38e2cd1 (the same circuit and CI runs) on a later machine with 8 slower cores (2.0 GHz)
+it passed in 122 min (919 CPU-min; a tune run up to 25 min, a dco run up to about 40), over the
+120 min at which CI is stopped. On commit d9a0fe4
 (54 min, 390 CPU-min; the loops benches without the state before CN) a tune run took
 13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
 400 ns), a dco run 14-17 min (140 CPU-min for 9), a loops or loops_hi run about 8 (61 CPU-min for
