@@ -204,7 +204,7 @@ doc/design-notes.md.
 `.ci/run` on a clean clone of commit ced8873 with an empty HOME took 53 min on 8 cores
 (376 CPU-min; 56 min and 402 CPU-min on commit 1f31bb7, the same circuit), over the 45 min aimed at; it prints its own time at its end.
 On commit 38e2cd1 (the same circuit and CI runs) on a later machine with 8 slower cores (2.0 GHz)
-it passed in 122 min (919 CPU-min; a tune run up to 25 min, a dco run up to about 40), over the
+it passed in 122 min (919 CPU-min; a tune run up to 41 min, a dco run up to 43), over the
 120 min at which CI is stopped. On commit d9a0fe4
 (54 min, 390 CPU-min; the loops benches without the state before CN) a tune run took
 13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
