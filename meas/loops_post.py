@@ -11,7 +11,7 @@ if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.loops import cycle_mean, phase_margin, pm_from_extrema, tian_loop_gain  # noqa: E402
-from meas.post import data_path, emit  # noqa: E402
+from meas.post import data_path, run_refusing  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.waveform import NS, MeasureError, envelope  # noqa: E402
 
@@ -313,15 +313,7 @@ def main(argv=None):
 
 def cli(argv=None):
     """Print every figure taken and each refusal; exit 1 only for an error of the run."""
-    try:
-        out, refusals = main(argv)
-    except MeasureError as err:
-        print(f"loops_post: error: {err}", file=sys.stderr)
-        return 1
-    emit(out)
-    for why in refusals:
-        print(f"loops_post: refused: {why}", file=sys.stderr)
-    return 0
+    return run_refusing(main, "loops_post", argv)
 
 
 if __name__ == "__main__":

@@ -34,3 +34,17 @@ def run(main, prog, argv=None):
         print(f"{prog}: error: {err}", file=sys.stderr)
         return 1
     return 0
+
+
+def run_refusing(main, prog, argv=None):
+    """Run main(argv) -> (figures, refusals): print the figures and each refusal (on
+    stderr); on MeasureError, an error of the run, print it and return 1."""
+    try:
+        figures, refusals = main(argv)
+    except MeasureError as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
+    emit(figures)
+    for why in refusals:
+        print(f"{prog}: refused: {why}", file=sys.stderr)
+    return 0

@@ -9,7 +9,7 @@ import numpy as np
 if not __package__:
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from meas.post import data_path, emit  # noqa: E402
+from meas.post import data_path, run_refusing  # noqa: E402
 from meas.readers import read_figures, read_wrdata  # noqa: E402
 from meas.waveform import (MIN_AMP_V, NS, MeasureError, checked_record,  # noqa: E402
                            envelope, release_time, ring_amplitude, t90)
@@ -39,11 +39,10 @@ def at(t, y, tx):
 
 def measure(record, op):
     """Figures of one power-up record: (dict name -> value, refusals)."""
-    vecs = record
-    missing = [n for n in VECTORS if n not in vecs]
+    missing = [n for n in VECTORS if n not in record]
     if missing:
         raise MeasureError(f"powerup.dat: missing column {', '.join(missing)}")
-    t, vp, vn, rel, enr, vdd_t = checked_record(*[vecs[n] for n in VECTORS])
+    t, vp, vn, rel, enr, vdd_t = checked_record(*[record[n] for n in VECTORS])
     lost = [n for n in OP_NAMES if n not in op]
     if lost:
         raise MeasureError(f"powerup_op.dat: missing {', '.join(lost)}")
@@ -93,17 +92,5 @@ def main(argv=None):
                    read_figures(data_path("powerup_op.dat")))
 
 
-def run(argv=None):
-    try:
-        figures, refused = main(sys.argv[1:] if argv is None else argv)
-    except MeasureError as err:
-        print(f"powerup_post: error: {err}", file=sys.stderr)
-        return 1
-    emit(figures)
-    for why in refused:
-        print(f"powerup_post: refused: {why}", file=sys.stderr)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(run())
+    sys.exit(run_refusing(main, "powerup_post", sys.argv[1:]))
