@@ -39,7 +39,7 @@ AGAMLO_ADC [RST_N FRAC9 FRAC8 FRAC7 FRAC6 FRAC5 FRAC4 FRAC3 FRAC2 FRAC1 FRAC0
 .model gamlo_adc adc_bridge (in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * Run the controller as a Verilator library; 200.5 ps stands for clock-to-output
-* (off the benches' 3.125 ps step grid, 64.16 steps: an event landing exactly on a
+* (off the benches' 6.25 ps step grid, 32.08 steps: an event landing exactly on a
 * time point stops ngspice with a too-small step). An Icarus object would run once a process and leave
 * the .ac and .noise after a transient without the controller.
 AGAMLO_CTL [gamlo_d17 gamlo_d16 gamlo_d15 gamlo_d14 gamlo_d13 gamlo_d12 gamlo_d11 gamlo_d10 gamlo_d9

@@ -7,11 +7,11 @@ GAMLO dco bench: NOM with the modulator running, then pushing steps, tank .ac an
 .param gamlo_fint = 31
 .param gamlo_frac = 512
 
-* Every source edge sits on the transient's 3.125 ps grid (10,000 steps a REFCLK period);
+* Every source edge sits on the transient's 6.25 ps grid (5,000 steps a REFCLK period);
 * each time below is a whole number of steps, given in brackets.
 * Windows, in one place: dco_windows.dat carries them to dco_post. The settled window
 * runs from REFCLK edge 10 to edge 14, each plus 0.5 ns for the fine code (321.0 ns
-* [102,720] to 446.0 ns [142,720]); the pushing steps follow it. The release guard:
+* [51,360] to 446.0 ns [71,360]); the pushing steps follow it. The release guard:
 * dco_post refuses a window that starts less than 50 ns after REL's rising 50 % point
 * (--rel-guard-ns in signoff/gamlo.toml). REL rises 205-242 ns after EN over the corners
 * and the five samples (CI on commit a89e833), so edge 9 (289.75 ns) left one sample
@@ -29,14 +29,14 @@ GAMLO dco bench: NOM with the modulator running, then pushing steps, tank .ac an
 * bench: a charge of 0.4 mV times the tank capacitance that the .ac probe below finds
 * at NOM before the transient (the control part sets the pulse's height; this value of
 * 2.13 pF stands only until then).
-* 15.5 ns [4,960]; edges 9.375 ps [3], flat 81.25 ps [26]: 100 ps in all, 90.625 ps worth
+* 15.5 ns [2,480]; edges 12.5 ps [2], flat 75 ps [12]: 100 ps in all, 87.5 ps worth
 .param tseed = 15.5n
 .param qseed = {0.4m*2.13p}
 .csparam tseed = {tseed}
 
 * Pushing: after edge 14 the reference clock stops (15 pulses, edges 0 to 14), so the
 * fine code holds one value and the modulator's dither leaves the frequency. Then eight
-* steps of 25 ns [8,000] from 446.0 ns, 1 ns ramps [320], end 647.0 ns [207,040].
+* steps of 25 ns [4,000] from 446.0 ns, 1 ns ramps [160], end 647.0 ns [103,520].
 * Each node takes a current of both signs in its own pattern, orthogonal to the
 * others' and to a constant and a linear drift (Walsh rows); the node with the
 * largest integrated response, VBP, takes the fastest:
@@ -65,7 +65,7 @@ Vsense vdd_s VDD 0
 Vgnd VSS 0 0
 
 * enable, 50 % point at 2 ns, through 1 kohm (dc values serve the small-signal runs):
-* 1.95 ns [624], 100 ps edges [32]
+* 1.95 ns [312], 100 ps edges [16]
 Ven en_src 0 dc 0 pulse(0 {vdd} 1.95n 100p 100p 1 2)
 Ren en_src EN 1k
 
@@ -73,7 +73,7 @@ Ren en_src EN 1k
 Ibias VDD IBIAS dc 0 pulse(0 20u 1.95n 100p 100p 1 2)
 Rbias VDD IBIAS 1meg
 
-* NOM coarse and medium words, CC = 8 and CM = 16, through 1 kohm: 1 ns [320], 1.1 ns [352]
+* NOM coarse and medium words, CC = 8 and CM = 16, through 1 kohm: 1 ns [160], 1.1 ns [176]
 Vone one_src 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
 Rcc0 VSS CC0 1k
 Rcc1 VSS CC1 1k
@@ -86,14 +86,14 @@ Rcm3 VSS CM3 1k
 Rcm4 one_src CM4 1k
 
 * reference clock, 32 MHz, first rising 50 % point at 8 ns, through 1 kohm into a clock
-* buffer: 7.95 ns [2,544], 100 ps edges [32], high 15.55 ns [4,976], period [10,000];
+* buffer: 7.95 ns [1,272], 100 ps edges [16], high 15.55 ns [2,488], period [5,000];
 * a breakpoint between grid points stops the run with a too-small step
 Vclk clk_src 0 pulse(0 {vdd} {tclk} 100p 100p 15.55n {tper} {edge_main1 + 1})
 Rclk clk_src clk_pad 1k
 Xclkbuf clk_pad VSS VSS VDD VDD REFCLK sky130_fd_sc_hd__buf_2
 
 * reset asserted at 0.5 ns (an edge the controller sees) and released at 4 ns,
-* between EN and the first clock edge: 0.45 [144], 0.55 [176], 3.95 [1,264], 4.05 ns [1,296]
+* between EN and the first clock edge: 0.45 [72], 0.55 [88], 3.95 [632], 4.05 ns [648]
 Vrst rst_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 3.95n 0 4.05n {vdd})
 Rrst rst_src RST_N 1k
 
@@ -107,7 +107,7 @@ Xdut VDD VSS EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF
 + OUTP OUTN gamlo_dco
 
 * seed: a differential charge within 100 ps
-Iseed xdut.tn xdut.tp pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
+Iseed xdut.tn xdut.tp pulse(0 {qseed/87.5p} {tseed} 12.5p 12.5p 75p 1)
 
 * pushing currents into VBN, VBP and the tail gate, the patterns above
 Ipvbn VSS xdut.vbn pwl(0 0 {tpush} 0
@@ -167,7 +167,7 @@ echo "t_stop = $&tstop" >> dco_windows.dat
 * reference sets the code bits' dc value. Its .ac gives the seed's size: the resonance
 * (imaginary part of the impedance through zero) and C = 1/(w^2 * 2 nH), the coil's
 * differential inductance (two 0.625 nH halves, k = 0.6); the seed's current pulse
-* (90.625 ps worth) is set to 0.4 mV * C. The same .ac and the tank's .noise go to dco_post
+* (87.5 ps worth) is set to 0.4 mV * C. The same .ac and the tank's .noise go to dco_post
 * for the phase-noise estimate, a .noise-based estimate: ngspice's devices are silent
 * in the transient and it has no periodic noise.
 * Every small-signal run comes before the transient, from an operating point solved
@@ -193,12 +193,12 @@ let zi = imag(v(xdut.tp) - v(xdut.tn))
 meas ac fres_seed when zi=0 cross=1
 let ctank_seed = 1 / ((2*pi*fres_seed)^2 * 2n)
 let qseed_q = 0.4m * ctank_seed
-let iseed_a = qseed_q / 90.625p
+let iseed_a = qseed_q / 87.5p
 set iseed_v = "$&iseed_a"
 echo "* seed sized on the probed tank (bench/dco.sp)" > dco_seed.dat
 echo "ctank_seed_f = $&ctank_seed" >> dco_seed.dat
 echo "qseed_c = $&qseed_q" >> dco_seed.dat
-alter @Iseed[pulse] = [ 0 $iseed_v $&tseed 9.375p 9.375p 81.25p 1 ]
+alter @Iseed[pulse] = [ 0 $iseed_v $&tseed 12.5p 12.5p 75p 1 ]
 noise v(xdut.tp, xdut.tn) Iac lin 241 1.6g 4.0g
 echo "dco rusage: tank .noise, 241 points"
 rusage
@@ -257,7 +257,7 @@ save v(xdut.tp) v(xdut.tn) v(OUTP) v(OUTN) i(Vsense) v(gnm) v(gpm) v(xdut.xbias.
 * The window sits after the tank CM's slow rise after the class-C transition: ending at
 * 289 ns, the amplitude still rose 1.02 % over the 100 ns before (tt, mismatch sample
 * 2, commit 177cc83), against the meter's 1 %
-tran 3.125p $&tstop 0 3.125p
+tran 6.25p $&tstop 0 6.25p
 echo "dco rusage: transient"
 rusage
 rusage tranpoints accept rejected traniter

@@ -7,10 +7,10 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param bit = {hi*vdd}
 .param cflip = {(1-hi)*vdd}
 
-* Every source edge sits on the transient's 3.125 ps grid; each time below is a whole
+* Every source edge sits on the transient's 6.25 ps grid; each time below is a whole
 * number of steps, given in brackets.
 
-* seed: injected at a fixed time, tseed = 15.5 ns [4,960], 13.5 ns after EN's 50 % point
+* seed: injected at a fixed time, tseed = 15.5 ns [2,480], 13.5 ns after EN's 50 % point
 * (2 ns), the same at every corner and code. Its charge is 0.4 mV times the tank
 * capacitance that the .ac probe below finds at the code; the control part sets qseed by
 * alterparam before each transient (the value here stands only until then). 0.4 mV, not
@@ -26,12 +26,12 @@ GAMLO tune bench: lowest and highest code from EN, then the fine step up and bac
 .param seedscale = 1
 
 * Windows, in one place: the control part writes them into tune_CODE_op.dat for
-* tune_post. The settled window ends at tsettle = 400 ns [128,000] and spans
+* tune_post. The settled window ends at tsettle = 400 ns [64,000] and spans
 * twin = 50 ns: f, the final amplitude (its drift against the 100 ns before), the tank
 * CM, the filter residual and the tail's gm/ID are taken there. The fine step: CF4
-* flips at tflip = 400 ns and back at tback = 435 ns [139,200], 100 ps edges [32]
+* flips at tflip = 400 ns and back at tback = 435 ns [69,600], 100 ps edges [16]
 * (CF 0 -> 16 -> 0 at the lowest code, 63 -> 47 -> 63 at the highest); the record
-* ends at tstop = 470 ns [150,400], and the step is taken from f over 370-400, 405-435
+* ends at tstop = 470 ns [75,200], and the step is taken from f over 370-400, 405-435
 * and 440-470 ns (tgap = 5 ns left to settle after each flip; 30 ns is about 65 cycles
 * at the lowest frequency, and the step's formula cancels a linear drift). The release guard:
 * tune_post refuses a window that starts less than 50 ns after REL's rising 50 %
@@ -64,7 +64,7 @@ Vsup vsup 0 {vdd}
 Rsup vsup VDD 1
 
 * enable, 50 % point at 2 ns, through 1 kohm (dc 0: the .ac probe runs with EN low):
-* 1.95 ns [624], 100 ps edges [32]
+* 1.95 ns [312], 100 ps edges [16]
 Ven en_src 0 dc 0 pulse(0 {vdd} 1.95n 100p 100p 1 2)
 Ren en_src EN 1k
 
@@ -73,7 +73,7 @@ Ibias VDD IBIAS dc 0 pulse(0 20u 1.95n 100p 100p 1 2)
 Rbias VDD IBIAS 1meg
 
 * static code bits through 1 kohm with 100 ps edges (dc value: the code, for the probe):
-* 1 ns [320], 1.1 ns [352]
+* 1 ns [160], 1.1 ns [176]
 Vbit bit_src 0 dc {bit} pwl(0 0 1n 0 1.1n {bit})
 Rcc0 bit_src CC0 1k
 Rcc1 bit_src CC1 1k
@@ -102,9 +102,9 @@ XGLn 0 OUTN 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 Xdut VDD 0 EN IBIAS CC0 CC1 CC2 CC3 CM0 CM1 CM2 CM3 CM4 CF0 CF1 CF2 CF3 CF4 CF5
 + OUTP OUTN gamlo_dco
 
-* seed: a differential charge within 100 ps: edges 9.375 ps [3], flat 81.25 ps [26],
-* 90.625 ps worth
-Iseed xdut.tn xdut.tp pulse(0 {seedscale*qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
+* seed: a differential charge within 100 ps: edges 12.5 ps [2], flat 75 ps [12],
+* 87.5 ps worth
+Iseed xdut.tn xdut.tp pulse(0 {seedscale*qseed/87.5p} {tseed} 12.5p 12.5p 75p 1)
 
 * tank probe for the .ac only: 1 A ac between TP and TN (0 in the transient), CT held
 * at VDD/2 through rct (1 kohm in the probe; 1e12 ohm, open, in the transient)
@@ -192,7 +192,7 @@ set fv = "$&fres_lo"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 3.125p $tstop_run 0 3.125p
+tran 6.25p $tstop_run 0 6.25p
 echo "tune rusage: lowest code, transient"
 rusage
 rusage tranpoints accept rejected traniter
@@ -258,7 +258,7 @@ set fv = "$&fres_hi"
 alterparam qseed = $qv
 alterparam rct = 1e12
 reset
-tran 3.125p $tstop_run 0 3.125p
+tran 6.25p $tstop_run 0 6.25p
 echo "tune rusage: highest code, transient"
 rusage
 rusage tranpoints accept rejected traniter

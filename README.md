@@ -52,7 +52,7 @@ Every figure below is from `.ci/run` on a clean clone of commit ced8873 with an 
 on 8 cores, 376 CPU-min; `.ci/run` on commit 38e2cd1, the same circuit, gave the same figures), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
-Every transient runs at a fixed 3.125 ps step. The phase-noise figures are .noise-based estimates.
+The figures below were taken at a fixed 3.125 ps step. CI's transients now run at 6.25 ps, which lowers f by 0.05-0.08 % (design notes, CI over its 120 min on a slower machine). The phase-noise figures are .noise-based estimates.
 signoff/pending gives the reason for every miss.
 
 | Row | Limit | Worst figure | Where | Source | Status |

@@ -553,6 +553,22 @@ EN. Inside the deck's flow, the transient's starting point with EN low differed 
 deck's standalone operating points and the first 40 ns of a transient agreed to 5 uV under both
 solvers. Sparse stays until the difference is understood.
 
+**CI over its 120 min on a slower machine.** `.ci/run` on a clean clone of commit 38e2cd1 took
+122 min on 8 cores at 2.0 GHz (919 CPU-min), where the same runs had taken 53 min and 376
+CPU-min. Each run cost about 2.4 times as much (tune up to 41 min, dco up to 43), and CI was
+stopped at 120 min on the landing of that commit. A scratch check on this machine put a start
+record at 1.7 ms a Newton iteration alone and 3.0 ms in CI's full load. Every step is device
+evaluation: the KLU solver took 9 % off and relaxing reltol to 1e-3 took 17 %, each changing the
+figures. Fix: every CI transient now runs at a fixed 6.25 ps, with every source edge on that
+grid (the seed's edges 12.5 ps, flat 75 ps: 87.5 ps worth, the same charge). A tune record at tt
+took 238,214 iterations against 452,083. Trapezoidal integration lowers f by (ωh)²/12, 0.05 %
+at the lowest and 0.08 % at the highest code at 6.25 ps. Against CI on commit 38e2cd1 (signoff
+sim at tt and ff_cold, the same circuit) f_lo moved −0.05 % (2.1870 to 2.1860 GHz at tt), f_hi
+−0.08 % (2.7539 to 2.7518 GHz), the fine step −0.19 % (70.18 to 70.05 kHz), NOM from 6.28 to
+4.86 MHz above 2.44 GHz, t90 by under 0.1 ns, the seed at ff_cold from 0.943 to 0.946 mV, ct_dip
+by under 0.1 mV, idd by 0.3 µA, the phase-noise estimate by 0.01 dB and loop T's margin before
+the release by 0.13°. The power-up record (outside CI) keeps its 3.125 ps.
+
 ## Crossings
 
 **Crossings on commit afc7212 (make crossings; the drawn coarse bank and bias network, the
