@@ -150,13 +150,13 @@ foreach code 1
   alterparam en_dc = 0
   alterparam kstep = 0
   reset
-  tran 6.25p $&t_stop_b 0 6.25p
+  tran 3.125p $&t_stop_b 0 3.125p
   wrdata steps_ref_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel) v(xbias.vbni)
   rusage trantime tranpoints
   destroy all
   alterparam kstep = 1
   reset
-  tran 6.25p $&t_stop_b 0 6.25p
+  tran 3.125p $&t_stop_b 0 3.125p
   wrdata steps_{$tag}.dat v(TP) v(TN) v(TAIL) v(VBN) v(CTC) v(xbias.ocm) v(xbias.ctl) v(xbias.ttail) v(xbias.rel) v(xbias.vbni)
   rusage trantime tranpoints
   destroy all

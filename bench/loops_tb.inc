@@ -13,7 +13,7 @@
 * microseconds, so that state is taken by .ac at the released operating point.
 * Loop T's window is 140 ns, about four time constants of its slowest state (ss_cold
 * before the release, crossover 4.7 MHz); loop CM's 60 ns.
-* Every time and edge is a whole number of 6.25 ps steps
+* Every time and edge is a whole number of 3.125 ps steps
 .param kstep = 0
 .param itail = 48u
 .param ict = 50u
@@ -116,9 +116,9 @@ Vocmh ocmh 0 dc 0.6
 Rocmh ocmh xbias.ocm 1e12
 
 * a start from EN as in the tune bench: the seed is a differential charge within
-* 100 ps (12.5 ps edges, 75 ps flat: 87.5 ps worth) at 15.5 ns, about 0.4 mV on
+* 100 ps (9.375 ps edges, 81.25 ps flat: 90.625 ps worth) at 15.5 ns, about 0.4 mV on
 * the lowest code's tank; the loops' windows come long after the start
-Iseed TN TP pulse(0 {qseed/87.5p} {tseed} 12.5p 12.5p 75p 1)
+Iseed TN TP pulse(0 {qseed/90.625p} {tseed} 9.375p 9.375p 81.25p 1)
 Istt 0 TAIL pulse(0 {kstep*itail} {t_tb} 200p 200p 1 2)
 Istc 0 CTC pulse(0 {kstep*ict} {t_cb} 200p 200p 1 2)
 

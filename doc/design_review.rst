@@ -215,8 +215,8 @@ no test covers a finding yet, the row says so.
      - CI ran 74 min at a fixed 2 ps step, and the extraction's per-finger instances would
        multiply it.
      - high
-     - Every CI transient at 6.25 ps with every edge on its grid (3.125 ps until CI ran
-       122 min on a slower machine; f 0.05-0.08 % lower); the ss_hot samples run the
+     - tune and dco at 6.25 ps, loops and loops_hi at 3.125 ps, every edge on its grid
+       (tune and dco at 3.125 ps until CI ran 122 min on a slower machine); the ss_hot samples run the
        lowest code alone; dco's record cut to 615.75 ns; the loops bench's records cut by a
        third and its code ends run in parallel. The extraction: merged-finger netlists
        (layout/merge_fingers.py, `make merged`; the pairs' and bias network's fingers pooled,

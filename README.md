@@ -48,44 +48,45 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit ced8873 with an empty HOME (53 min
-on 8 cores, 376 CPU-min; `.ci/run` on commit 38e2cd1, the same circuit, gave the same figures), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
+Every figure below but the loops benches' is from `.ci/run` on a clean clone of commit 7b0e6c6 with
+an empty HOME, and the loops and loops_hi figures from `.ci/run` on commit 38e2cd1, whose loops
+decks are the ones in use now (the same circuit). `.ci/run` runs `signoff run` on each configuration: signoff/gamlo.toml on the
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
-The figures below were taken at a fixed 3.125 ps step. CI's transients now run at 6.25 ps, which lowers f by 0.05-0.08 % (design notes, CI over its 120 min on a slower machine). The phase-noise figures are .noise-based estimates.
+The tune and dco benches run at a fixed 6.25 ps step and the loops benches at 3.125 ps (design notes, CI over its 120 min on a slower machine). The phase-noise figures are .noise-based estimates.
 signoff/pending gives the reason for every miss.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Frequency at the lowest code | ≤ 2.36 GHz | 2.316 GHz | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Frequency at the highest code | ≥ 2.52 GHz | 2.633 GHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Lowest code, mismatch | ≤ 2.36 GHz | 2.19 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
-| Highest code, mismatch | ≥ 2.52 GHz | 2.749 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
-| Start-up to 90 % (t90) | ≤ 150 ns | 29.17 ns | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| t90, mismatch | ≤ 150 ns | 23.9 ns | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Frequency at the lowest code | ≤ 2.36 GHz | 2.315 GHz | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Frequency at the highest code | ≥ 2.52 GHz | 2.631 GHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Lowest code, mismatch | ≤ 2.36 GHz | 2.189 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Highest code, mismatch | ≥ 2.52 GHz | 2.747 GHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Start-up to 90 % (t90) | ≤ 150 ns | 29.18 ns | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| t90, mismatch | ≤ 150 ns | 23.91 ns | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Final amplitude, lowest code | ≥ 0.7 V | 0.8419 V | ss_hot | drawn coarse bank and bias, schematic pairs | met |
 | Final amplitude, mismatch | ≥ 0.7 V | 0.7975 V | ss_hot, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Supply current at 2.44 GHz | ≤ 5.0 mA | 4.703 mA | tt | drawn coarse bank and bias, schematic pairs | met |
-| Supply current, mismatch | ≤ 5.0 mA | 4.836 mA | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Supply current, mismatch | ≤ 5.0 mA | 4.837 mA | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Buffer output amplitude (main_tt) | ≥ 0.3 V | 1.052 V | tt | drawn coarse bank and bias, schematic pairs | met |
 | Buffer output amplitude (main_all) | ≥ 0.3 V | 1.013 V | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Fine step, 16 codes up and back | 20–150 kHz | 27.2 kHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Fine step, mismatch | 20–150 kHz | 68.82 kHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Fine step, 16 codes up and back | 20–150 kHz | 27.14 kHz | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Fine step, mismatch | 20–150 kHz | 68.7 kHz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise at 1 MHz (.noise-based estimate) | ≤ −108 dBc/Hz | −113.9 dBc/Hz | tt | drawn coarse bank and bias, schematic pairs | met |
 | Phase noise, mismatch (.noise-based estimate) | ≤ −108 dBc/Hz | −112.8 dBc/Hz | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Loop CM phase margin, lowest of four states, lowest code (missed before CN) | ≥ 45° | 39.89° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
 | Loop T phase margin, lowest of four states, lowest code | ≥ 45° | 70.29° | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 6.276 MHz | tt | drawn coarse bank and bias, schematic pairs | met |
-| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3636 mV | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.4679 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
-| Seed the record shows (own) | ≤ 1 mV | 0.9427 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| NOM within half a coarse step of 2.44 GHz (own) | ≤ 17.5 MHz | 4.856 MHz | tt | drawn coarse bank and bias, schematic pairs | met |
+| Envelope minimum after the seed (own) | ≥ 0.1 mV | 0.3646 mV | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Envelope minimum, mismatch (own) | ≥ 0.1 mV | 0.4693 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Seed the record shows (own) | ≤ 1 mV | 0.9464 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Start margin, lowest code (own) | ≥ 2 | 1.856 | ss_hot | drawn coarse bank and bias, schematic pairs | pending |
-| Final tank CM from VDD/2 (own) | ≤ 30 mV | 17.69 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Final tank CM, mismatch (own) | ≤ 30 mV | 28.36 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
+| Final tank CM from VDD/2 (own) | ≤ 30 mV | 17.68 mV | ff_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Final tank CM, mismatch (own) | ≤ 30 mV | 28.4 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | met |
 | Tank CM excursion after 40 ns (own) | ≤ 60 mV | 117.8 mV | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | pending |
-| Tank CM excursion, mismatch (own) | ≤ 60 mV | 126 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | pending |
+| Tank CM excursion, mismatch (own) | ≤ 60 mV | 125.9 mV | tt, 5 samples | drawn coarse bank and bias, schematic pairs | pending |
 | CM amplifier input range, least slope (own) | ≥ 1 µA/V | 37.42 µA/V | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
-| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.1598 % | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
+| Tail filter residual at the record's end (own) | ≤ 0.5 % | 0.1358 % | ss_cold (every corner) | drawn coarse bank and bias, schematic pairs | met |
 | Loop CM phase margin, highest code, missed before CN (own) | ≥ 45° | 40.22° | ff_cold (before CN; met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
 | Loop CM phase margin before CN, lowest / highest code (own) | ≥ 45° | 39.89° / 40.22° | ff_cold (met at ss_cold and ss_hot) | drawn coarse bank and bias, schematic pairs | pending |
 | Loop T phase margin, highest code (own) | ≥ 45° | 69.52° | ss_hot (every corner) | drawn coarse bank and bias, schematic pairs | met |
@@ -109,10 +110,10 @@ crossovers near 100–170 kHz (gain at 1 MHz 0.03–0.08 for loop T and 0.09–0
 the corners), which a step in a record of a few hundred ns cannot show, so the oscillating state
 after the release is not stepped (signoff/pending, key loops_after_release). The release comes
 227–236 ns after EN at the corners. The phase-noise estimate's parts at tt (dco, same run):
-tank −129.9 dBc/Hz, VBN −120.6 (7.39 nV/√Hz at the nfet gates, K −141 MHz/V ± 13 %), VBP −120.8
-(5.43 nV/√Hz, −209 MHz/V ± 7.0 %), tail gate −116.5 (1.68 nV/√Hz, −1092 MHz/V ± 8.0 %), each
+tank −129.9 dBc/Hz, VBN −120.6 (7.39 nV/√Hz at the nfet gates, K −140 MHz/V ± 14 %), VBP −120.8
+(5.43 nV/√Hz, −209 MHz/V ± 7.0 %), tail gate −116.5 (1.68 nV/√Hz, −1091 MHz/V ± 8.0 %), each
 bias term from its noise at the pair gates and its pushing taken as |K| + 2σ; the stretch row
-(−114) reads −112.5 at ss_cold and −112.6 at ss_hot. The design notes hold the budget of each
+(−114) reads −112.5 at ss_cold and −112.7 at ss_hot. The design notes hold the budget of each
 attempt.
 
 The model, the logic's bench, reset test and flow are not built yet, and their rows stand in
@@ -205,7 +206,9 @@ doc/design-notes.md.
 (376 CPU-min; 56 min and 402 CPU-min on commit 1f31bb7, the same circuit), over the 45 min aimed at; it prints its own time at its end.
 On commit 38e2cd1 (the same circuit and CI runs) on a later machine with 8 slower cores (2.0 GHz)
 it passed in 122 min (919 CPU-min; a tune run up to 41 min, a dco run up to 43), over the
-120 min at which CI is stopped. On commit d9a0fe4
+120 min at which CI is stopped. With tune and dco at 6.25 ps (commit 7b0e6c6, the loops benches
+at 6.25 ps too) it took 89 min and 670 CPU-min on the same machine (a tune run 27-32 min, a dco
+run about 30). On commit d9a0fe4
 (54 min, 390 CPU-min; the loops benches without the state before CN) a tune run took
 13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
 400 ns), a dco run 14-17 min (140 CPU-min for 9), a loops or loops_hi run about 8 (61 CPU-min for

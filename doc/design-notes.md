@@ -559,15 +559,24 @@ CPU-min. Each run cost about 2.4 times as much (tune up to 41 min, dco up to 43)
 stopped at 120 min on the landing of that commit. A scratch check on this machine put a start
 record at 1.7 ms a Newton iteration alone and 3.0 ms in CI's full load. Every step is device
 evaluation: the KLU solver took 9 % off and relaxing reltol to 1e-3 took 17 %, each changing the
-figures. Fix: every CI transient now runs at a fixed 6.25 ps, with every source edge on that
-grid (the seed's edges 12.5 ps, flat 75 ps: 87.5 ps worth, the same charge). A tune record at tt
+figures. Fix: the tune and dco transients now run at a fixed 6.25 ps, with every source edge
+on that grid (the seed's edges 12.5 ps, flat 75 ps: 87.5 ps worth, the same charge). A tune record at tt
 took 238,214 iterations against 452,083. Trapezoidal integration lowers f by (ωh)²/12, 0.05 %
 at the lowest and 0.08 % at the highest code at 6.25 ps. Against CI on commit 38e2cd1 (signoff
 sim at tt and ff_cold, the same circuit) f_lo moved −0.05 % (2.1870 to 2.1860 GHz at tt), f_hi
 −0.08 % (2.7539 to 2.7518 GHz), the fine step −0.19 % (70.18 to 70.05 kHz), NOM from 6.28 to
 4.86 MHz above 2.44 GHz, t90 by under 0.1 ns, the seed at ff_cold from 0.943 to 0.946 mV, ct_dip
 by under 0.1 mV, idd by 0.3 µA, the phase-noise estimate by 0.01 dB and loop T's margin before
-the release by 0.13°. The power-up record (outside CI) keeps its 3.125 ps.
+the release by 0.13°. CI on that commit (7b0e6c6, loops at 6.25 ps too) ran 89 min and 670
+CPU-min, but loops_hi at ss_hot gave no loop T margin before the release: its TAIL response
+strayed 2.00 % of its size over the window's last tenth, against the 2 % that loops_post
+allows (1.88 % at 3.125 ps). The response there has a slow tail of about 120 ns, and the
+figure moves with the window: a scratch run at ss_cold, lowest code, with no CM step, read
+loop T's margin 69.8° with the window ending at 190 ns, 64.9° at 250 ns and 49.6° at 330 ns,
+and the settle test passed and failed in turn as the window grew. So loops and loops_hi keep
+3.125 ps and their decks as they were, on which CI had met every loop T row; the power-up
+record (outside CI) keeps its 3.125 ps too. The window dependence of the pre-release margin is
+open (below the limit nowhere yet, but not settled).
 
 ## Crossings
 
