@@ -48,9 +48,8 @@ is CC 8, CM 16, CF 32 (fine integer 31 with FRAC 512 from the modulator).
 
 ## Results
 
-Every figure below but the loops benches' is from `.ci/run` on a clean clone of commit 7b0e6c6 with
-an empty HOME, and the loops and loops_hi figures from `.ci/run` on commit 38e2cd1, whose loops
-decks are the ones in use now (the same circuit). `.ci/run` runs `signoff run` on each configuration: signoff/gamlo.toml on the
+Every figure below is from `.ci/run` on a clean clone of commit ee48e95 with an empty HOME (81 min
+on 8 cores, 589 CPU-min), which runs `signoff run` on each configuration: signoff/gamlo.toml on the
 drawn coarse bank and bias network (their merged extractions) with the pairs from their schematic,
 and the drawn pairs, coarse bank and bias network in their own configurations on their extraction.
 The tune and dco benches run at a fixed 6.25 ps step and the loops benches at 3.125 ps (design notes, CI over its 120 min on a slower machine). The phase-noise figures are .noise-based estimates.
@@ -208,7 +207,9 @@ On commit 38e2cd1 (the same circuit and CI runs) on a later machine with 8 slowe
 it passed in 122 min (919 CPU-min; a tune run up to 41 min, a dco run up to 43), over the
 120 min at which CI is stopped. With tune and dco at 6.25 ps (commit 7b0e6c6, the loops benches
 at 6.25 ps too) it took 89 min and 670 CPU-min on the same machine (a tune run 27-32 min, a dco
-run about 30). On commit d9a0fe4
+run about 30), and failed on a loops_hi margin (design notes, CI over its 120 min on a slower
+machine). On commit ee48e95, with the loops benches back at 3.125 ps, it passed in 81 min
+(589 CPU-min; a tune run up to 23 min, a dco run 22-25, a loops or loops_hi run 13-19). On commit d9a0fe4
 (54 min, 390 CPU-min; the loops benches without the state before CN) a tune run took
 13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
 400 ns), a dco run 14-17 min (140 CPU-min for 9), a loops or loops_hi run about 8 (61 CPU-min for

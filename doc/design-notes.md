@@ -576,7 +576,9 @@ loop T's margin 69.8° with the window ending at 190 ns, 64.9° at 250 ns and 49
 and the settle test passed and failed in turn as the window grew. So loops and loops_hi keep
 3.125 ps and their decks as they were, on which CI had met every loop T row; the power-up
 record (outside CI) keeps its 3.125 ps too. The window dependence of the pre-release margin is
-open (below the limit nowhere yet, but not settled).
+open: no window read below the limit, but the figure is not settled. `.ci/run` on a clean clone of commit
+ee48e95 (tune and dco at 6.25 ps, loops at 3.125 ps) passed in 81 min and 589 CPU-min, the loops
+figures equal to those on commit 38e2cd1.
 
 ## Crossings
 
