@@ -47,7 +47,7 @@ def growth_tau(tp, pk, t_en, final, low=0.005, high=0.1):
     return 1.0 / slope
 
 
-# the benches inject the seed over 100 ps (12.5 ps edges, 75 ps flat): a cycle's
+# the tune bench injects the seed over 100 ps (12.5 ps edges, 75 ps flat): a cycle's
 # peak inside that time is still the tank before the seed
 SEED_WIDTH = 0.1 * NS
 

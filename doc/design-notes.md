@@ -571,7 +571,7 @@ the release by 0.13°. CI on that commit (7b0e6c6, loops at 6.25 ps too) ran 89 
 CPU-min, but loops_hi at ss_hot gave no loop T margin before the release: its TAIL response
 strayed 2.00 % of its size over the window's last tenth, against the 2 % that loops_post
 allows (1.88 % at 3.125 ps). The response there has a slow tail of about 120 ns, and the
-figure moves with the window: a scratch run at ss_cold, lowest code, with no CM step, read
+figure moves with the window: a scratch run at 6.25 ps, ss_cold, lowest code, no CM step, read
 loop T's margin 69.8° with the window ending at 190 ns, 64.9° at 250 ns and 49.6° at 330 ns,
 and the settle test passed and failed in turn as the window grew. So loops and loops_hi keep
 3.125 ps and their decks as they were, on which CI had met every loop T row; the power-up
