@@ -152,12 +152,14 @@ class Drawer:
             for xa, xb in gx:
                 self.rect("poly", xa, y0 - 0.13, xb, ya)
         self.rect("poly", bx1, ya, bx2, yb)
-        self.rect("npc", bx1 - 0.01, ya - 0.01, bx2 + 0.01, yb + 0.01)
-        # licons on the bar, one under each mcon pitch
+        # licons on the bar, one under each mcon pitch, at least 0.08 inside its ends
         nb = max(1, int(math.floor((bx2 - bx1 - 0.16 + 0.19) / 0.36 + 1e-9)))
         spanb = nb * 0.17 + (nb - 1) * 0.19
         xb0 = g((bx1 + bx2 - spanb) / 2)
         yc = g((ya + yb) / 2)
+        # npc 0.01 around the bar and at least 0.1 around its licons (licon.15)
+        self.rect("npc", min(bx1 - 0.01, xb0 - 0.1), ya - 0.01,
+                  max(bx2 + 0.01, xb0 + spanb + 0.1), yb + 0.01)
         for i in range(nb):
             xa = xb0 + i * 0.36
             self.rect("licon", xa, yc - 0.085, xa + 0.17, yc + 0.085)

@@ -151,7 +151,11 @@ The core's pairs, coarse bank and bias network are drawn by klayout.db scripts (
 the GDS is written to build/gds/ and never committed). All three pass DRC in the kit's KLayout
 deck and in Magic's full rules, match their schematics in LVS, and are extracted with capacitance
 (`signoff run signoff/gamlo_pairs.toml`, `signoff/gamlo_coarse.toml` and
-`signoff/gamlo_bias.toml`, each with its own rows on the block alone). `make merged` turns Magic's
+`signoff/gamlo_bias.toml`, each with its own rows on the block alone). The nitride poly cut
+(npc) over every poly contact is 0.1 µm or more beyond it (licon.15), a rule that the sign-off's
+DRC does not report: the kit's sky130A.lydrc with its front-end rules on (KLayout 0.30.8, run
+outside CI on the three GDS as now drawn) finds no licon.15; it does list licon.7, licon.12,
+m3.3ab and m4.5ab items, which were not looked into. `make merged` turns Magic's
 per-finger netlists into merged ones (layout/merge_fingers.py: equal fingers joined as m copies
 with mult = m, so that each copy keeps its body-resistor network and the kit scales the shared
 mismatch draw as for m fingers; the pairs' and the bias network's fingers pooled whatever their
