@@ -213,7 +213,9 @@ it passed in 122 min (919 CPU-min; a tune run up to 41 min, a dco run up to 43),
 at 6.25 ps too) it took 89 min and 670 CPU-min on the same machine (a tune run 27-32 min, a dco
 run about 30), and failed on a loops_hi margin (design notes, CI over its 120 min on a slower
 machine). On commit ee48e95, with the loops benches back at 3.125 ps, it passed in 81 min
-(589 CPU-min; a tune run up to 23 min, a dco run 22-25, a loops or loops_hi run 13-19). On commit d9a0fe4
+(589 CPU-min; a tune run up to 23 min, a dco run 22-25, a loops or loops_hi run 13-19). On commit
+ee842ee (the gate bars' npc moved, every netlist as on ee48e95) it passed in 91 min and 648
+CPU-min on the same machine, with the same figures. On commit d9a0fe4
 (54 min, 390 CPU-min; the loops benches without the state before CN) a tune run took
 13-19 min (188 CPU-min for its 14 runs: two 470 ns records a run, the ss_hot samples one of
 400 ns), a dco run 14-17 min (140 CPU-min for 9), a loops or loops_hi run about 8 (61 CPU-min for
